@@ -1,0 +1,55 @@
+CELLS := $(sort $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py))))
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+UV := $(or $(shell command -v uv 2>/dev/null),build/tools/bin/uv)
+# pyenv's shim for python3.12 fails unless 3.12 is selected, so its install folders are tried too.
+PYTHON312 := $(firstword $(foreach candidate,python3.12 $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12),$(shell $(candidate) -c 'import sys; print(sys.executable) if sys.version_info[:2] == (3, 12) else None' 2>/dev/null)))
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+SOURCES := $(wildcard fidra/*.py fidra/*/*.py) rules/sg13g2.yaml rules/fidra.yaml
+
+.PHONY: all venv gds lef rules test clean
+
+all: gds lef build/rules/sg13g2.yaml
+
+venv: $(VENV)/done
+
+# SET-UP
+build/tools/bin/uv:
+	python3 -m venv build/tools
+	build/tools/bin/pip install --quiet uv
+
+$(VENV)/done: | $(if $(shell command -v uv 2>/dev/null),,build/tools/bin/uv)
+	@test -n "$(PYTHON312)" || { echo "no Python 3.12 found: put python3.12 on PATH"; exit 1; }
+	$(UV) venv --quiet --python $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# RULE TABLE
+rules:
+	$(PYTHON) -m fidra.rules
+
+build/rules/sg13g2.yaml: fidra/rules.py $(VENV)/done
+	@mkdir -p $(@D)
+	$(PYTHON) -m fidra.rules --out $@
+
+# LAYOUT AND ABSTRACTS
+gds: $(GDS)
+
+$(GDS) &: $(wildcard cells/*/layout.py cells/*/*.cdl) $(SOURCES) $(VENV)/done
+	$(PYTHON) -m fidra.layout.build $(CELLS)
+
+lef: $(LEF) build/tech/fidra_site.lef
+
+$(LEF) build/tech/fidra_site.lef &: $(GDS) $(wildcard cells/*/*.yaml)
+	$(PYTHON) -m fidra.lef $(CELLS) --site build/tech/fidra_site.lef
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/fidra.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+.SUBCKT fidra_fill_1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT fidra_fill_2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,155 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from fidra.layout.layers import LAYERS
+from fidra.rules import ROOT, load
+
+METALS = {"Metal1": ("Metal1", "Metal1pin", "Metal1text"), "Metal2": ("Metal2", "Metal2pin", "Metal2text")}
+CLASSES = {"core": "CORE", "spacer": "CORE SPACER", "welltap": "CORE WELLTAP", "tiehigh": "CORE TIEHIGH", "tielow": "CORE TIELOW"}
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def read_description(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path} is missing")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise LefError(f"can't read {path}: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("ports"), dict):
+        raise LefError(f"{path} lists no ports")
+    return data
+
+
+def rectangles(region):
+    found = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if db.Polygon(box) != db.Polygon(piece):
+                raise LefError(f"a shape at {box} is not Manhattan")
+            found.append(box)
+    return sorted(found, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def pin_shapes(layout, cell):
+    """{net: {metal: Region}} of the pin layers, each merged piece named by the label it holds."""
+    found = {}
+    for metal, (_, pin, text) in METALS.items():
+        pieces = db.Region(cell.shapes(layout.layer(*LAYERS[pin]))).merged()
+        labels = [(shape.text.string, shape.text.trans.disp) for shape in cell.shapes(layout.layer(*LAYERS[text])).each() if shape.is_text()]
+        for piece in pieces.each():
+            names = {name for name, point in labels if piece.inside(point)}
+            if len(names) != 1:
+                nets = f"labels {', '.join(sorted(names))}" if names else "no label"
+                raise LefError(f"the {pin} piece at {um(piece.bbox().left)}, {um(piece.bbox().bottom)} has {nets}")
+            found.setdefault(names.pop(), {}).setdefault(metal, db.Region()).insert(piece)
+    return found
+
+
+def macro(name, gds, description):
+    if not Path(gds).is_file():
+        raise LefError(f"{gds} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"can't read {gds}: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds} has no cell {name}")
+    boundary = db.Region(cell.shapes(layout.layer(*LAYERS["prBoundary"])))
+    if boundary.is_empty():
+        raise LefError(f"{name} has no boundary")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name}'s boundary does not start at the origin")
+    rules = load()
+    site, (site_width, site_height) = "FidraSite", (round(rules["site_width"] * 1000), round(rules["site_height"] * 1000))
+    if box.width() % site_width or box.height() != site_height:
+        raise LefError(f"{name} is {um(box.width())} by {um(box.height())} um, not a row of {site} sites")
+
+    ports, pins = description["ports"], pin_shapes(layout, cell)
+    unknown = sorted(set(pins) - set(ports))
+    if unknown:
+        raise LefError(f"{name} has pin shapes of {', '.join(unknown)}, which its description does not list")
+    kind = CLASSES.get(description.get("class", "core"))
+    if kind is None:
+        raise LefError(f"{name} has the unknown class {description.get('class')}")
+    lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    for port, entry in ports.items():
+        entry = entry or {}
+        direction, use = DIRECTIONS.get(entry.get("direction", "")), USES.get(entry.get("use", "signal"))
+        if direction is None or use is None:
+            raise LefError(f"{name}: port {port} has no known direction and use")
+        if port not in pins:
+            raise LefError(f"{name}: port {port} has no pin shape")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal, region in pins[port].items():
+            lines.append(f"      LAYER {metal} ;")
+            lines += [f"        RECT {um(r.left)} {um(r.bottom)} {um(r.right)} {um(r.top)} ;" for r in rectangles(region)]
+        lines += ["    END", f"  END {port}"]
+
+    obstructions = []
+    for metal, (drawing, pin, _) in METALS.items():
+        bare = db.Region(cell.shapes(layout.layer(*LAYERS[drawing]))) - db.Region(cell.shapes(layout.layer(*LAYERS[pin])))
+        if not bare.is_empty():
+            obstructions.append(f"    LAYER {metal} ;")
+            obstructions += [f"      RECT {um(r.left)} {um(r.bottom)} {um(r.right)} {um(r.top)} ;" for r in rectangles(bare)]
+    if obstructions:
+        lines += ["  OBS", *obstructions, "  END"]
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def library(body):
+    return f"# Generated by python -m fidra.lef from the cell's GDS and YAML.\nVERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n{body}\nEND LIBRARY\n"
+
+
+def site():
+    rules = load()
+    return library(f"SITE FidraSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {rules['site_width']:g} BY {rules['site_height']:g} ;\nEND FidraSite\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fidra.lef", description="write a cell's LEF abstract from its GDS")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--out", default="build/lef/{cell}.lef")
+    parser.add_argument("--site", help="write the site LEF to this file")
+    args = parser.parse_args(argv)
+    try:
+        if args.site:
+            Path(args.site).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.site).write_text(site())
+        for name in args.cells:
+            text = library(macro(name, args.gds.format(cell=name), read_description(ROOT / "cells" / name / f"{name}.yaml")))
+            target = Path(args.out.format(cell=name))
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+    except LefError as error:
+        print(f"fidra.lef: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

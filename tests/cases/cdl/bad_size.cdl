@@ -1,0 +1,3 @@
+.SUBCKT bad_size A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=wide l=0.13u ng=1
+.ENDS

@@ -1,0 +1,5 @@
+.SUBCKT unclosed A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.86u l=0.13u ng=1
+.SUBCKT next A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=2u l=0.13u ng=1
+.ENDS

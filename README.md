@@ -1,0 +1,53 @@
+# FIDRA
+
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout and a Verilog model. The library is signed off with the kit's decks through `signoff`.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+```
+make
+make test
+```
+
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
+
+The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+
+## Cells
+
+| cell | function | sites | area (um2) | views |
+|---|---|---|---|---|
+| fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
+| fidra_celem_1 | two-input C-element with weak keeper | 10 | 24.192 | CDL, YAML, layout, LEF, Verilog |
+| fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
+| fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
+
+The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks at both corners. Liberty, the benches and the other cells of the plan are open and listed in `signoff/pending`.
+
+fidra_celem_1 drives Y with series stacks of the inverted inputs, so Y follows A and B when they agree. Two inverters hold Y when they differ. The feedback one has 0.5 um channels and 0.35 um wide devices, so that the stacks overpower it. Its `an` crosses between the rows on a short vertical Metal2 jumper, the only Metal2 in these cells, which the LEF lists as an obstruction.
+
+## Template
+
+The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.yaml` gives every template value with the kit rule that sets it, and the hardening rules. `rules/sg13g2.yaml` is generated from the kit's `sg13g2_tech_default.json` by `python -m fidra.rules`, and signoff's rebuilt check holds it equal to the kit's table. `fidra.rules` refuses a template value that breaks the kit rule it depends on.
+
+- Metal1 rails, 0.48 um wide and centred on the cell edges, are shared by flipped rows.
+- The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
+- The NWell spans 2.20 to 4.73 um and overhangs both sides by 0.24 um. pSD covers the ptap1 strip and the PMOS region and overhangs the sides by 0.18 um.
+- Gates are straight GatPoly lines with contact heads between the rows or above the PMOS row.
+- Signal pins are Metal1. Each holds at least one Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j); `fidra.access` checks this in the tests.
+
+Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
+
+## Build
+
+| target | makes |
+|---|---|
+| `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef` |
+| `make rules` | `rules/sg13g2.yaml` from the kit |
+| `make test` | pytest, then `signoff run signoff/fidra.toml` |
+
+Each cell's generator is `cells/NAME/layout.py`. `python -m fidra.layout.build` runs them in one process, because loading ihp-gdsfactory takes about 16 s. The LEF of each cell is written by `python -m fidra.lef` from its GDS and YAML, and the committed copy is held equal to the rebuilt one by signoff.
