@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef, original and logic checks at both corners. Liberty, the benches and the other cells of the plan are open and listed in `signoff/pending`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and its logic check simulates fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners. Liberty, the benches and the other cells of the plan are open and listed in `signoff/pending`.
 
 fidra_celem_1 drives Y with series stacks of the inverted inputs, so Y follows A and B when they agree. Two inverters hold Y when they differ. The feedback one has 0.5 um channels and 0.35 um wide devices, so that the stacks overpower it. Its `an` crosses between the rows on a short vertical Metal2 jumper, the only Metal2 in these cells, which the LEF lists as an obstruction.
 
@@ -51,3 +51,15 @@ Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3
 | `make test` | pytest, then `signoff run signoff/fidra.toml` |
 
 Each cell's generator is `cells/NAME/layout.py`. `python -m fidra.layout.build` runs them in one process, because loading ihp-gdsfactory takes about 16 s. The LEF of each cell is written by `python -m fidra.lef` from its GDS and YAML, and the committed copy is held equal to the rebuilt one by signoff.
+
+## Budgets
+
+Measured on this machine (8 cores) from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`.
+
+| step | command | 8 cores | 2 cores |
+|---|---|---|---|
+| venv from scratch, rule table, GDS and LEF of four cells | `time make` | 43 s | 42 s |
+| pytest (95 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 28 s | 38 s |
+| CI in all | `time .ci/run` | 71 s | |
+
+Loading ihp-gdsfactory takes 16 s of `make` and again of pytest, which imports the layout package.
