@@ -69,14 +69,17 @@ def draw():
     # an crosses between the rows on Metal2, under which bn runs on track 5.
     rise = t(5) - t(4) - pad
     an_head = cell.snap_down(min(g2, bn_head - pad - math.sqrt(max(r["Gat_b"] ** 2 - rise ** 2, 0))))
+    # The jumper sits on a Metal2 track, so that it blocks one track of the router's.
+    track = cell.grid_x(3)
     cell.bar(c2, [t(2), t(3)])
     cell.m1(c2 - half, t(3), c2 + half, t(4))
-    cell.via_pad(c2, t(4))
     cell.head(an_head, t(4))
-    cell.m1(c2, t(4) - half, an_head, t(4) + half)
+    cell.via_pad(track, t(4))
+    cell.access(track, t(4), left=c2 - half, right=an_head + half)
     cell.bar(c2, [t(6), t(7)])
-    cell.via_pad(c2, t(6))
-    cell.m2_jumper(c2, t(4), t(6))
+    cell.via_pad(track, t(6))
+    cell.access(track, t(6), left=c2 - half)
+    cell.m2_jumper(track, t(4), t(6))
 
     # A ABOVE THE PMOS ROW
     a_head = c3 - clear
