@@ -3,10 +3,9 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
 from fidra.layout.layers import LAYERS
-from fidra.rules import ROOT, load
+from fidra.rules import ROOT, RulesError, load, read_yaml
 
 METALS = {"Metal1": ("Metal1", "Metal1pin", "Metal1text"), "Metal2": ("Metal2", "Metal2pin", "Metal2text")}
 CLASSES = {"core": "CORE", "spacer": "CORE SPACER", "welltap": "CORE WELLTAP", "tiehigh": "CORE TIEHIGH", "tielow": "CORE TIELOW"}
@@ -23,14 +22,11 @@ def um(value):
 
 
 def read_description(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path} is missing")
     try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise LefError(f"can't read {path}: {error}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("ports"), dict):
+        data = read_yaml(path)
+    except RulesError as error:
+        raise LefError(str(error)) from None
+    if not isinstance(data.get("ports"), dict):
         raise LefError(f"{path} lists no ports")
     return data
 
