@@ -74,11 +74,9 @@ def draw():
     cell.bar(c2, [t(2), t(3)])
     cell.m1(c2 - half, t(3), c2 + half, t(4))
     cell.head(an_head, t(4))
-    cell.via_pad(track, t(4))
-    cell.access(track, t(4), left=c2 - half, right=an_head + half)
+    cell.via_pad(track, t(4), left=c2 - half, right=an_head + half)
     cell.bar(c2, [t(6), t(7)])
-    cell.via_pad(track, t(6))
-    cell.access(track, t(6), left=c2 - half)
+    cell.via_pad(track, t(6), left=c2 - half)
     cell.m2_jumper(track, t(4), t(6))
 
     # A ABOVE THE PMOS ROW

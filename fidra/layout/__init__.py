@@ -115,10 +115,10 @@ class Cell:
             self.contact(x, y)
         self.m1(x - half, min(ys) - half - self.rules["M1_c1"], x + half, max(ys) + half + self.rules["M1_c1"], net)
 
-    def via_pad(self, x, y):
-        """A Via1 with Metal1 endcaps left and right."""
+    def via_pad(self, x, y, left=None, right=None):
+        """A Via1 with Metal1 endcaps left and right; left and right stretch the Metal1."""
         self.via(x, y)
-        self.access(x, y)
+        self.access(x, y, left=left, right=right)
 
     def access(self, x, y, net=None, left=None, right=None):
         """Metal1 that holds a Via1 at (x, y), for the router where net is a pin; left and right stretch it."""
