@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -15,88 +14,114 @@ def draw():
     schematic = HERE / f"{NAME}.cdl"
     wn, length = size(schematic, NAME, "MN0")
     wp, _ = size(schematic, NAME, "MP0")
-    keeper, _ = size(schematic, NAME, "MN4")
-    _, feedback = size(schematic, NAME, "MN5")
+    keeper_n, _ = size(schematic, NAME, "MN2")
+    keeper_p, _ = size(schematic, NAME, "MP2")
     half = r["Cnt_a"] / 2
     endcap = half + r["M1_c1"]
-    clear = r["Cnt_a"] + r["M1_b"]
-    via_half = r["V1_a"] / 2
-    pad = r["Cnt_a"] + 2 * r["Cnt_d"]
+    pin_half = r["V1_a"] / 2 + r["V1_c"]
+    end = cell.diffusion_end()
 
     # ROWS
-    # Inverters and the stack are wide; the keeper rows are narrow, on tracks 2 and 7 so that the gap stays free.
+    # The keeper and its inverter sit in narrow rows against the outer edges of the wide ones, so that tracks 3 to 6 stay free above them.
     nmos_top = t(4) - half - r["Cnt_e"]
     pmos_bottom = t(5) + half + r["Cnt_e"]
     nmos, pmos = (nmos_top - wn, nmos_top), (pmos_bottom, pmos_bottom + wp)
-    keeper_n = (t(2) - half - r["Cnt_c"], t(2) - half - r["Cnt_c"] + keeper)
-    keeper_p = (t(7) + half + r["Cnt_c"] - keeper, t(7) + half + r["Cnt_c"])
+    narrow_n = (nmos[0], nmos[0] + keeper_n)
+    narrow_p = (pmos[1] - keeper_p, pmos[1])
+    low = t(2)
+    high = round((narrow_p[0] + narrow_p[1]) / 2, 3)
+    if low + half + r["Cnt_c"] > narrow_n[1] + 1e-9:
+        raise ValueError(f"{NAME}: the narrow NMOS row is too narrow for a contact on track 2")
     top_head = pmos[1] + r["Cnt_e"] + half
 
-    x = cell.columns("cgc|cgcgcgcgcgc", lengths=[length] * 4 + [feedback, length])
-    c0, g0, c1, c2, g1, c3, g2, c4, g3, c5, g4, c6, g5, c7 = x
-    end = cell.diffusion_end()
-    notch = g3 + length / 2 + r["Act_c"]
+    # COLUMNS
+    # A gate beside a wide-to-narrow step keeps Gat.d to the wide Activ, so it and everything after it move right.
+    x = cell.columns("cgcgc|cgcgcgcgcgc", lengths=[length] * 7)
+    step = max(0.0, r["Cnt_c"] + r["Gat_d"] - r["Cnt_f"])
+    for first in (3, 10):
+        x[first:] = [round(value + step, 3) for value in x[first:]]
+    c0, g0, c1, g1, c2, c3, g2, c4, g3, c5, g4, c6, g5, c7, g6, c8 = x
+
     for rows in (nmos, pmos):
         cell.activ(c0 - end, c1 + end, *rows)
-        cell.activ(c2 - end, notch, *rows)
-    cell.activ(c5 - end, c7 + end, *keeper_n)
-    cell.activ(c5 - end, c7 + end, *keeper_p)
-    for gx in (g0, g2, g3):
-        cell.gate(gx, nmos[0] - r["Gat_c"], pmos[1] + r["Gat_c"], length)
-    cell.gate(g1, nmos[0] - r["Gat_c"], top_head + half + r["Cnt_d"], length)
-    cell.gate(g4, keeper_n[0] - r["Gat_c"], keeper_p[1] + r["Gat_c"], feedback)
-    cell.gate(g5, keeper_n[0] - r["Gat_c"], keeper_p[1] + r["Gat_c"], length)
+        cell.activ(c3 - end, c5 + end, *rows)
+    for rows in (narrow_n, narrow_p):
+        cell.activ(c1 - end, c2 + end, *rows)
+        cell.activ(c5 - end, c8 + end, *rows)
+    bottom, top = nmos[0] - r["Gat_c"], pmos[1] + r["Gat_c"]
+    for gx in (g0, g1, g3, g4, g6):
+        cell.gate(gx, bottom, top, length)
+    for gx in (g2, g5):
+        cell.gate(gx, bottom, top_head + half + r["Cnt_d"], length)
 
     # SUPPLIES
-    for column in (c1, c3, c6):
-        cell.bar(column, [t(2)])
-        cell.m1(column - half, r["ptap_contact_top"] - half, column + half, t(2))
-        cell.bar(column, [t(7)])
-        cell.m1(column - half, t(7), column + half, r["ntap_contact_bottom"] + half)
-
-    # BN
-    cell.bar(c0, [t(2), t(3), t(6), t(7)])
-    bn_head = c5 - clear
-    cell.head(bn_head, t(5))
-    cell.m1(c0 - half, t(5) - half, bn_head + half, t(5) + half)
-
-    # B
-    b_head = c0 + clear
-    cell.head(b_head, t(4), net="B")
-    cell.access(cell.grid_x(1), t(4), net="B", left=b_head, right=c2 - via_half - r["V1_c1"] - r["M1_b"])
-
-    # AN
-    # an crosses between the rows on Metal2, under which bn runs on track 5.
-    rise = t(5) - t(4) - pad
-    an_head = cell.snap_down(min(g2, bn_head - pad - math.sqrt(max(r["Gat_b"] ** 2 - rise ** 2, 0))))
-    # The jumper sits on a Metal2 track, so that it blocks one track of the router's.
-    track = cell.grid_x(3)
-    cell.bar(c2, [t(2), t(3)])
-    cell.m1(c2 - half, t(3), c2 + half, t(4))
-    cell.head(an_head, t(4))
-    cell.via_pad(track, t(4), left=c2 - half, right=an_head + half)
-    cell.bar(c2, [t(6), t(7)])
-    cell.via_pad(track, t(6), left=c2 - half)
-    cell.m2_jumper(track, t(4), t(6))
-
-    # A ABOVE THE PMOS ROW
-    a_head = c3 - clear
-    access = cell.grid_x(2)
-    cell.head(a_head, top_head, net="A")
-    cell.m1(access - via_half - r["V1_c1"], t(8) - via_half - r["V1_c"], a_head + half, top_head, net="A")
-    cell.pin("A", access, t(8))
+    for column, n_contact, p_contact in ((c1, low, high), (c3, low, t(7)), (c7, low, high)):
+        cell.bar(column, [n_contact])
+        cell.m1(column - half, r["ptap_contact_top"] - half, column + half, n_contact)
+        cell.bar(column, [p_contact])
+        cell.m1(column - half, p_contact, column + half, r["ntap_contact_bottom"] + half)
 
     # Y
-    y_head = c7 - clear
-    cell.bar(c5, [t(2), t(7)], net="Y")
-    cell.head(y_head, t(4), net="Y")
-    cell.m1(c5, t(4) - half, y_head, t(4) + half, net="Y")
-    cell.access(cell.grid_x(6), t(4), net="Y", left=c5 - half)
+    cell.bar(c0, [t(2), t(3), t(6), t(7)], net="Y")
+    cell.m1(cell.grid_x(0) - pin_half, t(2) - endcap, max(c0 + half, cell.grid_x(0) + pin_half), t(7) + endcap, net="Y")
+    cell.pin("Y", cell.grid_x(0), t(4))
 
-    # YN
-    cell.bar(c7, [t(2), t(7)])
-    cell.head(g4, t(5))
-    cell.m1(g4, t(5) - half, c7, t(5) + half)
+    # STORE
+    # store crosses between the rows on Metal2, under which B and hold run on tracks 4 and 5.
+    jumper = cell.grid_x(5)
+    cell.bar(c5, [t(3)])
+    cell.bar(c5, [t(6)])
+    cell.via_pad(jumper, t(3), right=c5 + half)
+    cell.via_pad(jumper, t(6), right=c5 + half)
+    cell.m2_jumper(jumper, t(3), t(6))
+    output_head = cell.snap_up(max(g0, max(c0 + half, cell.grid_x(0) + pin_half) + r["M1_b"] + half))
+    keeper_head = cell.snap_up(max(g1, output_head + 2 * (half + r["Cnt_d"]) + r["Gat_b"]))
+    cell.head(output_head, t(5))
+    cell.head(keeper_head, t(5))
+    cell.m1(output_head, t(5) - half, keeper_head, t(5) + half)
+    cell.m1(keeper_head - half, t(5), keeper_head + half, t(6) + half)
+    cell.m1(keeper_head - half, t(6) - half, jumper, t(6) + half)
+
+    # HOLD
+    # hold crosses between the rows on Metal2 too, over the store wire on track 6.
+    hold_jumper = cell.grid_x(2)
+    cell.bar(c2, [low])
+    cell.m1(c2 - half, low, c2 + half, t(4))
+    cell.bar(c2, [high])
+    cell.via_pad(hold_jumper, t(4), right=c2 + half)
+    cell.via_pad(hold_jumper, high, right=c2 + half)
+    # The upper pad meets hold's Metal1 only through Metal2, so it is drawn tall enough for M1.d.
+    pad_left = hold_jumper - r["V1_a"] / 2 - r["V1_c1"]
+    pad_half = cell.snap_up(r["M1_d"] / (c2 + half - pad_left) / 2)
+    cell.m1(pad_left, high - pad_half, c2 + half, high + pad_half)
+    cell.m2_jumper(hold_jumper, t(4), high)
+    cell.head(g4, t(4))
+    cell.m1(hold_jumper, t(4) - half, g4, t(4) + half)
+
+    # N2 AND P2
+    for column in (c6, c8):
+        cell.bar(column, [low])
+        cell.m1(column - half, low, column + half, t(3) + half)
+        cell.bar(column, [high])
+        cell.m1(column - half, t(6) - half, column + half, high)
+    cell.m1(c6 - half, t(3) - half, c8 + half, t(3) + half)
+    cell.m1(c6 - half, t(6) - half, c8 + half, t(6) + half)
+
+    # A ABOVE THE PMOS ROW
+    left_head = cell.snap_up(max(g2, c3 + half + r["M1_b"] + half))
+    right_head = cell.snap_down(min(g5, c7 - half - r["M1_b"] - half))
+    cell.head(left_head, top_head, net="A")
+    cell.head(right_head, top_head, net="A")
+    cell.m1(left_head, top_head - half, right_head, top_head + half, net="A")
+    access = cell.grid_x(5)
+    cell.m1(access - r["V1_a"] / 2 - r["V1_c1"], t(8) - pin_half, access + r["V1_a"] / 2 + r["V1_c1"], top_head, net="A")
+    cell.pin("A", access, t(8))
+
+    # B ON TRACK 5
+    cell.head(g3, t(5), net="B")
+    cell.head(g6, t(5), net="B")
+    cell.m1(g3, t(5) - half, g6, t(5) + half, net="B")
+    cell.access(cell.grid_x(7), t(5), net="B")
     return cell
 
 

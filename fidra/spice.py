@@ -1,0 +1,62 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FAILURES = re.compile(r"^\s*error|couldn't be loaded|could not be loaded|unknown model type|timestep too small", re.I | re.M)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise SpiceError(f"the kit {path} is missing")
+    return path
+
+
+def spiceinit(folder):
+    """Writes the run folder's own .spiceinit, which loads the kit's OSDI models by full path."""
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = []
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise SpiceError(f"the kit's OSDI model {osdi / name} is missing")
+        lines.append(f"osdi '{osdi / name}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def environment():
+    # This machine may set PDK to another kit, whose .spiceinit would load no PSP model.
+    return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+
+
+def problems(log):
+    return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+
+
+def run(deck, folder, name):
+    """Runs one ngspice deck in batch mode in its own folder and returns the log; any error fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder, env=environment(),
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    text = log.read_text() if log.is_file() else ""
+    found = problems(text + result.stdout + result.stderr)
+    if result.returncode != 0 or found:
+        detail = "; ".join(found[:3]) or f"exit {result.returncode}"
+        raise SpiceError(f"ngspice failed on {folder / name}.sp: {detail}")
+    return text

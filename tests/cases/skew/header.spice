@@ -1,0 +1,4 @@
+* tt, 1.2 V
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
