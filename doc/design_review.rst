@@ -8,13 +8,21 @@ concrete cases through it and reported only faults it could show. Ten distinct
 faults came back, several of them found by two or three reviewers. They are
 set out in "FIDRA design review of the plan", and the plan was fixed for each.
 
-The table keeps one row for each fault, R1 to R10. Each row names the test or
+A second reading of the plan brought five more cases, R11 to R15, which were
+found by reading and not simulated. A simulation of the first cells after
+extraction brought R16, and a review of the fixes brought R17. The plan
+carries the fix of each.
+
+The table keeps one row for each fault, R1 to R17. Each row names the test or
 run that must cover its fix and says whether that test or run exists yet. At
 present the project has the template, the rule tables ``rules/sg13g2.yaml`` and
 ``rules/fidra.yaml`` checked by ``python -m fidra.rules``, and four drawn cells
 (fidra_maj3_1, fidra_celem_1, fidra_fill_1 and fidra_fill_2). Each of the four
 passes signoff's drc, abutment, lvs, pex, lef and original checks, alone and
-abutted in flipped rows. Where a row is open, its status names the part of the
+abutted in flipped rows. R11 to R15 concern fidra_dtmr_1, the strike and
+D-pulse benches and the QA script, none of which is built, so none of them
+could be simulated yet. Each is held open by the pending rows named in its
+status. Where a row is open, its status names the part of the
 plan that brings the test. Eq. (1) is the strike current of "An Area/Delay
 Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
 
@@ -126,7 +134,11 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        whose log says that an OSDI library could not be loaded fails.
      - A test that runs one characterisation point with PDK=sky130A in the
        environment and gets the same delay.
-     - Open. It comes with the characteriser (issue 2 of 5).
+     - Half exists. ``fidra.spice`` writes each run folder's ``.spiceinit``
+       and sets PDK=ihp-sg13g2, its log check fails a run that lost its
+       models, and a test runs the ``keeper_skew`` bench with PDK=sky130A and
+       gets the same delays. The characterisation point comes with the
+       characteriser (issue 2 of 5).
    * - R9
      - The kit's sg13g2_dfrbp_1 labels only its ports, so a QA script that
        names nets from labels cannot find its storage nodes. Our own cells
@@ -155,6 +167,102 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
      - Open. It comes with the characteriser (issue 2 of 5) and the CI
        budget measurements (issue 3 of 5), and the figures go in the
        README's budget table.
+
+   * - R11
+     - c's second delay element of fidra_dtmr_1 fed from b's delayed net.
+       Stored 0, D = 1 and tau = 150 ps, a 100 fC strike with T = 30 ps on
+       that net holds it low for about 250 ps. Input b is then low from 0 to
+       250 ps and input c from 150 to 400 ps, and an edge at 200 ps stores 0
+       in both copies.
+     - high
+     - Copy b has its own delay element and copy c its own chain of two, and
+       the chains share no net but D.
+     - A strike on b's delayed net in the strike bench of fidra_dtmr_1, with
+       no cell flip.
+     - Open. fidra_dtmr_1 and the strike bench are not built
+       (``brief:cell:fidra_dtmr_1``, ``brief:part:strike_bench``).
+   * - R12
+     - The signoff strike rows strike only in four static states. A
+       flip-flop of 60 nodes, of which 4 flip Q in any state and 5 only when
+       struck just before the edge, reports 56/60 = 93 % against a true 51/60
+       = 85 %. The strikes at 0.95 Qcrit have the same gap.
+     - high
+     - The signoff bench also strikes 60 ps before, at and 20 ps after the
+       active edge (T = 30 ps, D opposite), and each 0.95 Qcrit strike is
+       made in the state and at the time that gave that Qcrit.
+     - The strike bench of every flip-flop at both corners, and a case in
+       ``tests/cases/`` where a node flips Q only when struck before the
+       edge.
+     - Open. The strike bench is not built (``brief:part:strike_bench``,
+       ``fidra:spec:dtmr_*``).
+   * - R13
+     - No bench puts a pulse on D. With delay elements that rise in 150 ps
+       and fall in 190 ps, which passes ``dly_tau``, a 140 ps pulse on D
+       reaches b from 150 to 330 ps and c from 300 to 520 ps, and an edge at
+       315 ps stores it in both. A DTMR cell with almost no delay would pass
+       every other row.
+     - high
+     - A D-pulse bench for every flip-flop puts pulses of both polarities,
+       30 to 150 ps wide, across every copy's sampling time at every corner.
+       The specification's rows ``dtmr_dpulse``, ``ed2mr_dpulse`` and
+       ``ddmr_dpulse`` ask for 150 ps.
+     - ``spec:*_dpulse`` at both corners.
+     - Open. The flip-flops and their D-pulse benches are not built
+       (``fidra:spec:dtmr_*``, ``fidra:spec:ed2mr_*``,
+       ``fidra:spec:ddmr_*``).
+   * - R14
+     - tau_min taken at the Liberty's middle load. With a 10 kohm output
+       stage, 20 fF more adds about 140 ps, so tau_min would be 300 ps and a
+       250 ps pulse on Q would pass, while the next DTMR stage has only about
+       160 ps between its copies.
+     - high
+     - tau_min is 150 ps, fixed in ``rules/fidra.yaml`` and guaranteed by the
+       D-pulse rows. ``dly_tau`` is taken at 50 ps and 5 fF.
+     - The strike bench reading tau_min from ``rules/fidra.yaml``, and a unit
+       test in which a Q pulse just wider than tau_min is a cell flip.
+     - Half exists. ``rules/fidra.yaml`` holds tau_min = 150 ps. The strike
+       bench and its test are not built (``brief:part:strike_bench``).
+   * - R15
+     - node_spacing held only between storage nodes. The first inverted
+       clock nets of copies a and b lie 0.3 um apart; with CLK low and D
+       opposite, one particle pulls both low, two copies load D early and
+       outvote the third. Complementary storage nets of different copies are
+       not checked either.
+     - high
+     - Each redundant cell lists its nets by copy in its YAML (``copies``),
+       clock, delay and both storage polarities included, and node_spacing
+       holds between every two nets of different copies.
+     - ``make qa`` on every redundant cell, and the masters-too-close fault
+       caught by it.
+     - Open. The QA script and the redundant cells are not built
+       (``brief:part:qa_script``, ``brief:invariant:node_spacing``,
+       ``brief:fault:masters_too_close``). The YAML of every cell has the
+       ``copies`` key, empty in the cells drawn so far.
+   * - R16
+     - fidra_celem_1 as first drawn held Y with an NMOS feedback device of
+       0.35/0.5 um against two 1.16 um PMOS in series. At fs devices, -40 C,
+       1.08 V and 10 fF a rising Y took over a nanosecond, and at 1.04 V it
+       stuck below the keeper's trip point, drawing about 60 uA. Y was also
+       the storage node, so its slew at tt and 20 fF was about 400 ps.
+     - high
+     - Stacks drive an inner node ``store``, held by a gated keeper that the
+       completing input turns off, and an output inverter wider than
+       sg13g2_inv_1 drives Y. Every cell with a keeper has the skew bench,
+       row ``celem_skew``, at most 600 ps at fs and sf devices, -40 and
+       125 C and both supplies.
+     - ``spec:celem_skew`` at both corners and both temperatures.
+     - Exists. The ``keeper_skew`` bench gives 482.15 ps at worst. The cell's
+       notes measure the first drawing's faults again on both drawings.
+   * - R17
+     - With Y driven by an output stage, a keeper bench that kicks Y sees the
+       stage restore Y within picoseconds, so an open keeper passes.
+     - high
+     - The keeper bench kicks and measures the inner storage node, which the
+       cell's YAML names (``storage: store``).
+     - The keeper fault failing ``spec:celem_keeper``.
+     - Half exists. The storage node is named. The keeper bench and its
+       fault come with issue 2 of 5 (``fidra:spec:celem_keeper*``,
+       ``brief:fault:keeper_open``).
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

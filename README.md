@@ -22,13 +22,21 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | cell | function | sites | area (um2) | views |
 |---|---|---|---|---|
 | fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
-| fidra_celem_1 | two-input C-element with weak keeper | 10 | 24.192 | CDL, YAML, layout, LEF, Verilog |
+| fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Verilog, notes |
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and its logic check simulates fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners. Liberty, the benches and the other cells of the plan are open and listed in `signoff/pending`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and its logic check simulates fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners. The row `celem_skew` passes at both corners and at -40 and 125 C. Liberty, the other benches and the other cells of the plan are open and listed in `signoff/pending`.
 
-fidra_celem_1 drives Y with series stacks of the inverted inputs, so Y follows A and B when they agree. Two inverters hold Y when they differ. The feedback one has 0.5 um channels and 0.35 um wide devices, so that the stacks overpower it. Its `an` crosses between the rows on a short vertical Metal2 jumper, the only Metal2 in these cells, which the LEF lists as an obstruction.
+fidra_celem_1 drives an inner storage node `store` with series stacks of A and B, and an output inverter wider than sg13g2_inv_1 drives Y from it. A gated keeper holds `store` while A and B differ. Its devices are in series with the opposite devices of A and B, so the input that completes the agreement also turns the keeper off, and no ratio has to hold at skewed corners. `store` and the keeper's `hold` cross between the rows on two short vertical Metal2 jumpers, the only Metal2 in these cells, which the LEF lists as obstructions. The cell's notes (`cells/fidra_celem_1/fidra_celem_1.rst`) give the sizing, the reasons and the first drawing's faults measured again on the new one.
+
+## Benches
+
+| bench | row | command | what it does |
+|---|---|---|---|
+| keeper_skew | celem_skew | `python -m fidra.bench.skew fidra_celem_1` | swaps the corner's MOS section for the kit's fs and sf, drives the extracted cell with 1 ns edges into 10 fF, and prints the worst delay from the input that completes the agreement to Y; Y that does not settle within 10 % of a rail fails the run |
+
+Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
 ## Template
 
