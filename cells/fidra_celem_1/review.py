@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -154,7 +155,7 @@ def main(argv=None):
     out = Path(args.out)
 
     jobs = {}
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
         for circuit in (old, new, kit):
             key = circuit.name
             jobs[key, "fs108"] = pool.submit(edges, circuit, "fs", -40, 1.08, 10e-15, out / key / "fs108")
