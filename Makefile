@@ -38,13 +38,11 @@ build/rules/sg13g2.yaml: fidra/rules.py $(VENV)/done
 # LAYOUT AND ABSTRACTS
 gds: $(GDS)
 
-$(GDS) &: $(wildcard cells/*/layout.py cells/*/*.cdl) $(SOURCES) $(VENV)/done
-	$(PYTHON) -m fidra.layout.build $(CELLS)
-
 lef: $(LEF) build/tech/fidra_site.lef
 
-$(LEF) build/tech/fidra_site.lef &: $(GDS) $(wildcard cells/*/*.yaml)
-	$(PYTHON) -m fidra.lef $(CELLS) --site build/tech/fidra_site.lef
+# The GDS and the LEF come from one process, so that ihp-gdsfactory is imported once.
+$(GDS) $(LEF) build/tech/fidra_site.lef &: $(wildcard cells/*/layout.py cells/*/*.cdl cells/*/*.yaml) $(SOURCES) $(VENV)/done
+	$(PYTHON) -m fidra.layout.build $(CELLS) --lef build/lef/{cell}.lef --site build/tech/fidra_site.lef
 
 # TESTS AND SIGN-OFF
 test: all

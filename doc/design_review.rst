@@ -10,16 +10,17 @@ set out in "FIDRA design review of the plan", and the plan was fixed for each.
 
 A second reading of the plan brought five more cases, R11 to R15, which were
 found by reading and not simulated. A simulation of the first cells after
-extraction brought R16, and a review of the fixes brought R17. The plan
-carries the fix of each.
+extraction brought R16, and a reading of the fixes brought R17 to R21. The
+plan carries the fix of each.
 
-The table keeps one row for each fault, R1 to R17. Each row names the test or
+The table keeps one row for each fault, R1 to R21. Each row names the test or
 run that must cover its fix and says whether that test or run exists yet. At
-present the project has the template, the rule tables ``rules/sg13g2.yaml`` and
-``rules/fidra.yaml`` checked by ``python -m fidra.rules``, and four drawn cells
+present the project has the template, the rule tables ``rules/sg13g2.yaml``
+(generated from the kit) and ``rules/fidra.yaml``, whose hardening rules
+``python -m fidra.rules`` checks on the template, and four drawn cells
 (fidra_maj3_1, fidra_celem_1, fidra_fill_1 and fidra_fill_2). Each of the four
-passes signoff's drc, abutment, lvs, pex, lef and original checks, alone and
-abutted in flipped rows. R11 to R15 concern fidra_dtmr_1, the strike and
+passes signoff's drc, abutment, lvs, pex and lef checks, alone and abutted in
+flipped rows, and the two with devices pass its original check. R11 to R15 concern fidra_dtmr_1, the strike and
 D-pulse benches and the QA script, none of which is built, so none of them
 could be simulated yet. Each is held open by the pending rows named in its
 status. Where a row is open, its status names the part of the
@@ -263,6 +264,58 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
      - Half exists. The storage node is named. The keeper bench and its
        fault come with issue 2 of 5 (``fidra:spec:celem_keeper*``,
        ``brief:fault:keeper_open``).
+   * - R18
+     - A node in front of a delay element is most sensitive near the edge
+       less that delay and the setup, about -210 ps at tt for copy c's first
+       element. Strikes at -60, 0 and +20 ps come after copy c has closed,
+       and the mid-phase strike needs about 18 fC where about 8 fC suffices
+       near -210 ps. The datasheet Qcrit is then too high, and a 10 fC strike
+       breaks invariant (a).
+     - high
+     - ``make strike`` steps the strike time through the whole cycle in
+       20 ps, and signoff strikes at 0.95 Qcrit at the recorded time.
+     - ``spec:*_below_qcrit`` on a ``strike.csv`` made by the full sweep,
+       and a case in ``tests/cases/`` with a node before a delay.
+     - Open. The strike bench is not built (``brief:part:strike_bench``,
+       ``brief:invariant:qcrit``).
+   * - R19
+     - Strike times across the edge at 50 strikes a node and corner, and a
+       D-pulse bench on a 10 ps grid, cost about 337 CPU-min and take CI to
+       about 72 min on 8 cores. The voter fault repeats the DTMR strike run
+       on two cores, and one DTMR strike corner on one core passes signoff's
+       30 min bench time-out.
+     - high
+     - 24 strikes a node and corner, with the edge times only at T = 30 ps
+       and D opposite, D pulses in five widths on a 20 ps grid around each
+       copy's sampling time, the voter fault judged on the copy-masking row,
+       ``minutes`` set on the long benches, and the budget restated.
+     - The first DTMR strike run timed, and the CI wall time in the README.
+     - Open. The strike and D-pulse benches are not built. The README gives
+       the CI time of the benches that exist.
+   * - R20
+     - The master-to-slave C-elements of fidra_ed2mr_1 take both masters and
+       so counted as shared nets, free of node_spacing. Drawn side by side
+       with storage nodes 0.5 um apart, one particle leaves both slaves
+       wrong and the QA script reports nothing.
+     - medium
+     - Each such C-element belongs to the copy of the slave it feeds, and
+       only the output C-element is shared.
+     - ``make qa`` on fidra_ed2mr_1, and a QA case with the two C-elements
+       1.9 um apart that must be flagged.
+     - Open. fidra_ed2mr_1 and the QA script are not built
+       (``brief:cell:fidra_ed2mr_1``, ``brief:part:qa_script``).
+   * - R21
+     - tau_min taken as the least D-pulse width filtered over every
+       flip-flop and corner can't be had inside one bench run, which sees
+       its own corner and cell, and is undefined in a fault run that runs no
+       D-pulse bench.
+     - medium
+     - tau_min is 150 ps, fixed in ``rules/fidra.yaml``, and the D-pulse rows
+       guarantee it.
+     - ``spec:*_dpulse``, and a unit test in which a Q pulse just wider than
+       tau_min is a cell flip.
+     - Half exists. ``rules/fidra.yaml`` holds tau_min. The D-pulse rows and
+       the unit test come with the flip-flops and the strike bench.
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

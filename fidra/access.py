@@ -1,50 +1,77 @@
-import re
 import sys
 from pathlib import Path
 
 from fidra.rules import load
 
 NM = 1000
+OWN_LAYERS = ("Metal1", "Metal2", "Via1")
 
 
 class AccessError(Exception):
     pass
 
 
-def read_pins(path):
-    """{pin: {"use": USE, "rects": [(x0, y0, x1, y1) in nm on Metal1]}} of the one MACRO in a LEF file."""
+# READING THE LEF
+
+def read_rect(words, path, number, line):
+    try:
+        x0, y0, x1, y1 = (round(float(word) * NM) for word in words[1:5])
+    except ValueError:
+        raise AccessError(f"{path}:{number}: can't read '{line.strip()}'") from None
+    if x1 <= x0 or y1 <= y0:
+        raise AccessError(f"{path}:{number}: the rectangle '{line.strip()}' is empty")
+    return x0, y0, x1, y1
+
+
+def read_lef(path):
+    """Width in nm, pins {pin: {"use": USE, "shapes": {layer: rects}}} and OBS {layer: rects} of the one MACRO in a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path} is missing")
-    pins, current, layer = {}, None, None
+    width, pins, obstructions = None, {}, {}
+    section, closing, pin, shapes, layer = None, None, None, None, None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.replace(";", " ; ").split()
         if not words:
             continue
-        if words[0] == "PIN" and len(words) == 2:
-            current, layer = words[1], None
-            pins[current] = {"use": "SIGNAL", "rects": []}
-        elif current and words[0] == "USE":
-            pins[current]["use"] = words[1]
-        elif current and words[0] == "LAYER":
-            layer = words[1]
-        elif current and words[0] == "RECT":
+        if words[0] == "SIZE" and not section:
             try:
-                x0, y0, x1, y1 = (round(float(word) * NM) for word in words[1:5])
-            except ValueError:
+                width = round(float(words[1]) * NM)
+            except (IndexError, ValueError):
                 raise AccessError(f"{path}:{number}: can't read '{line.strip()}'") from None
-            if x1 <= x0 or y1 <= y0:
-                raise AccessError(f"{path}:{number}: the rectangle '{line.strip()}' is empty")
-            if layer == "Metal1":
-                pins[current]["rects"].append((x0, y0, x1, y1))
-        elif current and words[0] == "END" and words[1:2] == [current]:
-            current = None
-    if current:
-        raise AccessError(f"{path}: PIN {current} has no END")
+        elif words[0] == "PIN" and len(words) == 2:
+            pin = pins[words[1]] = {"use": "SIGNAL", "shapes": {}}
+            section, closing, shapes, layer = f"PIN {words[1]}", ["END", words[1]], pin["shapes"], None
+        elif words[0] == "OBS":
+            section, closing, pin, shapes, layer = "OBS", ["END"], None, obstructions, None
+        elif section and words == closing:
+            section, closing, pin, shapes, layer = None, None, None, None, None
+        elif pin and words[0] == "USE":
+            pin["use"] = words[1]
+        elif section and words[0] == "LAYER":
+            layer = words[1]
+        elif section and words[0] == "RECT":
+            shapes.setdefault(layer, []).append(read_rect(words, path, number, line))
+    if section:
+        raise AccessError(f"{path}: {section} has no END")
+    if width is None:
+        raise AccessError(f"{path} has no SIZE")
     if not pins:
         raise AccessError(f"{path} has no PIN")
-    return pins
+    return width, pins, obstructions
 
+
+def blockers(pins, obstructions, name):
+    """Own shapes a via on pin name must keep clear of: the OBS on Metal1, Metal2 and Via1, and the Metal2 and Via1 of every other pin."""
+    found = {layer: list(obstructions.get(layer, [])) for layer in OWN_LAYERS}
+    for other, pin in pins.items():
+        if other != name:
+            found["Metal2"] += pin["shapes"].get("Metal2", [])
+            found["Via1"] += pin["shapes"].get("Via1", [])
+    return found
+
+
+# GEOMETRY
 
 def covered(rects, x0, y0, x1, y1):
     """Whether the union of rects covers the box; rects and box in nm."""
@@ -58,19 +85,46 @@ def covered(rects, x0, y0, x1, y1):
     return True
 
 
-def points(rects, width, rules):
-    """On-grid Via1 places whose Metal1 enclosure lies within the pin: x on the site centres, y on the tracks."""
+def clashes(box, shapes, space):
+    """Whether the box overlaps any shape or, for a space above zero, comes closer to one than space."""
+    for shape in shapes:
+        dx = max(box[0] - shape[2], shape[0] - box[2])
+        dy = max(box[1] - shape[3], shape[1] - box[3])
+        if dx < 0 and dy < 0:
+            return True
+        # Measure diagonal neighbours corner to corner, as the kit's deck does (euclidian).
+        if max(dx, 0) ** 2 + max(dy, 0) ** 2 < space ** 2:
+            return True
+    return False
+
+
+# VIA PLACES
+
+def points(rects, width, rules, blocking=None):
+    """On-grid Via1 places whose Metal1 enclosure lies within the pin and whose via keeps clear of the cell's own shapes."""
+    blocking = blocking or {}
     pitch, offset = round(rules["site_width"] * NM), round(rules["site_width"] * NM / 2)
     track, track_offset = round(rules["track_pitch"] * NM), round(rules["track_offset"] * NM)
     half = round(rules["V1_a"] * NM / 2)
     side, end = round(rules["V1_c"] * NM), round(rules["V1_c1"] * NM)
     height = round(rules["site_height"] * NM)
+    metal2_space, via_space = round(rules["Mn_b"] * NM), round(rules["V1_b"] * NM)
+
+    # We take the router's Metal2 pad as a square, the cut with Mn_c on every side but at least Mn_a wide.
+    # The kit's Via1 cells add 0.05 um Metal2 endcaps on two sides in either orientation, so the square is optimistic
+    # only toward a diagonal neighbour.
+    pad = round(max(rules["V1_a"] + 2 * rules["Mn_c"], rules["Mn_a"]) * NM / 2)
+
     found = []
     for x in range(offset, width, pitch):
         for y in range(track_offset, height, track):
+            cut = (x - half, y - half, x + half, y + half)
+            metal2 = (x - pad, y - pad, x + pad, y + pad)
+            if clashes(metal2, blocking.get("Metal2", []), metal2_space) or clashes(cut, blocking.get("Via1", []), via_space):
+                continue
             wide = (x - half - end, y - half - side, x + half + end, y + half + side)
             tall = (x - half - side, y - half - end, x + half + side, y + half + end)
-            if covered(rects, *wide) or covered(rects, *tall):
+            if any(covered(rects, *box) and not clashes(box, blocking.get("Metal1", []), 0) for box in (wide, tall)):
                 found.append((x / NM, y / NM))
     return found
 
@@ -78,13 +132,10 @@ def points(rects, width, rules):
 def missing(path, rules=None):
     """Signal pins of a cell's LEF with no on-grid Via1 place."""
     rules = rules or load()
-    text = Path(path).read_text() if Path(path).is_file() else ""
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.M)
-    if not size:
-        raise AccessError(f"{path} has no SIZE")
-    width = round(float(size.group(1)) * NM)
-    return [name for name, pin in read_pins(path).items()
-            if pin["use"] in ("SIGNAL", "CLOCK") and not points(pin["rects"], width, rules)]
+    width, pins, obstructions = read_lef(path)
+    return [name for name, pin in pins.items()
+            if pin["use"] in ("SIGNAL", "CLOCK")
+            and not points(pin["shapes"].get("Metal1", []), width, rules, blockers(pins, obstructions, name))]
 
 
 def main(argv=None):

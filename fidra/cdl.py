@@ -1,7 +1,9 @@
 import re
+from decimal import Decimal
 from pathlib import Path
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+# Powers of ten from each SPICE scale to microns. A bare number is in metres.
+SCALE = {"": 6, "m": 3, "u": 0, "n": -3, "p": -6, "f": -9}
 
 
 class CdlError(Exception):
@@ -9,11 +11,18 @@ class CdlError(Exception):
 
 
 def microns(text):
-    found = re.fullmatch(r"([0-9.eE+-]+?)([unpm]?)", text.strip().lower())
-    try:
-        return round(float(found.group(1)) * SCALE[found.group(2)], 6)
-    except (AttributeError, ValueError):
-        raise CdlError(f"can't read the size {text}") from None
+    found = re.fullmatch(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?([a-z]*)", text.strip().lower())
+    if not found:
+        raise CdlError(f"can't read the size {text}")
+    number, exponent, suffix = found.groups()
+    if suffix not in SCALE:
+        raise CdlError(f"the size {text} has the unknown suffix '{suffix}', where we read m, u, n, p, f or none for metres")
+
+    # Scale in decimal so that 740.00n gives 0.74 and not 0.7400000000000001.
+    value = Decimal(number + (exponent or "")).scaleb(SCALE[suffix])
+    if not value:
+        raise CdlError(f"the size {text} is zero")
+    return float(value)
 
 
 def lines(path):
@@ -29,8 +38,27 @@ def lines(path):
     return joined
 
 
+def mos(path, line):
+    words = line.split()
+    names = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if names != 6:
+        raise CdlError(f"{path}: can't read the device line '{line}', which has {names - 1} words before its parameters "
+                       "where a MOS device has 5, its drain, gate, source and bulk nets and its model")
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise CdlError(f"{path}: can't read the device line '{line}', in which {word} stands among the parameters")
+        key, value = word.lower().split("=", 1)
+        params[key] = value
+    try:
+        sizes = {key: microns(value) for key, value in params.items() if key in ("w", "l")}
+    except CdlError as error:
+        raise CdlError(f"{path}: device {words[0]}: {error}") from None
+    return words[1:5], words[5], sizes
+
+
 def subcircuit(path, name):
-    """(ports, {device: (nets, model, {param: value})}) of one subcircuit."""
+    """(ports, {device: (nets, model, {w and l in um})}) of one subcircuit."""
     ports, devices, inside = None, {}, False
     for line in lines(path):
         words = line.split()
@@ -42,11 +70,7 @@ def subcircuit(path, name):
         elif head == ".ENDS" and inside:
             return ports, devices
         elif inside and head.startswith("M"):
-            plain = [word for word in words[1:] if "=" not in word]
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(plain) != 5:
-                raise CdlError(f"{path}: can't read the device line '{line}'")
-            devices[words[0]] = (plain[:4], plain[4], {key: microns(value) for key, value in params.items() if key in ("w", "l")})
+            devices[words[0]] = mos(path, line)
     raise CdlError(f"{path} has no complete subcircuit {name}")
 
 

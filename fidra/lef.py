@@ -31,28 +31,39 @@ def read_description(path):
     return data
 
 
-def rectangles(region):
+def rect(box):
+    return f"RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
+
+
+def keyword(table, value, owner, what):
+    if value is None:
+        raise LefError(f"{owner} has no {what}")
+    if not isinstance(value, str) or value not in table:
+        raise LefError(f"{owner} has the unknown {what} {value!r}, not one of {', '.join(table)}")
+    return table[value]
+
+
+def rectangles(region, owner):
     found = []
     for polygon in region.merged().each():
-        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            box = piece.bbox()
-            if db.Polygon(box) != db.Polygon(piece):
-                raise LefError(f"a shape at {box} is not Manhattan")
-            found.append(box)
+        if not polygon.is_rectilinear():
+            corner = polygon.bbox()
+            raise LefError(f"{owner} at {um(corner.left)}, {um(corner.bottom)} is not Manhattan")
+        found += [piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
     return sorted(found, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def pin_shapes(layout, cell):
+def pin_shapes(name, layout, cell):
     """{net: {metal: Region}} of the pin layers, each merged piece named by the label it holds."""
     found = {}
     for metal, (_, pin, text) in METALS.items():
         pieces = db.Region(cell.shapes(layout.layer(*LAYERS[pin]))).merged()
         labels = [(shape.text.string, shape.text.trans.disp) for shape in cell.shapes(layout.layer(*LAYERS[text])).each() if shape.is_text()]
         for piece in pieces.each():
-            names = {name for name, point in labels if piece.inside(point)}
+            names = {label for label, point in labels if piece.inside(point)}
             if len(names) != 1:
                 nets = f"labels {', '.join(sorted(names))}" if names else "no label"
-                raise LefError(f"the {pin} piece at {um(piece.bbox().left)}, {um(piece.bbox().bottom)} has {nets}")
+                raise LefError(f"{name}: the {pin} piece at {um(piece.bbox().left)}, {um(piece.bbox().bottom)} has {nets}")
             found.setdefault(names.pop(), {}).setdefault(metal, db.Region()).insert(piece)
     return found
 
@@ -65,6 +76,8 @@ def macro(name, gds, description):
         layout.read(str(gds))
     except RuntimeError as error:
         raise LefError(f"can't read {gds}: {error}") from None
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise LefError(f"{gds} has a database unit of {layout.dbu:g} um, not 0.001 um")
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")
@@ -73,26 +86,30 @@ def macro(name, gds, description):
         raise LefError(f"{name} has no boundary")
     box = boundary.bbox()
     if box.left != 0 or box.bottom != 0:
-        raise LefError(f"{name}'s boundary does not start at the origin")
+        raise LefError(f"{name}'s boundary starts at {um(box.left)}, {um(box.bottom)}, not at the origin")
     rules = load()
     site, (site_width, site_height) = "FidraSite", (round(rules["site_width"] * 1000), round(rules["site_height"] * 1000))
-    if box.width() % site_width or box.height() != site_height:
-        raise LefError(f"{name} is {um(box.width())} by {um(box.height())} um, not a row of {site} sites")
+    if box.height() != site_height:
+        raise LefError(f"{name} is {um(box.height())} um tall, not the {um(site_height)} um of a {site} row")
+    if box.width() % site_width:
+        raise LefError(f"{name} is {um(box.width())} um wide, not a whole number of {um(site_width)} um {site} sites")
 
-    ports, pins = description["ports"], pin_shapes(layout, cell)
+    ports = description.get("ports")
+    if not isinstance(ports, dict):
+        raise LefError(f"{name}'s description lists no ports")
+    pins = pin_shapes(name, layout, cell)
     unknown = sorted(set(pins) - set(ports))
     if unknown:
         raise LefError(f"{name} has pin shapes of {', '.join(unknown)}, which its description does not list")
-    kind = CLASSES.get(description.get("class", "core"))
-    if kind is None:
-        raise LefError(f"{name} has the unknown class {description.get('class')}")
+    kind = keyword(CLASSES, description.get("class", "core"), name, "class")
     lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port, entry in ports.items():
         entry = entry or {}
-        direction, use = DIRECTIONS.get(entry.get("direction", "")), USES.get(entry.get("use", "signal"))
-        if direction is None or use is None:
-            raise LefError(f"{name}: port {port} has no known direction and use")
+        if not isinstance(entry, dict):
+            raise LefError(f"{name}: port {port} is {entry!r}, not a mapping of direction and use")
+        direction = keyword(DIRECTIONS, entry.get("direction"), f"{name}: port {port}", "direction")
+        use = keyword(USES, entry.get("use", "signal"), f"{name}: port {port}", "use")
         if port not in pins:
             raise LefError(f"{name}: port {port} has no pin shape")
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -101,7 +118,7 @@ def macro(name, gds, description):
         lines.append("    PORT")
         for metal, region in pins[port].items():
             lines.append(f"      LAYER {metal} ;")
-            lines += [f"        RECT {um(r.left)} {um(r.bottom)} {um(r.right)} {um(r.top)} ;" for r in rectangles(region)]
+            lines += [f"        {rect(piece)}" for piece in rectangles(region, f"{name}: a {metal} shape of pin {port}")]
         lines += ["    END", f"  END {port}"]
 
     obstructions = []
@@ -109,7 +126,7 @@ def macro(name, gds, description):
         bare = db.Region(cell.shapes(layout.layer(*LAYERS[drawing]))) - db.Region(cell.shapes(layout.layer(*LAYERS[pin])))
         if not bare.is_empty():
             obstructions.append(f"    LAYER {metal} ;")
-            obstructions += [f"      RECT {um(r.left)} {um(r.bottom)} {um(r.right)} {um(r.top)} ;" for r in rectangles(bare)]
+            obstructions += [f"      {rect(piece)}" for piece in rectangles(bare, f"{name}: a {metal} obstruction")]
     if obstructions:
         lines += ["  OBS", *obstructions, "  END"]
     lines.append(f"END {name}")
@@ -141,7 +158,7 @@ def main(argv=None):
             target = Path(args.out.format(cell=name))
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(text)
-    except LefError as error:
+    except (LefError, RulesError) as error:
         print(f"fidra.lef: {error}", file=sys.stderr)
         return 1
     return 0

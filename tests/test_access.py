@@ -7,14 +7,32 @@ from fidra.rules import ROOT, load
 
 RULES = load()
 LEFS = sorted(ROOT.glob("cells/*/*.lef"))
+CASES = Path(__file__).resolve().parent / "cases" / "access"
+RULE_NAMES = ["site_width", "site_height", "track_pitch", "track_offset", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c"]
+
+# Pin A holds one place at x 0.24, y 1.89, where the router's Metal2 pad spans 0.14 to 0.34 by 1.79 to 1.99.
+PLACE = "        RECT 0.095 1.785 0.385 1.995 ;"
 
 
-def lef(tmp_path, pin_lines, size="0.96 BY 5.04"):
+def lef(tmp_path, pin_lines, size="0.96 BY 5.04", extra=()):
     text = "\n".join(["MACRO probe", f"  SIZE {size} ;", "  PIN A", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;",
-                      *pin_lines, "    END", "  END A", "END probe"])
+                      *pin_lines, "    END", "  END A", *extra, "END probe"])
     path = tmp_path / "probe.lef"
     path.write_text(text + "\n")
     return path
+
+
+def obs(layer, rect):
+    return ["  OBS", f"    LAYER {layer} ;", f"      RECT {rect} ;", "  END"]
+
+
+def places(path, rules=RULES):
+    width, pins, obstructions = access.read_lef(path)
+    return access.points(pins["A"]["shapes"]["Metal1"], width, rules, access.blockers(pins, obstructions, "A"))
+
+
+def rules_with(**changes):
+    return {**{name: RULES[name] for name in RULE_NAMES}, **changes}
 
 
 # COMMITTED CELLS
@@ -59,10 +77,126 @@ def test_two_rectangles_with_a_gap_hold_none_in_either_order(tmp_path):
     assert access.missing(lef(tmp_path, [right, left]), RULES) == ["A"]
 
 
+# GRID ENDS
+
+def test_a_pin_in_the_last_column_has_its_place(tmp_path):
+    path = lef(tmp_path, ["        RECT 1.535 1.785 1.825 1.995 ;"], size="1.92 BY 5.04")
+    assert places(path) == [(1.68, 1.89)]
+
+
+def test_a_pin_past_the_cell_edge_has_none(tmp_path):
+    path = lef(tmp_path, ["        RECT 1.535 1.785 1.825 1.995 ;"], size="1.44 BY 5.04")
+    assert places(path) == []
+
+
+def test_a_pin_on_the_highest_track_has_its_place(tmp_path):
+    path = lef(tmp_path, ["        RECT 0.095 4.725 0.385 4.935 ;"])
+    assert places(path) == [(0.24, 4.83)]
+
+
+def test_a_pin_above_the_highest_track_has_none(tmp_path):
+    path = lef(tmp_path, ["        RECT 0.095 5.145 0.385 5.355 ;"])
+    assert places(path) == []
+
+
+def test_a_tall_pad_has_a_place_on_every_track_it_holds(tmp_path):
+    path = lef(tmp_path, ["        RECT 0.135 1.0 0.345 3.0 ;"])
+    assert places(path) == [(0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73)]
+
+
+def test_a_jumper_over_part_of_a_tall_pad_leaves_the_tracks_above_it(tmp_path):
+    path = lef(tmp_path, ["        RECT 0.135 1.0 0.345 3.0 ;"], extra=obs("Metal2", "0.14 1.0 0.34 2.0"))
+    assert places(path) == [(0.24, 2.31), (0.24, 2.73)]
+
+
+# OWN METAL2
+
+def test_a_place_under_a_metal2_jumper_is_refused():
+    assert access.missing(CASES / "under_jumper.lef", RULES) == ["A"]
+
+
+@pytest.mark.parametrize("pin, jumper, free", [
+    (PLACE, "0.55 1.0 0.75 3.0", True),
+    (PLACE, "0.549 1.0 0.749 3.0", False),
+    ("        RECT 0.575 1.785 0.865 1.995 ;", "0.21 1.0 0.41 3.0", True),
+    ("        RECT 0.575 1.785 0.865 1.995 ;", "0.211 1.0 0.411 3.0", False),
+    (PLACE, "0.14 2.2 0.34 3.0", True),
+    (PLACE, "0.14 2.199 0.34 3.0", False),
+    (PLACE, "0.14 0.5 0.34 1.58", True),
+    (PLACE, "0.14 0.5 0.34 1.581", False),
+    (PLACE, "0.49 2.14 0.69 3.0", True),
+    (PLACE, "0.49 2.13 0.69 3.0", False),
+], ids=["right_far", "right_near", "left_far", "left_near", "above_far", "above_near", "below_far", "below_near",
+        "diagonal_far", "diagonal_near"])
+def test_a_metal2_jumper_needs_the_metal2_space_from_the_pad(tmp_path, pin, jumper, free):
+    # The diagonal pair sits 0.15 by 0.15 um (0.212 um) and 0.15 by 0.14 um (0.205 um) from the pad's corner.
+    path = lef(tmp_path, [pin], extra=obs("Metal2", jumper))
+    assert access.missing(path, RULES) == ([] if free else ["A"])
+
+
+def test_another_pins_metal2_blocks_the_place(tmp_path):
+    other = ["  PIN B", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;", "        RECT 0.575 3.465 0.865 3.675 ;",
+             "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;", "    END", "  END B"]
+    assert access.missing(lef(tmp_path, [PLACE], extra=other), RULES) == ["A"]
+
+
+def test_a_power_pins_metal2_blocks_the_place(tmp_path):
+    rail = ["  PIN VDD", "    USE POWER ;", "    PORT", "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;", "    END", "  END VDD"]
+    assert access.missing(lef(tmp_path, [PLACE], extra=rail), RULES) == ["A"]
+
+
+def test_the_pins_own_metal2_does_not_block_it(tmp_path):
+    path = lef(tmp_path, [PLACE, "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;"])
+    assert access.missing(path, RULES) == []
+
+
+@pytest.mark.parametrize("changes, near, far", [
+    ({"Mn_a": 0.3}, "0.599", "0.6"),
+    ({"Mn_c": 0.05}, "0.594", "0.595"),
+], ids=["wire_wider_than_enclosed_cut", "enclosed_cut_wider_than_wire"])
+def test_the_pad_is_the_larger_of_the_enclosed_cut_and_the_wire(tmp_path, changes, near, far):
+    # A 0.3 um pad reaches 0.39 um, a 0.29 um pad 0.385 um, and the jumper keeps 0.21 um from it.
+    rules = rules_with(**changes)
+    assert access.missing(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{near} 1.0 0.8 3.0")), rules) == ["A"]
+    assert access.missing(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{far} 1.0 0.8 3.0")), rules) == []
+
+
+# OWN VIA1
+
+@pytest.mark.parametrize("cut, free", [("0.555 1.795 0.745 1.985", True), ("0.554 1.795 0.744 1.985", False)],
+                         ids=["far", "near"])
+def test_an_own_via1_needs_the_via1_space_from_the_cut(tmp_path, cut, free):
+    path = lef(tmp_path, [PLACE], extra=obs("Via1", cut))
+    assert access.missing(path, RULES) == ([] if free else ["A"])
+
+
+# METAL1 OBS
+
+def test_a_metal1_obstruction_over_the_enclosure_refuses_the_place(tmp_path):
+    path = lef(tmp_path, [PLACE], extra=obs("Metal1", "0.3 1.9 0.5 2.1"))
+    assert access.missing(path, RULES) == ["A"]
+
+
+def test_a_metal1_obstruction_touching_the_pin_leaves_the_place(tmp_path):
+    path = lef(tmp_path, [PLACE], extra=obs("Metal1", "0.385 1.785 0.6 1.995"))
+    assert access.missing(path, RULES) == []
+
+
+@pytest.mark.parametrize("rect, free", [
+    ("0.35 1.8 0.5 1.98", True),
+    ("0.34 1.8 0.5 1.98", False),
+    ("0.2 2.0 0.3 2.2", True),
+    ("0.2 1.99 0.3 2.2", False),
+], ids=["wide_blocked", "both_blocked_at_the_side", "tall_blocked", "both_blocked_above"])
+def test_a_metal1_obstruction_over_one_orientation_leaves_the_other(tmp_path, rect, free):
+    path = lef(tmp_path, ["        RECT 0.095 1.745 0.385 2.035 ;"], extra=obs("Metal1", rect))
+    assert access.missing(path, RULES) == ([] if free else ["A"])
+
+
 # BAD INPUT
 
 def test_a_missing_lef_fails(tmp_path):
-    with pytest.raises(access.AccessError, match="SIZE"):
+    with pytest.raises(access.AccessError, match="missing"):
         access.missing(tmp_path / "none.lef", RULES)
 
 
@@ -83,7 +217,23 @@ def test_a_pin_without_end_fails(tmp_path):
         access.missing(path, RULES)
 
 
+@pytest.mark.parametrize("name, message", [
+    ("no_size", "has no SIZE"),
+    ("bad_size", "can't read 'SIZE 1,44"),
+    ("bad_obs_rect", "can't read 'RECT 0.62 1.325 0.82 ;'"),
+    ("open_obs", "OBS has no END"),
+])
+def test_a_garbled_case_fails(name, message):
+    with pytest.raises(access.AccessError, match=message):
+        access.missing(CASES / f"{name}.lef", RULES)
+
+
 def test_main_reports_a_pin_without_a_place(tmp_path, capsys):
     path = lef(tmp_path, ["        RECT 0.1 1.785 0.385 1.995 ;"])
     assert access.main([str(path)]) == 1
     assert "pin A has no Via1 place" in capsys.readouterr().out
+
+
+def test_main_reports_a_missing_lef(tmp_path, capsys):
+    assert access.main([str(tmp_path / "none.lef")]) == 1
+    assert "none.lef is missing" in capsys.readouterr().err

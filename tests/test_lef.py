@@ -1,194 +1,230 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from fidra.layout import Cell
-from fidra.layout.build import generator
+from fidra import lef
 from fidra.layout.layers import LAYERS
 from fidra.lef import LefError, library, macro, main, read_description, site
-from fidra.rules import ROOT
+from fidra.rules import RulesError
 
-CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/layout.py"))
+CASES = Path(__file__).resolve().parent / "cases" / "lef"
+INPUT = {"direction": "input"}
+INPUT_A = {"A": INPUT}
 SUPPLIES = {"VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"}}
-
-TWO_SITES = """\
-MACRO probe
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN probe 0 0 ;
-  SIZE 0.96 BY 5.04 ;
-  SYMMETRY X Y ;
-  SITE FidraSite ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.16 1.26 0.32 2.1 ;
-    END
-  END A
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 4.26 0.96 5.28 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.24 0.96 0.36 ;
-    END
-  END VSS
-END probe
-"""
+TWO_SITES = (0, 0, 960, 5040)
+TRIANGLE = db.Polygon([db.Point(640, 1260), db.Point(800, 1260), db.Point(800, 2100)])
 
 
-def description(*inputs):
-    return {"ports": {**{name: {"direction": "input"} for name in inputs}, **SUPPLIES}}
+def pin(net, left, bottom, right, top, metal="Metal1"):
+    box = db.Box(left, bottom, right, top)
+    return [(metal, box), (f"{metal}pin", box), (f"{metal}text", db.Text(net, db.Trans((left + right) // 2, (bottom + top) // 2)))]
 
 
-def pin(cell, net, x0, y0, x1, y1):
-    cell.m1(x0, y0, x1, y1, net=net)
-    cell.label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+PIN_A = pin("A", 160, 1260, 320, 2100)
+RAILS = pin("VSS", 0, -240, 960, 360) + pin("VDD", 0, 4260, 960, 5280)
 
 
-def pin_a(cell):
-    pin(cell, "A", 0.16, 1.26, 0.32, 2.1)
-
-
-def bare_gds(path, boxes):
+def write(path, shapes, name="probe", unit=0.001):
+    path.parent.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("probe")
-    for name, box in boxes:
-        cell.shapes(layout.layer(*LAYERS[name])).insert(box)
+    layout.dbu = unit
+    cell = layout.create_cell(name)
+    for layer, shape in shapes:
+        cell.shapes(layout.layer(*LAYERS[layer])).insert(shape)
     layout.write(str(path))
     return path
 
 
-def probe_macro(tmp_path, draw, ports=("A",)):
-    cell = Cell("probe", 2)
-    draw(cell)
-    return macro("probe", cell.write(tmp_path / "probe.gds"), description(*ports))
+def probe(tmp_path, shapes=PIN_A, ports=INPUT_A, boundary=TWO_SITES, **fields):
+    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*boundary)), *RAILS, *shapes])
+    return macro("probe", gds, {**fields, "ports": {**ports, **SUPPLIES}})
 
 
 # ABSTRACT OF A SMALL CELL
 
-def test_two_site_cell_with_one_input(tmp_path):
-    assert probe_macro(tmp_path, pin_a) == TWO_SITES
-
-
-def test_unlabelled_metal1_is_an_obstruction(tmp_path):
-    def draw(cell):
-        pin_a(cell)
-        cell.m1(0.64, 2.52, 0.8, 3.36)
-
-    text = probe_macro(tmp_path, draw)
-    assert text.endswith("  OBS\n    LAYER Metal1 ;\n      RECT 0.64 2.52 0.8 3.36 ;\n  END\nEND probe\n")
+def test_probe_cell(tmp_path):
+    shapes = [("prBoundary", db.Box(*TWO_SITES)), *RAILS, *pin("CK", 160, 1260, 320, 2100),
+              *pin("Y", 640, 2520, 800, 3360), *pin("Y", 640, 2520, 800, 3840, "Metal2"),
+              ("Metal1", db.Box(640, 1260, 800, 2100)), ("Metal2", db.Box(160, 2520, 320, 3360))]
+    gds = write(tmp_path / "probe.gds", shapes)
+    text = library(macro("probe", gds, read_description(CASES / "probe.yaml")))
+    assert text == (CASES / "probe.lef").read_text()
 
 
 def test_obstructions_do_not_depend_on_drawing_order(tmp_path):
-    first, second = (0.16, 2.52, 0.32, 3.36), (0.64, 1.26, 0.8, 2.1)
-
-    def forward(cell):
-        pin_a(cell)
-        cell.m1(*first)
-        cell.m1(*second)
-
-    def backward(cell):
-        pin_a(cell)
-        cell.m1(*second)
-        cell.m1(*first)
-
-    text = probe_macro(tmp_path / "forward", forward)
-    assert text == probe_macro(tmp_path / "backward", backward)
-    assert "      RECT 0.64 1.26 0.8 2.1 ;\n      RECT 0.16 2.52 0.32 3.36 ;\n" in text
+    first, second = ("Metal1", db.Box(160, 2520, 320, 3360)), ("Metal1", db.Box(640, 1260, 800, 2100))
+    text = probe(tmp_path / "forward", PIN_A + [first, second])
+    assert text == probe(tmp_path / "backward", PIN_A + [second, first])
+    assert text.endswith("  OBS\n    LAYER Metal1 ;\n      RECT 0.64 1.26 0.8 2.1 ;\n      RECT 0.16 2.52 0.32 3.36 ;\n  END\nEND probe\n")
 
 
 def test_pin_pieces_do_not_depend_on_drawing_order(tmp_path):
-    first, second = (0.16, 2.52, 0.32, 3.36), (0.64, 1.26, 0.8, 2.1)
-
-    def forward(cell):
-        pin(cell, "A", *first)
-        pin(cell, "A", *second)
-
-    def backward(cell):
-        pin(cell, "A", *second)
-        pin(cell, "A", *first)
-
-    text = probe_macro(tmp_path / "forward", forward)
-    assert text == probe_macro(tmp_path / "backward", backward)
+    first, second = pin("A", 160, 2520, 320, 3360), pin("A", 640, 1260, 800, 2100)
+    text = probe(tmp_path / "forward", first + second)
+    assert text == probe(tmp_path / "backward", second + first)
     assert "        RECT 0.64 1.26 0.8 2.1 ;\n        RECT 0.16 2.52 0.32 3.36 ;\n" in text
 
 
-def test_pins_do_not_depend_on_drawing_order(tmp_path):
-    def forward(cell):
-        pin(cell, "A", 0.16, 1.26, 0.32, 2.1)
-        pin(cell, "B", 0.64, 1.26, 0.8, 2.1)
-
-    def backward(cell):
-        pin(cell, "B", 0.64, 1.26, 0.8, 2.1)
-        pin(cell, "A", 0.16, 1.26, 0.32, 2.1)
-
-    text = probe_macro(tmp_path / "forward", forward, ("A", "B"))
-    assert text == probe_macro(tmp_path / "backward", backward, ("A", "B"))
+def test_pins_follow_the_description_not_the_drawing(tmp_path):
+    a, b = pin("A", 160, 1260, 320, 2100), pin("B", 640, 1260, 800, 2100)
+    text = probe(tmp_path / "forward", a + b, {"A": INPUT, "B": INPUT})
+    assert text == probe(tmp_path / "backward", b + a, {"A": INPUT, "B": INPUT})
     assert text.index("  PIN A\n") < text.index("  PIN B\n") < text.index("  PIN VDD\n")
 
 
 def test_site():
-    assert site() == (ROOT / "tech" / "fidra_site.lef").read_text()
+    assert site() == (CASES / "site.lef").read_text()
 
 
-# FAULTS IN THE LAYOUT
+# FAULTS IN THE GDS
 
-def test_pin_piece_without_label(tmp_path):
-    with pytest.raises(LefError, match="the Metal1pin piece at 0.16, 1.26 has no label"):
-        probe_macro(tmp_path, lambda cell: cell.m1(0.16, 1.26, 0.32, 2.1, net="A"))
+def test_missing_gds(tmp_path):
+    with pytest.raises(LefError, match=f"{re.escape(str(tmp_path / 'probe.gds'))} is missing"):
+        macro("probe", tmp_path / "probe.gds", {"ports": SUPPLIES})
 
 
-def test_pin_piece_with_two_labels(tmp_path):
-    def draw(cell):
-        pin_a(cell)
-        cell.label("B", 0.24, 1.5)
+@pytest.mark.parametrize("content", [b"MACRO probe\nEND probe\n", b""], ids=["text", "empty"])
+def test_file_that_is_not_gds(tmp_path, content):
+    gds = tmp_path / "probe.gds"
+    gds.write_bytes(content)
+    with pytest.raises(LefError, match=f"can't read {re.escape(str(gds))}: "):
+        macro("probe", gds, {"ports": SUPPLIES})
 
-    with pytest.raises(LefError, match="the Metal1pin piece at 0.16, 1.26 has labels A, B"):
-        probe_macro(tmp_path, draw, ("A", "B"))
+
+def test_truncated_gds(tmp_path):
+    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*TWO_SITES)), *RAILS, *PIN_A])
+    gds.write_bytes(gds.read_bytes()[:-40])
+    with pytest.raises(LefError, match=f"can't read {re.escape(str(gds))}: "):
+        macro("probe", gds, {"ports": SUPPLIES})
+
+
+def test_gds_in_another_database_unit(tmp_path):
+    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(0, 0, 1920, 10080))], unit=0.0005)
+    with pytest.raises(LefError, match="probe.gds has a database unit of 0.0005 um, not 0.001 um"):
+        macro("probe", gds, {"ports": SUPPLIES})
 
 
 def test_cell_missing_from_the_gds(tmp_path):
-    gds = Cell("probe", 2).write(tmp_path / "probe.gds")
-    with pytest.raises(LefError, match="has no cell other"):
-        macro("other", gds, description())
+    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*TWO_SITES))])
+    with pytest.raises(LefError, match="probe.gds has no cell other"):
+        macro("other", gds, {"ports": SUPPLIES})
 
+
+# FAULTS IN THE BOUNDARY
 
 def test_gds_without_boundary(tmp_path):
-    gds = bare_gds(tmp_path / "probe.gds", [("Metal1", db.Box(0, 0, 960, 360))])
+    gds = write(tmp_path / "probe.gds", RAILS)
     with pytest.raises(LefError, match="probe has no boundary"):
-        macro("probe", gds, description())
+        macro("probe", gds, {"ports": SUPPLIES})
 
 
-def test_width_not_a_whole_number_of_sites(tmp_path):
-    gds = bare_gds(tmp_path / "probe.gds", [("prBoundary", db.Box(0, 0, 700, 5040))])
-    with pytest.raises(LefError, match="probe is 0.7 by 5.04 um, not a row of FidraSite sites"):
-        macro("probe", gds, description())
+@pytest.mark.parametrize("top, height", [(5045, "5.045"), (5035, "5.035"), (10080, "10.08")])
+def test_boundary_of_the_wrong_height(tmp_path, top, height):
+    with pytest.raises(LefError, match=f"probe is {height} um tall, not the 5.04 um of a FidraSite row"):
+        probe(tmp_path, boundary=(0, 0, 960, top))
+
+
+@pytest.mark.parametrize("boundary, corner", [((5, 0, 965, 5040), "0.005, 0"), ((0, 5, 960, 5045), "0, 0.005"),
+                                              ((-480, 0, 480, 5040), "-0.48, 0")])
+def test_boundary_off_the_origin(tmp_path, boundary, corner):
+    with pytest.raises(LefError, match=f"probe's boundary starts at {corner}, not at the origin"):
+        probe(tmp_path, boundary=boundary)
+
+
+@pytest.mark.parametrize("right, width", [(965, "0.965"), (955, "0.955"), (475, "0.475")])
+def test_width_not_a_whole_number_of_sites(tmp_path, right, width):
+    with pytest.raises(LefError, match=f"probe is {width} um wide, not a whole number of 0.48 um FidraSite sites"):
+        probe(tmp_path, boundary=(0, 0, right, 5040))
+
+
+# FAULTS IN THE PINS AND OBSTRUCTIONS
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_pin_piece_without_label(tmp_path, metal):
+    box = db.Box(160, 1260, 320, 2100)
+    with pytest.raises(LefError, match=f"probe: the {metal}pin piece at 0.16, 1.26 has no label"):
+        probe(tmp_path, [(metal, box), (f"{metal}pin", box)])
+
+
+def test_pin_piece_with_two_labels(tmp_path):
+    with pytest.raises(LefError, match="probe: the Metal1pin piece at 0.16, 1.26 has labels A, B"):
+        probe(tmp_path, PIN_A + [("Metal1text", db.Text("B", db.Trans(240, 1500)))], {"A": INPUT, "B": INPUT})
 
 
 def test_pin_for_a_port_not_described(tmp_path):
     with pytest.raises(LefError, match="probe has pin shapes of A, which its description does not list"):
-        probe_macro(tmp_path, pin_a, ())
+        probe(tmp_path, ports={})
 
 
 def test_described_port_without_pin_shape(tmp_path):
     with pytest.raises(LefError, match="probe: port B has no pin shape"):
-        probe_macro(tmp_path, pin_a, ("A", "B"))
+        probe(tmp_path, ports={"A": INPUT, "B": INPUT})
+
+
+def test_pin_that_is_not_manhattan(tmp_path):
+    shapes = [("Metal1", TRIANGLE), ("Metal1pin", TRIANGLE), ("Metal1text", db.Text("A", db.Trans(760, 1400)))]
+    with pytest.raises(LefError, match="probe: a Metal1 shape of pin A at 0.64, 1.26 is not Manhattan"):
+        probe(tmp_path, shapes)
+
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_obstruction_that_is_not_manhattan(tmp_path, metal):
+    with pytest.raises(LefError, match=f"probe: a {metal} obstruction at 0.64, 1.26 is not Manhattan"):
+        probe(tmp_path, PIN_A + [(metal, TRIANGLE)])
+
+
+def test_obstruction_path_at_45_degrees(tmp_path):
+    path = db.Path([db.Point(640, 1260), db.Point(840, 1460)], 100)
+    with pytest.raises(LefError, match="probe: a Metal2 obstruction at 0.605, 1.225 is not Manhattan"):
+        probe(tmp_path, PIN_A + [("Metal2", path)])
 
 
 # FAULTS IN THE DESCRIPTION
+
+@pytest.mark.parametrize("kind, message", [
+    ("memory", "probe has the unknown class 'memory', not one of core, spacer, welltap, tiehigh, tielow"),
+    ("CORE", "probe has the unknown class 'CORE', not one of core"),
+    (["core"], r"probe has the unknown class \['core'\], not one of core"),
+    (None, "probe has no class"),
+])
+def test_unknown_class(tmp_path, kind, message):
+    with pytest.raises(LefError, match=message):
+        probe(tmp_path, **{"class": kind})
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"direction": "sideways"}, "probe: port A has the unknown direction 'sideways', not one of input, output, inout"),
+    ({"direction": ["input"]}, r"probe: port A has the unknown direction \['input'\], not one of input"),
+    ({"use": "signal"}, "probe: port A has no direction"),
+    (None, "probe: port A has no direction"),
+])
+def test_unknown_direction(tmp_path, entry, message):
+    with pytest.raises(LefError, match=message):
+        probe(tmp_path, ports={"A": entry})
+
+
+@pytest.mark.parametrize("use, message", [
+    ("analog", "probe: port A has the unknown use 'analog', not one of signal, clock, power, ground"),
+    ({"power": True}, r"probe: port A has the unknown use \{'power': True\}, not one of signal"),
+    (None, "probe: port A has no use"),
+])
+def test_unknown_use(tmp_path, use, message):
+    with pytest.raises(LefError, match=message):
+        probe(tmp_path, ports={"A": {"direction": "input", "use": use}})
+
+
+def test_port_that_is_not_a_mapping(tmp_path):
+    with pytest.raises(LefError, match="probe: port A is 'input', not a mapping of direction and use"):
+        probe(tmp_path, ports={"A": "input"})
+
+
+def test_description_without_ports_given_to_macro(tmp_path):
+    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*TWO_SITES)), *RAILS])
+    with pytest.raises(LefError, match="probe's description lists no ports"):
+        macro("probe", gds, {"ports": ["VDD", "VSS"]})
+
 
 def test_description_without_ports(tmp_path):
     path = tmp_path / "probe.yaml"
@@ -209,27 +245,29 @@ def test_garbled_description(tmp_path):
         read_description(path)
 
 
-def test_main_returns_1_for_a_cell_without_description(tmp_path):
+# COMMAND LINE
+
+def test_main_writes_the_site(tmp_path):
+    target = tmp_path / "tech" / "fidra_site.lef"
+    assert main(["--site", str(target)]) == 0
+    assert target.read_text() == (CASES / "site.lef").read_text()
+
+
+def test_main_returns_1_for_a_cell_without_description(tmp_path, capsys):
     assert main(["probe", "--gds", str(tmp_path / "{cell}.gds"), "--out", str(tmp_path / "{cell}.lef")]) == 1
+    assert "fidra.lef: " in capsys.readouterr().err
     assert not (tmp_path / "probe.lef").exists()
 
 
-def test_main_returns_1_for_a_missing_gds(tmp_path):
+def test_main_returns_1_for_a_missing_gds(tmp_path, capsys):
     assert main(["fidra_fill_1", "--gds", str(tmp_path / "{cell}.gds"), "--out", str(tmp_path / "{cell}.lef")]) == 1
+    assert f"fidra.lef: {tmp_path / 'fidra_fill_1.gds'} is missing" in capsys.readouterr().err
+    assert not (tmp_path / "fidra_fill_1.lef").exists()
 
 
-# COMMITTED ABSTRACTS
-
-@pytest.mark.parametrize("name", CELLS)
-def test_committed_lef_matches_a_fresh_gds(tmp_path, name):
-    gds = generator(name).draw().write(tmp_path / f"{name}.gds")
-    text = library(macro(name, gds, read_description(ROOT / "cells" / name / f"{name}.yaml")))
-    assert text == (ROOT / "cells" / name / f"{name}.lef").read_text()
-
-
-def test_main_writes_the_committed_lef_and_site(tmp_path):
-    generator("fidra_fill_1").draw().write(tmp_path / "fidra_fill_1.gds")
-    arguments = ["fidra_fill_1", "--gds", str(tmp_path / "{cell}.gds"), "--out", str(tmp_path / "lef" / "{cell}.lef")]
-    assert main(arguments + ["--site", str(tmp_path / "fidra_site.lef")]) == 0
-    assert (tmp_path / "lef" / "fidra_fill_1.lef").read_text() == (ROOT / "cells" / "fidra_fill_1" / "fidra_fill_1.lef").read_text()
-    assert (tmp_path / "fidra_site.lef").read_text() == (ROOT / "tech" / "fidra_site.lef").read_text()
+def test_main_returns_1_for_broken_rules(tmp_path, monkeypatch, capsys):
+    def broken():
+        raise RulesError("rules/fidra.yaml has no section 'template'")
+    monkeypatch.setattr(lef, "load", broken)
+    assert main(["--site", str(tmp_path / "site.lef")]) == 1
+    assert "fidra.lef: rules/fidra.yaml has no section 'template'" in capsys.readouterr().err

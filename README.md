@@ -1,6 +1,6 @@
 # FIDRA
 
-FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout and a Verilog model. The library is signed off with the kit's decks through `signoff`.
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout and a Verilog model. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the Liberty, most benches, the flip-flops and the routed block are still open.
 
 ## Set-up
 
@@ -11,11 +11,13 @@ make
 make test
 ```
 
-`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
 
-The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
+The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+`signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the one in the shared lock, and fails on a stale copy. Copy it again before a run with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, liberty, arcs, spec and goals fail on parts that are not built (the routed block, the Liberty, the flip-flops and most benches), and each failure is covered by a row of `signoff/pending`.
 
 ## Cells
 
@@ -26,7 +28,19 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. The four cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and its logic check simulates fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners. The row `celem_skew` passes at both corners and at -40 and 125 C. Liberty, the other benches and the other cells of the plan are open and listed in `signoff/pending`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. What signoff judges today:
+
+| check | cells it covers | result |
+|---|---|---|
+| drc, lvs, pex, lef | all four | pass |
+| abutment | all four, in every pair and flip, in rows that share rails | pass |
+| original | fidra_maj3_1 and fidra_celem_1; cells with no device are not compared | pass |
+| logic | fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners; the fill cells have no output | pass |
+| rebuilt | the LEFs, the site LEF and `rules/sg13g2.yaml` | pass |
+| spec | `celem_skew` on fidra_celem_1 at both corners and at -40 and 125 C | pass; the other 25 rows are pending |
+| liberty, arcs, routed, goals | none yet | pending |
+
+Liberty, the other benches and the other cells of the plan are open and listed in `signoff/pending`.
 
 fidra_celem_1 drives an inner storage node `store` with series stacks of A and B, and an output inverter wider than sg13g2_inv_1 drives Y from it. A gated keeper holds `store` while A and B differ. Its devices are in series with the opposite devices of A and B, so the input that completes the agreement also turns the keeper off, and no ratio has to hold at skewed corners. `store` and the keeper's `hold` cross between the rows on two short vertical Metal2 jumpers, the only Metal2 in these cells, which the LEF lists as obstructions. The cell's notes (`cells/fidra_celem_1/fidra_celem_1.rst`) give the sizing, the reasons and the first drawing's faults measured again on the new one.
 
@@ -40,7 +54,7 @@ Every simulation of ours runs through `fidra.spice`, which writes the run folder
 
 ## Template
 
-The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.yaml` gives every template value with the kit rule that sets it, and the hardening rules. `rules/sg13g2.yaml` is generated from the kit's `sg13g2_tech_default.json` by `python -m fidra.rules`, and signoff's rebuilt check holds it equal to the kit's table. `fidra.rules` refuses a template value that breaks the kit rule it depends on.
+The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.yaml` gives every template value with the kit rule that sets it, as a citation, and the hardening rules. `rules/sg13g2.yaml` is generated from the kit's `sg13g2_tech_default.json` by `python -m fidra.rules`, and signoff's rebuilt check holds it equal to the kit's table. The kit rules themselves are judged by signoff's drc and abutment checks on every drawn cell. `fidra.rules` checks our own hardening rules on the template: guard width and guard enclosure of both strips, the contact pitch along them against tap_pitch, and a positive node_spacing.
 
 - Metal1 rails, 0.48 um wide and centred on the cell edges, are shared by flipped rows.
 - The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
