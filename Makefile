@@ -20,11 +20,13 @@ build/tools/bin/uv:
 	python3 -m venv build/tools
 	build/tools/bin/pip install --quiet uv
 
+# The packages are compiled at install, because this machine sets PYTHONDONTWRITEBYTECODE and each process would
+# otherwise compile ihp-gdsfactory's imports again (about 40 s).
 $(VENV)/done: | $(if $(shell command -v uv 2>/dev/null),,build/tools/bin/uv)
 	@test -n "$(PYTHON312)" || { echo "no Python 3.12 found: put python3.12 on PATH"; exit 1; }
 	$(UV) venv --quiet --python $(PYTHON312) $(VENV)
-	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml
-	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --compile-bytecode 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest pyyaml
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 # RULE TABLE
