@@ -92,7 +92,7 @@ def clashes(box, shapes, space):
         dy = max(box[1] - shape[3], shape[1] - box[3])
         if dx < 0 and dy < 0:
             return True
-        # Measure diagonal neighbours corner to corner, as the kit's deck does (euclidian).
+        # Measure diagonal neighbours corner to corner, as the kit's deck does.
         if max(dx, 0) ** 2 + max(dy, 0) ** 2 < space ** 2:
             return True
     return False

@@ -30,6 +30,10 @@ def spiceinit(folder):
         if not (osdi / name).is_file():
             raise SpiceError(f"the kit's OSDI model {osdi / name} is missing")
         lines.append(f"osdi '{osdi / name}'")
+
+    # ngspice starts OpenMP threads of its own whatever OMP_NUM_THREADS says, and where runs share few cores their
+    # spinning made a 2 s run take over 100 s, so each run keeps to one thread.
+    lines.append("set num_threads=1")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

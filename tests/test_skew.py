@@ -136,6 +136,14 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
         spice.run("* broken\nX1 a b nothing\n.tran 1p 10p\n.end\n", tmp_path, "broken")
 
 
+def test_the_run_folder_loads_the_kit_models_on_one_thread(tmp_path):
+    spice.spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    osdi = spice.kit_root() / "libs.tech" / "ngspice" / "osdi"
+    assert lines == [f"osdi '{osdi / name}'" for name in spice.OSDI] + ["set num_threads=1"]
+    assert spice.environment()["PDK"] == "ihp-sg13g2"
+
+
 def test_no_pdk_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):

@@ -72,7 +72,7 @@ Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3
 | `make rules` | `rules/sg13g2.yaml` from the kit |
 | `make test` | pytest, then `signoff run signoff/fidra.toml` |
 
-Each cell's generator is `cells/NAME/layout.py`. `python -m fidra.layout.build` runs them in one process, because loading ihp-gdsfactory takes about 16 s. The LEF of each cell is written by `python -m fidra.lef` from its GDS and YAML, and the committed copy is held equal to the rebuilt one by signoff.
+Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.layout.build` once, which draws every cell's GDS and then writes each cell's LEF from its GDS and YAML, and the site LEF, in the same process, because importing ihp-gdsfactory is the slowest step. `python -m fidra.lef` writes the same LEFs on its own. Signoff's rebuilt check holds the committed LEFs equal to the rebuilt ones. The venv's packages are compiled to bytecode at install, because this machine sets `PYTHONDONTWRITEBYTECODE` and each process would otherwise compile ihp-gdsfactory's imports again, which took about 40 s a process.
 
 ## Budgets
 
