@@ -60,7 +60,7 @@ The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.ya
 - The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
 - The NWell spans 2.20 to 4.73 um and overhangs both sides by 0.24 um. pSD covers the ptap1 strip and the PMOS region and overhangs the sides by 0.18 um.
 - Gates are straight GatPoly lines with contact heads between the rows or above the PMOS row.
-- Signal pins are Metal1. Each holds at least one Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j); `fidra.access` checks this in the tests.
+- Signal pins are Metal1. Each holds at least one Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j) whose via keeps clear of the cell's own Metal2, Via1 and Metal1 obstructions. `fidra.access` checks this on every committed LEF in the tests, taking the router's Metal2 pad as a 0.20 um square.
 
 Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
 
