@@ -72,16 +72,23 @@ Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3
 | `make rules` | `rules/sg13g2.yaml` from the kit |
 | `make test` | pytest, then `signoff run signoff/fidra.toml` |
 
-Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.layout.build` once, which draws every cell's GDS and then writes each cell's LEF from its GDS and YAML, and the site LEF, in the same process, because importing ihp-gdsfactory is the slowest step. `python -m fidra.lef` writes the same LEFs on its own. Signoff's rebuilt check holds the committed LEFs equal to the rebuilt ones. The venv's packages are compiled to bytecode at install, because this machine sets `PYTHONDONTWRITEBYTECODE` and each process would otherwise compile ihp-gdsfactory's imports again, which took about 40 s a process.
+Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.layout.build` once, which draws every cell's GDS and then writes each cell's LEF from its GDS and YAML, and the site LEF, in the same process, because importing ihp-gdsfactory is the slowest step. `python -m fidra.lef` writes the same LEFs on its own. Signoff's rebuilt check holds the committed LEFs equal to the rebuilt ones. The venv's packages are compiled to bytecode at install, because this machine sets `PYTHONDONTWRITEBYTECODE` and each process would otherwise compile ihp-gdsfactory's imports again, about 40 s a process on commit 974c91a.
 
 ## Budgets
 
-Measured on this machine (8 cores) from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`.
+Measured on this machine (8 cores) in one run on commit 1105151, each from a fresh worktree or clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| venv from scratch, rule table, GDS and LEF of four cells | `time make` | 43 s | 42 s |
-| pytest (95 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 28 s | 38 s |
-| CI in all | `time .ci/run` | 71 s | |
+| venv from scratch, rule table, GDS and LEF of four cells | `time make` | 41 s | 86 s |
+| pytest (268 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 50 s | 84 s |
+| CI in all | `time .ci/run` | 106 s | |
 
-Loading ihp-gdsfactory takes 16 s of `make` and again of pytest, which imports the layout package.
+`make` against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
+
+| commit | median wall | min to max |
+|---|---|---|
+| 325f9b1, LEFs in a second process, venv not compiled | 85.9 s | 79.6 to 94.9 s |
+| 1105151 | 46.8 s | 43.5 to 49.6 s |
+
+The median ratio was 0.58. Single runs vary by some seconds with the download time of the packages. In a fresh venv of commit 8cf103e, `python -c "import ihp"` took 8.4 s.
