@@ -15,7 +15,7 @@ make test
 
 The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
-`signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the one in the shared lock, and fails on a stale copy. Copy it again before a run with `rsync -rl --exclude pending ../shared/lock/ .`.
+`signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, liberty, arcs, spec and goals fail on parts that are not built (the routed block, the Liberty, the flip-flops and most benches), and each failure is covered by a row of `signoff/pending`.
 
