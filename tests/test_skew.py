@@ -170,8 +170,15 @@ def bench_at_typical(extracted, folder):
     return {(r["edge"], r["input"]): r["delay"] for r in skew.bench("fidra_celem_1", extracted, header, folder, VDD, sections=("tt",))}
 
 
-def test_the_bench_agrees_with_a_plain_deck(extracted, tmp_path):
-    ours = bench_at_typical(extracted, tmp_path / "bench")
+@pytest.fixture(scope="module")
+def typical(extracted, tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "ihp-sg13g2")
+        return bench_at_typical(extracted, tmp_path_factory.mktemp("typical"))
+
+
+def test_the_bench_agrees_with_a_plain_deck(extracted, typical, tmp_path):
+    ours = typical
     plain = tmp_path / "plain"
     plain.mkdir()
     shutil.copy(spice.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", plain / ".spiceinit")
@@ -185,7 +192,6 @@ def test_the_bench_agrees_with_a_plain_deck(extracted, tmp_path):
         assert ours[key] == pytest.approx(delay, rel=0.05), key
 
 
-def test_another_pdk_in_the_environment_gives_the_same_delays(extracted, tmp_path, monkeypatch):
-    ours = bench_at_typical(extracted, tmp_path / "ihp")
+def test_another_pdk_in_the_environment_gives_the_same_delays(extracted, typical, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
-    assert bench_at_typical(extracted, tmp_path / "sky130A") == ours
+    assert bench_at_typical(extracted, tmp_path / "sky130A") == typical
