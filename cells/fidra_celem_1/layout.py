@@ -67,7 +67,7 @@ def draw():
     cell.pin("Y", cell.grid_x(0), t(4))
 
     # STORE
-    # store crosses between the rows on Metal2, under which B and hold run on tracks 4 and 5.
+    # store crosses between the rows on Metal2, under which hold and B run on tracks 4 and 5.
     jumper = cell.grid_x(5)
     cell.bar(c5, [t(3)])
     cell.bar(c5, [t(6)])
