@@ -127,24 +127,14 @@ def test_unknown_suffix_in_a_file_names_the_device():
 
 # DEVICE LINES
 
-def test_device_with_one_net_too_many():
-    with pytest.raises(CdlError, match="can't read the device line 'MN0 Y A VSS VSS VSS sg13_lv_nmos .*', which has 6 words"):
-        subcircuit(CASES / "extra_net.cdl", "extra_net")
-
-
-def test_device_with_one_net_too_few():
-    with pytest.raises(CdlError, match="can't read the device line 'MN0 Y A VSS sg13_lv_nmos .*', which has 4 words"):
-        subcircuit(CASES / "short_device.cdl", "short_device")
-
-
-def test_device_without_a_model():
-    with pytest.raises(CdlError, match="can't read the device line 'MN0 Y A VSS VSS m=1 .*', which has 4 words"):
-        subcircuit(CASES / "no_model.cdl", "no_model")
-
-
-def test_net_among_the_parameters():
-    with pytest.raises(CdlError, match="in which VSS stands among the parameters"):
-        subcircuit(CASES / "net_among_parameters.cdl", "net_among_parameters")
+@pytest.mark.parametrize("case, message", [
+    ("extra_net", "can't read the device line 'MN0 Y A VSS VSS VSS sg13_lv_nmos .*', which has 6 words"),
+    ("short_device", "can't read the device line 'MN0 Y A VSS sg13_lv_nmos .*', which has 4 words"),
+    ("no_model", "can't read the device line 'MN0 Y A VSS VSS m=1 .*', which has 4 words"),
+    ("net_among_parameters", "in which VSS stands among the parameters")])
+def test_a_bad_device_line_is_refused(case, message):
+    with pytest.raises(CdlError, match=message):
+        subcircuit(CASES / f"{case}.cdl", case)
 
 
 # FAULTS

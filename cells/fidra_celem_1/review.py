@@ -58,8 +58,7 @@ def edges(circuit, section, temp, vdd, load, folder):
                       ".control", "set wr_singlescale", "set wr_vecnames", "run",
                       "wrdata edges.txt v(a) v(b) v(y) i(vsupply)", ".endc", ".end", ""])
     spice.run(deck, folder, "edges")
-    rows = [[float(word) for word in line.split()] for line in (Path(folder) / "edges.txt").read_text().splitlines()[1:]]
-    times, a, b, y, current = (list(column) for column in zip(*rows))
+    times, a, b, y, current = skew.read_data(Path(folder) / "edges.txt", columns=5)
     try:
         found = skew.measure(times, a, b, y, vdd)
     except skew.SkewError as error:

@@ -95,7 +95,8 @@ def deck(cell, order, netlist, header, vdd, data):
 
 # MEASUREMENT
 
-def read_data(path):
+def read_data(path, columns=4):
+    """Columns of an ngspice wrdata file with a name row: time, then one column a vector."""
     path = Path(path)
     if not path.is_file():
         raise SkewError(f"ngspice wrote no waveform {path}")
@@ -105,8 +106,8 @@ def read_data(path):
             rows.append([float(word) for word in line.split()])
         except ValueError:
             raise SkewError(f"{path}:{number}: can't read '{line.strip()}'") from None
-        if len(rows[-1]) != 4:
-            raise SkewError(f"{path}:{number}: expected time, A, B and Y")
+        if len(rows[-1]) != columns:
+            raise SkewError(f"{path}:{number}: expected {columns} columns")
     if len(rows) < 2:
         raise SkewError(f"{path} holds no waveform")
     return [list(column) for column in zip(*rows)]
@@ -175,9 +176,9 @@ def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
     if not header_path.is_file():
         raise SkewError(f"the header {header_path} is missing")
     results = []
+    folder.mkdir(parents=True, exist_ok=True)
     for section in sections:
         swapped = folder / f"header_{section}.spice"
-        folder.mkdir(parents=True, exist_ok=True)
         swapped.write_text(swap(header_path.read_text(), section))
         data = f"skew_{section}.txt"
         run(deck(cell, order, Path(netlist).resolve(), swapped.resolve(), vdd, data), folder, f"skew_{section}")
