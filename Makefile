@@ -5,13 +5,20 @@ UV := $(or $(shell command -v uv 2>/dev/null),build/tools/bin/uv)
 # pyenv's shim for python3.12 fails unless 3.12 is selected, so its install folders are tried too.
 PYTHON312 := $(firstword $(foreach candidate,python3.12 $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12),$(shell $(candidate) -c 'import sys; print(sys.executable) if sys.version_info[:2] == (3, 12) else None' 2>/dev/null)))
 
+# Cells with devices are extracted and characterised; fill cells go into the Liberty by their area alone.
+DEVICE_CELLS := $(sort $(foreach cell,$(CELLS),$(if $(shell grep -l '^M' cells/$(cell)/$(cell).cdl 2>/dev/null),$(cell))))
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(DEVICE_CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/fidra_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard fidra/*.py fidra/*/*.py) rules/sg13g2.yaml rules/fidra.yaml
 
-.PHONY: all venv gds lef rules test clean
+.PHONY: all venv gds lef extracted lib verilog views rules test clean
 
-all: gds lef build/rules/sg13g2.yaml
+all: gds lef build/rules/sg13g2.yaml lib verilog
 
 venv: $(VENV)/done
 
@@ -45,6 +52,30 @@ lef: $(LEF) build/tech/fidra_site.lef
 # The GDS and the LEF come from one process, so that ihp-gdsfactory is imported once.
 $(GDS) $(LEF) build/tech/fidra_site.lef &: $(wildcard cells/*/layout.py cells/*/*.cdl cells/*/*.yaml) $(SOURCES) $(VENV)/done
 	$(PYTHON) -m fidra.layout.build $(CELLS) --lef build/lef/{cell}.lef --site build/tech/fidra_site.lef
+
+# EXTRACTION AND LIBERTY
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.cdl)
+	signoff extract signoff/fidra.toml $(DEVICE_CELLS)
+
+lib: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard cells/*/*.yaml fidra/char/*.py) fidra/spice.py fidra/bench/common.py signoff/fidra.limits.toml
+	$(PYTHON) -m fidra.char $(CELLS) --lef build/lef/{cell}.lef --out build/lib/fidra_{corner}.lib --work build/char
+
+# VERILOG MODELS
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/fidra_typ_1p20V_25C.lib $(wildcard cells/*/*.v) fidra/liberty.py fidra/verilog.py
+	$(PYTHON) -m fidra.verilog --lib build/lib/fidra_typ_1p20V_25C.lib --out build/verilog/{cell}.v $(CELLS)
+
+# COMMITTED VIEWS
+# Copies the built LEFs, Liberty and Verilog models over the committed ones, which signoff's rebuilt check compares.
+views: all
+	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
+	mkdir -p lib
+	cp $(LIB) lib/
 
 # TESTS AND SIGN-OFF
 test: all

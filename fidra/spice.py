@@ -42,12 +42,13 @@ def environment():
     return dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 
 
-def problems(log):
-    return [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+def problems(log, tolerated=None):
+    return [line.strip() for line in log.splitlines() if FAILURES.search(line) and not (tolerated and tolerated.search(line))]
 
 
-def run(deck, folder, name):
-    """Runs one ngspice deck in batch mode in its own folder and returns the log; any error fails the run."""
+def run(deck, folder, name, tolerated=None):
+    """Runs one ngspice deck in batch mode in its own folder and returns the log; any error fails the run, but for
+    lines that match `tolerated`, which the caller judges itself."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -59,7 +60,7 @@ def run(deck, folder, name):
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     text = log.read_text() if log.is_file() else ""
-    found = problems(text + result.stdout + result.stderr)
+    found = problems(text + result.stdout + result.stderr, tolerated)
     if result.returncode != 0 or found:
         detail = "; ".join(found[:3]) or f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / name}.sp: {detail}")

@@ -8,5 +8,11 @@ module fidra_celem_1 (Y, A, B);
   always @(A or B)
     if (A === B)
       Y = A;
+
+  specify
+    // Delays written by python -m fidra.verilog from the Liberty fidra_typ_1p20V_25C at the second slew and load.
+    (A => Y) = (0.163, 0.175);
+    (B => Y) = (0.167, 0.181);
+  endspecify
 endmodule
 `endcelldefine

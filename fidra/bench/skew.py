@@ -1,10 +1,11 @@
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+from fidra.bench import common
+from fidra.bench.common import BenchError as SkewError
+from fidra.bench.common import crossing, level_at
 from fidra.spice import SpiceError, run
 
 SECTIONS = ("fs", "sf")
@@ -17,44 +18,23 @@ STEP = 5e-12
 # Each input edge, and whether it completes the agreement and so moves Y.
 EDGES = [("A", 1, False), ("B", 1, True), ("A", 0, False), ("B", 0, True),
          ("B", 1, False), ("A", 1, True), ("B", 0, False), ("A", 0, True)]
-DEVICES = re.compile(r"^(\.lib\s+(\S*cornerMOS(?:lv|hv)\.lib)\s+)mos_\w+[ \t]*$", re.I | re.M)
-
-
-class SkewError(Exception):
-    pass
-
 
 # INPUTS
 
 def swap(header, section):
     """The header with its MOS device sections replaced by the kit's section mos_<section>."""
-    found = list(DEVICES.finditer(header))
-    if not found:
-        raise SkewError("the header has no MOS device section of the kit's cornerMOSlv.lib")
-    for match in found:
+    for match in common.devices(header):
         library = Path(match.group(2))
         if not library.is_file():
             raise SkewError(f"the header's device library {library} is missing")
         if not re.search(rf"^\s*\.lib\s+mos_{section}\s*$", library.read_text(), re.I | re.M):
             raise SkewError(f"{library} has no section mos_{section}")
-    return DEVICES.sub(lambda match: f"{match.group(1)}mos_{section}", header)
+    return common.DEVICES.sub(lambda match: f"{match.group(1)}mos_{section}", header)
 
 
 def ports(netlist, cell):
     """The port order of the cell's subcircuit in an extracted netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise SkewError(f"the netlist {path} is missing")
-    text = path.read_text()
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    if not found:
-        raise SkewError(f"{path} has no subcircuit {cell}")
-    order = found.group(1).split()
-    if set(order) != PORTS or len(order) != len(PORTS):
-        raise SkewError(f"{path}: {cell} has ports {' '.join(order)}, not {' '.join(sorted(PORTS))}")
-    if not re.search(rf"^\.ends\b", text[found.end():], re.I | re.M):
-        raise SkewError(f"{path}: {cell} has no .ends")
-    return order
+    return common.subcircuit(netlist, cell, PORTS)[0]
 
 
 def waveform(pin, vdd):
@@ -83,12 +63,7 @@ def deck(cell, order, netlist, header, vdd, data):
         f"Vb B 0 PWL({waveform('B', vdd)})",
         f"Cload Y 0 {LOAD * 1e15:g}f",
         f".tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {data} v(a) v(b) v(y)",
-        ".endc",
+        *common.recording(data, ["v(a)", "v(b)", "v(y)"]),
         ".end",
         ""])
 
@@ -96,40 +71,7 @@ def deck(cell, order, netlist, header, vdd, data):
 # MEASUREMENT
 
 def read_data(path, columns=4):
-    """Columns of an ngspice wrdata file with a name row: time, then one column a vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise SkewError(f"ngspice wrote no waveform {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise SkewError(f"{path}:{number}: can't read '{line.strip()}'") from None
-        if len(rows[-1]) != columns:
-            raise SkewError(f"{path}:{number}: expected {columns} columns")
-    if len(rows) < 2:
-        raise SkewError(f"{path} holds no waveform")
-    return [list(column) for column in zip(*rows)]
-
-
-def crossing(times, values, level, rising, start, stop):
-    """First time in [start, stop) at which values cross level in the given direction."""
-    for index in range(1, len(times)):
-        if times[index] < start or times[index - 1] >= stop:
-            continue
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
-    return None
-
-
-def level_at(times, values, moment):
-    for index in range(1, len(times)):
-        if times[index] >= moment:
-            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    return common.read_data(path, columns)
 
 
 def measure(times, a, b, y, vdd):
@@ -172,14 +114,12 @@ def picoseconds(seconds):
 def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
     folder = Path(folder)
     order = ports(netlist, cell)
-    header_path = Path(header)
-    if not header_path.is_file():
-        raise SkewError(f"the header {header_path} is missing")
+    text = common.read_header(header)
     results = []
     folder.mkdir(parents=True, exist_ok=True)
     for section in sections:
         swapped = folder / f"header_{section}.spice"
-        swapped.write_text(swap(header_path.read_text(), section))
+        swapped.write_text(swap(text, section))
         data = f"skew_{section}.txt"
         run(deck(cell, order, Path(netlist).resolve(), swapped.resolve(), vdd, data), folder, f"skew_{section}")
         for result in measure(*read_data(folder / data), vdd):
@@ -188,19 +128,9 @@ def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fidra.bench.skew", description="keeper skew bench at the kit's fs and sf devices")
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    missing = [name for name in ("netlist", "header", "dir", "vdd") if getattr(args, name) in (None, "")]
-    if missing:
-        print(f"keeper_skew: no {', '.join(missing)} given, and signoff set none", file=sys.stderr)
-        return 1
     try:
-        results = bench(args.cell, args.netlist, args.header, args.dir, float(args.vdd))
+        args = common.settings("skew", "keeper skew bench at the kit's fs and sf devices", argv)
+        results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd)
         slowest = worst(results)
     except (SkewError, SpiceError) as error:
         print(f"keeper_skew: {error}", file=sys.stderr)

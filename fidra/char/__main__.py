@@ -1,0 +1,93 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from fidra.bench.common import BenchError
+from fidra.char import library, logic, simulate
+from fidra.char.simulate import CharError
+from fidra.rules import ROOT
+from fidra.spice import SpiceError
+
+
+def described(cell):
+    path = ROOT / "cells" / cell / f"{cell}.yaml"
+    if not path.is_file():
+        raise CharError(f"the cell {cell} has no description {path}")
+    try:
+        return logic.read(path)
+    except logic.LogicError as error:
+        raise CharError(str(error)) from None
+
+
+def point(results, out):
+    """One line for each measured event, for runs at a single grid point."""
+    print("cell,corner,pin,output,edge,side,slew_ns,load_pf,delay_ps,transition_ps,energy_fj", file=out)
+    for (cell, corner), found in results.items():
+        for trial in found["trials"]:
+            for edge, result in trial.results["events"].items():
+                event = trial.measured_event(edge)
+                print(f"{cell},{corner},{event.pin},{event.output},{library.EDGES[edge]},{trial.side},{trial.slew:g},{trial.load:g},"
+                      f"{result['delay'] * 1e12:.3f},{result['transition'] * 1e12:.3f},{result['energy'] * 1e15:.4f}", file=out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fidra.char", description="NLDM Liberty from ngspice runs on the extracted cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--lef", default="cells/{cell}/{cell}.lef")
+    parser.add_argument("--limits", default="signoff/fidra.limits.toml")
+    parser.add_argument("--out", default="build/lib/fidra_{corner}.lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--corner", action="append", help="only this corner (default: every corner of the limits)")
+    parser.add_argument("--point", nargs=2, type=float, metavar=("SLEW_NS", "LOAD_PF"), help="simulate one grid point and print it")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        corners = simulate.corners(args.limits)
+        if args.corner:
+            unknown = set(args.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise CharError(f"{args.limits} has no corner {', '.join(sorted(unknown))}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        descriptions = {cell: described(cell) for cell in args.cells}
+        fills = [cell for cell, description in descriptions.items() if not description.inputs and not description.outputs]
+        jobs = [simulate.job(cell, args.netlist.format(cell=cell), ROOT) for cell in args.cells if cell not in fills]
+        grid = {}
+        if args.point:
+            simulate.on_grid(*args.point)
+            grid = {"slews": (args.point[0],), "loads": (args.point[1],)}
+        results, processes, transients = simulate.characterise(jobs, corners, args.work, count=args.workers, **grid)
+        if args.point:
+            point(results, sys.stdout)
+            return 0
+
+        for corner in corners:
+            name = f"fidra_{corner.name}"
+            entries = []
+            for cell, description in descriptions.items():
+                size = library.area(args.lef.format(cell=cell), cell)
+                if cell in fills:
+                    entries.append((cell, size))
+                    continue
+                found = results[cell, corner.name]
+                events = logic.events(description)
+                senses = {(pin, output): logic.sense(description, events, pin, output)
+                          for pin in description.inputs for output in description.outputs}
+                entries.append((description, size, found["trials"], found["leakage"], senses))
+            target = Path(args.out.format(corner=corner.name))
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(library.write(corner, name, entries))
+    except (CharError, BenchError, SpiceError, logic.LogicError) as error:
+        print(f"fidra.char: {error}", file=sys.stderr)
+        return 1
+    events = sum(len(trial.results["events"]) for found in results.values() for trial in found["trials"])
+    states = sum(len(found["leakage"]) for found in results.values())
+    print(f"fidra.char: {len(jobs)} cells at {len(corners)} corners, {processes} ngspice processes, {transients} transients, "
+          f"{events} delay, slew and energy measurements, {states} leakage states, {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,260 @@
+import collections
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from fidra.rules import RulesError, read_yaml
+
+
+class LogicError(Exception):
+    pass
+
+
+# EXPRESSIONS
+
+TOKENS = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def tokens(text):
+    found = []
+    for name, constant, symbol in TOKENS.findall(text):
+        if symbol and not symbol.isspace():
+            found.append(symbol)
+        elif name or constant:
+            found.append(name or constant)
+    return found
+
+
+def evaluate(text, levels):
+    """A Liberty function (! & * | + ^ and brackets) at the given pin levels, as 0 or 1."""
+    words = tokens(text)
+    position = 0
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return words[position - 1]
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    def both():
+        value = differ()
+        while peek() in ("&", "*"):
+            take()
+            value &= differ()
+        return value
+
+    def differ():
+        value = single()
+        while peek() == "^":
+            take()
+            value ^= single()
+        return value
+
+    def single():
+        word = take() if peek() is not None else None
+        if word == "!":
+            return 1 - single()
+        if word == "(":
+            value = either()
+            if peek() != ")":
+                raise LogicError(f"unbalanced brackets in '{text}'")
+            take()
+            return value
+        if word in ("0", "1"):
+            return int(word)
+        if word is None or not re.fullmatch(r"[A-Za-z_]\w*", word):
+            raise LogicError(f"can't read '{text}'")
+        if word not in levels:
+            raise LogicError(f"'{text}' names {word}, which is no pin or node of the cell")
+        return levels[word]
+
+    value = either()
+    if position != len(words):
+        raise LogicError(f"can't read '{text}' past '{' '.join(words[:position])}'")
+    return value
+
+
+# CELL DESCRIPTIONS
+
+@dataclass
+class Statetable:
+    inputs: list
+    node: str
+    rows: list
+
+    def text(self):
+        return ", ".join(self.rows)
+
+    def next(self, levels, node):
+        for row in self.rows:
+            parts = [part.split() for part in row.split(":")]
+            if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+                raise LogicError(f"can't read the statetable row '{row}'")
+            words = parts[0] + parts[1]
+            values = [levels[name] for name in self.inputs] + [node]
+            if all(word == "-" or {"L": 0, "H": 1}.get(word) == value for word, value in zip(words, values)):
+                return {"L": 0, "H": 1, "N": node}[parts[2][0]]
+        raise LogicError(f"no statetable row covers {levels} with {self.node} = {node}")
+
+
+@dataclass
+class Description:
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict
+    statetable: Statetable = None
+    storage: str = None
+
+    def shown(self, vector, state):
+        levels = dict(zip(self.inputs, vector))
+        if self.statetable:
+            levels[self.statetable.node] = state
+        return {pin: evaluate(text, levels) for pin, text in self.functions.items()}
+
+    def settle(self, vector, state):
+        """The stored value after the inputs take the vector; None where it is not set."""
+        if not self.statetable:
+            return None
+        levels = dict(zip(self.inputs, vector))
+        results = {self.statetable.next(levels, value) for value in (0, 1)}
+        if len(results) == 1:
+            return results.pop()
+        return None if state is None else self.statetable.next(levels, state)
+
+
+def read(path):
+    path = Path(path)
+    try:
+        data = read_yaml(path)
+    except RulesError as error:
+        raise LogicError(str(error)) from None
+    ports = data.get("ports") if isinstance(data, dict) else None
+    if not isinstance(ports, dict):
+        raise LogicError(f"{path} has no ports")
+    inputs = [name for name, port in ports.items() if port.get("direction") == "input"]
+    outputs = [name for name, port in ports.items() if port.get("direction") == "output"]
+    functions = {}
+    for name in outputs:
+        text = ports[name].get("function") or ports[name].get("state_function")
+        if not text:
+            raise LogicError(f"{path}: output {name} has no function")
+        functions[name] = str(text)
+    table = None
+    if "statetable" in data:
+        entry = data["statetable"]
+        try:
+            table = Statetable(list(entry["inputs"]), str(entry["node"]), [str(row) for row in entry["table"]])
+        except (KeyError, TypeError):
+            raise LogicError(f"{path}: statetable needs inputs, node and table") from None
+        if set(table.inputs) - set(inputs):
+            raise LogicError(f"{path}: the statetable reads {table.inputs}, not all inputs of the cell")
+    description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"))
+    for vector in vectors(description):
+        for state in states(description):
+            description.shown(vector, state)
+            if table:
+                table.next(dict(zip(inputs, vector)), state)
+    return description
+
+
+def vectors(description):
+    count = len(description.inputs)
+    return [tuple((number >> (count - 1 - bit)) & 1 for bit in range(count)) for number in range(2 ** count)]
+
+
+def states(description):
+    return (0, 1) if description.statetable else (None,)
+
+
+# ARCS
+
+@dataclass(frozen=True)
+class Event:
+    """Pin `pin` moves from the state (vector, stored) and output `output` takes `edge`."""
+    vector: tuple
+    state: object
+    pin: str
+    output: str
+    edge: int
+
+
+def flip(description, vector, pin):
+    index = description.inputs.index(pin)
+    return vector[:index] + (1 - vector[index],) + vector[index + 1:]
+
+
+def step(description, vector, state, pin):
+    moved = flip(description, vector, pin)
+    return moved, description.settle(moved, state)
+
+
+def reachable(description):
+    """Every (vector, stored value) that a cell reaches from power-up, taken at a vector that sets its state."""
+    starts = [(vector, description.settle(vector, None)) for vector in vectors(description)]
+    starts = [start for start in starts if not description.statetable or start[1] is not None]
+    seen, queue = dict.fromkeys(starts), collections.deque(starts)
+    while queue:
+        vector, state = queue.popleft()
+        for pin in description.inputs:
+            after = step(description, vector, state, pin)
+            if after not in seen:
+                seen[after] = None
+                queue.append(after)
+    return list(seen)
+
+
+def events(description):
+    """{(pin, output, edge): [events]} over every reachable state, in a fixed order."""
+    found = collections.defaultdict(list)
+    for vector, state in reachable(description):
+        before = description.shown(vector, state)
+        for pin in description.inputs:
+            after = description.shown(*step(description, vector, state, pin))
+            for output in description.outputs:
+                if before[output] != after[output]:
+                    found[pin, output, after[output]].append(Event(vector, state, pin, output, after[output]))
+    return dict(found)
+
+
+def path(description, start, goal):
+    """The shortest list of pins to move, one at a time, from the state start to the state goal."""
+    if start == goal:
+        return []
+    seen, queue = {start: None}, collections.deque([start])
+    while queue:
+        here = queue.popleft()
+        for pin in description.inputs:
+            there = step(description, *here, pin)
+            if there in seen:
+                continue
+            seen[there] = (here, pin)
+            if there == goal:
+                moves = []
+                while seen[there]:
+                    there, moved = seen[there]
+                    moves.append(moved)
+                return moves[::-1]
+            queue.append(there)
+    raise LogicError(f"{description.name}: no way from {start} to {goal}")
+
+
+def sense(description, found, pin, output):
+    """positive_unate, negative_unate or non_unate, from the pin's moves that make each output edge."""
+    index = description.inputs.index(pin)
+    rising = {event.vector[index] == 0 for edge in (0, 1) for event in found.get((pin, output, edge), []) if event.edge == 1}
+    falling = {event.vector[index] == 0 for edge in (0, 1) for event in found.get((pin, output, edge), []) if event.edge == 0}
+    if rising <= {True} and falling <= {False}:
+        return "positive_unate"
+    if rising <= {False} and falling <= {True}:
+        return "negative_unate"
+    return "non_unate"

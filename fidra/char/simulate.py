@@ -1,0 +1,493 @@
+import itertools
+import math
+import os
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from fidra.bench.common import crossing, integral, level_at, read_data
+from fidra.char import logic
+from fidra.spice import SpiceError, kit_root, run
+
+# Input slews (ns, 20 to 80 %) and loads (pF) of every table.
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+LOWER, UPPER = 0.2, 0.8
+START = 0.5e-9
+SETTLED = 0.05
+HOLD = 2e-9
+QUIET = 0.2
+MARK = "fidra.char point"
+# ngspice 45 now and then stops at a PWL breakpoint with "timestep too small"; such a point is run again with a
+# smaller maximum step, at most ATTEMPTS times in all.
+ATTEMPTS = 3
+STEP_CUT = 0.4
+STALLED = re.compile(r"timestep too small", re.I)
+
+
+class CharError(Exception):
+    pass
+
+
+# CORNERS
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def header(self):
+        models = kit_root() / "libs.tech" / "ngspice" / "models"
+        sections = [("cornerMOSlv.lib", f"mos_{self.process}"), ("cornerRES.lib", f"res_{self.res}"), ("cornerCAP.lib", f"cap_{self.cap}")]
+        lines = [f"* {self.name}"]
+        for library, section in sections:
+            if not (models / library).is_file():
+                raise CharError(f"the kit's model library {models / library} is missing")
+            lines.append(f".lib {models / library} {section}")
+        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd:g}", ""]
+        return "\n".join(lines)
+
+
+def corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"the limits file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ")))
+        except (KeyError, TypeError, ValueError):
+            raise CharError(f"{path}: a corner needs name, process, vdd and temp") from None
+    if not found:
+        raise CharError(f"{path} names no corner")
+    return found
+
+
+# GRID
+
+def on_grid(slew, load):
+    """The table indices of a point; a point off the grid is refused."""
+    for value, axis, name in ((slew, SLEWS, "slew"), (load, LOADS, "load")):
+        if not any(math.isclose(value, entry, rel_tol=1e-9) for entry in axis):
+            raise CharError(f"the {name} {value:g} is not on the grid {', '.join(f'{entry:g}' for entry in axis)}")
+    return SLEWS.index(next(entry for entry in SLEWS if math.isclose(slew, entry, rel_tol=1e-9))), \
+        LOADS.index(next(entry for entry in LOADS if math.isclose(load, entry, rel_tol=1e-9)))
+
+
+def ramp(slew):
+    """The full straight ramp, in s, whose 20 to 80 % time is the slew in ns."""
+    return slew * 1e-9 / (UPPER - LOWER)
+
+
+def phase(slew, load):
+    """Time from one input move to the next: room for the delay and for the output to settle."""
+    return 1e-9 + 1.5 * ramp(slew) + 15e-9 * load
+
+
+# NETLISTS
+
+def ports(netlist, cell, description):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharError(f"the netlist {path} is missing")
+    text = path.read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
+    if not found:
+        raise CharError(f"{path} has no subcircuit {cell}")
+    body = text[found.end():]
+    end = re.search(r"^\.ends\b", body, re.I | re.M)
+    if not end:
+        raise CharError(f"{path}: {cell} has no .ends")
+    if not re.search(r"^\s*[xm]\S*\s", body[:end.start()], re.I | re.M):
+        raise CharError(f"{path}: {cell} has no devices")
+    order = found.group(1).split()
+    expected = {*description.inputs, *description.outputs, "VDD", "VSS"}
+    if set(order) != expected or len(order) != len(expected):
+        raise CharError(f"{path}: {cell} has ports {' '.join(order)}, not {' '.join(sorted(expected))}")
+    return order
+
+
+def inner_nodes(netlist, cell, order):
+    """The nets of the cell's subcircuit that are not its ports, in the order they first appear."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends\b", text, re.I | re.M | re.S).group(1)
+    found = {}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower(), 0)
+        for word in words[1:1 + count]:
+            if word not in order:
+                found.setdefault(word, None)
+    return list(found)
+
+
+# TRIALS
+
+@dataclass
+class Trial:
+    """One transient: the pins moved in turn from a start state, with the events measured on the way."""
+    cell: str
+    corner: Corner
+    start: tuple
+    moves: list
+    measured: dict
+    slew: float
+    load: float
+    side: int
+    hold: float = 0.0
+    number: int = 0
+    results: dict = field(default_factory=dict)
+
+    def times(self):
+        if self.hold:
+            return [(index + 1) * self.hold for index in range(len(self.moves))], self.hold
+        step = phase(self.slew, self.load)
+        return [START + index * step for index in range(len(self.moves))], step
+
+    def measured_event(self, edge):
+        return next(event for event in self.measured.values() if event.edge == edge)
+
+    def stop(self):
+        moments, step = self.times()
+        return moments[-1] + step + 0.0013e-9
+
+
+def origin(description, goal):
+    """The state, set by its inputs alone, from which the goal is reached in the fewest moves."""
+    starts = [(vector, description.settle(vector, None)) for vector in logic.vectors(description)]
+    distances = {}
+    for start in starts:
+        if description.statetable and start[1] is None:
+            continue
+        try:
+            distances[start] = len(logic.path(description, start, goal))
+        except logic.LogicError:
+            continue
+    if not distances:
+        raise CharError(f"{description.name}: no input vector leads to {goal}")
+    return min(distances, key=distances.get)
+
+
+def trials(description, corner, slews=SLEWS, loads=LOADS):
+    """For each arc, one transient per side state, slew and load, making the rise and the fall of that side in turn."""
+    found = logic.events(description)
+    made = []
+    for pin, output in itertools.product(description.inputs, description.outputs):
+        rises, falls = found.get((pin, output, 1), []), found.get((pin, output, 0), [])
+        for side, (rise, fall) in enumerate(itertools.zip_longest(rises, falls)):
+            plan = [event for event in (rise, fall) if event]
+            start = origin(description, (plan[0].vector, plan[0].state))
+            moves, measured, here = [], {}, start
+            for event in plan:
+                for moved in logic.path(description, here, (event.vector, event.state)):
+                    here = logic.step(description, *here, moved)
+                    moves.append(moved)
+                measured[len(moves)] = event
+                here = logic.step(description, *here, event.pin)
+                moves.append(event.pin)
+            for slew, load in itertools.product(slews, loads):
+                on_grid(slew, load)
+                made.append(Trial(description.name, corner, start, moves, measured, slew, load, side))
+    return made
+
+
+def levels(description, trial):
+    """The input and output levels after each move, from the start."""
+    vector, state = trial.start
+    found = [(vector, description.shown(vector, state))]
+    for moved in trial.moves:
+        vector, state = logic.step(description, vector, state, moved)
+        found.append((vector, description.shown(vector, state)))
+    return found
+
+
+def waveform(description, trial, pin):
+    vdd, index = trial.corner.vdd, description.inputs.index(pin)
+    moments, _ = trial.times()
+    steps = levels(description, trial)
+    points = [(0.0, steps[0][0][index] * vdd)]
+    for at, moved in enumerate(trial.moves):
+        if moved == pin:
+            points += [(moments[at], steps[at][0][index] * vdd), (moments[at] + ramp(trial.slew), steps[at + 1][0][index] * vdd)]
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+# DECKS
+
+def probes(description, inner=()):
+    return ([f"v({pin.lower()})" for pin in description.inputs + description.outputs] + ["i(vvdd)", "i(vvss)"]
+            + [f"i(v{pin.lower()})" for pin in description.inputs] + [f"v(xdut.{node.lower()})" for node in inner])
+
+
+def maximum_step(trial, attempt):
+    """Short enough for the input ramp and for the output edge, which is fast at a light load."""
+    return min(20e-12, max(1e-12, ramp(trial.slew) / 20), 2e-12 + 60e-12 * trial.load) * STEP_CUT ** attempt
+
+
+def transient_deck(description, order, netlist, header, chunk, inner=(), attempt=0):
+    first = chunk[0]
+    lines = [f"* fidra.char {first.cell} {first.corner.name}", f".include {header}", f".include {netlist}",
+             f"Xdut {' '.join(order)} {first.cell}", f"Vvdd VDD 0 {first.corner.vdd:g}", "Vvss VSS 0 0"]
+    lines += [f"V{pin} {pin} 0 PWL(0 0 1e-9 0)" for pin in description.inputs]
+    lines += [f"Cload{pin} {pin} 0 1e-15" for pin in description.outputs]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for trial in chunk:
+        lines += [f"alter @v{pin.lower()}[pwl] = [ {waveform(description, trial, pin)} ]" for pin in description.inputs]
+        lines += [f"alter cload{pin.lower()} = {trial.load * 1e-12:.6e}" for pin in description.outputs]
+        lines += [f"echo {MARK} {trial.number}", f"tran 1e-12 {trial.stop():.6e} 0 {maximum_step(trial, attempt):.3e}", f"wrdata point_{trial.number}.txt {' '.join(probes(description, inner if trial.hold else ()))}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# MEASUREMENT
+
+def standing(times, values, stop, length):
+    """Mean of a current over the quiet end of a window."""
+    return integral(times, values, stop - length, stop) / length
+
+
+def measure(description, trial, data):
+    """Delay, transition, internal energy and input charge of each measured event of one transient."""
+    names = probes(description)
+    wave = dict(zip(["time"] + names, data))
+    times, vdd = wave["time"], trial.corner.vdd
+    moments, step = trial.times()
+    steps = levels(description, trial)
+    quiet = 0.1 * step
+
+    # SETTLING
+    for at in range(len(trial.moves)):
+        end = moments[at] + step
+        for output, expected in steps[at + 1][1].items():
+            volts = level_at(times, wave[f"v({output.lower()})"], end - 1e-12)
+            if abs(volts - expected * vdd) > SETTLED * vdd:
+                raise CharError(f"{trial.cell} at {trial.corner.name}: {output} is at {volts:.3f} V, not within {SETTLED:.0%} of "
+                                f"{expected * vdd:g} V, {step * 1e9:.2f} ns after {trial.moves[at]} moves (slew {trial.slew:g} ns, "
+                                f"load {trial.load:g} pF)")
+
+    # EVENTS
+    found = {}
+    for at, event in trial.measured.items():
+        start, stop = moments[at], moments[at] + step
+        pin, output, rising = event.pin, event.output, event.edge == 1
+        source = wave[f"v({pin.lower()})"]
+        target = wave[f"v({output.lower()})"]
+        trigger = crossing(times, source, vdd / 2, event.vector[description.inputs.index(pin)] == 0, start, stop)
+        middle = crossing(times, target, vdd / 2, rising, start, stop)
+        low = crossing(times, target, LOWER * vdd, rising, start, stop)
+        high = crossing(times, target, UPPER * vdd, rising, start, stop)
+        if None in (trigger, middle, low, high):
+            raise CharError(f"{trial.cell} at {trial.corner.name}: {output} does not cross its thresholds after {pin} moves")
+        supplied = -integral(times, wave["i(vvdd)"], start, stop)
+        returned = integral(times, wave["i(vvss)"], start, stop)
+        before = (-standing(times, wave["i(vvdd)"], start, quiet) + standing(times, wave["i(vvss)"], start, quiet)) / 2
+        after = (-standing(times, wave["i(vvdd)"], stop, quiet) + standing(times, wave["i(vvss)"], stop, quiet)) / 2
+        leaking = (before + after) / 2 * (stop - start)
+        found[event.edge] = {
+            "delay": middle - trigger,
+            "transition": abs(high - low),
+            "energy": vdd * ((supplied + returned) / 2 - leaking) - trial.load * 1e-12 * vdd ** 2 / 2,
+        }
+
+    # INPUT CHARGE
+    charges = []
+    for at, moved in enumerate(trial.moves):
+        index = description.inputs.index(moved)
+        charge = abs(integral(times, wave[f"i(v{moved.lower()})"], moments[at], moments[at] + step))
+        charges.append((moved, steps[at + 1][0][index], charge / vdd))
+    return {"events": found, "charges": charges}
+
+
+# LEAKAGE
+
+def walk(description, corner, hold=HOLD):
+    """One transient through every state that the cell reaches, holding each for its standing current."""
+    states = logic.reachable(description)
+    start = origin(description, states[0])
+    moves, here = [], start
+    for state in states:
+        for moved in logic.path(description, here, state):
+            here = logic.step(description, *here, moved)
+            moves.append(moved)
+    return Trial(description.name, corner, start, moves, {}, SLEWS[1], LOADS[0], 0, hold=hold)
+
+
+def held_levels(description, trial, data, inner):
+    """[((vector, stored value), {inner net: volts})] at the end of each hold of the walk."""
+    wave = dict(zip(["time"] + probes(description, inner), data))
+    times, vdd = wave["time"], trial.corner.vdd
+    moments, step = trial.times()
+    found = {}
+    vector, state = trial.start
+    for at, end in enumerate(moments + [moments[-1] + step] if moments else [step]):
+        if at:
+            vector, state = logic.step(description, vector, state, trial.moves[at - 1])
+        for output, expected in description.shown(vector, state).items():
+            volts = level_at(times, wave[f"v({output.lower()})"], end - 1e-12)
+            if abs(volts - expected * vdd) > SETTLED * vdd:
+                raise CharError(f"{trial.cell} at {trial.corner.name}: {output} is at {volts:.3f} V in the state {vector} {state}")
+        found[vector, state] = {node: level_at(times, wave[f"v(xdut.{node.lower()})"], end - 1e-12) for node in inner}
+    return list(found.items())
+
+
+def leakage_deck(description, order, netlist, header, corner, held):
+    """One instance a state, each with its own sources, and every inner net set near its level from the walk."""
+    lines = [f"* fidra.char leakage {description.name} {corner.name}", f".include {header}", f".include {netlist}"]
+    for index, ((vector, state), volts) in enumerate(held):
+        nodes = {name: f"{name.lower()}_{index}" for name in order}
+        lines.append(f"Xstate{index} {' '.join(nodes[name] for name in order)} {description.name}")
+        lines.append(f"Vsupply{index} {nodes['VDD']} 0 {corner.vdd:g}")
+        lines.append(f"Vground{index} {nodes['VSS']} 0 0")
+        lines += [f"Vin{index}{pin} {nodes[pin]} 0 {level * corner.vdd:g}" for pin, level in zip(description.inputs, vector)]
+        lines += [f".nodeset v({nodes[pin]})={level * corner.vdd:g}" for pin, level in description.shown(vector, state).items()]
+        lines += [f".nodeset v(xstate{index}.{node})={value:.4f}" for node, value in volts.items()]
+    lines += [".control", "option gmin=1e-15", "op"]
+    for index, _ in enumerate(held):
+        lines += [f"let leak{index} = -{corner.vdd:g} * i(vsupply{index})", f"print leak{index}"]
+        for pin in description.outputs:
+            lines += [f"let out{index}{pin.lower()} = v({pin.lower()}_{index})", f"print out{index}{pin.lower()}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_leakage(description, corner, held, log):
+    values = {name.lower(): float(number) for name, number in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
+              if re.fullmatch(r"[-+0-9.eE]+", number)}
+    found = []
+    for index, ((vector, state), _) in enumerate(held):
+        if f"leak{index}" not in values:
+            raise CharError(f"{description.name} at {corner.name}: ngspice printed no leakage for the state {vector} {state}")
+        for pin, level in description.shown(vector, state).items():
+            volts = values.get(f"out{index}{pin.lower()}")
+            if volts is None or abs(volts - level * corner.vdd) > SETTLED * corner.vdd:
+                raise CharError(f"{description.name} at {corner.name}: the operating point lost the state {vector} {state} on {pin}")
+        found.append((vector, state, values[f"leak{index}"]))
+    return found
+
+
+# RUNS
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def chunks(made, count):
+    """Each cell and corner's trials cut into pieces, so that all pieces together are about count."""
+    groups = {}
+    for trial in made:
+        groups.setdefault((trial.cell, trial.corner.name), []).append(trial)
+    size = max(1, math.ceil(len(made) / max(1, count)))
+    pieces = []
+    for group in groups.values():
+        parts = math.ceil(len(group) / size)
+        pieces += [group[part::parts] for part in range(parts)]
+    return sorted(pieces, key=lambda piece: -sum(trial.stop() for trial in piece))
+
+
+@dataclass
+class Job:
+    description: logic.Description
+    netlist: Path
+    order: list
+    inner: list = field(default_factory=list)
+
+
+def stalled(log, trials):
+    """The trials whose transient stopped with a too small timestep."""
+    parts = re.split(rf"^{re.escape(MARK)} (\d+)\s*$", log, flags=re.M)
+    failed = {int(number) for number, text in zip(parts[1::2], parts[2::2]) if STALLED.search(text)}
+    if STALLED.search(parts[0]) or len(parts) // 2 != len(trials):
+        raise CharError("ngspice stopped before the first point or left points out; see its log")
+    return [trial for trial in trials if trial.number in failed]
+
+
+def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None):
+    """{(cell, corner): {"trials": [...], "leakage": [(vector, state, watts)]}}, and the number of ngspice processes and of transients."""
+    folder = Path(folder)
+    count = count or workers()
+    headers = {}
+    for corner in corner_list:
+        headers[corner.name] = folder / f"header_{corner.name}.spice"
+        headers[corner.name].parent.mkdir(parents=True, exist_ok=True)
+        headers[corner.name].write_text(corner.header())
+
+    made, walks = [], []
+    for job, corner in itertools.product(jobs, corner_list):
+        made += trials(job.description, corner, slews, loads)
+        walks.append(walk(job.description, corner))
+    for number, trial in enumerate(made + walks):
+        trial.number = number
+    by_cell = {job.description.name: job for job in jobs}
+
+    # The walk through the standing states goes first in the first piece of its cell and corner.
+    pieces = chunks(made, count)
+    for trial in walks:
+        first = next(piece for piece in pieces if (piece[0].cell, piece[0].corner.name) == (trial.cell, trial.corner.name))
+        first.insert(0, trial)
+
+    def simulate(piece, index):
+        job, corner = by_cell[piece[0].cell], piece[0].corner
+        place = folder / f"{piece[0].cell}_{corner.name}_{index}"
+        waiting = list(piece)
+        for stale in place.glob("point_*.txt"):
+            stale.unlink()
+        for attempt in range(ATTEMPTS):
+            deck = transient_deck(job.description, job.order, job.netlist.resolve(), headers[corner.name].resolve(), waiting, job.inner, attempt)
+            waiting = stalled(run(deck, place, f"char{attempt}", tolerated=STALLED), waiting)
+            if not waiting:
+                break
+        if waiting:
+            raise CharError(f"ngspice stopped with a too small timestep at every one of {ATTEMPTS} maximum steps, at {waiting[0].cell} "
+                            f"{corner.name} slew {waiting[0].slew:g} ns load {waiting[0].load:g} pF; see {place}")
+        for trial in piece:
+            if trial.hold:
+                data = read_data(place / f"point_{trial.number}.txt", len(probes(job.description, job.inner)) + 1)
+                held = held_levels(job.description, trial, data, job.inner)
+                log = run(leakage_deck(job.description, job.order, job.netlist.resolve(), headers[corner.name].resolve(), corner, held),
+                          place / "leakage", "leakage")
+                trial.results = {"leakage": read_leakage(job.description, corner, held, log)}
+            else:
+                data = read_data(place / f"point_{trial.number}.txt", len(probes(job.description)) + 1)
+                trial.results = measure(job.description, trial, data)
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        waiting = [pool.submit(simulate, piece, index) for index, piece in enumerate(pieces)]
+        try:
+            for future in as_completed(waiting):
+                future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+    results = {(job.description.name, corner.name): {"trials": [], "leakage": []} for job, corner in itertools.product(jobs, corner_list)}
+    for trial in made:
+        results[trial.cell, trial.corner.name]["trials"].append(trial)
+    for trial in walks:
+        results[trial.cell, trial.corner.name]["leakage"] = trial.results["leakage"]
+    return results, len(pieces) + len(walks), len(made) + len(walks)
+
+
+def job(cell, netlist, root):
+    path = Path(root) / "cells" / cell / f"{cell}.yaml"
+    if not path.is_file():
+        raise CharError(f"the cell {cell} has no description {path}")
+    try:
+        description = logic.read(path)
+    except logic.LogicError as error:
+        raise CharError(str(error)) from None
+    order = ports(netlist, cell, description)
+    return Job(description, Path(netlist), order, inner_nodes(netlist, cell, order))

@@ -1,0 +1,641 @@
+library (fidra_slow_1p08V_125C) {
+  comment : "Written by python -m fidra.char from ngspice runs on the netlists of signoff extract";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_max_transition : 2.5074;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (fidra_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : fidra_slow_1p08V_125C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  cell (fidra_celem_1) {
+    area : 24.192;
+    cell_leakage_power : 863.31;
+    leakage_power () {
+      value : 776.06;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 917.3;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 597.52;
+      when : "A&B&Y";
+    }
+    leakage_power () {
+      value : 917.78;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 901.76;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 1069.5;
+      when : "A&!B&Y";
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0042324;
+      rise_capacitance : 0.0042413;
+      fall_capacitance : 0.0042235;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0041621;
+      rise_capacitance : 0.0041615;
+      fall_capacitance : 0.0041627;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      state_function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.10341, 0.21159, 0.38477, 0.86531, 1.3657", \
+            "0.13493, 0.24293, 0.41618, 0.89675, 1.3971", \
+            "0.21287, 0.32307, 0.49639, 0.97717, 1.4777", \
+            "0.36672, 0.49973, 0.67234, 1.1531, 1.6535", \
+            "0.45213, 0.61243, 0.78382, 1.2636, 1.764" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.029898, 0.15806, 0.40083, 1.0885, 1.8049", \
+            "0.029914, 0.15802, 0.40078, 1.0884, 1.8048", \
+            "0.035004, 0.15852, 0.40077, 1.0884, 1.8048", \
+            "0.062574, 0.16787, 0.40211, 1.0889, 1.8051", \
+            "0.090495, 0.18119, 0.40337, 1.0896, 1.8057" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.13535, 0.2358, 0.36589, 0.72394, 1.0968", \
+            "0.16476, 0.26513, 0.39525, 0.75333, 1.1262", \
+            "0.23823, 0.34028, 0.47046, 0.82864, 1.2015", \
+            "0.38611, 0.51234, 0.64348, 1.0018, 1.3746", \
+            "0.46694, 0.61834, 0.75013, 1.1073, 1.4801" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.035178, 0.12312, 0.2839, 0.76235, 1.2621", \
+            "0.035178, 0.12309, 0.28384, 0.76224, 1.2619", \
+            "0.039148, 0.12346, 0.28382, 0.7622, 1.2619", \
+            "0.065793, 0.13762, 0.28728, 0.76333, 1.2625", \
+            "0.09377, 0.15369, 0.29088, 0.76433, 1.2638" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.10688, 0.21521, 0.38831, 0.86867, 1.369", \
+            "0.13797, 0.24596, 0.41917, 0.89953, 1.3998", \
+            "0.21925, 0.32963, 0.50283, 0.98344, 1.4838", \
+            "0.36285, 0.49873, 0.67085, 1.1519, 1.6522", \
+            "0.43466, 0.5982, 0.76838, 1.2482, 1.7489" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.029928, 0.15808, 0.40088, 1.0885, 1.805", \
+            "0.029914, 0.15802, 0.40081, 1.0884, 1.8049", \
+            "0.036544, 0.15871, 0.40076, 1.0884, 1.8048", \
+            "0.069804, 0.16892, 0.4028, 1.0897, 1.8054", \
+            "0.10028, 0.18221, 0.40359, 1.0907, 1.8069" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.14128, 0.24188, 0.37189, 0.72979, 1.1025", \
+            "0.16903, 0.26936, 0.39933, 0.75711, 1.1298", \
+            "0.25159, 0.35347, 0.48348, 0.84141, 1.2141", \
+            "0.40811, 0.53786, 0.66811, 1.0273, 1.3999", \
+            "0.49136, 0.64696, 0.77662, 1.1339, 1.5073" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.035243, 0.12318, 0.28402, 0.76247, 1.2622", \
+            "0.035184, 0.12307, 0.28389, 0.76231, 1.262", \
+            "0.040393, 0.12339, 0.28379, 0.76219, 1.2619", \
+            "0.074742, 0.13912, 0.28801, 0.76491, 1.2635", \
+            "0.10584, 0.15527, 0.29056, 0.76583, 1.2662" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0091751, 0.0094986, 0.0095587, 0.0084034, 0.0057159", \
+            "0.009052, 0.0093535, 0.0094311, 0.0084461, 0.0059233", \
+            "0.0088402, 0.0090685, 0.0091858, 0.0086374, 0.0066283", \
+            "0.0090951, 0.0091173, 0.0092166, 0.0092727, 0.0087352", \
+            "0.0099733, 0.0097776, 0.0098231, 0.009915, 0.00989" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0093704, 0.0096742, 0.0097575, 0.0098018, 0.009783", \
+            "0.00927, 0.0095625, 0.0096478, 0.0096918, 0.0096769", \
+            "0.0090996, 0.0093259, 0.009435, 0.0095016, 0.0095089", \
+            "0.009388, 0.0093677, 0.0094667, 0.0095599, 0.0095921", \
+            "0.010354, 0.010069, 0.010111, 0.010192, 0.010227" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0098901, 0.010235, 0.010287, 0.0091047, 0.0063999", \
+            "0.0097067, 0.010015, 0.010099, 0.0090947, 0.0065564", \
+            "0.0093465, 0.0095533, 0.0096733, 0.0091158, 0.0070865", \
+            "0.0097521, 0.009722, 0.0098084, 0.0098579, 0.0093196", \
+            "0.010905, 0.010625, 0.010652, 0.010733, 0.010706" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0095745, 0.0098975, 0.0099716, 0.01, 0.0099732", \
+            "0.0093398, 0.0096435, 0.0097261, 0.0097566, 0.009734", \
+            "0.009024, 0.0092235, 0.009336, 0.0093975, 0.0093959", \
+            "0.0095723, 0.009471, 0.0095541, 0.0096429, 0.0096727", \
+            "0.010839, 0.010436, 0.010454, 0.010524, 0.010559" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_dly_1) {
+    area : 19.354;
+    cell_leakage_power : 1189;
+    leakage_power () {
+      value : 1694.9;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 683.14;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00465;
+      rise_capacitance : 0.0046496;
+      fall_capacitance : 0.0046505;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.35243, 0.46859, 0.64938, 1.1468, 1.6643", \
+            "0.37537, 0.49153, 0.67231, 1.1697, 1.6873", \
+            "0.44969, 0.56585, 0.74666, 1.2442, 1.762", \
+            "0.57686, 0.69299, 0.87381, 1.3714, 1.8892", \
+            "0.6588, 0.77509, 0.95586, 1.4534, 1.9713" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.040486, 0.17071, 0.42257, 1.1334, 1.8745", \
+            "0.040502, 0.17073, 0.42252, 1.1333, 1.8745", \
+            "0.040515, 0.17075, 0.42258, 1.1333, 1.8744", \
+            "0.040666, 0.17074, 0.42253, 1.1333, 1.8744", \
+            "0.040936, 0.1709, 0.42259, 1.1333, 1.8744" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.33707, 0.4433, 0.59827, 1.0187, 1.4522", \
+            "0.36577, 0.472, 0.62699, 1.0483, 1.4829", \
+            "0.45561, 0.56184, 0.71687, 1.1394, 1.5769", \
+            "0.6427, 0.74905, 0.90416, 1.3271, 1.7671", \
+            "0.80816, 0.91458, 1.0697, 1.4927, 1.9328" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.038167, 0.14329, 0.34119, 0.90645, 1.4971", \
+            "0.03818, 0.1433, 0.34115, 0.90642, 1.4971", \
+            "0.038193, 0.14331, 0.34119, 0.90639, 1.497", \
+            "0.038432, 0.1434, 0.34118, 0.90646, 1.4971", \
+            "0.038702, 0.14356, 0.34123, 0.90638, 1.4971" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0094158, 0.0097025, 0.0096355, 0.0070784, 0.0030167", \
+            "0.0090055, 0.0092933, 0.0092892, 0.0070941, 0.0032457", \
+            "0.0088809, 0.0091655, 0.0092364, 0.0078742, 0.0046788", \
+            "0.0097596, 0.010033, 0.010129, 0.010035, 0.0090691", \
+            "0.011277, 0.01154, 0.011637, 0.011664, 0.01154" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.011842, 0.012155, 0.012071, 0.009698, 0.0056295", \
+            "0.011557, 0.01187, 0.011841, 0.0098586, 0.0061145", \
+            "0.011494, 0.011803, 0.011842, 0.010652, 0.0077523", \
+            "0.012349, 0.012647, 0.012714, 0.012622, 0.011788", \
+            "0.013827, 0.014113, 0.014184, 0.014201, 0.01409" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_fill_1) {
+    area : 2.4192;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+  }
+  cell (fidra_fill_2) {
+    area : 4.8384;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+  }
+  cell (fidra_maj3_1) {
+    area : 19.354;
+    cell_leakage_power : 959.76;
+    leakage_power () {
+      value : 618.06;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 826.24;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 1146.1;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 803.63;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 715.78;
+      when : "A&B&C";
+    }
+    leakage_power () {
+      value : 1297.8;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 819.17;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 1451.3;
+      when : "A&B&!C";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0060023;
+      rise_capacitance : 0.0060599;
+      fall_capacitance : 0.0059447;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0062598;
+      rise_capacitance : 0.0062993;
+      fall_capacitance : 0.0062204;
+      max_transition : 2.5074;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.0031918;
+      rise_capacitance : 0.0031918;
+      fall_capacitance : 0.0031918;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A&B)|(B&C)|(C&A)";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.11056, 0.21345, 0.38762, 0.8689, 1.3696", \
+            "0.14255, 0.24473, 0.41853, 0.89948, 1.4001", \
+            "0.22168, 0.32603, 0.50004, 0.98115, 1.4817", \
+            "0.39022, 0.51073, 0.68554, 1.1676, 1.6683", \
+            "0.51671, 0.65989, 0.83609, 1.3181, 1.8192" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.028703, 0.15727, 0.40376, 1.0914, 1.8078", \
+            "0.028189, 0.15663, 0.40311, 1.0913, 1.8077", \
+            "0.032517, 0.15754, 0.40321, 1.0908, 1.8072", \
+            "0.055772, 0.16676, 0.40705, 1.0929, 1.8085", \
+            "0.078046, 0.18259, 0.41217, 1.0956, 1.8108" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.14537, 0.23579, 0.36798, 0.72642, 1.0959", \
+            "0.17265, 0.26301, 0.39524, 0.75413, 1.1244", \
+            "0.2459, 0.33841, 0.47093, 0.83059, 1.2024", \
+            "0.40983, 0.521, 0.65709, 1.0186, 1.3923", \
+            "0.53432, 0.66664, 0.80793, 1.1697, 1.5439" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.032444, 0.12086, 0.28918, 0.76777, 1.2674", \
+            "0.032446, 0.12084, 0.28911, 0.76761, 1.2672", \
+            "0.03598, 0.12208, 0.28938, 0.76764, 1.2672", \
+            "0.057544, 0.13749, 0.2971, 0.77145, 1.2696", \
+            "0.079052, 0.15736, 0.30724, 0.77538, 1.2736" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.11063, 0.21367, 0.3879, 0.86921, 1.3699", \
+            "0.13998, 0.24268, 0.41698, 0.89825, 1.3989", \
+            "0.22221, 0.32692, 0.50129, 0.98285, 1.4836", \
+            "0.3876, 0.50859, 0.68318, 1.1662, 1.6669", \
+            "0.5053, 0.65005, 0.82487, 1.3071, 1.8089" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.028728, 0.15733, 0.40385, 1.0915, 1.8079", \
+            "0.028737, 0.15725, 0.40372, 1.0913, 1.8078", \
+            "0.034302, 0.15839, 0.40378, 1.0913, 1.8077", \
+            "0.061736, 0.1674, 0.40815, 1.0941, 1.8092", \
+            "0.086144, 0.18431, 0.41281, 1.0974, 1.8125" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.1457, 0.23618, 0.36832, 0.72667, 1.0961", \
+            "0.17103, 0.26126, 0.39334, 0.75196, 1.122", \
+            "0.25512, 0.34726, 0.47956, 0.83894, 1.2106", \
+            "0.43378, 0.54537, 0.6805, 1.0431, 1.4166", \
+            "0.56376, 0.69766, 0.8364, 1.1977, 1.5725" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.032488, 0.12094, 0.28934, 0.76796, 1.2676", \
+            "0.032447, 0.12085, 0.28912, 0.76768, 1.2673", \
+            "0.036854, 0.12198, 0.28929, 0.76758, 1.2672", \
+            "0.064243, 0.13824, 0.29773, 0.77295, 1.2704", \
+            "0.088433, 0.15964, 0.30671, 0.77673, 1.276" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.097635, 0.20078, 0.37413, 0.85458, 1.3549", \
+            "0.12819, 0.23086, 0.40442, 0.88499, 1.3854", \
+            "0.20696, 0.31146, 0.48516, 0.96631, 1.4669", \
+            "0.35794, 0.48403, 0.65812, 1.1395, 1.6396", \
+            "0.46244, 0.61871, 0.79633, 1.2767, 1.7774" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.028161, 0.15692, 0.40263, 1.0903, 1.8072", \
+            "0.028204, 0.15697, 0.40264, 1.0903, 1.8072", \
+            "0.034867, 0.15893, 0.4031, 1.0908, 1.8072", \
+            "0.063937, 0.1747, 0.40749, 1.0924, 1.8077", \
+            "0.090416, 0.20255, 0.416, 1.0953, 1.8102" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.12732, 0.21728, 0.34917, 0.70671, 1.0757", \
+            "0.1546, 0.24443, 0.37645, 0.73446, 1.1042", \
+            "0.23651, 0.3289, 0.46072, 0.81953, 1.1909", \
+            "0.40165, 0.51448, 0.65021, 1.0114, 1.3846", \
+            "0.52181, 0.65916, 0.80457, 1.1653, 1.5392" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.031865, 0.1203, 0.28885, 0.76597, 1.2655", \
+            "0.031896, 0.12035, 0.28887, 0.76598, 1.2655", \
+            "0.037299, 0.122, 0.28852, 0.76677, 1.2664", \
+            "0.066047, 0.13898, 0.30082, 0.77073, 1.2682", \
+            "0.092025, 0.1629, 0.31636, 0.7751, 1.2728" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0077276, 0.0080983, 0.0081862, 0.0070476, 0.0043634", \
+            "0.0071385, 0.0074836, 0.0075663, 0.0069977, 0.0044804", \
+            "0.0070028, 0.0072755, 0.0074036, 0.0068502, 0.0048278", \
+            "0.0080662, 0.0081435, 0.008271, 0.0083626, 0.0078349", \
+            "0.0097429, 0.00966, 0.0097432, 0.009876, 0.0098696" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0073186, 0.0076755, 0.0077655, 0.0066864, 0.0040499", \
+            "0.0070844, 0.0074238, 0.0075256, 0.0066435, 0.0042379", \
+            "0.006979, 0.0072474, 0.0073828, 0.0069251, 0.0051215", \
+            "0.0077113, 0.0077673, 0.0078953, 0.0079694, 0.007508", \
+            "0.0094065, 0.0092738, 0.0093611, 0.0094804, 0.009465" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0078078, 0.0081947, 0.0082851, 0.0071423, 0.0044559", \
+            "0.0074662, 0.0078094, 0.0079278, 0.0069707, 0.0044569", \
+            "0.0073242, 0.0075627, 0.0077128, 0.0071992, 0.0051933", \
+            "0.0084851, 0.0085218, 0.008641, 0.0087314, 0.008206", \
+            "0.010569, 0.010426, 0.010497, 0.010624, 0.010617" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0075968, 0.007962, 0.0080466, 0.006964, 0.0043297", \
+            "0.007205, 0.0075411, 0.0076408, 0.0067577, 0.0043565", \
+            "0.0071218, 0.0073596, 0.007497, 0.0070479, 0.0052547", \
+            "0.0082715, 0.0082685, 0.0083881, 0.0084663, 0.00802", \
+            "0.01025, 0.010034, 0.010105, 0.010222, 0.010211" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0062971, 0.0063788, 0.0064129, 0.0052453, 0.0029146", \
+            "0.0061247, 0.0061286, 0.0062073, 0.005229, 0.0030902", \
+            "0.0061218, 0.0060688, 0.0064801, 0.0059661, 0.0039836", \
+            "0.0073669, 0.0071962, 0.0072909, 0.0073444, 0.0068138", \
+            "0.0095051, 0.0092165, 0.0092557, 0.0093448, 0.0093167" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0063421, 0.0066836, 0.0063786, 0.00526, 0.0026046", \
+            "0.0061339, 0.0064502, 0.0061589, 0.005252, 0.0028357", \
+            "0.0061681, 0.0063937, 0.0065176, 0.0060579, 0.0042614", \
+            "0.007399, 0.0073856, 0.0072637, 0.0073086, 0.0068472", \
+            "0.0094681, 0.0092385, 0.0091474, 0.0092264, 0.0091956" \
+          );
+        }
+      }
+    }
+  }
+}

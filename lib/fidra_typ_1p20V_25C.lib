@@ -1,0 +1,641 @@
+library (fidra_typ_1p20V_25C) {
+  comment : "Written by python -m fidra.char from ngspice runs on the netlists of signoff extract";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_max_transition : 2.5074;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (fidra_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : fidra_typ_1p20V_25C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  cell (fidra_celem_1) {
+    area : 24.192;
+    cell_leakage_power : 164.65;
+    leakage_power () {
+      value : 191.42;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 188.39;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 94.546;
+      when : "A&B&Y";
+    }
+    leakage_power () {
+      value : 177.94;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 185.7;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 149.89;
+      when : "A&!B&Y";
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0044048;
+      rise_capacitance : 0.0044129;
+      fall_capacitance : 0.0043968;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0043106;
+      rise_capacitance : 0.0043077;
+      fall_capacitance : 0.0043135;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      state_function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.065742, 0.13466, 0.24517, 0.55169, 0.87085", \
+            "0.094149, 0.16285, 0.27345, 0.58001, 0.89918", \
+            "0.15034, 0.22332, 0.33398, 0.6407, 0.96003", \
+            "0.2337, 0.32666, 0.43629, 0.74262, 1.0619", \
+            "0.25992, 0.36919, 0.47784, 0.78331, 1.1023" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.018813, 0.10164, 0.25888, 0.70366, 1.1671", \
+            "0.019121, 0.10162, 0.25889, 0.70365, 1.1671", \
+            "0.025903, 0.10317, 0.25908, 0.70367, 1.1671", \
+            "0.048446, 0.11195, 0.26007, 0.70419, 1.1675", \
+            "0.068059, 0.12135, 0.26101, 0.70458, 1.1678" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.087686, 0.15009, 0.22838, 0.44295, 0.66634", \
+            "0.11316, 0.17542, 0.25378, 0.46841, 0.6918", \
+            "0.16692, 0.23385, 0.31255, 0.52721, 0.7507", \
+            "0.24919, 0.33515, 0.41458, 0.62899, 0.85246", \
+            "0.27949, 0.37919, 0.45926, 0.67301, 0.89616" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.02213, 0.075318, 0.17188, 0.4608, 0.76285", \
+            "0.022177, 0.07531, 0.1719, 0.46077, 0.76279", \
+            "0.028264, 0.077708, 0.17242, 0.4608, 0.76285", \
+            "0.050079, 0.089361, 0.17551, 0.46202, 0.76382", \
+            "0.069117, 0.099384, 0.17823, 0.46243, 0.76432" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.067958, 0.13698, 0.24747, 0.55389, 0.873", \
+            "0.098387, 0.167, 0.27761, 0.58407, 0.90318", \
+            "0.15726, 0.23044, 0.34115, 0.64779, 0.9671", \
+            "0.23661, 0.33065, 0.43971, 0.74611, 1.0657", \
+            "0.25721, 0.36625, 0.4739, 0.77921, 1.0983" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.018855, 0.10166, 0.25892, 0.7037, 1.1671", \
+            "0.019039, 0.10161, 0.25887, 0.70363, 1.1671", \
+            "0.027895, 0.10353, 0.25929, 0.70363, 1.1671", \
+            "0.053048, 0.11231, 0.26023, 0.70489, 1.1681", \
+            "0.074385, 0.12099, 0.26088, 0.70486, 1.1684" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.091484, 0.15399, 0.23225, 0.44674, 0.67009", \
+            "0.11836, 0.18055, 0.25883, 0.4733, 0.6966", \
+            "0.18136, 0.24877, 0.3275, 0.54197, 0.76542", \
+            "0.27253, 0.36076, 0.43914, 0.65372, 0.87765", \
+            "0.3082, 0.40918, 0.48736, 0.70088, 0.9242" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.022156, 0.075341, 0.17196, 0.46089, 0.76294", \
+            "0.022126, 0.075288, 0.17191, 0.46079, 0.76282", \
+            "0.03057, 0.07827, 0.17269, 0.46078, 0.76284", \
+            "0.056987, 0.090235, 0.17544, 0.46308, 0.76523", \
+            "0.078267, 0.099751, 0.17747, 0.46305, 0.76509" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.011376, 0.011792, 0.011902, 0.011922, 0.011787", \
+            "0.011152, 0.011511, 0.01165, 0.011697, 0.011582", \
+            "0.011019, 0.011216, 0.011376, 0.011487, 0.011443", \
+            "0.012414, 0.012157, 0.012222, 0.012346, 0.012398", \
+            "0.014901, 0.014154, 0.014091, 0.014148, 0.014199" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.011644, 0.012021, 0.012125, 0.012185, 0.012208", \
+            "0.011474, 0.011818, 0.011938, 0.012004, 0.012025", \
+            "0.011386, 0.011567, 0.011712, 0.011812, 0.01185", \
+            "0.013043, 0.01268, 0.01275, 0.012855, 0.012898", \
+            "0.015805, 0.014921, 0.014869, 0.014925, 0.014964" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.012286, 0.012733, 0.012838, 0.012836, 0.012691", \
+            "0.011897, 0.012251, 0.012405, 0.012446, 0.01232", \
+            "0.011651, 0.011801, 0.011957, 0.012073, 0.012027", \
+            "0.013438, 0.013074, 0.013115, 0.013229, 0.01328", \
+            "0.016364, 0.015444, 0.015341, 0.015376, 0.015423" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.011896, 0.0123, 0.012395, 0.012439, 0.012454", \
+            "0.011472, 0.011817, 0.011939, 0.011993, 0.012008", \
+            "0.011361, 0.011475, 0.011618, 0.011718, 0.011753", \
+            "0.013597, 0.013057, 0.013096, 0.013191, 0.013235", \
+            "0.016851, 0.01572, 0.015616, 0.015646, 0.015681" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_dly_1) {
+    area : 19.354;
+    cell_leakage_power : 203.14;
+    leakage_power () {
+      value : 271.92;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 134.37;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0048993;
+      rise_capacitance : 0.0048987;
+      fall_capacitance : 0.0048999;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.2119, 0.28443, 0.39959, 0.71693, 1.0472", \
+            "0.23622, 0.30878, 0.42396, 0.7413, 1.0716", \
+            "0.28262, 0.3552, 0.47039, 0.78793, 1.1185", \
+            "0.34413, 0.41672, 0.53193, 0.84948, 1.1802", \
+            "0.36642, 0.4391, 0.5543, 0.87191, 1.2025" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.024091, 0.10839, 0.2718, 0.7318, 1.2113", \
+            "0.024109, 0.10844, 0.27182, 0.73176, 1.2113", \
+            "0.024157, 0.10845, 0.27182, 0.7317, 1.2112", \
+            "0.024327, 0.1085, 0.2718, 0.73171, 1.2112", \
+            "0.02461, 0.10856, 0.27186, 0.73183, 1.2112" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.21473, 0.28061, 0.374, 0.62691, 0.88978", \
+            "0.24494, 0.31083, 0.40427, 0.65723, 0.92013", \
+            "0.31574, 0.3817, 0.47516, 0.72837, 0.99183", \
+            "0.47114, 0.53713, 0.63062, 0.88374, 1.1471", \
+            "0.62103, 0.68717, 0.78072, 1.0339, 1.2971" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.024044, 0.087962, 0.20663, 0.54688, 0.90294", \
+            "0.024056, 0.088, 0.20667, 0.54683, 0.90291", \
+            "0.024166, 0.088048, 0.20668, 0.54678, 0.90275", \
+            "0.024279, 0.088126, 0.2067, 0.54684, 0.9029", \
+            "0.02453, 0.088323, 0.20674, 0.54685, 0.90282" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.011726, 0.012091, 0.012214, 0.01214, 0.011869", \
+            "0.011214, 0.011581, 0.011704, 0.011657, 0.011414", \
+            "0.011355, 0.011714, 0.011839, 0.01184, 0.011686", \
+            "0.013572, 0.013913, 0.014039, 0.014079, 0.014072", \
+            "0.016964, 0.017286, 0.017415, 0.017464, 0.017477" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.014759, 0.015151, 0.015228, 0.015153, 0.014897", \
+            "0.014427, 0.014819, 0.014898, 0.014851, 0.014619", \
+            "0.014645, 0.015029, 0.015111, 0.015107, 0.014976", \
+            "0.016845, 0.017211, 0.017301, 0.01733, 0.017326", \
+            "0.020193, 0.020541, 0.020639, 0.020672, 0.020683" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_fill_1) {
+    area : 2.4192;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+  }
+  cell (fidra_fill_2) {
+    area : 4.8384;
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
+  }
+  cell (fidra_maj3_1) {
+    area : 19.354;
+    cell_leakage_power : 169.71;
+    leakage_power () {
+      value : 193.91;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 207.06;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 191.48;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 185.96;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 79.374;
+      when : "A&B&C";
+    }
+    leakage_power () {
+      value : 163.42;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 188.65;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 147.86;
+      when : "A&B&!C";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0062562;
+      rise_capacitance : 0.006314;
+      fall_capacitance : 0.0061984;
+      max_transition : 2.5074;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0065199;
+      rise_capacitance : 0.0065583;
+      fall_capacitance : 0.0064815;
+      max_transition : 2.5074;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.0033215;
+      rise_capacitance : 0.0033215;
+      fall_capacitance : 0.0033216;
+      max_transition : 2.5074;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A&B)|(B&C)|(C&A)";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.070003, 0.13575, 0.24678, 0.55365, 0.87294", \
+            "0.09898, 0.16425, 0.27516, 0.58186, 0.90106", \
+            "0.15665, 0.22558, 0.33693, 0.64385, 0.9632", \
+            "0.26537, 0.3496, 0.46137, 0.76878, 1.0885", \
+            "0.34545, 0.44759, 0.56233, 0.87087, 1.1907" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.018151, 0.10116, 0.26052, 0.70529, 1.1687", \
+            "0.017992, 0.10084, 0.26023, 0.70503, 1.1684", \
+            "0.024013, 0.10274, 0.26086, 0.70511, 1.1685", \
+            "0.042485, 0.1122, 0.26408, 0.70724, 1.17", \
+            "0.058002, 0.12804, 0.27098, 0.7104, 1.1723" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.093633, 0.14958, 0.22921, 0.44477, 0.66845", \
+            "0.1178, 0.17368, 0.25337, 0.46898, 0.69268", \
+            "0.17287, 0.23305, 0.31401, 0.52984, 0.75369", \
+            "0.28363, 0.35942, 0.44372, 0.66064, 0.88508", \
+            "0.36801, 0.45947, 0.5501, 0.76983, 0.99468" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.020284, 0.074004, 0.1752, 0.46409, 0.76603", \
+            "0.020373, 0.074058, 0.17519, 0.46404, 0.76597", \
+            "0.025538, 0.077535, 0.17692, 0.46434, 0.76615", \
+            "0.042407, 0.091323, 0.18407, 0.46818, 0.76932", \
+            "0.057479, 0.10866, 0.19582, 0.4737, 0.77299" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.069922, 0.13577, 0.24684, 0.55373, 0.87303", \
+            "0.099351, 0.16485, 0.27602, 0.58293, 0.90222", \
+            "0.16101, 0.22963, 0.34138, 0.64853, 0.96799", \
+            "0.27146, 0.35549, 0.4666, 0.7743, 1.0945", \
+            "0.35021, 0.45281, 0.56598, 0.87416, 1.1941" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.018168, 0.1012, 0.26058, 0.70535, 1.1688", \
+            "0.018348, 0.10118, 0.26051, 0.70525, 1.1687", \
+            "0.025838, 0.10341, 0.26148, 0.70535, 1.1687", \
+            "0.046194, 0.11238, 0.26433, 0.70825, 1.1708", \
+            "0.063534, 0.1293, 0.27084, 0.71102, 1.1733" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.093728, 0.14971, 0.22931, 0.44484, 0.6685", \
+            "0.11954, 0.17532, 0.25494, 0.4704, 0.69403", \
+            "0.18612, 0.2462, 0.32718, 0.54281, 0.76657", \
+            "0.30927, 0.38572, 0.46866, 0.68552, 0.91051", \
+            "0.40342, 0.49643, 0.58487, 0.80294, 1.0277" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.020306, 0.07404, 0.17528, 0.46421, 0.76616", \
+            "0.020348, 0.074058, 0.17521, 0.46406, 0.76598", \
+            "0.027178, 0.078033, 0.1771, 0.46426, 0.76604", \
+            "0.047547, 0.092318, 0.18377, 0.46923, 0.77068", \
+            "0.064837, 0.1116, 0.19494, 0.47325, 0.7735" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.062121, 0.12796, 0.23859, 0.54508, 0.86419", \
+            "0.092097, 0.15726, 0.26814, 0.57489, 0.89411", \
+            "0.14935, 0.21807, 0.32934, 0.63605, 0.95544", \
+            "0.2483, 0.33748, 0.44923, 0.75589, 1.0755", \
+            "0.31381, 0.42675, 0.54485, 0.85275, 1.1721" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.017797, 0.10106, 0.26, 0.70481, 1.1682", \
+            "0.018276, 0.10116, 0.26023, 0.70502, 1.1684", \
+            "0.026388, 0.10428, 0.2609, 0.70505, 1.1684", \
+            "0.048159, 0.12052, 0.26516, 0.70713, 1.1698", \
+            "0.067815, 0.14673, 0.27718, 0.7109, 1.1722" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.082131, 0.13784, 0.21716, 0.4323, 0.65577", \
+            "0.10933, 0.16491, 0.24434, 0.45956, 0.68304", \
+            "0.17203, 0.23213, 0.31284, 0.52803, 0.75164", \
+            "0.28584, 0.36377, 0.44772, 0.66426, 0.8887", \
+            "0.37177, 0.46906, 0.56358, 0.78363, 1.0079" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.019938, 0.073722, 0.17475, 0.4636, 0.76556", \
+            "0.020021, 0.073803, 0.17545, 0.46325, 0.76517", \
+            "0.027668, 0.077805, 0.17664, 0.46369, 0.76564", \
+            "0.049133, 0.093623, 0.18838, 0.46817, 0.76895", \
+            "0.068774, 0.11646, 0.20713, 0.47488, 0.77245" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.009512, 0.009979, 0.010115, 0.01016, 0.01004", \
+            "0.0087716, 0.0091842, 0.0093283, 0.0093703, 0.0092519", \
+            "0.0087772, 0.009038, 0.0092164, 0.0093328, 0.0092884", \
+            "0.011866, 0.011753, 0.011864, 0.012034, 0.012107", \
+            "0.016483, 0.016048, 0.016067, 0.016191, 0.016271" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0090236, 0.0094592, 0.0095921, 0.0096442, 0.0095308", \
+            "0.0087157, 0.0091082, 0.0092583, 0.0093275, 0.0092333", \
+            "0.008848, 0.0090897, 0.0092643, 0.0093818, 0.00935", \
+            "0.011672, 0.011523, 0.011648, 0.011796, 0.011848", \
+            "0.016334, 0.015823, 0.015867, 0.015992, 0.016058" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0096093, 0.010097, 0.010237, 0.010278, 0.010156", \
+            "0.0091102, 0.0094945, 0.0096766, 0.0097597, 0.0096595", \
+            "0.0093414, 0.0095365, 0.009721, 0.0098763, 0.009852", \
+            "0.012657, 0.01247, 0.012564, 0.012727, 0.0128", \
+            "0.01787, 0.017309, 0.017298, 0.017406, 0.017483" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0093395, 0.0097882, 0.0099163, 0.0099581, 0.0098394", \
+            "0.0088347, 0.0092148, 0.0093662, 0.0094301, 0.0093323", \
+            "0.009202, 0.0093876, 0.009562, 0.0096861, 0.0096555", \
+            "0.012579, 0.012312, 0.012417, 0.012566, 0.012622", \
+            "0.017708, 0.017012, 0.017019, 0.017131, 0.017196" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0077428, 0.0079081, 0.0079912, 0.0079758, 0.007824", \
+            "0.0075109, 0.0075625, 0.0080386, 0.0081021, 0.0079922", \
+            "0.007905, 0.0078537, 0.0080117, 0.0083932, 0.0083584", \
+            "0.011327, 0.011057, 0.011108, 0.011225, 0.011272", \
+            "0.016704, 0.016173, 0.01608, 0.016124, 0.01617" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0078046, 0.0082323, 0.0083384, 0.0083544, 0.0082201", \
+            "0.0075696, 0.0079358, 0.0076702, 0.0077057, 0.0075908", \
+            "0.0080667, 0.0082428, 0.0084055, 0.0085126, 0.0084715", \
+            "0.011565, 0.011281, 0.011214, 0.011321, 0.011356", \
+            "0.016931, 0.016191, 0.016135, 0.016192, 0.016232" \
+          );
+        }
+      }
+    }
+  }
+}

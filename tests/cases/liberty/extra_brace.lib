@@ -1,0 +1,6 @@
+library (garbled) {
+  cell (probe) {
+    area : 1;
+  }
+  }
+}

@@ -1,0 +1,7 @@
+library (garbled) {
+  /* a comment
+     left open
+  cell (probe) {
+    area : 1;
+  }
+}

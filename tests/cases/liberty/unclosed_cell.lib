@@ -1,0 +1,7 @@
+library (garbled) {
+  cell (probe) {
+    area : 1;
+  cell (second) {
+    area : 2;
+  }
+}

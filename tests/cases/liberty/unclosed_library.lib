@@ -1,0 +1,4 @@
+library (garbled) {
+  cell (probe) {
+    area : 1;
+  }

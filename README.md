@@ -25,6 +25,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|---|---|---|
 | fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
 | fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Verilog, notes |
+| fidra_dly_1 | Y = A delayed, a chain of four inverters of which the first and third have 0.35 um gates | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
 
