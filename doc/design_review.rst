@@ -11,16 +11,19 @@ set out in "FIDRA design review of the plan", and the plan was fixed for each.
 A second reading of the plan brought five more cases, R11 to R15, which were
 found by reading and not simulated. A simulation of the first cells after
 extraction brought R16, and a reading of the fixes brought R17 to R21. The
-plan carries the fix of each.
+plan carries the fix of each. Writing the keeper bench and the characteriser
+brought R22 and R23, both found in simulation.
 
-The table keeps one row for each fault, R1 to R21. Each row names the test or
+The table keeps one row for each fault, R1 to R23. Each row names the test or
 run that must cover its fix and says whether that test or run exists yet. At
 present the project has the template, the rule tables ``rules/sg13g2.yaml``
 (generated from the kit) and ``rules/fidra.yaml``, whose hardening rules
-``python -m fidra.rules`` checks on the template, and four drawn cells
-(fidra_maj3_1, fidra_celem_1, fidra_fill_1 and fidra_fill_2). Each of the four
-passes signoff's drc, abutment, lvs, pex and lef checks, alone and abutted in
-flipped rows, and the two with devices pass its original check. R11 to R15 concern fidra_dtmr_1, the strike and
+``python -m fidra.rules`` checks on the template, five drawn cells
+(fidra_maj3_1, fidra_celem_1, fidra_dly_1, fidra_fill_1 and fidra_fill_2),
+and Liberty at both corners from our own ngspice runs. Each cell passes
+signoff's drc, abutment, lvs, pex and lef checks, alone and abutted in
+flipped rows, the three with devices pass its original check, and their
+Liberty passes its logic, liberty and arcs checks. R11 to R15 concern fidra_dtmr_1, the strike and
 D-pulse benches and the QA script, none of which is built, so none of them
 could be simulated yet. Each is held open by the pending rows named in its
 status. Where a row is open, its status names the part of the
@@ -135,11 +138,12 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        whose log says that an OSDI library could not be loaded fails.
      - A test that runs one characterisation point with PDK=sky130A in the
        environment and gets the same delay.
-     - Half exists. ``fidra.spice`` writes each run folder's ``.spiceinit``
-       and sets PDK=ihp-sg13g2, its log check fails a run that lost its
-       models, and a test runs the ``keeper_skew`` bench with PDK=sky130A and
-       gets the same delays. The characterisation point comes with the
-       characteriser (issue 2 of 5).
+     - Exists. ``fidra.spice`` writes each run folder's ``.spiceinit`` and
+       sets PDK=ihp-sg13g2, and its log check fails a run that lost its
+       models. ``tests/test_char.py`` runs one characterisation point of
+       fidra_dly_1 with PDK=sky130A and gets the same delays, slews and
+       energies as with PDK=ihp-sg13g2, and a test runs the ``keeper_skew``
+       bench the same way.
    * - R9
      - The kit's sg13g2_dfrbp_1 labels only its ports, so a QA script that
        names nets from labels cannot find its storage nodes. Our own cells
@@ -165,9 +169,11 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        2-core figures are measured with ``taskset -c 0,1``.
      - CI wall time on 8 cores and a 2-core run of ``make test``, reported
        in the README with the run that made them.
-     - Open. It comes with the characteriser (issue 2 of 5) and the CI
-       budget measurements (issue 3 of 5), and the figures go in the
-       README's budget table.
+     - Half exists. The characteriser keeps one ngspice process a worker,
+       and its wall time for the three cells with devices at both corners,
+       on 8 cores and on 2, is in the README with the numbers of processes
+       and measurements. The strike bench, the constraint bisection and
+       ``make compare`` come with the flip-flops (issue 3 of 5).
 
    * - R11
      - c's second delay element of fidra_dtmr_1 fed from b's delayed net.
@@ -316,6 +322,44 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        tau_min is a cell flip.
      - Half exists. ``rules/fidra.yaml`` holds tau_min. The D-pulse rows and
        the unit test come with the flip-flops and the strike bench.
+
+   * - R22
+     - The keeper row kicks ``store`` of fidra_celem_1 with 1 fC. The node
+       carries about 7 to 9 fF, so with no keeper at all it moves by 13 to
+       16 % of the rail and reads 84 to 86 % after 5 ns, only 4 to 6 points
+       under the 90 % limit. A bench that reaches the disagreeing inputs
+       through an input edge 2 ns before the kick lets that edge push
+       ``store`` about 70 mV past its rail, and the open keeper then read
+       91.84 % and 90.35 % and passed.
+     - medium
+     - The keeper bench sets the stored value with ``.ic`` and holds A and B
+       still, so no input edge moves the node before the kick. A larger
+       charge, or a figure taken as the recovered share of the dip, would
+       give more margin, but the row is the locked specification's and we
+       have not changed it.
+     - ``spec:celem_keeper`` at both corners, and the ``keeper_open`` fault,
+       which it must catch.
+     - Exists. The clean cell reads 99.99 % at both corners and the fault
+       reads 86.18 % and 84.55 %. If ``store`` gained about half again its
+       capacitance, the open keeper would read above 90 %, the fault would
+       no longer be caught, and signoff's faults check would fail.
+   * - R23
+     - ngspice 45 stops a transient with "timestep too small" at some PWL
+       breakpoints. In the first full characterisation run it stopped at
+       one point of fidra_celem_1 at each corner, at the start of an input
+       ramp, and a change of the maximum step from 5 to 2 ps let the same
+       point pass.
+     - medium
+     - The characteriser marks each point in the log, runs a stopped point
+       again with a maximum step 0.4 times as long, at most three times in
+       all, and fails the run after that. Every other ngspice error still
+       fails the run.
+     - ``tests/test_char.py`` on the marked log, and the full
+       characterisation, whose points all finish.
+     - Exists. The rule that picks the stopped points is tested on written
+       logs. No run of the current grid has stopped since the maximum step
+       was tied to the load, so the second attempt has not run on the
+       committed Liberty.
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

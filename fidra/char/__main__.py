@@ -83,9 +83,11 @@ def main(argv=None):
         print(f"fidra.char: {error}", file=sys.stderr)
         return 1
     events = sum(len(trial.results["events"]) for found in results.values() for trial in found["trials"])
+    charges = sum(len(trial.results["charges"]) for found in results.values() for trial in found["trials"])
     states = sum(len(found["leakage"]) for found in results.values())
     print(f"fidra.char: {len(jobs)} cells at {len(corners)} corners, {processes} ngspice processes, {transients} transients, "
-          f"{events} delay, slew and energy measurements, {states} leakage states, {time.monotonic() - started:.0f} s")
+          f"{events} output edges timed with their slew and energy, {charges} input charges, {states} leakage states, "
+          f"{time.monotonic() - started:.0f} s")
     return 0
 
 

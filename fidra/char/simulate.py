@@ -416,7 +416,8 @@ def stalled(log, trials):
 
 
 def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None):
-    """{(cell, corner): {"trials": [...], "leakage": [(vector, state, watts)]}}, and the number of ngspice processes and of transients."""
+    """{(cell, corner): {"trials": [...], "leakage": [(vector, state, watts)]}}, and the numbers of ngspice processes started and of
+    transients run."""
     folder = Path(folder)
     count = count or workers()
     headers = {}
@@ -445,9 +446,11 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
         waiting = list(piece)
         for stale in place.glob("point_*.txt"):
             stale.unlink()
+        runs = 0
         for attempt in range(ATTEMPTS):
             deck = transient_deck(job.description, job.order, job.netlist.resolve(), headers[corner.name].resolve(), waiting, job.inner, attempt)
             waiting = stalled(run(deck, place, f"char{attempt}", tolerated=STALLED), waiting)
+            runs += 1
             if not waiting:
                 break
         if waiting:
@@ -459,16 +462,19 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
                 held = held_levels(job.description, trial, data, job.inner)
                 log = run(leakage_deck(job.description, job.order, job.netlist.resolve(), headers[corner.name].resolve(), corner, held),
                           place / "leakage", "leakage")
+                runs += 1
                 trial.results = {"leakage": read_leakage(job.description, corner, held, log)}
             else:
                 data = read_data(place / f"point_{trial.number}.txt", len(probes(job.description)) + 1)
                 trial.results = measure(job.description, trial, data)
+        return runs
 
     with ThreadPoolExecutor(max_workers=count) as pool:
         waiting = [pool.submit(simulate, piece, index) for index, piece in enumerate(pieces)]
+        processes = 0
         try:
             for future in as_completed(waiting):
-                future.result()
+                processes += future.result()
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
@@ -478,7 +484,7 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
         results[trial.cell, trial.corner.name]["trials"].append(trial)
     for trial in walks:
         results[trial.cell, trial.corner.name]["leakage"] = trial.results["leakage"]
-    return results, len(pieces) + len(walks), len(made) + len(walks)
+    return results, processes, len(made) + len(walks)
 
 
 def job(cell, netlist, root):

@@ -1,6 +1,6 @@
 # FIDRA
 
-FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout and a Verilog model. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the Liberty, most benches, the flip-flops and the routed block are still open.
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at two corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches, the flip-flops and the routed block are still open.
 
 ## Set-up
 
@@ -11,37 +11,40 @@ make
 make test
 ```
 
-`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at both corners and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, liberty, arcs, spec and goals fail on parts that are not built (the routed block, the Liberty, the flip-flops and most benches), and each failure is covered by a row of `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the flip-flops and the strike benches), and each failure is covered by a row of `signoff/pending`.
 
 ## Cells
 
 | cell | function | sites | area (um2) | views |
 |---|---|---|---|---|
-| fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
-| fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Verilog, notes |
-| fidra_dly_1 | Y = A delayed, a chain of four inverters of which the first and third have 0.35 um gates | 8 | 19.354 | CDL, YAML, layout, LEF, Verilog |
-| fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Verilog |
-| fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Verilog |
+| fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Liberty, Verilog, notes |
+| fidra_dly_1 | Y = A delayed, a chain of four inverters of which the first and third have 0.35 um gates | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Liberty, Verilog |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. What signoff judges today:
 
 | check | cells it covers | result |
 |---|---|---|
-| drc, lvs, pex, lef | all four | pass |
-| abutment | all four, in every pair and flip, in rows that share rails | pass |
-| original | fidra_maj3_1 and fidra_celem_1; cells with no device are not compared | pass |
-| logic | fidra_maj3_1 and fidra_celem_1 against their Verilog at both corners; the fill cells have no output | pass |
-| rebuilt | the LEFs, the site LEF and `rules/sg13g2.yaml` | pass |
-| spec | `celem_skew` on fidra_celem_1 at both corners and at -40 and 125 C | pass; the other 25 rows are pending |
-| liberty, arcs, routed, goals | none yet | pending |
+| drc, lvs, pex, lef | all five | pass |
+| abutment | all five, in every pair and flip, in rows that share rails | pass |
+| original | fidra_maj3_1, fidra_celem_1 and fidra_dly_1; cells with no device are not compared | pass |
+| logic | the three cells with devices against their Verilog and Liberty at both corners; the fill cells have no output | pass |
+| liberty | both Liberty files, read by OpenSTA and Yosys, against the other views | pass |
+| arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the three cells at both corners | pass |
+| rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, both Liberty files and the Verilog models | pass |
+| spec | `celem_skew`, `dly_tau` and `celem_keeper` at both corners | pass; the other 23 rows are pending |
+| faults | `keeper_open`, caught by `spec:celem_keeper` | pass |
+| routed, goals | none yet | pending |
 
-Liberty, the other benches and the other cells of the plan are open and listed in `signoff/pending`.
+The other benches and the other cells of the plan are open and listed in `signoff/pending`.
 
 fidra_celem_1 drives an inner storage node `store` with series stacks of A and B, and an output inverter wider than sg13g2_inv_1 drives Y from it. A gated keeper holds `store` while A and B differ. Its devices are in series with the opposite devices of A and B, so the input that completes the agreement also turns the keeper off, and no ratio has to hold at skewed corners. `store` and the keeper's `hold` cross between the rows on two short vertical Metal2 jumpers, the only Metal2 in these cells, which the LEF lists as obstructions. The cell's notes (`cells/fidra_celem_1/fidra_celem_1.rst`) give the sizing, the reasons and the first drawing's faults measured again on the new one.
 
@@ -50,8 +53,47 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 | bench | row | command | what it does |
 |---|---|---|---|
 | keeper_skew | celem_skew | `python -m fidra.bench.skew fidra_celem_1` | swaps the corner's MOS section for the kit's fs and sf, drives the extracted cell with 1 ns edges into 10 fF, and prints the worst delay from the input that completes the agreement to Y; Y that does not settle within 10 % of a rail fails the run |
+| tau | dly_tau | `python -m fidra.bench.tau fidra_dly_1` | drives A of the extracted cell with 50 ps edges (20 to 80 %) into 5 fF and prints the lesser of the rising and falling delays at half the rail |
+| keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
+
+On the extracted cells, `signoff run` on commit c87015c gave these figures. The limits are the specification's.
+
+| row | typ_1p20V_25C | slow_1p08V_125C | limit |
+|---|---|---|---|
+| dly_tau | 237.27 ps | 373.12 ps | at least 150 ps |
+| celem_keeper | 99.99 % | 99.99 % | at least 90 % |
+| celem_keeper with the fault `keeper_open` | 86.18 % | 84.55 % | fails, as it must |
+
+The keeper row has little margin against an open keeper. `store` carries about 7 to 9 fF, so 1 fC moves it by 7 to 12 % of the rail with the keeper working and by 13 to 16 % with none, and a node with no keeper at all still reads 84 to 86 % after 5 ns. A first version of the bench reached the disagreeing inputs through an input edge 2 ns before the kick. The edge coupled onto `store` and pushed it about 70 mV past its rail, and the open keeper then read 91.84 % and 90.35 % and passed. The bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
+
+## Characterisation
+
+`python -m fidra.char` writes `build/lib/fidra_typ_1p20V_25C.lib` and `build/lib/fidra_slow_1p08V_125C.lib` from ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), which are the netlists that signoff simulates again. The corners come from `signoff/fidra.limits.toml`, and each corner's header loads the kit's MOS, resistor and capacitor sections.
+
+- Thresholds are the kit's: delays at 50 %, slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the table's slew.
+- Tables are 5 input slews (0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF). Inputs allow 2.5074 ns and outputs 0.3 pF, the last points of the grid.
+- The cell's YAML gives each output's function, or a Liberty statetable for fidra_celem_1. From it the characteriser finds every state the cell reaches, every input move that switches an output, and the side states of each arc. One transient per arc, side state, slew and load makes the rising and the falling output edge in turn. Each table entry is the slowest side state's delay, with that side's slew and energy.
+- Internal energy of an edge is the mean of the charge from VDD and into VSS over the edge's window, times VDD, less the leakage over the window and less half the load's CV2.
+- Input capacitance is the charge the input source gives over the swing, at 0.0966 ns and 0.001 pF, averaged over every move of the pin.
+- Leakage is taken for every reachable state from one operating point. Each state's inner nets are first set from the end of a transient that walks through all states, so that the C-element keeps its stored value. The cell's figure is the mean of its states.
+- Each worker keeps one ngspice process, which loads the models once and runs its points with `alter` of the sources and the load. There are as many workers as cores the process may use, one run folder and one ngspice thread each.
+- ngspice 45 now and then stops at a PWL breakpoint with "timestep too small". Such a point is run again with a maximum step 0.4 times as long, at most three times in all, and the run fails after that.
+
+`python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
+
+The figures below come from `lib/fidra_typ_1p20V_25C.lib` and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, at 0.0966 ns and 0.0234 pF, on both grids. The kit has no majority gate or C-element, so only the delay element has kit cells to stand beside.
+
+| cell | area (um2) | A to Y rise (ps) | A to Y fall (ps) | A capacitance (fF) | leakage (pW) |
+|---|---|---|---|---|---|
+| fidra_dly_1 | 19.354 | 308.8 | 310.8 | 4.90 | 203.1 |
+| sg13g2_dlygate4sd1_1 | 14.515 | 216.1 | 229.3 | 1.49 | 186.8 |
+| sg13g2_dlygate4sd3_1 | 16.330 | 463.6 | 480.2 | 1.50 | 399.9 |
+| fidra_maj3_1 | 19.354 | 164.2 | 173.7 | 6.26 | 169.7 |
+| fidra_celem_1 | 24.192 | 162.8 | 175.4 | 4.40 | 164.7 |
+
+fidra_dly_1 loads its input with 4.9 fF, three times the kit's delay gates, because its first stage has 0.35 um gates on 0.30 and 0.90 um devices.
 
 ## Template
 
@@ -69,7 +111,11 @@ Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3
 
 | target | makes |
 |---|---|
-| `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef` |
+| `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef`, `build/extracted/*.spice`, `build/lib/*.lib`, `build/verilog/*.v` |
+| `make extracted` | `build/extracted/*.spice` of the cells with devices, by `signoff extract` |
+| `make lib` | both Liberty files, by `python -m fidra.char` |
+| `make verilog` | the Verilog models with their specify blocks, by `python -m fidra.verilog` |
+| `make views` | copies the built LEFs, Liberty and Verilog models over the committed ones |
 | `make rules` | `rules/sg13g2.yaml` from the kit |
 | `make test` | pytest, then `signoff run signoff/fidra.toml` |
 
