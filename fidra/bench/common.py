@@ -76,11 +76,31 @@ def nodes(body):
         words = line.split()
         if not words or words[0][0] in "*.+":
             continue
-        found.update(word.lower() for word in words[1:] if "=" not in word)
+        kind = words[0][0].lower()
+        if kind == "x":
+            # A subcircuit call lists its nets, then the subcircuit's name, then any parameters.
+            plain = [word for word in words[1:] if "=" not in word]
+            found.update(word.lower() for word in plain[:-1])
+        else:
+            found.update(word.lower() for word in words[1:1 + (4 if kind == "m" else 2)])
     return found
 
 
 # WAVEFORMS
+
+def ramps(levels, vdd, slew, start, phase):
+    """PWL points of an input that moves to levels[i] at start + i * phase, or stays where levels[i] is None, in straight
+    ramps with 20 to 80 % in slew."""
+    ramp = slew / 0.6
+    level, points = 0, [(0.0, 0.0)]
+    for index, value in enumerate(levels):
+        if value is None:
+            continue
+        moment = start + index * phase
+        points += [(moment, level * vdd), (moment + ramp, value * vdd)]
+        level = value
+    return " ".join(f"{time * 1e9:.5f}n {volts:.4f}" for time, volts in points)
+
 
 def recording(data, vectors):
     """Control lines that run the analysis and write the vectors to data, one column each after time."""

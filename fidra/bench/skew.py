@@ -38,16 +38,7 @@ def ports(netlist, cell):
 
 
 def waveform(pin, vdd):
-    """PWL points of one input: straight ramps with 20 to 80 % in SLEW."""
-    ramp = SLEW / 0.6
-    level, points = 0, [(0.0, 0.0)]
-    for index, (name, value, _) in enumerate(EDGES):
-        if name != pin:
-            continue
-        start = START + index * PHASE
-        points += [(start, level * vdd), (start + ramp, value * vdd)]
-        level = value
-    return " ".join(f"{time * 1e9:.4f}n {volts:.4f}" for time, volts in points)
+    return common.ramps([value if name == pin else None for name, value, _ in EDGES], vdd, SLEW, START, PHASE)
 
 
 def deck(cell, order, netlist, header, vdd, data):

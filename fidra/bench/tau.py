@@ -19,14 +19,7 @@ EDGES = [1, 0]
 # INPUTS
 
 def waveform(vdd):
-    """PWL points of A: straight ramps with 20 to 80 % in SLEW."""
-    ramp = SLEW / 0.6
-    level, points = 0, [(0.0, 0.0)]
-    for index, value in enumerate(EDGES):
-        start = START + index * PHASE
-        points += [(start, level * vdd), (start + ramp, value * vdd)]
-        level = value
-    return " ".join(f"{time * 1e9:.5f}n {volts:.4f}" for time, volts in points)
+    return common.ramps(EDGES, vdd, SLEW, START, PHASE)
 
 
 def deck(cell, order, netlist, header, vdd, data):

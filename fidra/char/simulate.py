@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from fidra.bench import common
 from fidra.bench.common import crossing, integral, level_at, read_data
 from fidra.char import logic
 from fidra.spice import SpiceError, kit_root, run
@@ -98,40 +99,11 @@ def phase(slew, load):
 # NETLISTS
 
 def ports(netlist, cell, description):
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharError(f"the netlist {path} is missing")
-    text = path.read_text()
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.I | re.M)
-    if not found:
-        raise CharError(f"{path} has no subcircuit {cell}")
-    body = text[found.end():]
-    end = re.search(r"^\.ends\b", body, re.I | re.M)
-    if not end:
-        raise CharError(f"{path}: {cell} has no .ends")
-    if not re.search(r"^\s*[xm]\S*\s", body[:end.start()], re.I | re.M):
-        raise CharError(f"{path}: {cell} has no devices")
-    order = found.group(1).split()
-    expected = {*description.inputs, *description.outputs, "VDD", "VSS"}
-    if set(order) != expected or len(order) != len(expected):
-        raise CharError(f"{path}: {cell} has ports {' '.join(order)}, not {' '.join(sorted(expected))}")
-    return order
-
-
-def inner_nodes(netlist, cell, order):
-    """The nets of the cell's subcircuit that are not its ports, in the order they first appear."""
-    text = Path(netlist).read_text()
-    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends\b", text, re.I | re.M | re.S).group(1)
-    found = {}
-    for line in body.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower(), 0)
-        for word in words[1:1 + count]:
-            if word not in order:
-                found.setdefault(word, None)
-    return list(found)
+    """The port order of the cell's subcircuit and its inner nets, once it is known to hold devices."""
+    order, body = common.subcircuit(netlist, cell, [*description.inputs, *description.outputs, "VDD", "VSS"])
+    if not any(line.split() and line.split()[0][0].lower() in "xm" for line in body):
+        raise CharError(f"{netlist}: {cell} has no devices")
+    return order, sorted(common.nodes(body) - {port.lower() for port in order})
 
 
 # TRIALS
@@ -495,5 +467,5 @@ def job(cell, netlist, root):
         description = logic.read(path)
     except logic.LogicError as error:
         raise CharError(str(error)) from None
-    order = ports(netlist, cell, description)
-    return Job(description, Path(netlist), order, inner_nodes(netlist, cell, order))
+    order, inner = ports(netlist, cell, description)
+    return Job(description, Path(netlist), order, inner)
