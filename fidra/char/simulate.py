@@ -357,17 +357,23 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def cost(trial):
+    """The number of maximum steps in a transient, which sets its run time more than its length does."""
+    return trial.stop() / maximum_step(trial, 0)
+
+
 def chunks(made, count):
-    """Each cell and corner's trials cut into pieces, so that all pieces together are about count."""
+    """Each cell and corner's trials cut into pieces of about equal cost, about count pieces in all, so that each worker
+    runs about one piece in one ngspice process."""
     groups = {}
     for trial in made:
         groups.setdefault((trial.cell, trial.corner.name), []).append(trial)
-    size = max(1, math.ceil(len(made) / max(1, count)))
+    share = sum(map(cost, made)) / max(1, count)
     pieces = []
     for group in groups.values():
-        parts = math.ceil(len(group) / size)
+        parts = max(1, min(len(group), round(sum(map(cost, group)) / share)))
         pieces += [group[part::parts] for part in range(parts)]
-    return sorted(pieces, key=lambda piece: -sum(trial.stop() for trial in piece))
+    return sorted(pieces, key=lambda piece: -sum(map(cost, piece)))
 
 
 @dataclass
