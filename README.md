@@ -58,7 +58,7 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
-On the extracted cells, `signoff run` on commit c87015c gave these figures. The limits are the specification's.
+On the extracted cells, the `signoff run` of `make test` on a fresh clone of commit 785ae3b gave these figures. The limits are the specification's.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | limit |
 |---|---|---|---|
@@ -80,6 +80,15 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 - Leakage is taken for every reachable state from one operating point. Each state's inner nets are first set from the end of a transient that walks through all states, so that the C-element keeps its stored value. The cell's figure is the mean of its states.
 - Each worker keeps one ngspice process, which loads the models once and runs its points with `alter` of the sources and the load. There are as many workers as cores the process may use, one run folder and one ngspice thread each.
 - ngspice 45 now and then stops at a PWL breakpoint with "timestep too small". Such a point is run again with a maximum step 0.4 times as long, at most three times in all, and the run fails after that.
+
+`make` on fresh clones of commit 785ae3b, with an empty HOME, characterised the three cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to the committed ones.
+
+| cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states |
+|---|---|---|---|---|---|---|
+| 8 | 84 s | 14 | 456 | 900 | 1100 | 32 |
+| 2 (`taskset -c 0,1`) | 251 s | 12 | 456 | 900 | 1100 | 32 |
+
+The processes are one transient deck for each piece of work and one operating-point deck for each cell and corner. On 8 cores the work falls into 8 pieces of about equal cost, and on 2 cores into 6, one for each cell and corner, since no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first.
 
 `python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
 
@@ -123,15 +132,16 @@ Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.la
 
 ## Budgets
 
-Measured on this machine (8 cores) in one run on commit 1105151, each from a fresh worktree or clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`.
+Measured on this machine (8 cores) on commit 785ae3b, each from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`. CI was timed on a fresh clone of commit 3501e2e, whose characteriser cut its work into pieces by count rather than by cost.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
-| venv from scratch, rule table, GDS and LEF of four cells | `time make` | 41 s | 86 s |
-| pytest (268 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 50 s | 84 s |
-| CI in all | `time .ci/run` | 106 s | |
+| venv from scratch, rule table, GDS, LEF, extraction, Liberty at both corners and Verilog of five cells | `time make` | 133 s | 326 s |
+| of which the characterisation | `python -m fidra.char`, as `make` runs it | 84 s | 251 s |
+| pytest (387 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 118 s | 171 s |
+| CI in all | `time .ci/run` | 268 s | |
 
-`make` against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
+Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test` 50 s and 84 s. `make` was timed then against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
 
 | commit | median wall | min to max |
 |---|---|---|
