@@ -196,22 +196,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0091751, 0.0094986, 0.0095587, 0.0084034, 0.0057159", \
-            "0.009052, 0.0093535, 0.0094311, 0.0084461, 0.0059233", \
-            "0.0088402, 0.0090685, 0.0091858, 0.0086374, 0.0066283", \
-            "0.0090951, 0.0091173, 0.0092166, 0.0092727, 0.0087352", \
-            "0.0099733, 0.0097776, 0.0098231, 0.009915, 0.00989" \
+            "0.009203, 0.0095263, 0.0096105, 0.0096608, 0.0096793", \
+            "0.0090764, 0.0093773, 0.0094702, 0.0095217, 0.0095392", \
+            "0.0088676, 0.0090944, 0.0092138, 0.0092948, 0.009323", \
+            "0.0091319, 0.0091518, 0.0092484, 0.0093558, 0.0093982", \
+            "0.010016, 0.0098178, 0.0098605, 0.0099495, 0.0099946" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0093704, 0.0096742, 0.0097575, 0.0098018, 0.009783", \
-            "0.00927, 0.0095625, 0.0096478, 0.0096918, 0.0096769", \
-            "0.0090996, 0.0093259, 0.009435, 0.0095016, 0.0095089", \
-            "0.009388, 0.0093677, 0.0094667, 0.0095599, 0.0095921", \
-            "0.010354, 0.010069, 0.010111, 0.010192, 0.010227" \
+            "0.0094001, 0.0097037, 0.0097869, 0.0098398, 0.0098614", \
+            "0.0092967, 0.0095887, 0.0096737, 0.0097241, 0.0097438", \
+            "0.0091299, 0.0093546, 0.0094623, 0.0095297, 0.0095549", \
+            "0.0094282, 0.0094054, 0.0095013, 0.0095906, 0.0096222", \
+            "0.0104, 0.010112, 0.010151, 0.010227, 0.010259" \
           );
         }
       }
@@ -221,22 +221,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0098901, 0.010235, 0.010287, 0.0091047, 0.0063999", \
-            "0.0097067, 0.010015, 0.010099, 0.0090947, 0.0065564", \
-            "0.0093465, 0.0095533, 0.0096733, 0.0091158, 0.0070865", \
-            "0.0097521, 0.009722, 0.0098084, 0.0098579, 0.0093196", \
-            "0.010905, 0.010625, 0.010652, 0.010733, 0.010706" \
+            "0.0099027, 0.010248, 0.010325, 0.010357, 0.010366", \
+            "0.0097145, 0.010024, 0.010124, 0.010163, 0.010172", \
+            "0.0093488, 0.0095558, 0.0096801, 0.0097629, 0.009785", \
+            "0.0097525, 0.0097224, 0.0098089, 0.0099132, 0.0099553", \
+            "0.010905, 0.010625, 0.010652, 0.010734, 0.010779" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095745, 0.0098975, 0.0099716, 0.01, 0.0099732", \
-            "0.0093398, 0.0096435, 0.0097261, 0.0097566, 0.009734", \
-            "0.009024, 0.0092235, 0.009336, 0.0093975, 0.0093959", \
-            "0.0095723, 0.009471, 0.0095541, 0.0096429, 0.0096727", \
-            "0.010839, 0.010436, 0.010454, 0.010524, 0.010559" \
+            "0.0095878, 0.0099106, 0.0099846, 0.010022, 0.010036", \
+            "0.0093479, 0.0096524, 0.0097357, 0.0097735, 0.009786", \
+            "0.0090267, 0.0092266, 0.0093397, 0.0094045, 0.0094242", \
+            "0.009573, 0.0094717, 0.0095548, 0.009644, 0.0096752", \
+            "0.01084, 0.010437, 0.010454, 0.010524, 0.010559" \
           );
         }
       }
@@ -319,22 +319,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0094158, 0.0097025, 0.0096355, 0.0070784, 0.0030167", \
-            "0.0090055, 0.0092933, 0.0092892, 0.0070941, 0.0032457", \
-            "0.0088809, 0.0091655, 0.0092364, 0.0078742, 0.0046788", \
-            "0.0097596, 0.010033, 0.010129, 0.010035, 0.0090691", \
-            "0.011277, 0.01154, 0.011637, 0.011664, 0.01154" \
+            "0.0094158, 0.009703, 0.0097967, 0.0098073, 0.0097995", \
+            "0.0090055, 0.0092935, 0.0093879, 0.0094005, 0.0093929", \
+            "0.0088809, 0.0091656, 0.0092596, 0.0092763, 0.0092734", \
+            "0.0097597, 0.010033, 0.010129, 0.010153, 0.010153", \
+            "0.011275, 0.011538, 0.011634, 0.011663, 0.011666" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011842, 0.012155, 0.012071, 0.009698, 0.0056295", \
-            "0.011557, 0.01187, 0.011841, 0.0098586, 0.0061145", \
-            "0.011494, 0.011803, 0.011842, 0.010652, 0.0077523", \
-            "0.012349, 0.012647, 0.012714, 0.012622, 0.011788", \
-            "0.013827, 0.014113, 0.014184, 0.014201, 0.01409" \
+            "0.011842, 0.012155, 0.012234, 0.012563, 0.012884", \
+            "0.011557, 0.01187, 0.011941, 0.012268, 0.012662", \
+            "0.011494, 0.011803, 0.011865, 0.012099, 0.012588", \
+            "0.012349, 0.012647, 0.012714, 0.012743, 0.012897", \
+            "0.013827, 0.014113, 0.014184, 0.014205, 0.014222" \
           );
         }
       }
@@ -567,22 +567,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0077276, 0.0080983, 0.0081862, 0.0070476, 0.0043634", \
-            "0.0071385, 0.0074836, 0.0075663, 0.0069977, 0.0044804", \
-            "0.0070028, 0.0072755, 0.0074036, 0.0068502, 0.0048278", \
-            "0.0080662, 0.0081435, 0.008271, 0.0083626, 0.0078349", \
-            "0.0097429, 0.00966, 0.0097432, 0.009876, 0.0098696" \
+            "0.0077795, 0.0081484, 0.00826, 0.0083421, 0.0083801", \
+            "0.0071612, 0.007505, 0.0076022, 0.0081061, 0.008142", \
+            "0.0070287, 0.0072996, 0.0074294, 0.0075133, 0.0075407", \
+            "0.0081325, 0.0082061, 0.0083289, 0.0084702, 0.0085332", \
+            "0.0098157, 0.0097296, 0.0098082, 0.0099343, 0.010001" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0073186, 0.0076755, 0.0077655, 0.0066864, 0.0040499", \
-            "0.0070844, 0.0074238, 0.0075256, 0.0066435, 0.0042379", \
-            "0.006979, 0.0072474, 0.0073828, 0.0069251, 0.0051215", \
-            "0.0077113, 0.0077673, 0.0078953, 0.0079694, 0.007508", \
-            "0.0094065, 0.0092738, 0.0093611, 0.0094804, 0.009465" \
+            "0.0073858, 0.0077397, 0.0078522, 0.0079954, 0.0081126", \
+            "0.0071506, 0.0074863, 0.0076005, 0.0077693, 0.0079475", \
+            "0.0070522, 0.0073156, 0.0074497, 0.0076281, 0.0078923", \
+            "0.0078035, 0.0078537, 0.0079744, 0.0080951, 0.0082225", \
+            "0.00951, 0.0093723, 0.0094526, 0.0095617, 0.0096172" \
           );
         }
       }
@@ -592,22 +592,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0078078, 0.0081947, 0.0082851, 0.0071423, 0.0044559", \
-            "0.0074662, 0.0078094, 0.0079278, 0.0069707, 0.0044569", \
-            "0.0073242, 0.0075627, 0.0077128, 0.0071992, 0.0051933", \
-            "0.0084851, 0.0085218, 0.008641, 0.0087314, 0.008206", \
-            "0.010569, 0.010426, 0.010497, 0.010624, 0.010617" \
+            "0.0078628, 0.0082475, 0.0083609, 0.008439, 0.0084753", \
+            "0.0075185, 0.0078595, 0.0079916, 0.0080787, 0.0081148", \
+            "0.0073775, 0.0076124, 0.0077626, 0.0078878, 0.0079366", \
+            "0.0085495, 0.008582, 0.0086957, 0.0088344, 0.0088979", \
+            "0.010639, 0.010492, 0.010557, 0.010677, 0.010741" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0075968, 0.007962, 0.0080466, 0.006964, 0.0043297", \
-            "0.007205, 0.0075411, 0.0076408, 0.0067577, 0.0043565", \
-            "0.0071218, 0.0073596, 0.007497, 0.0070479, 0.0052547", \
-            "0.0082715, 0.0082685, 0.0083881, 0.0084663, 0.00802", \
-            "0.01025, 0.010034, 0.010105, 0.010222, 0.010211" \
+            "0.0076467, 0.0080094, 0.0081163, 0.008249, 0.0083609", \
+            "0.0072508, 0.0075846, 0.0076979, 0.0078584, 0.0080305", \
+            "0.0071685, 0.007403, 0.0075406, 0.00772, 0.0079798", \
+            "0.0083266, 0.00832, 0.0084351, 0.0085612, 0.008691", \
+            "0.010311, 0.010091, 0.010158, 0.010269, 0.010329" \
           );
         }
       }
@@ -617,22 +617,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0062971, 0.0063788, 0.0064129, 0.0052453, 0.0029146", \
-            "0.0061247, 0.0061286, 0.0062073, 0.005229, 0.0030902", \
-            "0.0061218, 0.0060688, 0.0064801, 0.0059661, 0.0039836", \
-            "0.0073669, 0.0071962, 0.0072909, 0.0073444, 0.0068138", \
-            "0.0095051, 0.0092165, 0.0092557, 0.0093448, 0.0093167" \
+            "0.0063179, 0.0063788, 0.006436, 0.0064516, 0.0068224", \
+            "0.006147, 0.0061286, 0.0062218, 0.0062579, 0.0066534", \
+            "0.0061467, 0.0060688, 0.006505, 0.0066077, 0.0066424", \
+            "0.007394, 0.0071962, 0.0072909, 0.0073972, 0.0074386", \
+            "0.0095314, 0.0092154, 0.0092544, 0.0093444, 0.0093897" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0063421, 0.0066836, 0.0063786, 0.00526, 0.0026046", \
-            "0.0061339, 0.0064502, 0.0061589, 0.005252, 0.0028357", \
-            "0.0061681, 0.0063937, 0.0065176, 0.0060579, 0.0042614", \
-            "0.007399, 0.0073856, 0.0072637, 0.0073086, 0.0068472", \
-            "0.0094681, 0.0092385, 0.0091474, 0.0092264, 0.0091956" \
+            "0.0063612, 0.0067017, 0.0064207, 0.006492, 0.0065568", \
+            "0.0061542, 0.0064692, 0.0061931, 0.0063052, 0.0064353", \
+            "0.0061908, 0.0064148, 0.0065403, 0.0066981, 0.0069351", \
+            "0.0074236, 0.007409, 0.007288, 0.0073835, 0.0074922", \
+            "0.0094927, 0.0092623, 0.0091725, 0.0092508, 0.0092918" \
           );
         }
       }

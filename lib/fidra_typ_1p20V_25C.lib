@@ -196,22 +196,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011376, 0.011792, 0.011902, 0.011922, 0.011787", \
-            "0.011152, 0.011511, 0.01165, 0.011697, 0.011582", \
-            "0.011019, 0.011216, 0.011376, 0.011487, 0.011443", \
-            "0.012414, 0.012157, 0.012222, 0.012346, 0.012398", \
-            "0.014901, 0.014154, 0.014091, 0.014148, 0.014199" \
+            "0.0114, 0.011817, 0.011927, 0.011989, 0.012013", \
+            "0.011173, 0.011531, 0.01167, 0.01175, 0.011775", \
+            "0.011043, 0.011238, 0.011396, 0.011521, 0.011567", \
+            "0.012446, 0.012186, 0.012249, 0.01237, 0.012431", \
+            "0.014938, 0.014189, 0.014123, 0.014176, 0.014225" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011644, 0.012021, 0.012125, 0.012185, 0.012208", \
-            "0.011474, 0.011818, 0.011938, 0.012004, 0.012025", \
-            "0.011386, 0.011567, 0.011712, 0.011812, 0.01185", \
-            "0.013043, 0.01268, 0.01275, 0.012855, 0.012898", \
-            "0.015805, 0.014921, 0.014869, 0.014925, 0.014964" \
+            "0.011668, 0.012045, 0.01215, 0.012211, 0.012234", \
+            "0.011495, 0.011839, 0.011959, 0.012025, 0.012048", \
+            "0.011411, 0.011591, 0.011734, 0.011833, 0.011871", \
+            "0.013076, 0.012711, 0.012778, 0.01288, 0.012922", \
+            "0.015844, 0.014957, 0.014903, 0.014954, 0.014991" \
           );
         }
       }
@@ -221,20 +221,20 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012286, 0.012733, 0.012838, 0.012836, 0.012691", \
-            "0.011897, 0.012251, 0.012405, 0.012446, 0.01232", \
-            "0.011651, 0.011801, 0.011957, 0.012073, 0.012027", \
-            "0.013438, 0.013074, 0.013115, 0.013229, 0.01328", \
-            "0.016364, 0.015444, 0.015341, 0.015376, 0.015423" \
+            "0.012298, 0.012745, 0.01285, 0.012891, 0.012904", \
+            "0.011901, 0.012256, 0.01241, 0.012486, 0.012503", \
+            "0.011651, 0.011801, 0.011957, 0.012088, 0.012134", \
+            "0.013438, 0.013074, 0.013115, 0.013229, 0.01329", \
+            "0.016365, 0.015444, 0.015342, 0.015377, 0.015424" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011896, 0.0123, 0.012395, 0.012439, 0.012454", \
-            "0.011472, 0.011817, 0.011939, 0.011993, 0.012008", \
-            "0.011361, 0.011475, 0.011618, 0.011718, 0.011753", \
+            "0.011908, 0.012312, 0.012407, 0.012451, 0.012465", \
+            "0.011476, 0.011822, 0.011945, 0.012001, 0.012017", \
+            "0.011361, 0.011476, 0.011619, 0.011719, 0.011755", \
             "0.013597, 0.013057, 0.013096, 0.013191, 0.013235", \
             "0.016851, 0.01572, 0.015616, 0.015646, 0.015681" \
           );
@@ -319,22 +319,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011726, 0.012091, 0.012214, 0.01214, 0.011869", \
-            "0.011214, 0.011581, 0.011704, 0.011657, 0.011414", \
-            "0.011355, 0.011714, 0.011839, 0.01184, 0.011686", \
-            "0.013572, 0.013913, 0.014039, 0.014079, 0.014072", \
-            "0.016964, 0.017286, 0.017415, 0.017464, 0.017477" \
+            "0.011726, 0.012091, 0.012214, 0.012238, 0.012235", \
+            "0.011214, 0.011581, 0.011706, 0.011732, 0.011729", \
+            "0.011355, 0.011715, 0.011839, 0.011871, 0.011874", \
+            "0.013572, 0.013913, 0.014039, 0.014079, 0.01409", \
+            "0.016964, 0.017286, 0.017414, 0.017464, 0.017477" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014759, 0.015151, 0.015228, 0.015153, 0.014897", \
-            "0.014427, 0.014819, 0.014898, 0.014851, 0.014619", \
-            "0.014645, 0.015029, 0.015111, 0.015107, 0.014976", \
-            "0.016845, 0.017211, 0.017301, 0.01733, 0.017326", \
-            "0.020193, 0.020541, 0.020639, 0.020672, 0.020683" \
+            "0.014759, 0.015151, 0.015229, 0.01525, 0.015264", \
+            "0.014426, 0.014819, 0.014899, 0.014923, 0.014941", \
+            "0.014645, 0.015029, 0.015112, 0.015138, 0.015164", \
+            "0.016845, 0.017212, 0.017301, 0.017331, 0.017345", \
+            "0.020193, 0.020541, 0.020639, 0.020673, 0.020684" \
           );
         }
       }
@@ -567,22 +567,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.009512, 0.009979, 0.010115, 0.01016, 0.01004", \
-            "0.0087716, 0.0091842, 0.0093283, 0.0093703, 0.0092519", \
-            "0.0087772, 0.009038, 0.0092164, 0.0093328, 0.0092884", \
-            "0.011866, 0.011753, 0.011864, 0.012034, 0.012107", \
-            "0.016483, 0.016048, 0.016067, 0.016191, 0.016271" \
+            "0.0095552, 0.010021, 0.010156, 0.010244, 0.010283", \
+            "0.0087905, 0.0092023, 0.0093453, 0.0094193, 0.0094416", \
+            "0.0087995, 0.0090588, 0.0092356, 0.0093645, 0.0094102", \
+            "0.011924, 0.011807, 0.011914, 0.012078, 0.012159", \
+            "0.016548, 0.01611, 0.016125, 0.016242, 0.016318" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0090236, 0.0094592, 0.0095921, 0.0096442, 0.0095308", \
-            "0.0087157, 0.0091082, 0.0092583, 0.0093275, 0.0092333", \
-            "0.008848, 0.0090897, 0.0092643, 0.0093818, 0.00935", \
-            "0.011672, 0.011523, 0.011648, 0.011796, 0.011848", \
-            "0.016334, 0.015823, 0.015867, 0.015992, 0.016058" \
+            "0.0090796, 0.0095134, 0.0096453, 0.0097388, 0.0097838", \
+            "0.0087708, 0.0091607, 0.009308, 0.0094086, 0.0094555", \
+            "0.0089107, 0.0091482, 0.0093186, 0.0094459, 0.0095036", \
+            "0.011754, 0.011601, 0.011718, 0.011857, 0.011915", \
+            "0.016427, 0.015912, 0.015949, 0.016063, 0.016123" \
           );
         }
       }
@@ -592,22 +592,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0096093, 0.010097, 0.010237, 0.010278, 0.010156", \
-            "0.0091102, 0.0094945, 0.0096766, 0.0097597, 0.0096595", \
-            "0.0093414, 0.0095365, 0.009721, 0.0098763, 0.009852", \
-            "0.012657, 0.01247, 0.012564, 0.012727, 0.0128", \
-            "0.01787, 0.017309, 0.017298, 0.017406, 0.017483" \
+            "0.0096564, 0.010143, 0.010282, 0.010364, 0.0104", \
+            "0.0091512, 0.009534, 0.0097148, 0.0098306, 0.0098719", \
+            "0.0093853, 0.0095774, 0.0097589, 0.0099254, 0.0099915", \
+            "0.012715, 0.012523, 0.012613, 0.012769, 0.012849", \
+            "0.017934, 0.01737, 0.017354, 0.017454, 0.017526" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0093395, 0.0097882, 0.0099163, 0.0099581, 0.0098394", \
-            "0.0088347, 0.0092148, 0.0093662, 0.0094301, 0.0093323", \
-            "0.009202, 0.0093876, 0.009562, 0.0096861, 0.0096555", \
-            "0.012579, 0.012312, 0.012417, 0.012566, 0.012622", \
-            "0.017708, 0.017012, 0.017019, 0.017131, 0.017196" \
+            "0.0093825, 0.0098295, 0.0099563, 0.010039, 0.010078", \
+            "0.0088714, 0.0092499, 0.0093997, 0.0094959, 0.0095382", \
+            "0.0092414, 0.0094242, 0.0095958, 0.0097307, 0.0097889", \
+            "0.012629, 0.012358, 0.01246, 0.012602, 0.012665", \
+            "0.017764, 0.017065, 0.017068, 0.017173, 0.017235" \
           );
         }
       }
@@ -617,22 +617,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0077428, 0.0079081, 0.0079912, 0.0079758, 0.007824", \
-            "0.0075109, 0.0075625, 0.0080386, 0.0081021, 0.0079922", \
-            "0.007905, 0.0078537, 0.0080117, 0.0083932, 0.0083584", \
-            "0.011327, 0.011057, 0.011108, 0.011225, 0.011272", \
-            "0.016704, 0.016173, 0.01608, 0.016124, 0.01617" \
+            "0.0077603, 0.0079081, 0.0079914, 0.0080173, 0.0080221", \
+            "0.0075297, 0.0075625, 0.0080556, 0.0081505, 0.0081793", \
+            "0.0079259, 0.0078537, 0.0080118, 0.0084242, 0.0084784", \
+            "0.01135, 0.011057, 0.011108, 0.011225, 0.011282", \
+            "0.016727, 0.016173, 0.01608, 0.016123, 0.01617" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0078046, 0.0082323, 0.0083384, 0.0083544, 0.0082201", \
-            "0.0075696, 0.0079358, 0.0076702, 0.0077057, 0.0075908", \
-            "0.0080667, 0.0082428, 0.0084055, 0.0085126, 0.0084715", \
-            "0.011565, 0.011281, 0.011214, 0.011321, 0.011356", \
-            "0.016931, 0.016191, 0.016135, 0.016192, 0.016232" \
+            "0.0078212, 0.0082481, 0.0083537, 0.0084104, 0.0084323", \
+            "0.0075872, 0.0079525, 0.0076872, 0.0077539, 0.0077783", \
+            "0.0080863, 0.0082612, 0.0084226, 0.0085421, 0.0085901", \
+            "0.011586, 0.011301, 0.011235, 0.01134, 0.011384", \
+            "0.016953, 0.016212, 0.016157, 0.016213, 0.016252" \
           );
         }
       }

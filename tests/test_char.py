@@ -346,3 +346,32 @@ def test_the_run_counts_its_processes_and_transients(tmp_path):
     results, processes, transients = simulate.characterise([job], [corner], tmp_path, slews=(SLEW,), loads=(LOAD,), count=1)
     assert (processes, transients) == (2, 7)
     assert len(results["fidra_maj3_1", TYPICAL]["leakage"]) == 8
+
+
+# INTERNAL ENERGY
+
+def drawn(joules, states, swing=VDD):
+    return {"delay": 1e-10, "transition": 3e-11, "drawn": joules, "window": 10e-9, "states": states, "swing": swing}
+
+
+def test_energy_takes_off_the_mean_leakage_of_both_states_and_half_the_load_cv2():
+    # 10 fJ drawn over 10 ns between states leaking 100 and 300 pW, into 1 fF at 1.2 V:
+    # 10 fJ - 200 pW * 10 ns - 0.5 * 1 fF * 1.44 V2 = 10 - 0.002 - 0.72 = 9.278 fJ.
+    low, high = ((0,), None), ((1,), None)
+    trial = dly_trial(SLEWS[0], LOADS[0], 0, drawn(10e-15, (low, high)), drawn(10e-15, (high, low)))
+    simulate.internal_energy(trial, [((1,), None, 300e-12), ((0,), None, 100e-12)])
+    assert [trial.results["events"][edge]["energy"] * 1e15 for edge in (1, 0)] == pytest.approx([9.278, 9.278], abs=1e-9)
+
+
+def test_energy_in_a_state_with_no_leakage_fails():
+    trial = dly_trial(SLEWS[0], LOADS[0], 0, drawn(10e-15, (((0,), None), ((1,), None))), drawn(10e-15, (((1,), None), ((0,), None))))
+    with pytest.raises(CharError, match="no leakage was measured"):
+        simulate.internal_energy(trial, [((0,), None, 100e-12)])
+
+
+def test_the_load_share_follows_the_output_swing_in_the_window():
+    # An output that moved 1.14 V of its 1.2 V: 10 fJ - 200 pW * 10 ns - 0.5 * 1 fF * 1.2 V * 1.14 V = 9.314 fJ.
+    low, high = ((0,), None), ((1,), None)
+    trial = dly_trial(SLEWS[0], LOADS[0], 0, drawn(10e-15, (low, high), 1.14), drawn(10e-15, (high, low), 1.14))
+    simulate.internal_energy(trial, [((0,), None, 100e-12), ((1,), None, 300e-12)])
+    assert trial.results["events"][1]["energy"] * 1e15 == pytest.approx(9.314, abs=1e-9)

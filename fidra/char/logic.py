@@ -251,10 +251,9 @@ def path(description, start, goal):
 def sense(description, found, pin, output):
     """positive_unate, negative_unate or non_unate, from the pin's moves that make each output edge."""
     index = description.inputs.index(pin)
-    rising = {event.vector[index] == 0 for edge in (0, 1) for event in found.get((pin, output, edge), []) if event.edge == 1}
-    falling = {event.vector[index] == 0 for edge in (0, 1) for event in found.get((pin, output, edge), []) if event.edge == 0}
-    if rising <= {True} and falling <= {False}:
+    pin_rose = {edge: {event.vector[index] == 0 for event in found.get((pin, output, edge), [])} for edge in (0, 1)}
+    if pin_rose[1] <= {True} and pin_rose[0] <= {False}:
         return "positive_unate"
-    if rising <= {False} and falling <= {True}:
+    if pin_rose[1] <= {False} and pin_rose[0] <= {True}:
         return "negative_unate"
     return "non_unate"

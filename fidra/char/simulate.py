@@ -10,7 +10,7 @@ from pathlib import Path
 from fidra.bench import common
 from fidra.bench.common import crossing, integral, level_at, read_data
 from fidra.char import logic
-from fidra.spice import SpiceError, kit_root, run
+from fidra.spice import kit_root, run
 
 # Input slews (ns, 20 to 80 %) and loads (pF) of every table.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
@@ -19,7 +19,6 @@ LOWER, UPPER = 0.2, 0.8
 START = 0.5e-9
 SETTLED = 0.05
 HOLD = 2e-9
-QUIET = 0.2
 MARK = "fidra.char point"
 # ngspice 45 now and then stops at a PWL breakpoint with "timestep too small"; such a point is run again with a
 # smaller maximum step, at most ATTEMPTS times in all.
@@ -176,14 +175,17 @@ def trials(description, corner, slews=SLEWS, loads=LOADS):
     return made
 
 
+def states(description, trial):
+    """The (vector, stored value) after each move, from the start."""
+    found = [trial.start]
+    for moved in trial.moves:
+        found.append(logic.step(description, *found[-1], moved))
+    return found
+
+
 def levels(description, trial):
     """The input and output levels after each move, from the start."""
-    vector, state = trial.start
-    found = [(vector, description.shown(vector, state))]
-    for moved in trial.moves:
-        vector, state = logic.step(description, vector, state, moved)
-        found.append((vector, description.shown(vector, state)))
-    return found
+    return [(vector, description.shown(vector, state)) for vector, state in states(description, trial)]
 
 
 def waveform(description, trial, pin):
@@ -227,19 +229,14 @@ def transient_deck(description, order, netlist, header, chunk, inner=(), attempt
 
 # MEASUREMENT
 
-def standing(times, values, stop, length):
-    """Mean of a current over the quiet end of a window."""
-    return integral(times, values, stop - length, stop) / length
-
-
 def measure(description, trial, data):
-    """Delay, transition, internal energy and input charge of each measured event of one transient."""
+    """Delay, transition and energy from the supplies of each measured event of one transient, and the input charges."""
     names = probes(description)
     wave = dict(zip(["time"] + names, data))
     times, vdd = wave["time"], trial.corner.vdd
     moments, step = trial.times()
-    steps = levels(description, trial)
-    quiet = 0.1 * step
+    passed = states(description, trial)
+    steps = [(vector, description.shown(vector, state)) for vector, state in passed]
 
     # SETTLING
     for at in range(len(trial.moves)):
@@ -266,13 +263,13 @@ def measure(description, trial, data):
             raise CharError(f"{trial.cell} at {trial.corner.name}: {output} does not cross its thresholds after {pin} moves")
         supplied = -integral(times, wave["i(vvdd)"], start, stop)
         returned = integral(times, wave["i(vvss)"], start, stop)
-        before = (-standing(times, wave["i(vvdd)"], start, quiet) + standing(times, wave["i(vvss)"], start, quiet)) / 2
-        after = (-standing(times, wave["i(vvdd)"], stop, quiet) + standing(times, wave["i(vvss)"], stop, quiet)) / 2
-        leaking = (before + after) / 2 * (stop - start)
         found[event.edge] = {
             "delay": middle - trigger,
             "transition": abs(high - low),
-            "energy": vdd * ((supplied + returned) / 2 - leaking) - trial.load * 1e-12 * vdd ** 2 / 2,
+            "drawn": vdd * (supplied + returned) / 2,
+            "window": stop - start,
+            "swing": abs(level_at(times, target, stop - 1e-12) - level_at(times, target, start)),
+            "states": (passed[at], passed[at + 1]),
         }
 
     # INPUT CHARGE
@@ -287,7 +284,7 @@ def measure(description, trial, data):
 # LEAKAGE
 
 def walk(description, corner, hold=HOLD):
-    """One transient through every state that the cell reaches, holding each for its standing current."""
+    """One transient through every state that the cell reaches, holding each until its inner nets settle."""
     states = logic.reachable(description)
     start = origin(description, states[0])
     moves, here = [], start
@@ -384,6 +381,20 @@ class Job:
     inner: list = field(default_factory=list)
 
 
+def internal_energy(trial, leakage):
+    """Each event's energy from the supplies, less the leakage of the states before and after it over its window, and
+    less the load's share."""
+    watts = {(vector, state): power for vector, state, power in leakage}
+    for result in trial.results["events"].values():
+        missing = [state for state in result["states"] if state not in watts]
+        if missing:
+            raise CharError(f"{trial.cell} at {trial.corner.name}: no leakage was measured in the state {missing[0]}")
+        leaking = sum(watts[state] for state in result["states"]) / 2 * result["window"]
+        # The load's share is taken from the output's own swing within the window, since a heavy load is still a few
+        # percent short of its rail when the next move starts, and half its CV2 would then count that charge twice.
+        result["energy"] = result["drawn"] - leaking - trial.load * 1e-12 * trial.corner.vdd * result["swing"] / 2
+
+
 def stalled(log, trials):
     """The trials whose transient stopped with a too small timestep."""
     parts = re.split(rf"^{re.escape(MARK)} (\d+)\s*$", log, flags=re.M)
@@ -458,10 +469,11 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
             raise
 
     results = {(job.description.name, corner.name): {"trials": [], "leakage": []} for job, corner in itertools.product(jobs, corner_list)}
-    for trial in made:
-        results[trial.cell, trial.corner.name]["trials"].append(trial)
     for trial in walks:
         results[trial.cell, trial.corner.name]["leakage"] = trial.results["leakage"]
+    for trial in made:
+        results[trial.cell, trial.corner.name]["trials"].append(trial)
+        internal_energy(trial, results[trial.cell, trial.corner.name]["leakage"])
     return results, processes, len(made) + len(walks)
 
 

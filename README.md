@@ -75,13 +75,13 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 - Thresholds are the kit's: delays at 50 %, slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the table's slew.
 - Tables are 5 input slews (0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF). Inputs allow 2.5074 ns and outputs 0.3 pF, the last points of the grid.
 - The cell's YAML gives each output's function, or a Liberty statetable for fidra_celem_1. From it the characteriser finds every state the cell reaches, every input move that switches an output, and the side states of each arc. One transient per arc, side state, slew and load makes the rising and the falling output edge in turn. Each table entry is the slowest side state's delay, with that side's slew and energy.
-- Internal energy of an edge is the mean of the charge from VDD and into VSS over the edge's window, times VDD, less the leakage over the window and less half the load's CV2.
+- Internal energy of an edge is the mean of the charge from VDD and into VSS over the edge's window, times VDD. From it we take the mean leakage of the states before and after the edge, from their operating points, over the window, and the load's share, half of C times VDD times the output's swing within the window. A heavy load is still a few percent short of its rail when the next move starts, and half its full CV2 would take off charge that the window never drew. An earlier draft did that and read the leakage from the transient's own late current. At 0.3 pF and the fastest slew on the slow corner, its internal energy of fidra_dly_1 fell to 31 % of the light-load value. Along the same row the tables now stay within 10 % of it.
 - Input capacitance is the charge the input source gives over the swing, at 0.0966 ns and 0.001 pF, averaged over every move of the pin.
 - Leakage is taken for every reachable state from one operating point. Each state's inner nets are first set from the end of a transient that walks through all states, so that the C-element keeps its stored value. The cell's figure is the mean of its states.
 - Each worker keeps one ngspice process, which loads the models once and runs its points with `alter` of the sources and the load. There are as many workers as cores the process may use, one run folder and one ngspice thread each.
 - ngspice 45 now and then stops at a PWL breakpoint with "timestep too small". Such a point is run again with a maximum step 0.4 times as long, at most three times in all, and the run fails after that.
 
-`make` on fresh clones of commit 785ae3b, with an empty HOME, characterised the three cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to the committed ones.
+`make` on fresh clones of commit 785ae3b, with an empty HOME, characterised the three cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to those committed in 785ae3b.
 
 | cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states |
 |---|---|---|---|---|---|---|
