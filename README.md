@@ -132,14 +132,14 @@ Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.la
 
 ## Budgets
 
-Measured on this machine (8 cores) on commit 785ae3b, each from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`. CI was timed on a fresh clone of commit 3501e2e, whose characteriser cut its work into pieces by count rather than by cost.
+Measured on this machine (8 cores) on commit 785ae3b, each from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`. CI was timed on a fresh clone of commit 5513219.
 
 | step | command | 8 cores | 2 cores |
 |---|---|---|---|
 | venv from scratch, rule table, GDS, LEF, extraction, Liberty at both corners and Verilog of five cells | `time make` | 133 s | 326 s |
 | of which the characterisation | `python -m fidra.char`, as `make` runs it | 84 s | 251 s |
 | pytest (387 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 118 s | 171 s |
-| CI in all | `time .ci/run` | 268 s | |
+| CI in all | `time .ci/run` | 242 s | |
 
 Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test` 50 s and 84 s. `make` was timed then against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
 
