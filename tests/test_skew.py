@@ -8,22 +8,13 @@ import pytest
 from fidra import spice
 from fidra.bench import skew
 from fidra.rules import ROOT
+from waves import ramp
 
 CASES = ROOT / "tests" / "cases" / "skew"
 VDD = 1.2
 
 
 # SYNTHETIC WAVEFORMS
-
-def ramp(times, start, duration, low, high):
-    def level(moment):
-        if moment <= start:
-            return low
-        if moment >= start + duration:
-            return high
-        return low + (high - low) * (moment - start) / duration
-    return [level(moment) for moment in times]
-
 
 def waveforms(delays, stall=None):
     """Times, A, B and Y as the bench sees them; delays (s) for the four completing edges in EDGES order."""

@@ -8,6 +8,7 @@ import pytest
 from fidra import spice
 from fidra.bench import common, tau
 from fidra.rules import ROOT
+from waves import ramp
 
 CASES = ROOT / "tests" / "cases" / "tau"
 CELL = "fidra_dly_1"
@@ -15,16 +16,6 @@ VDD = 1.2
 
 
 # SYNTHETIC WAVEFORMS
-
-def ramp(times, start, duration, low, high):
-    def level(moment):
-        if moment <= start:
-            return low
-        if moment >= start + duration:
-            return high
-        return low + (high - low) * (moment - start) / duration
-    return [level(moment) for moment in times]
-
 
 def waveforms(rise, fall, stall=None):
     """Times, A and Y as the bench sees them, with the given A to Y delays (s) at half the rail."""
