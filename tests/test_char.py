@@ -341,7 +341,7 @@ def test_another_pdk_in_the_environment_gives_the_same_point(typical, tmp_path, 
 def test_the_run_counts_its_processes_and_transients(tmp_path):
     # Three arcs with two side states each, and the walk through the eight standing states: one transient deck and
     # one operating-point deck on one worker.
-    job = simulate.job("fidra_maj3_1", extracted("fidra_maj3_1"), ROOT)
+    job = simulate.job(simulate.describe("fidra_maj3_1", ROOT), extracted("fidra_maj3_1"))
     corner = next(corner for corner in simulate.corners(LIMITS) if corner.name == TYPICAL)
     results, processes, transients = simulate.characterise([job], [corner], tmp_path, slews=(SLEW,), loads=(LOAD,), count=1)
     assert (processes, transients) == (2, 7)

@@ -10,16 +10,6 @@ from fidra.rules import ROOT
 from fidra.spice import SpiceError
 
 
-def described(cell):
-    path = ROOT / "cells" / cell / f"{cell}.yaml"
-    if not path.is_file():
-        raise CharError(f"the cell {cell} has no description {path}")
-    try:
-        return logic.read(path)
-    except logic.LogicError as error:
-        raise CharError(str(error)) from None
-
-
 def point(results, out):
     """One line for each measured event, for runs at a single grid point."""
     print("cell,corner,pin,output,edge,side,slew_ns,load_pf,delay_ps,transition_ps,energy_fj", file=out)
@@ -51,9 +41,9 @@ def main(argv=None):
             if unknown:
                 raise CharError(f"{args.limits} has no corner {', '.join(sorted(unknown))}")
             corners = [corner for corner in corners if corner.name in args.corner]
-        descriptions = {cell: described(cell) for cell in args.cells}
+        descriptions = {cell: simulate.describe(cell, ROOT) for cell in args.cells}
         fills = [cell for cell, description in descriptions.items() if not description.inputs and not description.outputs]
-        jobs = [simulate.job(cell, args.netlist.format(cell=cell), ROOT) for cell in args.cells if cell not in fills]
+        jobs = [simulate.job(descriptions[cell], args.netlist.format(cell=cell)) for cell in args.cells if cell not in fills]
         grid = {}
         if args.point:
             simulate.on_grid(*args.point)

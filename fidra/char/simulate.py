@@ -477,13 +477,16 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
     return results, processes, len(made) + len(walks)
 
 
-def job(cell, netlist, root):
+def describe(cell, root):
     path = Path(root) / "cells" / cell / f"{cell}.yaml"
     if not path.is_file():
         raise CharError(f"the cell {cell} has no description {path}")
     try:
-        description = logic.read(path)
+        return logic.read(path)
     except logic.LogicError as error:
         raise CharError(str(error)) from None
-    order, inner = ports(netlist, cell, description)
+
+
+def job(description, netlist):
+    order, inner = ports(netlist, description.name, description)
     return Job(description, Path(netlist), order, inner)
