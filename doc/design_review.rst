@@ -18,15 +18,16 @@ The table keeps one row for each fault, R1 to R23. Each row names the test or
 run that must cover its fix and says whether that test or run exists yet. At
 present the project has the template, the rule tables ``rules/sg13g2.yaml``
 (generated from the kit) and ``rules/fidra.yaml``, whose hardening rules
-``python -m fidra.rules`` checks on the template, five drawn cells
-(fidra_maj3_1, fidra_celem_1, fidra_dly_1, fidra_fill_1 and fidra_fill_2),
-and Liberty at both corners from our own ngspice runs. Each cell passes
-signoff's drc, abutment, lvs, pex and lef checks, alone and abutted in
-flipped rows, the three with devices pass its original check, and their
-Liberty passes its logic, liberty and arcs checks. R11 to R15 concern fidra_dtmr_1, the strike and
-D-pulse benches and the QA script, none of which is built, so none of them
-could be simulated yet. Each is held open by the pending rows named in its
-status. Where a row is open, its status names the part of the
+``python -m fidra.rules`` checks on the template, six drawn cells
+(fidra_maj3_1, fidra_celem_1, fidra_dly_1, fidra_dtmr_1, fidra_fill_1 and
+fidra_fill_2), and Liberty at both corners from our own ngspice runs. Each
+cell passes signoff's drc, abutment, lvs, pex and lef checks, alone and
+abutted in flipped rows, the four with devices pass its original check, and
+their Liberty passes its logic, liberty and arcs checks. R11 to R15 concern
+fidra_dtmr_1, the strike and D-pulse benches and the QA script. The
+flip-flop is drawn, and the benches and the script are not built, so none of
+these cases could be simulated yet. Each is held open by the pending rows
+named in its status. Where a row is open, its status names the part of the
 plan that brings the test. Eq. (1) is the strike current of "An Area/Delay
 Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
 
@@ -55,8 +56,14 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
      - The ``window`` bench rows at both corners, and a unit test that a
        bisection on Q alone gives fidra_dtmr_1 a smaller setup than the
        per-copy one.
-     - Open. Both come with the sequential characterisation and the
-       ``window`` bench (issue 3 of 5).
+     - Covered. ``fidra.char`` bisects setup and hold with every copy
+       probed, and ``signoff/fidra.toml`` lists both under
+       ``[models] differs`` with this reason. The rows
+       ``dtmr_window_held`` and ``dtmr_window_tight`` pass at both corners.
+       ``tests/test_constraints.py`` bisects the setup of the extracted
+       fidra_dtmr_1 (D rising, fastest slews, typical corner) on Q alone
+       and on every copy. Q alone gave 181.2 ps and every copy 425.0 ps,
+       and at the slow corner 306.2 and 706.3 ps.
    * - R2
      - A strike on the slave node of copy a in fidra_dtmr_1 flips copy a
        while Q stays right. Counting any wrong stored node as a flip fails
@@ -186,8 +193,9 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        the chains share no net but D.
      - A strike on b's delayed net in the strike bench of fidra_dtmr_1, with
        no cell flip.
-     - Open. fidra_dtmr_1 and the strike bench are not built
-       (``brief:cell:fidra_dtmr_1``, ``brief:part:strike_bench``).
+     - Half exists. fidra_dtmr_1 is drawn with a chain of its own for copy
+       b and one for copy c, which share no net but D. The strike bench is
+       not built (``brief:part:strike_bench``).
    * - R12
      - The signoff strike rows strike only in four static states. A
        flip-flop of 60 nodes, of which 4 flip Q in any state and 5 only when
@@ -214,8 +222,8 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        The specification's rows ``dtmr_dpulse``, ``ed2mr_dpulse`` and
        ``ddmr_dpulse`` ask for 150 ps.
      - ``spec:*_dpulse`` at both corners.
-     - Open. The flip-flops and their D-pulse benches are not built
-       (``fidra:spec:dtmr_*``, ``fidra:spec:ed2mr_*``,
+     - Open. fidra_dtmr_1 is drawn, and no D-pulse bench is written yet
+       (``fidra:spec:dtmr_dpulse``, ``fidra:spec:ed2mr_*``,
        ``fidra:spec:ddmr_*``).
    * - R14
      - tau_min taken at the Liberty's middle load. With a 10 kohm output
@@ -241,10 +249,13 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        holds between every two nets of different copies.
      - ``make qa`` on every redundant cell, and the masters-too-close fault
        caught by it.
-     - Open. The QA script and the redundant cells are not built
-       (``brief:part:qa_script``, ``brief:invariant:node_spacing``,
-       ``brief:fault:masters_too_close``). The YAML of every cell has the
-       ``copies`` key, empty in the cells drawn so far.
+     - Open. The QA script is not built (``brief:part:qa_script``,
+       ``brief:invariant:node_spacing``, ``brief:fault:masters_too_close``).
+       fidra_dtmr_1 lists its nets by copy, clock and delay nets included,
+       and its generator refuses a placement that puts the drain Activ of
+       two copies closer than node_spacing. It measures this from its own
+       coordinates, not from the GDS, and finds 2.285 um at the least,
+       between ``master_a`` and ``clockp_c``.
    * - R16
      - fidra_celem_1 as first drawn held Y with an NMOS feedback device of
        0.35/0.5 um against two 1.16 um PMOS in series. At fs devices, -40 C,

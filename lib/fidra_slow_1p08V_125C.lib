@@ -44,6 +44,20 @@ library (fidra_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  power_lut_template (energy_slew_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
   cell (fidra_celem_1) {
     area : 24.192;
     cell_leakage_power : 863.31;
@@ -335,6 +349,217 @@ library (fidra_slow_1p08V_125C) {
             "0.011494, 0.011803, 0.011865, 0.012099, 0.012588", \
             "0.012349, 0.012647, 0.012714, 0.012743, 0.012897", \
             "0.013827, 0.014113, 0.014184, 0.014205, 0.014222" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_dtmr_1) {
+    area : 193.54;
+    cell_leakage_power : 7503.8;
+    leakage_power () {
+      value : 8760.2;
+      when : "!D&CLK&!Q";
+    }
+    leakage_power () {
+      value : 6051;
+      when : "D&CLK&!Q";
+    }
+    leakage_power () {
+      value : 6587.5;
+      when : "D&!CLK&!Q";
+    }
+    leakage_power () {
+      value : 5543.1;
+      when : "D&CLK&Q";
+    }
+    leakage_power () {
+      value : 9536.2;
+      when : "!D&CLK&Q";
+    }
+    leakage_power () {
+      value : 9253;
+      when : "!D&!CLK&Q";
+    }
+    leakage_power () {
+      value : 8568.5;
+      when : "!D&!CLK&!Q";
+    }
+    leakage_power () {
+      value : 5731.3;
+      when : "D&!CLK&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.016988;
+      rise_capacitance : 0.016984;
+      fall_capacitance : 0.016992;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.70825, 0.80594, 1.0151", \
+            "0.57306, 0.67075, 0.8799", \
+            "0.08891, 0.1866, 0.402" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.752, 0.87469, 1.2276", \
+            "0.66056, 0.777, 1.1361", \
+            "0.38266, 0.4991, 0.85825" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.11449, 0.018765, -0.21081", \
+            "0.25535, 0.15338, -0.080885", \
+            "0.76366, 0.63513, 0.33993" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00511, -0.067173, -0.17175", \
+            "0.10535, 0.001815, -0.073072", \
+            "0.38866, 0.2695, 0.15555" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.036026, 0.035204, 0.034926, 0.036652, 0.039665");
+        }
+        fall_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.039973, 0.039368, 0.03913, 0.040692, 0.043599");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0079577;
+      rise_capacitance : 0.0080413;
+      fall_capacitance : 0.0078741;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("0.24003, 0.41192, 1.0841");
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("0.24964, 0.41534, 0.98955");
+        }
+      }
+      internal_power () {
+        rise_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.037366, 0.037035, 0.035986, 0.036267, 0.038438");
+        }
+        fall_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.048439, 0.048209, 0.047201, 0.047819, 0.05037");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.47852, 0.57695, 0.75022, 1.2304, 1.7306", \
+            "0.51517, 0.61374, 0.78718, 1.2673, 1.7675", \
+            "0.62083, 0.71946, 0.89321, 1.3732, 1.8734", \
+            "0.91852, 1.0172, 1.1908, 1.6707, 2.1708", \
+            "1.1679, 1.2665, 1.4401, 1.92, 2.4201" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.024826, 0.15517, 0.40181, 1.0895, 1.806", \
+            "0.025034, 0.15524, 0.40195, 1.0894, 1.8059", \
+            "0.024893, 0.15538, 0.40193, 1.0896, 1.806", \
+            "0.025197, 0.15535, 0.40195, 1.0896, 1.8061", \
+            "0.025348, 0.15537, 0.40196, 1.0895, 1.806" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.40139, 0.47915, 0.60894, 0.96775, 1.3409", \
+            "0.43749, 0.51535, 0.64535, 1.0041, 1.3772", \
+            "0.54515, 0.62306, 0.75316, 1.1119, 1.485", \
+            "0.83306, 0.911, 1.041, 1.3997, 1.7728", \
+            "1.0685, 1.1465, 1.2765, 1.635, 2.0081" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.022615, 0.11157, 0.28288, 0.76258, 1.2623", \
+            "0.023125, 0.11179, 0.28313, 0.76249, 1.2622", \
+            "0.022797, 0.11188, 0.28301, 0.76242, 1.2622", \
+            "0.022869, 0.1117, 0.28312, 0.76268, 1.2624", \
+            "0.023031, 0.11192, 0.28313, 0.76257, 1.2624" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.070383, 0.070777, 0.070883, 0.070897, 0.070901", \
+            "0.070055, 0.070437, 0.070518, 0.070529, 0.070532", \
+            "0.06913, 0.069516, 0.06962, 0.069619, 0.069617", \
+            "0.070456, 0.070825, 0.070901, 0.07088, 0.070867", \
+            "0.07348, 0.073841, 0.073911, 0.07388, 0.073856" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.069801, 0.070228, 0.070415, 0.070636, 0.070749", \
+            "0.069447, 0.069866, 0.070036, 0.070249, 0.07036", \
+            "0.068146, 0.068556, 0.068723, 0.068921, 0.069026", \
+            "0.068227, 0.068624, 0.06877, 0.068928, 0.069013", \
+            "0.070466, 0.070858, 0.070984, 0.071116, 0.071188" \
           );
         }
       }

@@ -44,6 +44,20 @@ library (fidra_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  power_lut_template (energy_slew_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+  }
   cell (fidra_celem_1) {
     area : 24.192;
     cell_leakage_power : 164.65;
@@ -335,6 +349,217 @@ library (fidra_typ_1p20V_25C) {
             "0.014645, 0.015029, 0.015112, 0.015138, 0.015164", \
             "0.016845, 0.017212, 0.017301, 0.017331, 0.017345", \
             "0.020193, 0.020541, 0.020639, 0.020673, 0.020684" \
+          );
+        }
+      }
+    }
+  }
+  cell (fidra_dtmr_1) {
+    area : 193.54;
+    cell_leakage_power : 1416.7;
+    leakage_power () {
+      value : 1518.2;
+      when : "!D&CLK&!Q";
+    }
+    leakage_power () {
+      value : 1264.2;
+      when : "D&CLK&!Q";
+    }
+    leakage_power () {
+      value : 1359.1;
+      when : "D&!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1173.8;
+      when : "D&CLK&Q";
+    }
+    leakage_power () {
+      value : 1644.1;
+      when : "!D&CLK&Q";
+    }
+    leakage_power () {
+      value : 1637.3;
+      when : "!D&!CLK&Q";
+    }
+    leakage_power () {
+      value : 1530.9;
+      when : "!D&!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1205.9;
+      when : "D&!CLK&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      nextstate_type : data;
+      capacitance : 0.017424;
+      rise_capacitance : 0.017419;
+      fall_capacitance : 0.017428;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.427, 0.49344, 0.58384", \
+            "0.31056, 0.377, 0.46115", \
+            "-0.01734, 0.05535, 0.152" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.477, 0.58094, 0.88384", \
+            "0.39806, 0.502, 0.81115", \
+            "0.21391, 0.3116, 0.6145" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.070735, -0.0046725, -0.15143", \
+            "0.19285, 0.10806, -0.04026", \
+            "0.53554, 0.41638, 0.23211" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00511, -0.045298, -0.09206", \
+            "0.086598, 0.008065, -0.010572", \
+            "0.27616, 0.16013, 0.10086" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.044886, 0.043969, 0.044123, 0.048559, 0.05532");
+        }
+        fall_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.049533, 0.048916, 0.0493, 0.053654, 0.060355");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0080781;
+      rise_capacitance : 0.008078;
+      fall_capacitance : 0.0080783;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("0.14626, 0.29919, 0.73741");
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("0.15587, 0.30603, 0.67437");
+        }
+      }
+      internal_power () {
+        rise_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.046238, 0.045303, 0.044319, 0.047544, 0.054472");
+        }
+        fall_power (energy_slew_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.059629, 0.058973, 0.058198, 0.062434, 0.070328");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.29728, 0.36019, 0.47057, 0.77655, 1.0954", \
+            "0.33226, 0.39538, 0.50707, 0.81292, 1.1318", \
+            "0.42241, 0.48573, 0.59744, 0.90325, 1.2221", \
+            "0.62894, 0.69218, 0.80294, 1.1089, 1.4277", \
+            "0.78981, 0.85314, 0.96392, 1.2699, 1.5888" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.016316, 0.10013, 0.25958, 0.70441, 1.1679", \
+            "0.01706, 0.1003, 0.25979, 0.70421, 1.1677", \
+            "0.017085, 0.10035, 0.25968, 0.70422, 1.1678", \
+            "0.017075, 0.10031, 0.25982, 0.70447, 1.1679", \
+            "0.016086, 0.10034, 0.25983, 0.70432, 1.1678" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.2474, 0.29484, 0.37267, 0.58764, 0.81121", \
+            "0.28274, 0.33051, 0.40863, 0.62356, 0.84709", \
+            "0.3734, 0.42127, 0.49951, 0.71441, 0.93794", \
+            "0.5704, 0.61822, 0.69632, 0.9112, 1.1347", \
+            "0.72318, 0.77109, 0.84951, 1.0643, 1.2878" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.014317, 0.067812, 0.17103, 0.46091, 0.76296", \
+            "0.015428, 0.068314, 0.17146, 0.46101, 0.76286", \
+            "0.015548, 0.067859, 0.17147, 0.46096, 0.76285", \
+            "0.015576, 0.068081, 0.17144, 0.4609, 0.76305", \
+            "0.014857, 0.068199, 0.17125, 0.46101, 0.76287" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.088055, 0.08856, 0.088662, 0.088617, 0.088584", \
+            "0.087086, 0.087595, 0.087729, 0.087676, 0.087642", \
+            "0.08659, 0.087102, 0.087221, 0.087161, 0.087126", \
+            "0.091206, 0.091688, 0.091792, 0.091746, 0.091709", \
+            "0.099228, 0.099701, 0.099794, 0.099749, 0.099708" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.086563, 0.087093, 0.087311, 0.087543, 0.087656", \
+            "0.085481, 0.086048, 0.086298, 0.086524, 0.086634", \
+            "0.084165, 0.084695, 0.084888, 0.085102, 0.085207", \
+            "0.08732, 0.087834, 0.088024, 0.088198, 0.088286", \
+            "0.094737, 0.09524, 0.095418, 0.095568, 0.095643" \
           );
         }
       }

@@ -1,6 +1,7 @@
 import contextlib
 import csv
 import io
+import itertools
 import re
 
 import pytest
@@ -240,6 +241,85 @@ def test_majority_and_celem_are_positive_unate(cell):
 def test_an_inverter_is_negative_unate():
     inverter = logic.read(CASES / "inverter.yaml")
     assert logic.sense(inverter, logic.events(inverter), "A", "Y") == "negative_unate"
+
+
+def test_a_flip_flop_takes_d_on_the_rising_clock_edge_only():
+    flop = description("fidra_dtmr_1")
+    assert flop.inputs == ["D", "CLK"]
+    for d, stored in itertools.product((0, 1), (0, 1, None)):
+        assert logic.step(flop, (d, 0), stored, "CLK") == ((d, 1), d)
+        assert logic.step(flop, (d, 1), stored, "CLK") == ((d, 0), stored)
+        assert logic.step(flop, (d, 0), stored, "D") == ((1 - d, 0), stored)
+        assert logic.step(flop, (d, 1), stored, "D") == ((1 - d, 1), stored)
+
+
+def test_a_flip_flop_shows_no_output_before_its_first_edge():
+    flop = description("fidra_dtmr_1")
+    assert flop.shown((1, 0), None) == {"Q": None}
+    assert flop.shown((1, 0), 0) == {"Q": 0}
+    assert all(state is not None for _, state in logic.reachable(flop))
+    assert len(logic.reachable(flop)) == 8
+
+
+def test_a_flip_flop_has_one_side_state_for_each_clock_to_q_edge():
+    flop = description("fidra_dtmr_1")
+    found = logic.events(flop)
+    assert found == {("CLK", "Q", 1): [logic.Event((1, 0), 0, "CLK", "Q", 1)], ("CLK", "Q", 0): [logic.Event((0, 0), 1, "CLK", "Q", 0)]}
+    assert logic.sense(flop, found, "CLK", "Q") == "non_unate"
+
+
+@pytest.mark.parametrize("case, message", [("flop_no_clock", "clocked on CLK, which is no input"), ("flop_no_next_state", "ff needs node, clocked_on and next_state")])
+def test_a_garbled_flip_flop_fails(case, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.read(CASES / f"{case}.yaml")
+
+
+def test_a_flip_flop_waits_after_each_data_move_only():
+    flop = description("fidra_dtmr_1")
+    made = simulate.trials(flop, CORNER, slews=(SLEW,), loads=(LOAD,))
+    assert [trial.moves for trial in made] == [["CLK", "D", "CLK", "CLK", "D", "CLK", "CLK", "CLK", "CLK"]]
+    moments, windows = made[0].times()
+    plain = simulate.phase(SLEW, LOAD)
+    assert windows == pytest.approx([plain + simulate.FLOP_WAIT * (moved == "D") for moved in made[0].moves])
+    assert moments[1:] == pytest.approx([moment + window for moment, window in zip(moments, windows)][:-1])
+
+
+def test_a_flip_flop_runs_a_quiet_clock_cycle_at_the_lightest_load_only():
+    flop = description("fidra_dtmr_1")
+    made = {trial.load: trial for trial in simulate.trials(flop, CORNER, slews=(SLEW,), loads=(LOADS[0], LOADS[1]))}
+    assert made[LOADS[0]].moves[7:] == ["CLK", "CLK"] and len(made[LOADS[1]].moves) == 7
+    steps = simulate.levels(flop, made[LOADS[0]])
+    assert [shown for _, shown in steps[-3:]] == [{"Q": 0}] * 3
+    assert simulate.quiet_cycle(description("fidra_dly_1"), ((0,), None)) == []
+
+
+def quiet_trial(slew, energies):
+    trial = simulate.Trial("fidra_dtmr_1", CORNER, ((0, 0), None), [], {}, slew, LOAD, 0)
+    trial.results = {"quiet": [{"pin": pin, "edge": edge, "energy": energy} for pin, edge, energy in energies]}
+    return trial
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_quiet_energy_is_the_mean_of_each_pins_moves_at_a_slew(order):
+    made = [quiet_trial(slew, [("CLK", 1, 10e-15 + index * 1e-15), ("CLK", 0, 4e-15), ("D", 1, 1e-15)][::order]) for index, slew in enumerate(SLEWS)]
+    made += [quiet_trial(SLEWS[0], [("CLK", 1, 20e-15), ("CLK", 0, 6e-15)][::order])]
+    found = library.quiet_energy(made[::order], "CLK")
+    assert found[1] == pytest.approx([15e-15, 11e-15, 12e-15, 13e-15, 14e-15])
+    assert found[0] == pytest.approx([5e-15, 4e-15, 4e-15, 4e-15, 4e-15])
+
+
+def test_quiet_energy_without_a_fall_fails():
+    made = [quiet_trial(slew, [("D", 1, 1e-15)]) for slew in SLEWS]
+    with pytest.raises(CharError, match="no fall of D that switches no output was measured at slew 0.0186 ns"):
+        library.quiet_energy(made, "D")
+
+
+def test_quiet_moves_lose_the_leakage_over_their_window():
+    trial = quiet_trial(SLEW, [])
+    trial.results["events"] = {}
+    trial.results["quiet"] = [{"pin": "D", "edge": 1, "drawn": 10e-15, "window": 2e-9, "states": (((0, 0), 1), ((1, 0), 1))}]
+    simulate.internal_energy(trial, [((0, 0), 1, 1e-6), ((1, 0), 1, 3e-6)])
+    assert trial.results["quiet"][0]["energy"] == pytest.approx(10e-15 - 2e-6 * 2e-9)
 
 
 # STALLED POINTS

@@ -6,6 +6,7 @@ from fidra.cdl import size
 from fidra.layout import Cell
 
 NAME = "fidra_dly_1"
+SITES = 8
 HERE = Path(__file__).resolve().parent
 
 
@@ -22,7 +23,13 @@ def contacts(cell, low, high):
 
 
 def draw():
-    cell = Cell(NAME, 8)
+    cell = Cell(NAME, SITES)
+    build(cell)
+    return cell
+
+
+def build(cell):
+    """Draws the delay element into cell, which may be a placed block of a larger cell, and returns its source and drain Activ as (net, x0, y0, x1, y1)."""
     r, t = cell.rules, cell.track
     schematic = HERE / f"{NAME}.cdl"
     wn, wp, lengths = [], [], []
@@ -84,6 +91,17 @@ def draw():
         cell.activ(left - end, right + end, *nmos[stage])
         cell.activ(left - end, right + end, *pmos[stage])
 
+    # SOURCES AND DRAINS
+    # None stands for the row's supply.
+    nets = [(None, "d1"), ("d2", None), (None, "d3"), ("Y", None)]
+    gates = [g0, g1, g2, g3]
+    regions = []
+    for stage, (left, right) in enumerate(stages):
+        for rows, supply in ((nmos[stage], "VSS"), (pmos[stage], "VDD")):
+            left_net, right_net = (net or supply for net in nets[stage])
+            regions.append((left_net, left - end, rows[0], gates[stage] - lengths[stage] / 2, rows[1]))
+            regions.append((right_net, gates[stage] + lengths[stage] / 2, rows[0], right + end, rows[1]))
+
     # GATES
     # Stage 2 is contacted above the PMOS row, as high as Gat.d to the ntap1 strip lets its head go.
     top_head = cell.snap_down(r["ntap_bottom"] - r["Gat_d"] - pad_half)
@@ -139,7 +157,7 @@ def draw():
     cell.head(g0, t(5), net="A")
     cell.m1(access - pin_long, t(5) - pin_half, g0, t(5) + pin_half, net="A")
     cell.pin("A", access, t(5))
-    return cell
+    return regions
 
 
 if __name__ == "__main__":

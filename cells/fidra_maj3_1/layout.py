@@ -6,11 +6,18 @@ from fidra.cdl import size
 from fidra.layout import Cell
 
 NAME = "fidra_maj3_1"
+SITES = 8
 HERE = Path(__file__).resolve().parent
 
 
 def draw():
-    cell = Cell(NAME, 8)
+    cell = Cell(NAME, SITES)
+    build(cell)
+    return cell
+
+
+def build(cell):
+    """Draws the voter into cell, which may be a placed block of a larger cell, and returns its source and drain Activ as (net, x0, y0, x1, y1)."""
     r, t = cell.rules, cell.track
     schematic = HERE / f"{NAME}.cdl"
     wn, length = size(schematic, NAME, "MN0")
@@ -34,6 +41,12 @@ def draw():
     for index, gx in enumerate(g):
         top = top_head + half_cut + r["Cnt_d"] if index == 3 else pmos[1] + r["Gat_c"]
         cell.gate(gx, nmos[0] - r["Gat_c"], top, length)
+
+    # SOURCES AND DRAINS
+    edges = [left] + [value for gx in g for value in (gx - length / 2, gx + length / 2)] + [right]
+    nets = [("Y", "Y"), ("VSS", "VDD"), ("n1", "p1"), ("x", "x"), ("n2", "p2"), ("VSS", "VDD"), ("n2", "p2")]
+    regions = [(net, edges[2 * index], rows[0], edges[2 * index + 1], rows[1])
+               for index, pair in enumerate(nets) for net, rows in zip(pair, (nmos, pmos))]
 
     # SUPPLIES
     for column in (c[1], c[5]):
@@ -90,7 +103,7 @@ def draw():
     cell.m1(g[3] - half_cut, top_head - endcap, g[3] + half_cut, top_head + endcap, net="C")
     cell.m1(g[3] - half_cut, t(8) - pin_half, access + r["V1_a"] / 2 + r["V1_c1"], top_head, net="C")
     cell.pin("C", access, t(8))
-    return cell
+    return regions
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from fidra.bench.common import BenchError
-from fidra.char import library, logic, simulate
+from fidra.char import constraints, library, logic, simulate
 from fidra.char.simulate import CharError
 from fidra.rules import ROOT
 from fidra.spice import SpiceError
@@ -53,6 +53,18 @@ def main(argv=None):
             point(results, sys.stdout)
             return 0
 
+        # CONSTRAINTS
+        flops = {job.description.name: {"job": job, "stored": constraints.stored_nets(job.description.name, ROOT)}
+                 for job in jobs if job.description.ff}
+        searches = [search for cell in flops for corner in corners for search in constraints.searches(cell, corner)]
+        probes = 0
+        if searches:
+            started_processes, _, probes = constraints.characterise(flops, searches, Path(args.work) / "constraints", count=args.workers)
+            processes += started_processes
+        limits = {}
+        for search in searches:
+            limits.setdefault((search.cell, search.corner.name), {})[search.kind, search.edge, search.clock_slew, search.data_slew] = search.value()
+
         for corner in corners:
             name = f"fidra_{corner.name}"
             entries = []
@@ -65,7 +77,7 @@ def main(argv=None):
                 events = logic.events(description)
                 senses = {(pin, output): logic.sense(description, events, pin, output)
                           for pin in description.inputs for output in description.outputs}
-                entries.append((description, size, found["trials"], found["leakage"], senses))
+                entries.append((description, size, found["trials"], found["leakage"], senses, limits.get((cell, corner.name))))
             target = Path(args.out.format(corner=corner.name))
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(library.write(corner, name, entries))
@@ -77,6 +89,7 @@ def main(argv=None):
     states = sum(len(found["leakage"]) for found in results.values())
     print(f"fidra.char: {len(jobs)} cells at {len(corners)} corners, {processes} ngspice processes, {transients} transients, "
           f"{events} output edges timed with their slew and energy, {charges} input charges, {states} leakage states, "
+          f"{len(searches)} constraint searches in {probes} probes, "
           f"{time.monotonic() - started:.0f} s")
     return 0
 

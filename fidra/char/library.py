@@ -2,6 +2,7 @@ import re
 import statistics
 from pathlib import Path
 
+from fidra.char.constraints import CONSTRAINT_SLEWS
 from fidra.char.simulate import LOADS, SLEWS, CharError
 
 # Input charge is taken at the second slew and the lightest load.
@@ -69,9 +70,41 @@ def capacitances(trials, pin):
     return statistics.fmean(charges[1]), statistics.fmean(charges[0])
 
 
+def quiet_energy(trials, pin):
+    """{edge: energy at each slew} of the pin's moves that switch no output, each the mean of its moves at that slew."""
+    found = {1: {}, 0: {}}
+    for trial in trials:
+        for move in trial.results.get("quiet", []):
+            if move["pin"] == pin:
+                found[move["edge"]].setdefault(trial.slew, []).append(move["energy"])
+    for edge, values in found.items():
+        missing = [slew for slew in SLEWS if slew not in values]
+        if missing:
+            raise CharError(f"no {EDGES[edge]} of {pin} that switches no output was measured at slew {missing[0]:g} ns")
+    return {edge: [statistics.fmean(values[slew]) for slew in SLEWS] for edge, values in found.items()}
+
+
+def limit_tables(limits, kind):
+    """{edge: 3 by 3 values} of setup or hold, a row for each clock slew and a column for each data slew."""
+    try:
+        return {edge: [[limits[kind, edge, clock, data] for data in CONSTRAINT_SLEWS] for clock in CONSTRAINT_SLEWS] for edge in (1, 0)}
+    except KeyError as error:
+        raise CharError(f"no {kind} was found for D {EDGES[error.args[0][1]]} at CLK slew {error.args[0][2]:g} ns, "
+                        f"D slew {error.args[0][3]:g} ns") from None
+
+
+def pulse_tables(limits):
+    """{"high": values, "low": values} over the clock slews, each the longer of the pulses that store 1 and 0."""
+    try:
+        return {kind: [max(limits[kind, edge, clock, CONSTRAINT_SLEWS[0]] for edge in (1, 0)) for clock in CONSTRAINT_SLEWS]
+                for kind in ("high", "low")}
+    except KeyError as error:
+        raise CharError(f"no {error.args[0][0]} pulse width was found at CLK slew {error.args[0][2]:g} ns") from None
+
+
 def when(description, vector, state):
     levels = dict(zip(description.inputs, vector))
-    if description.statetable:
+    if description.statetable or description.ff:
         levels |= description.shown(vector, state)
     return "&".join(name if level else f"!{name}" for name, level in levels.items())
 
@@ -126,13 +159,30 @@ def header(corner, name):
         f'    index_1 ("{row(SLEWS)}");',
         f'    index_2 ("{row(LOADS)}");',
         "  }",
+        "  power_lut_template (energy_slew_5) {",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{row(SLEWS)}");',
+        "  }",
+        "  lu_table_template (constraint_3x3) {",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1 ("{row(CONSTRAINT_SLEWS)}");',
+        f'    index_2 ("{row(CONSTRAINT_SLEWS)}");',
+        "  }",
+        "  lu_table_template (pulse_3) {",
+        "    variable_1 : related_pin_transition;",
+        f'    index_1 ("{row(CONSTRAINT_SLEWS)}");',
+        "  }",
     ]
     return rails
 
 
-def table(kind, template, values, scale, indent):
+def table(kind, template, values, scale, indent, indices=(SLEWS, LOADS)):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row(SLEWS)}");', f'{pad}  index_2 ("{row(LOADS)}");', f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template}) {{"] + [f'{pad}  index_{at} ("{row(index)}");' for at, index in enumerate(indices, 1)]
+    if len(indices) == 1:
+        return lines + [f'{pad}  values ("{row(value * scale for value in values)}");', f"{pad}}}"]
+    lines += [f"{pad}  values ( \\"]
     lines += [f'{pad}    "{row(value * scale for value in values[at])}"' + (", \\" if at < len(values) - 1 else " \\") for at in range(len(values))]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
@@ -143,7 +193,7 @@ def filler(name, size):
             "    dont_use : true;", "    is_filler_cell : true;", "  }"]
 
 
-def cell(description, size, trials, leakage, senses):
+def cell(description, size, trials, leakage, senses, limits=None):
     name = description.name
     lines = [f"  cell ({name}) {{", f"    area : {number(size)};"]
 
@@ -159,12 +209,25 @@ def cell(description, size, trials, leakage, senses):
         table_text = description.statetable
         lines += [f'    statetable ("{" ".join(table_text.inputs)}", "{table_text.node}") {{', f'      table : "{table_text.text()}";', "    }"]
 
+    flop = description.ff
+    if flop:
+        if not limits:
+            raise CharError(f"{name} is a flip-flop and no setup, hold or pulse width was found")
+        lines += [f"    ff ({flop.node}, {flop.node}N) {{", f'      clocked_on : "{flop.clocked_on}";', f'      next_state : "{flop.next_state}";', "    }"]
+
     # INPUTS
     for pin in description.inputs:
         rise, fall = capacitances(trials, pin)
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number((rise + fall) / 2 * 1e12)};",
-                  f"      rise_capacitance : {number(rise * 1e12)};", f"      fall_capacitance : {number(fall * 1e12)};",
-                  f"      max_transition : {number(MAX_TRANSITION)};", "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if flop and pin == flop.clocked_on:
+            lines.append("      clock : true;")
+        elif flop:
+            lines.append("      nextstate_type : data;")
+        lines += [f"      capacitance : {number((rise + fall) / 2 * 1e12)};", f"      rise_capacitance : {number(rise * 1e12)};",
+                  f"      fall_capacitance : {number(fall * 1e12)};", f"      max_transition : {number(MAX_TRANSITION)};"]
+        if flop:
+            lines += flop_pin(flop, pin, trials, limits)
+        lines.append("    }")
 
     # OUTPUTS
     for output in description.outputs:
@@ -176,8 +239,9 @@ def cell(description, size, trials, leakage, senses):
             found = {edge: tables(trials, pin, output, edge) for edge in (1, 0)}
             if not any(found.values()):
                 continue
+            kind = "rising_edge" if flop else "combinational"
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {senses[pin, output]};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {kind};"]
             for edge in (1, 0):
                 if found[edge]:
                     lines += table(f"cell_{EDGES[edge]}", "delay_5x5", found[edge]["delay"], 1e9, 8)
@@ -193,8 +257,32 @@ def cell(description, size, trials, leakage, senses):
     return lines
 
 
+def flop_pin(flop, pin, trials, limits):
+    """A flip-flop input's constraints and the energy of its moves that switch no output."""
+    lines = []
+    if pin == flop.clocked_on:
+        widths = pulse_tables(limits)
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        lines += table("rise_constraint", "pulse_3", widths["high"], 1e9, 8, (CONSTRAINT_SLEWS,))
+        lines += table("fall_constraint", "pulse_3", widths["low"], 1e9, 8, (CONSTRAINT_SLEWS,))
+        lines.append("      }")
+    else:
+        for kind in ("setup", "hold"):
+            found = limit_tables(limits, kind)
+            lines += ["      timing () {", f'        related_pin : "{flop.clocked_on}";', f"        timing_type : {kind}_rising;"]
+            for edge in (1, 0):
+                lines += table(f"{EDGES[edge]}_constraint", "constraint_3x3", found[edge], 1e9, 8, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))
+            lines.append("      }")
+    energy = quiet_energy(trials, pin)
+    lines.append("      internal_power () {")
+    for edge in (1, 0):
+        lines += table(f"{EDGES[edge]}_power", "energy_slew_5", energy[edge], 1e12, 8, (SLEWS,))
+    return lines + ["      }"]
+
+
 def write(corner, name, cells):
-    """The Liberty text of one corner; cells are (description, area, trials, leakage, senses), or (name, area) for fill."""
+    """The Liberty text of one corner; cells are (description, area, trials, leakage, senses, limits), or (name, area) for
+    fill. limits are a flip-flop's {(kind, edge, clock slew, data slew): seconds}, and None for other cells."""
     lines = header(corner, name)
     for entry in cells:
         lines += filler(*entry) if len(entry) == 2 else cell(*entry)

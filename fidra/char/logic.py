@@ -107,6 +107,13 @@ class Statetable:
 
 
 @dataclass
+class FlipFlop:
+    node: str
+    clocked_on: str
+    next_state: str
+
+
+@dataclass
 class Description:
     name: str
     inputs: list
@@ -114,15 +121,24 @@ class Description:
     functions: dict
     statetable: Statetable = None
     storage: str = None
+    ff: FlipFlop = None
+
+    def node(self):
+        return self.statetable.node if self.statetable else self.ff.node if self.ff else None
 
     def shown(self, vector, state):
+        """Each output's level; None for all of them while a flip-flop holds no known value yet."""
         levels = dict(zip(self.inputs, vector))
-        if self.statetable:
-            levels[self.statetable.node] = state
+        if self.node():
+            if state is None:
+                return dict.fromkeys(self.functions)
+            levels[self.node()] = state
         return {pin: evaluate(text, levels) for pin, text in self.functions.items()}
 
     def settle(self, vector, state):
         """The stored value after the inputs take the vector; None where it is not set."""
+        if self.ff:
+            return state
         if not self.statetable:
             return None
         levels = dict(zip(self.inputs, vector))
@@ -130,6 +146,16 @@ class Description:
         if len(results) == 1:
             return results.pop()
         return None if state is None else self.statetable.next(levels, state)
+
+    def advance(self, vector, moved, state):
+        """The stored value after the inputs move from vector to moved; a flip-flop takes its next state on the clock's
+        rising edge, from the levels before it."""
+        if not self.ff:
+            return self.settle(moved, state)
+        clock = self.inputs.index(self.ff.clocked_on)
+        if vector[clock] == 0 and moved[clock] == 1:
+            return evaluate(self.ff.next_state, dict(zip(self.inputs, vector)))
+        return state
 
 
 def read(path):
@@ -158,8 +184,21 @@ def read(path):
             raise LogicError(f"{path}: statetable needs inputs, node and table") from None
         if set(table.inputs) - set(inputs):
             raise LogicError(f"{path}: the statetable reads {table.inputs}, not all inputs of the cell")
-    description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"))
+    flop = None
+    if "ff" in data:
+        entry = data["ff"]
+        try:
+            flop = FlipFlop(str(entry["node"]), str(entry["clocked_on"]), str(entry["next_state"]))
+        except (KeyError, TypeError):
+            raise LogicError(f"{path}: ff needs node, clocked_on and next_state") from None
+        if flop.clocked_on not in inputs:
+            raise LogicError(f"{path}: ff is clocked on {flop.clocked_on}, which is no input of the cell")
+        if table:
+            raise LogicError(f"{path} has both a statetable and an ff")
+    description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"), flop)
     for vector in vectors(description):
+        if flop:
+            evaluate(flop.next_state, dict(zip(inputs, vector)))
         for state in states(description):
             description.shown(vector, state)
             if table:
@@ -173,7 +212,7 @@ def vectors(description):
 
 
 def states(description):
-    return (0, 1) if description.statetable else (None,)
+    return (0, 1) if description.node() else (None,)
 
 
 # ARCS
@@ -195,14 +234,18 @@ def flip(description, vector, pin):
 
 def step(description, vector, state, pin):
     moved = flip(description, vector, pin)
-    return moved, description.settle(moved, state)
+    return moved, description.advance(vector, moved, state)
+
+
+def starts(description):
+    """The states at power-up: a statetable's where the inputs set it, a flip-flop's with its value not known yet."""
+    found = [(vector, description.settle(vector, None)) for vector in vectors(description)]
+    return [start for start in found if not description.statetable or start[1] is not None]
 
 
 def reachable(description):
-    """Every (vector, stored value) that a cell reaches from power-up, taken at a vector that sets its state."""
-    starts = [(vector, description.settle(vector, None)) for vector in vectors(description)]
-    starts = [start for start in starts if not description.statetable or start[1] is not None]
-    seen, queue = dict.fromkeys(starts), collections.deque(starts)
+    """Every (vector, stored value) that a cell reaches from power-up, with its stored value known."""
+    seen, queue = dict.fromkeys(starts(description)), collections.deque(starts(description))
     while queue:
         vector, state = queue.popleft()
         for pin in description.inputs:
@@ -210,7 +253,7 @@ def reachable(description):
             if after not in seen:
                 seen[after] = None
                 queue.append(after)
-    return list(seen)
+    return [(vector, state) for vector, state in seen if not description.ff or state is not None]
 
 
 def events(description):

@@ -19,6 +19,12 @@ LOWER, UPPER = 0.2, 0.8
 START = 0.5e-9
 SETTLED = 0.05
 HOLD = 2e-9
+# A flip-flop's data goes through up to two delay elements before it reaches the last copy, so a data move waits this
+# much longer than a gate's input move. The schematic of fidra_dtmr_1 sets up in 0.71 ns at the slow corner and fastest slews.
+FLOP_WAIT = 1e-9
+# A flip-flop's transients are long, so its maximum step is this many times a gate's, at most 20 ps. At three grid points
+# of fidra_dtmr_1 (typical corner) its delays moved by 0.2 % at most and its slews by 0.8 ps.
+FLOP_STEP = 4
 MARK = "fidra.char point"
 # ngspice 45 now and then stops at a PWL breakpoint with "timestep too small"; such a point is run again with a
 # smaller maximum step, at most ATTEMPTS times in all.
@@ -119,30 +125,34 @@ class Trial:
     load: float
     side: int
     hold: float = 0.0
+    waits: tuple = ()
     number: int = 0
     results: dict = field(default_factory=dict)
 
     def times(self):
+        """The moment of each move and the time from it to the next."""
         if self.hold:
-            return [(index + 1) * self.hold for index in range(len(self.moves))], self.hold
-        step = phase(self.slew, self.load)
-        return [START + index * step for index in range(len(self.moves))], step
+            return [(index + 1) * self.hold for index in range(len(self.moves))], [self.hold] * len(self.moves)
+        windows = [phase(self.slew, self.load) + FLOP_WAIT * (moved in self.waits) for moved in self.moves]
+        return list(itertools.accumulate(windows[:-1], initial=START)), windows
 
     def measured_event(self, edge):
         return next(event for event in self.measured.values() if event.edge == edge)
 
     def stop(self):
-        moments, step = self.times()
-        return moments[-1] + step + 0.0013e-9
+        moments, windows = self.times()
+        return moments[-1] + windows[-1] + 0.0013e-9
+
+
+def data_pins(description):
+    """The inputs after whose moves a flip-flop waits for its data to reach every copy."""
+    return tuple(pin for pin in description.inputs if description.ff and pin != description.ff.clocked_on)
 
 
 def origin(description, goal):
     """The state, set by its inputs alone, from which the goal is reached in the fewest moves."""
-    starts = [(vector, description.settle(vector, None)) for vector in logic.vectors(description)]
     distances = {}
-    for start in starts:
-        if description.statetable and start[1] is None:
-            continue
+    for start in logic.starts(description):
         try:
             distances[start] = len(logic.path(description, start, goal))
         except logic.LogicError:
@@ -169,10 +179,27 @@ def trials(description, corner, slews=SLEWS, loads=LOADS):
                 measured[len(moves)] = event
                 here = logic.step(description, *here, event.pin)
                 moves.append(event.pin)
+            # A flip-flop's clock also runs one cycle that switches nothing, at the lightest load, for its own energy.
+            idle = quiet_cycle(description, here)
             for slew, load in itertools.product(slews, loads):
                 on_grid(slew, load)
-                made.append(Trial(description.name, corner, start, moves, measured, slew, load, side))
+                made.append(Trial(description.name, corner, start, moves + idle * (load == loads[0]), measured, slew, load, side,
+                                  waits=data_pins(description)))
     return made
+
+
+def quiet_cycle(description, here):
+    """Clock moves that take a flip-flop through one whole cycle from here and switch no output."""
+    if not description.ff:
+        return []
+    clock = description.ff.clocked_on
+    moves = [clock, clock]
+    for moved in moves:
+        after = logic.step(description, *here, moved)
+        if description.shown(*after) != description.shown(*here):
+            raise CharError(f"{description.name}: the clock cycle after the measured edges switches an output")
+        here = after
+    return moves
 
 
 def states(description, trial):
@@ -207,8 +234,14 @@ def probes(description, inner=()):
 
 
 def maximum_step(trial, attempt):
-    """Short enough for the input ramp and for the output edge, which is fast at a light load."""
-    return min(20e-12, max(1e-12, ramp(trial.slew) / 20), 2e-12 + 60e-12 * trial.load) * STEP_CUT ** attempt
+    """Short enough for the input ramp and for the output edge, which is fast at a light load. The walk through the
+    standing states only has to settle."""
+    if trial.hold:
+        return 20e-12 * STEP_CUT ** attempt
+    step = min(20e-12, max(1e-12, ramp(trial.slew) / 20), 2e-12 + 60e-12 * trial.load)
+    if trial.waits:
+        step = min(20e-12, FLOP_STEP * step)
+    return step * STEP_CUT ** attempt
 
 
 def transient_deck(description, order, netlist, header, chunk, inner=(), attempt=0):
@@ -234,24 +267,24 @@ def measure(description, trial, data):
     names = probes(description)
     wave = dict(zip(["time"] + names, data))
     times, vdd = wave["time"], trial.corner.vdd
-    moments, step = trial.times()
+    moments, windows = trial.times()
     passed = states(description, trial)
     steps = [(vector, description.shown(vector, state)) for vector, state in passed]
 
     # SETTLING
     for at in range(len(trial.moves)):
-        end = moments[at] + step
+        end = moments[at] + windows[at]
         for output, expected in steps[at + 1][1].items():
             volts = level_at(times, wave[f"v({output.lower()})"], end - 1e-12)
-            if abs(volts - expected * vdd) > SETTLED * vdd:
+            if expected is not None and abs(volts - expected * vdd) > SETTLED * vdd:
                 raise CharError(f"{trial.cell} at {trial.corner.name}: {output} is at {volts:.3f} V, not within {SETTLED:.0%} of "
-                                f"{expected * vdd:g} V, {step * 1e9:.2f} ns after {trial.moves[at]} moves (slew {trial.slew:g} ns, "
+                                f"{expected * vdd:g} V, {windows[at] * 1e9:.2f} ns after {trial.moves[at]} moves (slew {trial.slew:g} ns, "
                                 f"load {trial.load:g} pF)")
 
     # EVENTS
     found = {}
     for at, event in trial.measured.items():
-        start, stop = moments[at], moments[at] + step
+        start, stop = moments[at], moments[at] + windows[at]
         pin, output, rising = event.pin, event.output, event.edge == 1
         source = wave[f"v({pin.lower()})"]
         target = wave[f"v({output.lower()})"]
@@ -276,9 +309,21 @@ def measure(description, trial, data):
     charges = []
     for at, moved in enumerate(trial.moves):
         index = description.inputs.index(moved)
-        charge = abs(integral(times, wave[f"i(v{moved.lower()})"], moments[at], moments[at] + step))
+        charge = abs(integral(times, wave[f"i(v{moved.lower()})"], moments[at], moments[at] + windows[at]))
         charges.append((moved, steps[at + 1][0][index], charge / vdd))
-    return {"events": found, "charges": charges}
+
+    # QUIET MOVES
+    # An input move that switches no output from a known state, with the supplies' energy over its window.
+    quiet = []
+    for at, moved in enumerate(trial.moves):
+        before, after = steps[at][1], steps[at + 1][1]
+        if None in before.values() or before != after:
+            continue
+        start, stop = moments[at], moments[at] + windows[at]
+        drawn = vdd * (-integral(times, wave["i(vvdd)"], start, stop) + integral(times, wave["i(vvss)"], start, stop)) / 2
+        quiet.append({"pin": moved, "edge": steps[at + 1][0][description.inputs.index(moved)], "drawn": drawn,
+                      "window": stop - start, "states": (passed[at], passed[at + 1])})
+    return {"events": found, "charges": charges, "quiet": quiet}
 
 
 # LEAKAGE
@@ -299,12 +344,14 @@ def held_levels(description, trial, data, inner):
     """[((vector, stored value), {inner net: volts})] at the end of each hold of the walk."""
     wave = dict(zip(["time"] + probes(description, inner), data))
     times, vdd = wave["time"], trial.corner.vdd
-    moments, step = trial.times()
+    moments, windows = trial.times()
     found = {}
     vector, state = trial.start
-    for at, end in enumerate(moments + [moments[-1] + step] if moments else [step]):
+    for at, end in enumerate(moments + [moments[-1] + windows[-1]] if moments else [trial.hold]):
         if at:
             vector, state = logic.step(description, vector, state, trial.moves[at - 1])
+        if description.ff and state is None:
+            continue
         for output, expected in description.shown(vector, state).items():
             volts = level_at(times, wave[f"v({output.lower()})"], end - 1e-12)
             if abs(volts - expected * vdd) > SETTLED * vdd:
@@ -385,14 +432,19 @@ def internal_energy(trial, leakage):
     """Each event's energy from the supplies, less the leakage of the states before and after it over its window, and
     less the load's share."""
     watts = {(vector, state): power for vector, state, power in leakage}
-    for result in trial.results["events"].values():
+
+    def leaking(result):
         missing = [state for state in result["states"] if state not in watts]
         if missing:
             raise CharError(f"{trial.cell} at {trial.corner.name}: no leakage was measured in the state {missing[0]}")
-        leaking = sum(watts[state] for state in result["states"]) / 2 * result["window"]
+        return sum(watts[state] for state in result["states"]) / 2 * result["window"]
+
+    for result in trial.results["events"].values():
         # The load's share is taken from the output's own swing within the window, since a heavy load is still a few
         # percent short of its rail when the next move starts, and half its CV2 would then count that charge twice.
-        result["energy"] = result["drawn"] - leaking - trial.load * 1e-12 * trial.corner.vdd * result["swing"] / 2
+        result["energy"] = result["drawn"] - leaking(result) - trial.load * 1e-12 * trial.corner.vdd * result["swing"] / 2
+    for result in trial.results.get("quiet", []):
+        result["energy"] = result["drawn"] - leaking(result)
 
 
 def stalled(log, trials):

@@ -1,0 +1,475 @@
+import math
+import sys
+from pathlib import Path
+
+from fidra.cdl import subcircuit
+from fidra.layout import Cell
+from fidra.layout.build import generator
+from fidra.rules import load, read_yaml
+
+NAME = "fidra_dtmr_1"
+HERE = Path(__file__).resolve().parent
+DELAY = generator("fidra_dly_1")
+VOTER = generator("fidra_maj3_1")
+FLIP_FLOP_SITES = 15
+GAP_SITES = 3
+
+
+class SpacingError(ValueError):
+    pass
+
+
+class Block(Cell):
+    """A block drawn in its own coordinates into a larger cell, at x and mirrored if asked.
+
+    nets renames the block's pin nets; a net renamed to None is drawn as plain metal with no pin."""
+
+    def __init__(self, parent, x, sites, nets, mirror=False):
+        self.parent, self.x, self.mirror, self.nets = parent, x, mirror, nets
+        self.rules, self.layout, self.top, self.pins = parent.rules, parent.layout, parent.top, parent.pins
+        self.name, self.sites, self.height = parent.name, sites, parent.height
+        self.width = round(sites * self.rules["site_width"], 3)
+        self.points = {}
+
+    def place(self, x):
+        return round(self.x + (self.width - x if self.mirror else x), 3)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.parent.box(layer, self.place(x0), y0, self.place(x1), y1)
+
+    def m1(self, x0, y0, x1, y1, net=None):
+        super().m1(x0, y0, x1, y1, self.nets[net] if net else None)
+
+    def m2(self, x0, y0, x1, y1, net=None):
+        super().m2(x0, y0, x1, y1, self.nets[net] if net else None)
+
+    def pin(self, net, x, y):
+        """Labels a renamed pin; every pin's place is kept in points, in the parent's coordinates."""
+        self.points[net] = (self.place(x), y)
+        if self.nets[net]:
+            self.parent.label(self.nets[net], self.place(x), y)
+
+    def regions(self, found, names):
+        """Source and drain boxes of the block in the parent's coordinates, nets renamed by names."""
+        placed = []
+        for net, x0, y0, x1, y1 in found:
+            left, right = sorted((self.place(x0), self.place(x1)))
+            placed.append((names.get(net, net), left, y0, right, y1))
+        return placed
+
+
+# WIRING
+
+def via_m1(cell, x, y, tall=True, stretch=0):
+    """A Via1 with its Metal1 enclosure, endcaps above and below (tall) or left and right.
+
+    stretch of 1 or -1 lengthens a tall enclosure up or down to M1.d, for a pad that no other Metal1 joins."""
+    r = cell.rules
+    half = r["V1_a"] / 2
+    side, end = half + r["V1_c"], half + r["V1_c1"]
+    cell.via(x, y)
+    if not tall:
+        cell.m1(x - end, y - side, x + end, y + side)
+        return
+    low, high = y - end, y + end
+    if stretch:
+        extra = cell.snap_up(r["M1_d"] / (2 * side)) - 2 * end
+        low, high = (low, high + extra) if stretch > 0 else (low - extra, high)
+    cell.m1(x - side, low, x + side, high)
+
+
+def m2_pad(cell, x, y, tall=True):
+    """Metal2 over a Via1, with its endcaps above and below (tall) or left and right."""
+    r = cell.rules
+    half = r["V1_a"] / 2
+    side, end = half + r["Mn_c"], half + r["V1_c1"]
+    wire = r["Mn_a"] / 2
+    if tall:
+        cell.m2(x - max(side, wire), y - end, x + max(side, wire), y + end)
+    else:
+        cell.m2(x - end, y - max(side, wire), x + end, y + max(side, wire))
+
+
+def m2_path(cell, points):
+    """Metal2 of the least width along a path of horizontal and vertical steps."""
+    wire = cell.rules["Mn_a"] / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"{NAME}: the Metal2 step from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+        cell.m2(min(x0, x1) - wire, min(y0, y1) - wire, max(x0, x1) + wire, max(y0, y1) + wire)
+
+
+# FLIP-FLOP
+
+# Columns from the clock end to the data end. A column is ("c", N net, P net), a gate ("g", device, heads) and an
+# uncontacted stack node ("k", N net, P net); "|" breaks the Activ. A head is (part, track or "top", net, via):
+# part "n" or "p" cuts the gate line there, so that the N and P gates of a transmission gate take opposite clocks.
+SEQUENCE = [
+    ("c", "clockp", "clockp"),
+    ("g", "CP", [("full", 3, "clockn", False)]),
+    ("c", "VSS", "VDD"),
+    ("g", "CN", [("full", 5, "CLK", True)]),
+    ("c", "clockn", "clockn"),
+    "|",
+    ("c", "slave", "slave"),
+    ("g", "SI", [("full", 5, "slaven", False)]),
+    ("c", "VSS", "VDD"),
+    ("g", "SD", [("full", 4, "slave", False)]),
+    ("k", "slavek_n", "slavek_p"),
+    ("g", "SK", [("n", 3, "clockn", True), ("p", 6, "clockp", True)]),
+    ("c", "slaven", "slaven"),
+    ("g", "ST", [("n", 4, "clockp", True), ("p", "top", "clockn", True)]),
+    ("c", "mastern", "mastern"),
+    ("g", "MI", [("full", 5, "master", False)]),
+    ("c", "VSS", "VDD"),
+    ("g", "MD", [("full", 3, "mastern", False)]),
+    ("k", "masterk_n", "masterk_p"),
+    ("g", "MK", [("n", 4, "clockp", True), ("p", "top", "clockn", True)]),
+    ("c", "master", "master"),
+    ("g", "MT", [("n", 3, "clockn", True), ("p", 6, "clockp", True)]),
+    ("c", "in", "in"),
+]
+
+# Via heads that no other Metal1 joins grow to M1.d away from the wires on the next track.
+STRETCH = {3: 1, 4: -1, 5: -1, 6: 1, "top": -1}
+
+# Metal1 from a gate head to the column of its net, on the head's track.
+HEAD_WIRES = {"CP": "clockn", "SI": "slaven", "SD": "slave", "MI": "master", "MD": "mastern"}
+
+# x of the vias on the voter's B and A pads, from the voter's left edge.
+VOTER_VIAS = {"B": 1.92, "A": 2.36}
+
+# Metal2 buses of the clocks, on the tracks (or the top head) of their heads.
+BUSES = [("clockn", 3), ("clockp", 4), ("clockp", 6), ("clockn", "top")]
+
+
+def sizes(folder, name):
+    """{device: (w, l)} of a cell's schematic, in um."""
+    path = folder / f"{name}.cdl"
+    _, devices = subcircuit(path, name)
+    found = {}
+    for device, (_, _, params) in devices.items():
+        if "w" not in params or "l" not in params:
+            raise ValueError(f"{path}: {name} device {device} has no w and l")
+        found[device] = (params["w"], params["l"])
+    return found
+
+
+def flip_flop_devices(schematic, copy):
+    """{gate: (N width, P width, length)} of one copy's flip-flop, from the schematic's {device: (w, l)}."""
+    found = {}
+    for item in SEQUENCE:
+        if item != "|" and item[0] == "g":
+            code = f"{copy.upper()}{item[1]}"
+            if f"MN{code}" not in schematic or f"MP{code}" not in schematic:
+                raise ValueError(f"{NAME}: the schematic has no MN{code} or MP{code}")
+            wn, length = schematic[f"MN{code}"]
+            wp, p_length = schematic[f"MP{code}"]
+            if p_length != length:
+                raise ValueError(f"{NAME}: MN{code} and MP{code} share a gate line but differ in length")
+            found[item[1]] = (wn, wp, length)
+    return found
+
+
+def gate_device(devices, index):
+    """(N width, P width, length) of the gate at index of SEQUENCE, None for anything else."""
+    item = SEQUENCE[index] if 0 <= index < len(SEQUENCE) else "|"
+    return devices[item[1]] if item != "|" and item[0] == "g" else None
+
+
+def flip_flop_columns(rules, devices):
+    """x of each item of SEQUENCE, None for a break, from the first column at 0."""
+    r = rules
+    half = r["Cnt_a"] / 2
+    end = half + r["Cnt_c"]
+    via_side = r["V1_a"] / 2 + r["V1_c"]
+
+    def device(index):
+        return gate_device(devices, index)
+
+    # A column whose Metal1 crosses between the rows keeps M1.b to the head next to it, the wider Metal1 of a via
+    # where the head has one. A supply column keeps Cnt.f, or Gat.d from the wider Activ of its other side.
+    def pitch(column, gate):
+        wn, wp, length = device(gate)
+        if SEQUENCE[column][1] != "VSS":
+            vias = any(via for *_, via in SEQUENCE[gate][2])
+            return (via_side if vias else half) + r["M1_b"] + half
+        plain = half + r["Cnt_f"] + length / 2
+        other = device(2 * column - gate)
+        if other and (other[0] > wn or other[1] > wp):
+            return max(plain, end + r["Gat_d"] + length / 2)
+        return plain
+
+    found, position = [], 0.0
+    for index, item in enumerate(SEQUENCE):
+        previous = SEQUENCE[index - 1] if index else None
+        if item == "|":
+            found.append(None)
+            continue
+        if previous == "|":
+            position += 2 * end + r["Act_b"]
+        elif item[0] == "k" or (previous and previous[0] == "k"):
+            position += r["Cnt_a"] / 2 + r["Cnt_d"] + r["Gat_b"] / 2
+        elif item[0] == "g":
+            position += pitch(index - 1, index)
+        elif previous:
+            position += pitch(index, index - 1)
+        found.append(round(position, 3))
+    return found
+
+
+def flip_flop(cell, copy, schematic):
+    """Draws one copy's master-slave flip-flop into the block cell.
+
+    Returns the parent's x of each net's column and of the CLK head, and the source and drain boxes with SEQUENCE's net names."""
+    r, t = cell.rules, cell.track
+    devices = flip_flop_devices(schematic, copy)
+    half = r["Cnt_a"] / 2
+    pad_half = half + r["Cnt_d"]
+    end = cell.diffusion_end()
+    top_head = cell.snap_down(r["ntap_bottom"] - r["Gat_d"] - pad_half)
+    pmos_top = round(top_head - half - r["Cnt_e"], 3)
+    nmos_bottom = r["nmos_bottom"]
+
+    def level(track):
+        return top_head if track == "top" else t(track)
+
+    # COLUMNS
+    x = flip_flop_columns(r, devices)
+    length = x[-1] + 2 * end
+    if length > cell.width - 2 * r["mos_side"] + 1e-9:
+        raise ValueError(f"{NAME}: the flip-flop needs {length:.3f} um of Activ, more than its {cell.sites} sites hold")
+    offset = cell.snap_down((cell.width - length) / 2) + end
+    x = [None if value is None else round(value + offset, 3) for value in x]
+
+    # ACTIV
+    regions = []
+    for index, item in enumerate(SEQUENCE):
+        if item == "|" or item[0] != "g":
+            continue
+        wn, wp, length = devices[item[1]]
+        left = x[index - 1] - end if SEQUENCE[index - 1][0] == "c" else x[index - 1]
+        right = x[index + 1] + end if SEQUENCE[index + 1][0] == "c" else x[index + 1]
+        nmos, pmos = (nmos_bottom, round(nmos_bottom + wn, 3)), (round(pmos_top - wp, 3), pmos_top)
+        cell.activ(left, right, *nmos)
+        cell.activ(left, right, *pmos)
+        for side, low, high in ((index - 1, left, x[index] - length / 2), (index + 1, x[index] + length / 2, right)):
+            regions.append((SEQUENCE[side][1], low, nmos[0], high, nmos[1]))
+            regions.append((SEQUENCE[side][2], low, pmos[0], high, pmos[1]))
+
+    # GATES
+    heads = {}
+    for index, item in enumerate(SEQUENCE):
+        if item == "|" or item[0] != "g":
+            continue
+        wn, wp, length = devices[item[1]]
+        gx = x[index]
+        low, high = nmos_bottom - r["Gat_c"], pmos_top + r["Gat_c"]
+        cuts = {part: level(track) for part, track, *_ in item[2]}
+        if "n" in cuts:
+            cell.gate(gx, low, cuts["n"] + pad_half, length)
+            cell.gate(gx, min(cuts["p"] - pad_half, pmos_top - wp - r["Gat_c"]), max(high, cuts["p"] + pad_half), length)
+        else:
+            cell.gate(gx, low, high, length)
+        for part, track, net, via in item[2]:
+            if via:
+                cell.poly_contact(gx, level(track))
+                via_m1(cell, gx, level(track), stretch=STRETCH[track])
+            else:
+                cell.head(gx, level(track))
+            heads.setdefault(net, []).append((gx, track))
+
+    # COLUMN METAL
+    columns = {}
+    for index, item in enumerate(SEQUENCE):
+        if item == "|" or item[0] != "c":
+            continue
+        cx = x[index]
+        around = [found for found in (gate_device(devices, index - 1), gate_device(devices, index + 1)) if found]
+        wn, wp = max(found[0] for found in around), max(found[1] for found in around)
+        n_contacts = DELAY.contacts(cell, nmos_bottom + end, nmos_bottom + wn - end)
+        p_contacts = DELAY.contacts(cell, pmos_top - wp + end, pmos_top - end)
+        cell.bar(cx, n_contacts)
+        cell.bar(cx, p_contacts)
+        if item[1] == "VSS":
+            cell.m1(cx - half, r["ptap_contact_top"] - half, cx + half, min(n_contacts))
+            cell.m1(cx - half, max(p_contacts), cx + half, r["ntap_contact_bottom"] + half)
+        else:
+            cell.m1(cx - half, min(n_contacts), cx + half, max(p_contacts))
+            columns[item[1]] = cx
+
+    # HEAD WIRES
+    for index, item in enumerate(SEQUENCE):
+        if item != "|" and item[0] == "g" and item[1] in HEAD_WIRES:
+            gx, y, cx = x[index], t(item[2][0][1]), columns[HEAD_WIRES[item[1]]]
+            cell.m1(min(gx, cx), y - half, max(gx, cx), y + half)
+
+    # CLOCK BUSES
+    for net, track in BUSES:
+        y = level(track)
+        via_m1(cell, columns[net], y)
+        cell.m1(columns[net] - half, min(y, r["nmos_bottom"] + end), columns[net] + half, max(y, pmos_top - end))
+        stops = [gx for gx, head_track in heads[net] if head_track == track] + [columns[net]]
+        m2_path(cell, [(min(stops), y), (max(stops), y)])
+        for stop in (min(stops), max(stops)):
+            m2_pad(cell, stop, y, tall=False)
+
+    places = {net: cell.place(cx) for net, cx in columns.items()}
+    places["CLK"] = cell.place(heads["CLK"][0][0])
+    return places, regions
+
+
+# NODE SPACING
+
+def spacing(regions, description):
+    """(distance, net, net): the least edge-to-edge distance between the source and drain boxes of two nets of different copies."""
+    copies = description.get("copies")
+    if not isinstance(copies, dict) or len(copies) < 2:
+        raise SpacingError(f"{NAME}: the description lists fewer than two copies")
+    copy_of = {}
+    for copy, nets in copies.items():
+        for net in nets or []:
+            if net in copy_of:
+                raise SpacingError(f"{NAME}: the net {net} is listed in copies {copy_of[net]} and {copy}")
+            copy_of[net] = copy
+    exempt = set(description.get("shared") or []) | set(description.get("ports") or {})
+    boxes = []
+    for net, x0, y0, x1, y1 in regions:
+        if net in exempt:
+            continue
+        if net not in copy_of:
+            raise SpacingError(f"{NAME}: the net {net} is in no copy, and neither shared nor a port")
+        boxes.append((copy_of[net], net, x0, y0, x1, y1))
+    least = None
+    for index, (copy, net, x0, y0, x1, y1) in enumerate(boxes):
+        for other_copy, other, u0, v0, u1, v1 in boxes[index + 1:]:
+            if other_copy == copy:
+                continue
+            distance = math.hypot(max(u0 - x1, x0 - u1, 0), max(v0 - y1, y0 - v1, 0))
+            if least is None or distance < least[0]:
+                least = (round(distance, 6), net, other)
+    if least is None:
+        raise SpacingError(f"{NAME}: no source or drain of two different copies was drawn")
+    return least
+
+
+def check_spacing(regions, description, limit):
+    distance, net, other = spacing(regions, description)
+    if distance < limit - 1e-9:
+        raise SpacingError(f"{NAME}: the drains of {net} and {other} are {distance:.3f} um apart, below the node spacing of {limit} um")
+    return distance, net, other
+
+
+# CELL
+
+def same_sizes(schematic, block, devices):
+    """Raises unless the schematic sizes the devices of a placed block as the block's own schematic does."""
+    own = sizes(block.HERE, block.NAME)
+    for device, theirs in devices.items():
+        if device not in schematic or schematic[device] != own.get(theirs):
+            raise ValueError(f"{NAME}: {device} is missing or not sized as {theirs} of {block.NAME}")
+
+
+def draw():
+    return layout()[0]
+
+
+def layout():
+    """The cell and the source and drain boxes of its nets, as (net, x0, y0, x1, y1)."""
+    description = read_yaml(HERE / f"{NAME}.yaml")
+    schematic = sizes(HERE, NAME)
+    rules = load()
+    plan = [("delay_b", DELAY.SITES), ("flip_flop_b", FLIP_FLOP_SITES), ("voter", VOTER.SITES), ("flip_flop_a", FLIP_FLOP_SITES),
+            ("gap", GAP_SITES), ("flip_flop_c", FLIP_FLOP_SITES), ("delay_c2", DELAY.SITES), ("delay_c1", DELAY.SITES)]
+    starts, sites = {}, 0
+    for name, width in plan:
+        starts[name] = round(sites * rules["site_width"], 3)
+        sites += width
+    cell = Cell(NAME, sites, rules)
+    r, t = rules, cell.track
+    half = r["Cnt_a"] / 2
+    via_side, via_end = r["V1_a"] / 2 + r["V1_c"], r["V1_a"] / 2 + r["V1_c1"]
+
+    # BLOCKS
+    # Copy b runs mirrored from the left into the voter, copies a and c from the right, with the gap between a and c.
+    # The chain of copy c starts at the right edge, so that each delay element's Y meets the next block's input.
+    same_sizes(schematic, DELAY, {f"M{kind}{copy}D{stage + shift}": f"M{kind}{stage}" for kind in "NP"
+                       for copy, shift in (("B", 0), ("C", 0), ("C", 4)) for stage in range(4)})
+    same_sizes(schematic, VOTER, {f"M{kind}V{index}": f"M{kind}{index}" for kind in "NP" for index in range(6)})
+    regions, delays = [], {}
+    for name, mirror, nets in (("delay_b", True, {"d1": "d1_b", "d2": "d2_b", "d3": "d3_b", "Y": "data_b"}),
+                               ("delay_c1", False, {"d1": "d1_c", "d2": "d2_c", "d3": "d3_c", "Y": "mid_c"}),
+                               ("delay_c2", False, {"d1": "d4_c", "d2": "d5_c", "d3": "d6_c", "Y": "data_c"})):
+        block = Block(cell, starts[name], DELAY.SITES, {"A": None, "Y": None}, mirror)
+        regions += block.regions(DELAY.build(block), nets)
+        delays[name] = block
+    voter = Block(cell, starts["voter"], VOTER.SITES, {"A": None, "B": None, "C": None, "Y": "Q"})
+    regions += voter.regions(VOTER.build(voter), {"x": "vote", "n1": "vote_n1", "n2": "vote_n2", "p1": "vote_p1", "p2": "vote_p2", "Y": "Q"})
+    flops = {}
+    for copy, mirror, data in (("a", False, "D"), ("b", True, "data_b"), ("c", False, "data_c")):
+        block = Block(cell, starts[f"flip_flop_{copy}"], FLIP_FLOP_SITES, {}, mirror)
+        places, found = flip_flop(block, copy, schematic)
+        names = {net: net if net in ("VSS", "VDD") else data if net == "in" else f"{net}_{copy}" for net, *_ in found}
+        regions += block.regions(found, names)
+        flops[copy] = places
+
+    # NODE SPACING
+    check_spacing(regions, description, r["node_spacing"])
+
+    # PLACES
+    delay_a = {name: block.points["A"][0] for name, block in delays.items()}
+    delay_y = {name: block.points["Y"][0] for name, block in delays.items()}
+    left, gap = starts["voter"], starts["gap"]
+
+    # D
+    # D runs on Metal2 along track 1, under every bus, to both chains, to the data column of copy a and to its pin in the gap.
+    d_pin = gap + cell.grid_x(0)
+    m2_path(cell, [(delay_a["delay_b"], t(1)), (delay_a["delay_c1"], t(1))])
+    for x, track in ((delay_a["delay_b"], 5), (delay_a["delay_c1"], 5), (flops["a"]["in"], 2), (d_pin, 3)):
+        m2_path(cell, [(x, t(1)), (x, t(track))])
+        m2_pad(cell, x, t(track))
+        via_m1(cell, x, t(track), tall=track != 5)
+    cell.m1(d_pin - via_side, t(3) - via_end, d_pin + via_side, t(8) + via_end, "D")
+    cell.pin("D", d_pin, t(8))
+
+    # CLK
+    # CLK runs on track 5 through the flip-flops and steps up to track 6 over the voter, whose B pad takes track 5.
+    clk_pin = gap + cell.grid_x(2)
+    up, down = left + cell.grid_x(0), left + cell.grid_x(VOTER.SITES - 1)
+    m2_path(cell, [(flops["b"]["CLK"], t(5)), (up, t(5)), (up, t(6)), (down, t(6)), (down, t(5)), (flops["c"]["CLK"], t(5))])
+    for x in (flops["b"]["CLK"], flops["c"]["CLK"]):
+        m2_pad(cell, x, t(5), tall=False)
+    via_m1(cell, clk_pin, t(5))
+    cell.m1(clk_pin - via_side, t(2) - via_end, clk_pin + via_side, t(5) + via_end, "CLK")
+    cell.pin("CLK", clk_pin, t(3))
+
+    # VOTER INPUTS
+    # slave_b comes from the left and slave_a from the right on track 2, slave_c on track 7 from beyond the gap.
+    # C takes its via at the voter's own access point. The vias on B and A sit left and right of the A drop's Metal2
+    # and keep off the gate contacts under those pads.
+    c_via = voter.points["C"]
+    for copy, track, (x, y), tall in (("b", 2, (left + VOTER_VIAS["B"], t(5)), False), ("a", 2, (left + VOTER_VIAS["A"], t(4)), True),
+                                      ("c", 7, c_via, True)):
+        start = flops[copy]["slave"]
+        via_m1(cell, start, t(track))
+        m2_pad(cell, start, t(track), tall=False)
+        m2_path(cell, [(start, t(track)), (x, t(track)), (x, y)])
+        m2_pad(cell, x, y, tall=tall)
+        via_m1(cell, x, y, tall=False)
+
+    # DATA
+    for delay, copy in (("delay_b", "b"), ("delay_c2", "c")):
+        cell.m1(min(delay_y[delay], flops[copy]["in"]), t(4) - half, max(delay_y[delay], flops[copy]["in"]), t(4) + half)
+
+    # MID_C
+    # The second element's A pad takes mid_c from the first element's Y bar on track 5 of Metal2.
+    via_m1(cell, delay_a["delay_c2"], t(5), tall=False)
+    via_m1(cell, delay_y["delay_c1"], t(5))
+    m2_path(cell, [(delay_a["delay_c2"], t(5)), (delay_y["delay_c1"], t(5))])
+    for x in (delay_a["delay_c2"], delay_y["delay_c1"]):
+        m2_pad(cell, x, t(5), tall=False)
+    return cell, regions
+
+
+if __name__ == "__main__":
+    draw().write(sys.argv[1] if len(sys.argv) > 1 else HERE.parent.parent / "build" / "gds" / f"{NAME}.gds")

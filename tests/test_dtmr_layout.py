@@ -1,0 +1,103 @@
+import klayout.db as db
+import pytest
+
+from fidra.layout.build import generator
+from fidra.layout.layers import LAYERS
+from fidra.rules import load, read_yaml
+
+DTMR = generator("fidra_dtmr_1")
+DESCRIPTION = read_yaml(DTMR.HERE / "fidra_dtmr_1.yaml")
+LIMIT = load()["node_spacing"]
+COPIES = {"ports": {"D": {}, "VSS": {}}, "copies": {"a": ["x_a", "y_a"], "b": ["x_b"], "c": ["x_c"]}, "shared": ["vote"]}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return DTMR.layout()
+
+
+def edges(cell, layer):
+    found = set()
+    for polygon in db.Region(cell.top.shapes(cell.layout.layer(*LAYERS[layer]))).each():
+        box = polygon.bbox()
+        found |= {round(box.left * cell.layout.dbu, 3), round(box.right * cell.layout.dbu, 3)}
+    return found
+
+
+# THE CELL
+
+def test_the_cell_takes_80_sites(drawn):
+    cell, _ = drawn
+    assert cell.sites == 80
+    assert cell.width == 38.4
+
+
+def test_the_least_spacing_agrees_with_a_hand_calculation(drawn):
+    cell, regions = drawn
+    # A flip-flop's columns run 1.215 um over the clock inverters, 0.51 um across the break and 4.91 um over the
+    # latches, 6.635 um; with 0.15 um of Activ at each end it is centred in 15 sites (7.2 um) 0.13 um in.
+    # Copy a's flip-flop starts at site 31 (14.88 um), so its data column D is at 14.88 + 0.13 + 0.15 + 6.635 = 21.795 um,
+    # and master_a ends at the left edge of the MT gate, 21.795 - 0.365 - 0.065 = 21.365 um.
+    # Copy c's flip-flop starts at site 49 (23.52 um), and clockp_c at its Activ, 23.65 um.
+    assert DTMR.spacing(regions, DESCRIPTION) == (pytest.approx(2.285, abs=1e-6), "master_a", "clockp_c")
+    assert {21.365, 23.65} <= edges(cell, "GatPoly") | edges(cell, "Activ")
+
+
+def test_a_gap_one_site_narrower_breaks_node_spacing(monkeypatch):
+    monkeypatch.setattr(DTMR, "GAP_SITES", DTMR.GAP_SITES - 1)
+    with pytest.raises(DTMR.SpacingError, match="master_a and clockp_c are 1.805 um apart"):
+        DTMR.layout()
+
+
+# SPACING
+
+def test_the_least_pair_wins_in_either_order():
+    # x_a to x_b 2.5 um, x_b to x_c 2.0 um, x_a to x_c 5.0 um
+    first, second, third = ("x_a", 0, 0, 1, 1), ("x_b", 3.5, 0, 4, 1), ("x_c", 6, 0, 7, 1)
+    assert DTMR.spacing([first, second, third], COPIES) == (2.0, "x_b", "x_c")
+    assert DTMR.spacing([third, second, first], COPIES) == (2.0, "x_c", "x_b")
+
+
+def test_the_spacing_is_measured_corner_to_corner():
+    # 1.2 um across and 1.6 um up: 2.0 um
+    assert DTMR.spacing([("x_a", 0, 0, 1, 1), ("x_b", 2.2, 2.6, 3, 3)], COPIES)[0] == pytest.approx(2.0)
+
+
+def test_nets_of_one_copy_ports_and_shared_nets_are_exempt():
+    regions = [("x_a", 0, 0, 1, 1), ("y_a", 1, 0, 2, 1), ("D", 2, 0, 3, 1), ("vote", 3, 0, 4, 1), ("VSS", 4, 0, 5, 1),
+               ("x_b", 10, 0, 11, 1)]
+    assert DTMR.spacing(regions, COPIES) == (8.0, "y_a", "x_b")
+
+
+def test_a_spacing_at_the_limit_passes():
+    regions = [("x_a", 0, 0, 1, 1), ("x_b", 1 + LIMIT, 0, 4, 1)]
+    assert DTMR.check_spacing(regions, COPIES, LIMIT)[0] == pytest.approx(LIMIT)
+
+
+def test_a_spacing_one_grid_step_below_the_limit_fails():
+    regions = [("x_a", 0, 0, 1, 1), ("x_b", 1 + LIMIT - 0.005, 0, 4, 1)]
+    with pytest.raises(DTMR.SpacingError, match="x_a and x_b are 1.995 um apart"):
+        DTMR.check_spacing(regions, COPIES, LIMIT)
+
+
+# BAD INPUT
+
+def test_a_net_in_no_copy_fails():
+    with pytest.raises(DTMR.SpacingError, match="the net stray is in no copy"):
+        DTMR.spacing([("x_a", 0, 0, 1, 1), ("stray", 5, 0, 6, 1)], COPIES)
+
+
+def test_a_net_in_two_copies_fails():
+    twice = {**COPIES, "copies": {"a": ["x_a"], "b": ["x_a", "x_b"]}}
+    with pytest.raises(DTMR.SpacingError, match="listed in copies a and b"):
+        DTMR.spacing([("x_a", 0, 0, 1, 1)], twice)
+
+
+def test_a_description_without_copies_fails():
+    with pytest.raises(DTMR.SpacingError, match="fewer than two copies"):
+        DTMR.spacing([("x_a", 0, 0, 1, 1)], {"ports": {}})
+
+
+def test_regions_of_one_copy_only_fail():
+    with pytest.raises(DTMR.SpacingError, match="no source or drain of two different copies"):
+        DTMR.spacing([("x_a", 0, 0, 1, 1), ("y_a", 5, 0, 6, 1)], COPIES)

@@ -1,6 +1,6 @@
 # FIDRA
 
-FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at two corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches, the flip-flops and the routed block are still open.
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at two corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike and D-pulse benches, the other flip-flops and the routed block are still open.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ The project needs these tools on the machine: `signoff`, the sign-off command; K
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the flip-flops and the strike benches), and each failure is covered by a row of `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the other flip-flops and the strike and D-pulse benches), and each failure is covered by a row of `signoff/pending`.
 
 ## Cells
 
@@ -26,6 +26,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Liberty, Verilog, notes |
 | fidra_dly_1 | Y = A delayed, a chain of four inverters of which the first and third have 0.35 um gates | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_dtmr_1 | delayed-TMR flip-flop: three master-slave flip-flops take D, D after one delay element and D after two, and a majority voter drives Q | 80 | 193.536 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Liberty, Verilog |
 
@@ -33,20 +34,46 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. W
 
 | check | cells it covers | result |
 |---|---|---|
-| drc, lvs, pex, lef | all five | pass |
-| abutment | all five, in every pair and flip, in rows that share rails | pass |
-| original | fidra_maj3_1, fidra_celem_1 and fidra_dly_1; cells with no device are not compared | pass |
-| logic | the three cells with devices against their Verilog and Liberty at both corners; the fill cells have no output | pass |
-| liberty | both Liberty files, read by OpenSTA and Yosys, against the other views | pass |
-| arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the three cells at both corners | pass |
+| drc, lvs, pex, lef | all six | pass |
+| abutment | all six, in every pair and flip, in rows that share rails | pass |
+| original | the four cells with devices; cells with no device are not compared | pass |
+| logic | the four cells with devices against their Verilog and Liberty at both corners; the fill cells have no output | pass |
+| liberty | both Liberty files, read by OpenSTA and Yosys, against the other views, and the specify blocks against the tables | pass |
+| arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the four cells at both corners, and the pulse widths of fidra_dtmr_1 | pass; setup and hold are checked only for storing, as `[models] differs` says |
 | rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, both Liberty files and the Verilog models | pass |
-| spec | `celem_skew`, `dly_tau` and `celem_keeper` at both corners | pass; the other 23 rows are pending |
+| spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held` and `dtmr_window_tight` at both corners | pass; the other 21 rows are pending |
+| goals | `dtmr_area_ratio`, 193.536 / 52.6176 = 3.68 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
 | faults | `keeper_open`, caught by `spec:celem_keeper` | pass |
-| routed, goals | none yet | pending |
+| routed | none yet | pending |
 
 The other benches and the other cells of the plan are open and listed in `signoff/pending`.
 
-fidra_celem_1 drives an inner storage node `store` with series stacks of A and B, and an output inverter wider than sg13g2_inv_1 drives Y from it. A gated keeper holds `store` while A and B differ. Its devices are in series with the opposite devices of A and B, so the input that completes the agreement also turns the keeper off, and no ratio has to hold at skewed corners. `store` and the keeper's `hold` cross between the rows on two short vertical Metal2 jumpers, the only Metal2 in these cells, which the LEF lists as obstructions. The cell's notes (`cells/fidra_celem_1/fidra_celem_1.rst`) give the sizing, the reasons and the first drawing's faults measured again on the new one.
+fidra_celem_1 drives an inner storage node `store` with series stacks of A and B, and an output inverter wider than sg13g2_inv_1 drives Y from it. A gated keeper holds `store` while A and B differ. Its devices are in series with the opposite devices of A and B, so the input that completes the agreement also turns the keeper off, and no ratio has to hold at skewed corners. `store` and the keeper's `hold` cross between the rows on two short vertical Metal2 jumpers, the only Metal2 in the gates, which the LEF lists as obstructions. The cell's notes (`cells/fidra_celem_1/fidra_celem_1.rst`) give the sizing, the reasons and the first drawing's faults measured again on the new one.
+
+## Flip-flop fidra_dtmr_1
+
+fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements have the sizes of fidra_dly_1, and the voter those of fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
+
+The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance is 2.285 um, between `master_a` and `clockp_c` across the gap. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
+
+D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists this Metal2 as obstructions, so a router crosses most of the cell on Metal3 and above.
+
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, Q alone gives 181.2 ps and every copy 425.0 ps (`tests/test_constraints.py`). Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+
+The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
+
+| figure | fidra_dtmr_1 typ | sg13g2_dfrbp_1 typ | fidra_dtmr_1 slow | sg13g2_dfrbp_1 slow |
+|---|---|---|---|---|
+| area (um2) | 193.536 | 52.6176 | 193.536 | 52.6176 |
+| CLK to Q rise / fall (ps) | 395.4 / 330.5 | 286.6 / 261.6 | 613.7 / 515.4 | 429.1 / 398.3 |
+| setup, D rise / fall (ps) | 427.0 / 477.0 | 112.5 / 114.9 | 708.2 / 752.0 | 188.3 / 183.4 |
+| hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 |
+| least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 240.0 / 249.6 | 175.9 / 214.4 |
+| D capacitance (fF) | 17.42 | 1.55 | 16.99 | 1.46 |
+| CLK capacitance (fF) | 8.08 | 2.80 | 7.96 | 2.61 |
+| leakage, mean of the states (pW) | 1416.7 | 567.0 | 7503.8 | 2633.7 |
+
+The area ratio to sg13g2_dfrbp_1 is 3.68, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about two delay elements longer than the kit's, which is the price of the delayed copies. D carries the first stages of both delay chains and a long wire, ten times the kit's capacitance, and CLK drives three pairs of clock inverters.
 
 ## Benches
 
@@ -54,6 +81,7 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 |---|---|---|---|
 | keeper_skew | celem_skew | `python -m fidra.bench.skew fidra_celem_1` | swaps the corner's MOS section for the kit's fs and sf, drives the extracted cell with 1 ns edges into 10 fF, and prints the worst delay from the input that completes the agreement to Y; Y that does not settle within 10 % of a rail fails the run |
 | tau | dly_tau | `python -m fidra.bench.tau fidra_dly_1` | drives A of the extracted cell with 50 ps edges (20 to 80 %) into 5 fF and prints the lesser of the rising and falling delays at half the rail |
+| window_dtmr | dtmr_window_held, dtmr_window_tight | `python -m fidra.bench.window fidra_dtmr_1` | reads the setup and hold tables of D from the corner's Liberty, and at every point of both tables and both D edges drives the characteriser's stimulus at the stated value and 30 % short of it. held is 1 when every copy's stored net ends on the value due; tight is 1 when the last copy to sample D (the first, for hold) ends on the wrong one 30 % short |
 | keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
@@ -81,6 +109,15 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 - Each worker keeps one ngspice process, which loads the models once and runs its points with `alter` of the sources and the load. There are as many workers as cores the process may use, one run folder and one ngspice thread each.
 - ngspice 45 now and then stops at a PWL breakpoint with "timestep too small". Such a point is run again with a maximum step 0.4 times as long, at most three times in all, and the run fails after that.
 
+A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes through the same steps, and some more.
+
+- Its state is set by the clock's rising edge, from D before it, and is unknown until the first edge. The only arcs are CLK to Q rising and falling, timing_type rising_edge, each with one side state.
+- One transient a slew and load stores a value, then makes Q rise and fall. After a D move the transient waits 1 ns longer than after a gate's input move, so that D reaches copy c before the next edge. Its maximum step is four times a gate's, at most 20 ps, because these transients are long. At three grid points of fidra_dtmr_1 at the typical corner, its delays moved by 0.2 % at the most and its slews by 0.8 ps against the gate's step.
+- At the lightest load the transient also runs one clock cycle that switches nothing. The moves of D and CLK that switch no output give each pin's own energy (`internal_power` of D and CLK, by slew), less the leakage over the window.
+- Setup and hold are found on a 3 by 3 grid of clock and data slews (0.0186, 0.3294 and 2.5074 ns), for D rising and falling, and the least high and low clock pulses on the 3 clock slews, each storing 1 and 0. Each is a bisection of 7 steps, after both ends of its first bracket have been simulated. The brackets sit around where the schematic put each limit, and one whose ends agree is moved by its own span, at most twice. A probe passes when every copy's stored net (the YAML's `stored`) ends within 10 % of the rail on the value due.
+- Only the constrained edges take the table's slews. The moves that store the old value take the fastest slew, and each probe is judged 0.8 ns after its last edge. Probes of all searches run a round at a time, one bisection step per round, in as many processes as workers.
+- Probes use a maximum step of 10 ps. At five table points of fidra_dtmr_1 a 20 ps step put a hold 9 ps early against a 2 ps step, and 10 ps put it 1.5 ps early at most, with no setup early. Each limit is therefore stated 2 ps past the passing end of its bracket.
+
 `make` on fresh clones of commit 785ae3b, with an empty HOME, characterised the three cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to those committed in 785ae3b.
 
 | cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states |
@@ -90,7 +127,7 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 
 The processes are one transient deck for each piece of work and one operating-point deck for each cell and corner. On 8 cores the work falls into 8 pieces of about equal cost, and on 2 cores into 6, one for each cell and corner, since no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first.
 
-`python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
+`python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). A flip-flop's model gets `$setuphold` with the worse of the two D edges at the second clock and data slews (0.3294 ns), and `$width` of both clock pulses at the second clock slew. Yosys refuses `$width`, so those two lines stand inside `` `ifndef YOSYS ``. Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
 
 The figures below come from `lib/fidra_typ_1p20V_25C.lib` and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, at 0.0966 ns and 0.0234 pF, on both grids. The kit has no majority gate or C-element, so only the delay element has kit cells to stand beside.
 
