@@ -418,6 +418,18 @@ def test_another_pdk_in_the_environment_gives_the_same_point(typical, tmp_path, 
 
 # COUNTS
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pieces_follow_each_cells_devices(order):
+    made = []
+    for cell, devices in (("heavy", 90), ("light", 10))[::order]:
+        for number in range(10):
+            trial = simulate.Trial(cell, CORNER, ((0,), None), ["A", "A"], {}, SLEW, LOAD, 0, devices=devices, number=number)
+            made.append(trial)
+    pieces = simulate.chunks(made, 10)
+    assert sorted(len([piece for piece in pieces if piece[0].cell == cell]) for cell in ("heavy", "light")) == [1, 9]
+    assert len([piece for piece in pieces if piece[0].cell == "heavy"]) == 9
+
+
 def test_the_run_counts_its_processes_and_transients(tmp_path):
     # Three arcs with two side states each, and the walk through the eight standing states: one transient deck and
     # one operating-point deck on one worker.

@@ -104,11 +104,12 @@ def phase(slew, load):
 # NETLISTS
 
 def ports(netlist, cell, description):
-    """The port order of the cell's subcircuit and its inner nets, once it is known to hold devices."""
+    """The port order of the cell's subcircuit, its inner nets and its number of devices, once it is known to hold any."""
     order, body = common.subcircuit(netlist, cell, [*description.inputs, *description.outputs, "VDD", "VSS"])
-    if not any(line.split() and line.split()[0][0].lower() in "xm" for line in body):
+    devices = sum(1 for line in body if line.split() and line.split()[0][0].lower() in "xm")
+    if not devices:
         raise CharError(f"{netlist}: {cell} has no devices")
-    return order, sorted(common.nodes(body) - {port.lower() for port in order})
+    return order, sorted(common.nodes(body) - {port.lower() for port in order}), devices
 
 
 # TRIALS
@@ -126,6 +127,7 @@ class Trial:
     side: int
     hold: float = 0.0
     waits: tuple = ()
+    devices: int = 1
     number: int = 0
     results: dict = field(default_factory=dict)
 
@@ -402,8 +404,9 @@ def workers():
 
 
 def cost(trial):
-    """The number of maximum steps in a transient, which sets its run time more than its length does."""
-    return trial.stop() / maximum_step(trial, 0)
+    """The number of maximum steps in a transient, which sets its run time more than its length does, times the cell's
+    devices."""
+    return trial.stop() / maximum_step(trial, 0) * trial.devices
 
 
 def chunks(made, count):
@@ -426,6 +429,7 @@ class Job:
     netlist: Path
     order: list
     inner: list = field(default_factory=list)
+    devices: int = 1
 
 
 def internal_energy(trial, leakage):
@@ -469,7 +473,10 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
 
     made, walks = [], []
     for job, corner in itertools.product(jobs, corner_list):
-        made += trials(job.description, corner, slews, loads)
+        found = trials(job.description, corner, slews, loads)
+        for trial in found:
+            trial.devices = job.devices
+        made += found
         walks.append(walk(job.description, corner))
     for number, trial in enumerate(made + walks):
         trial.number = number
@@ -540,5 +547,5 @@ def describe(cell, root):
 
 
 def job(description, netlist):
-    order, inner = ports(netlist, description.name, description)
-    return Job(description, Path(netlist), order, inner)
+    order, inner, devices = ports(netlist, description.name, description)
+    return Job(description, Path(netlist), order, inner, devices)

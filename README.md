@@ -13,7 +13,7 @@ make test
 
 `make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at both corners and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
 
-The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
+The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
