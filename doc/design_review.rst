@@ -177,10 +177,12 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
      - CI wall time on 8 cores and a 2-core run of ``make test``, reported
        in the README with the run that made them.
      - Half exists. The characteriser keeps one ngspice process a worker,
-       and its wall time for the three cells with devices at both corners,
-       on 8 cores and on 2, is in the README with the numbers of processes
-       and measurements. The strike bench, the constraint bisection and
-       ``make compare`` come with the flip-flops (issue 3 of 5).
+       and its constraint searches bisect in 7 steps, a round of probes at a
+       time. Its wall time for the four cells with devices at both corners,
+       on 8 cores and on 2, and the CI wall time on 8 cores are in the
+       README with the runs that made them. The strike bench and
+       ``make compare`` are not built (``brief:part:strike_bench``,
+       ``brief:part:comparison_dfrbp_1``).
 
    * - R11
      - c's second delay element of fidra_dtmr_1 fed from b's delayed net.

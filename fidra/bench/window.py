@@ -153,9 +153,8 @@ class Case:
         """PWL points of CLK and D (s, share of the rail), the measured edge's 50 % time, the time of judging and the
         stop time. The waveforms are the characteriser's, so that the bench judges the Liberty by the stimulus that
         defines it; the held and tight cases of a point share one timeline."""
-        search = characterised.Search(None, None, self.kind, self.edge, self.clock_slew, self.data_slew,
-                                      min(self.stated, self.tight), max(self.stated, self.tight))
-        points, judge, _ = characterised.plan(characterised.Probe(search, self.offset))
+        points, judge, _ = characterised.stimulus(self.kind, self.edge, self.clock_slew, self.data_slew, (self.stated, self.tight),
+                                                  self.offset)
         clocks, datas = points["CLK"], points["D"]
         edge = (clocks[-2][0] + clocks[-1][0]) / 2
         return clocks, datas, edge, judge, judge + 0.0513e-9

@@ -164,30 +164,36 @@ def pulse_points(middle, width, clock, base):
 
 
 def plan(probe):
-    """{pin: [(time, level 0..1)]} of the clock and data, the judging time, and the level every copy must hold.
+    """{pin: [(time, level 0..1)]} of the clock and data, the judging time, and the level every copy must hold."""
+    search = probe.search
+    return stimulus(search.kind, search.edge, search.clock_slew, search.data_slew, (search.low, search.high), probe.offset)
+
+
+def stimulus(kind, edge, clock_slew, data_slew, bracket, offset):
+    """plan() of one probe of a search whose bracket runs between two offsets. The bracket sets the timeline, so that
+    every probe of a search fits it.
 
     Only the constrained events take the table's slews; the moves that set the cell up take the fastest slew."""
-    search, offset = probe.search, probe.offset
-    clock, data, quick = ramp(search.clock_slew), ramp(search.data_slew), ramp(SLEWS[0])
-    edge, old = search.edge, 1 - search.edge
+    clock, data, quick = ramp(clock_slew), ramp(data_slew), ramp(SLEWS[0])
+    old = 1 - edge
     points = {"CLK": [(0.0, 0), (START, 0), (START + quick, 1)], "D": [(0.0, old)]}
     risen = START + quick
     fallen = risen + PAUSE + quick
-    later = max(search.low, search.high, 0.0)
-    earlier = min(search.low, search.high, 0.0)
+    later = max(*bracket, 0.0)
+    earlier = min(*bracket, 0.0)
 
     def move(pin, start, level, length):
         points[pin] += [(start, 1 - level), (start + length, level)]
         return start + length
 
-    if search.kind == "setup":
+    if kind == "setup":
         # Stores the old level, then D moves to the new one offset before the edge.
         points["CLK"] += [(risen + PAUSE, 1), (fallen, 0)]
         edge_time = fallen + PAUSE / 2 + max(clock / 2, later + data / 2)
         move("D", edge_time - offset - data / 2, edge, data)
         move("CLK", edge_time - clock / 2, 1, clock)
         return points, edge_time + max(clock / 2, data / 2 - offset) + SETTLE, edge
-    if search.kind == "hold":
+    if kind == "hold":
         # Stores D's new level, sets D to the old one long before the edge, and moves it back offset after the edge.
         points["CLK"] += [(risen + PAUSE, 1), (fallen, 0)]
         points["D"] = [(0.0, edge)]
@@ -196,7 +202,7 @@ def plan(probe):
         move("CLK", edge_time - clock / 2, 1, clock)
         move("D", edge_time + offset - data / 2, edge, data)
         return points, edge_time + max(clock / 2, offset + data / 2) + SETTLE, old
-    if search.kind == "high":
+    if kind == "high":
         # Stores the old level, sets D to the new one, and gives the clock one high pulse.
         points["CLK"] += [(risen + PAUSE, 1), (fallen, 0)]
         arrived = move("D", fallen + PAUSE / 2, edge, quick)

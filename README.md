@@ -93,6 +93,10 @@ On the extracted cells, the `signoff run` of `make test` on a fresh clone of com
 | dly_tau | 237.27 ps | 373.12 ps | at least 150 ps |
 | celem_keeper | 99.99 % | 99.99 % | at least 90 % |
 | celem_keeper with the fault `keeper_open` | 86.18 % | 84.55 % | fails, as it must |
+| dtmr_window_held, `.ci/run` on a fresh clone of 1c10483 | 1 | 1 | at least 1 |
+| dtmr_window_tight, the same run | 1 | 1 | at least 1 |
+
+The window bench takes "30 % short" as signoff's arcs check takes it for a constraint it tests for disturbance: the stated value less the largest of 30 % of it, a tenth of the cell's delay (the largest first entry of its delay tables), a twentieth of the slower input ramp and 2 ps. So a hold near 0 ps is tried about 30 ps short at the typical corner, not 30 % short, where the early copy's window edge would lie within the bisection's own step. The run above wrote `window.csv` for each corner under `build/signoff/fidra/spec/window_dtmr/`, and at each corner all 36 held and all 36 tight cases were right.
 
 The keeper row has little margin against an open keeper. `store` carries about 7 to 9 fF, so 1 fC moves it by 7 to 12 % of the rail with the keeper working and by 13 to 16 % with none, and a node with no keeper at all still reads 84 to 86 % after 5 ns. A first version of the bench reached the disagreeing inputs through an input edge 2 ns before the kick. The edge coupled onto `store` and pushed it about 70 mV past its rail, and the open keeper then read 91.84 % and 90.35 % and passed. The bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
 
@@ -118,14 +122,16 @@ A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes throu
 - Only the constrained edges take the table's slews. The moves that store the old value take the fastest slew, and each probe is judged 0.8 ns after its last edge. Probes of all searches run a round at a time, one bisection step per round, in as many processes as workers.
 - Probes use a maximum step of 10 ps. At five table points of fidra_dtmr_1 a 20 ps step put a hold 9 ps early against a 2 ps step, and 10 ps put it 1.5 ps early at most, with no setup early. Each limit is therefore stated 2 ps past the passing end of its bracket.
 
-`make` on fresh clones of commit 785ae3b, with an empty HOME, characterised the three cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to those committed in 785ae3b.
+`make` on fresh clones of commit 1c10483, with an empty HOME, characterised the four cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to those committed in 1c10483.
 
-| cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states |
-|---|---|---|---|---|---|---|
-| 8 | 84 s | 14 | 456 | 900 | 1100 | 32 |
-| 2 (`taskset -c 0,1`) | 251 s | 12 | 456 | 900 | 1100 | 32 |
+| cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states | constraint searches | constraint probes |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 408 s | 89 | 508 | 1000 | 1470 | 48 | 96 | 876 |
+| 2 (`taskset -c 0,1`) | 1532 s | 35 | 508 | 1000 | 1470 | 48 | 96 | 876 |
 
-The processes are one transient deck for each piece of work and one operating-point deck for each cell and corner. On 8 cores the work falls into 8 pieces of about equal cost, and on 2 cores into 6, one for each cell and corner, since no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first.
+The plan's budget for the whole library is 8 min on 8 cores and 32 min on 2. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
+
+The processes are one transient deck for each piece of work, one operating-point deck for each cell and corner, and one deck a piece for each round of constraint probes. The transients of a cell and corner fall into pieces of about equal cost, their maximum steps times the cell's devices, and no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first. The constraint searches take 10 rounds: both ends of every bracket, 7 bisection steps, and the ends of brackets that were moved.
 
 `python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). A flip-flop's model gets `$setuphold` with the worse of the two D edges at the second clock and data slews (0.3294 ns), and `$width` of both clock pulses at the second clock slew. Yosys refuses `$width`, so those two lines stand inside `` `ifndef YOSYS ``. Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
 
@@ -169,14 +175,16 @@ Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.la
 
 ## Budgets
 
-Measured on this machine (8 cores) on commit 785ae3b, each from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`. CI was timed on a fresh clone of commit 5513219.
+Measured on this machine (8 cores), each from a fresh clone with an empty HOME, so that uv downloaded every package. The 2-core figures ran the same commands under `taskset -c 0,1`. The plan's budgets stand beside them.
 
-| step | command | 8 cores | 2 cores |
-|---|---|---|---|
-| venv from scratch, rule table, GDS, LEF, extraction, Liberty at both corners and Verilog of five cells | `time make` | 133 s | 326 s |
-| of which the characterisation | `python -m fidra.char`, as `make` runs it | 84 s | 251 s |
-| pytest (387 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 118 s | 171 s |
-| CI in all | `time .ci/run` | 242 s | |
+| step | command | commit | 8 cores | 2 cores | plan, 8 and 2 cores |
+|---|---|---|---|---|---|
+| venv from scratch, rule table, GDS, LEF, extraction, Liberty at both corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
+| of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | 8 min, 32 min |
+| pytest (553 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 1c10483 | | 493 s | 27 min, 95 min for signoff alone |
+| CI in all | `time .ci/run` | 1c10483 | 814 s | | 40 min, 135 min |
+
+In the `.ci/run` of the last row the characterisation took 408 s. The 2-core `make test` ran in a clone with no copy of the lock beside it, so signoff's lock check had nothing to compare there. `make test` was not timed on 8 cores apart from CI. Before fidra_dtmr_1, on commit 785ae3b, `make` took 133 s and 326 s, and `make test` 118 s and 171 s. CI took 242 s on commit 5513219.
 
 Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test` 50 s and 84 s. `make` was timed then against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
 
