@@ -62,8 +62,8 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        ``dtmr_window_held`` and ``dtmr_window_tight`` pass at both corners.
        ``tests/test_constraints.py`` bisects the setup of the extracted
        fidra_dtmr_1 (D rising, fastest slews, typical corner) on Q alone
-       and on every copy. Q alone gave 181.2 ps and every copy 425.0 ps,
-       and at the slow corner 306.2 and 706.3 ps.
+       and on every copy. Q alone gave 183.2 ps and every copy 427.0 ps,
+       and at the slow corner 308.2 and 708.3 ps.
    * - R2
      - A strike on the slave node of copy a in fidra_dtmr_1 flips copy a
        while Q stays right. Counting any wrong stored node as a flip fails

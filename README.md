@@ -58,7 +58,7 @@ The generator places, from left to right, copy b's delay element and flip-flop, 
 
 D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists this Metal2 as obstructions, so a router crosses most of the cell on Metal3 and above.
 
-Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, Q alone gives 181.2 ps and every copy 425.0 ps (`tests/test_constraints.py`). Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, Q alone gives 183.2 ps and every copy 427.0 ps, the Liberty's value (`tests/test_constraints.py` runs this bisection). Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
 
 The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
 
@@ -73,7 +73,7 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 | CLK capacitance (fF) | 8.08 | 2.80 | 7.96 | 2.61 |
 | leakage, mean of the states (pW) | 1416.7 | 567.0 | 7503.8 | 2633.7 |
 
-The area ratio to sg13g2_dfrbp_1 is 3.68, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about two delay elements longer than the kit's, which is the price of the delayed copies. D carries the first stages of both delay chains and a long wire, ten times the kit's capacitance, and CLK drives three pairs of clock inverters.
+The area ratio to sg13g2_dfrbp_1 is 3.68, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. At the typical corner the setup is 315 ps longer than the kit's, most of it the two delay elements in front of copy c. D carries the first stages of both delay chains and a long wire, ten times the kit's capacitance, and CLK drives three pairs of clock inverters.
 
 ## Benches
 
