@@ -268,7 +268,8 @@ def test_a_flip_flop_has_one_side_state_for_each_clock_to_q_edge():
     assert logic.sense(flop, found, "CLK", "Q") == "non_unate"
 
 
-@pytest.mark.parametrize("case, message", [("flop_no_clock", "clocked on CLK, which is no input"), ("flop_no_next_state", "ff needs node, clocked_on and next_state")])
+@pytest.mark.parametrize("case, message", [("flop_no_clock", "clocked on CLK, which is no input"), ("flop_no_next_state", "ff needs node, clocked_on and next_state"),
+                                           ("flop_no_stored", "names no stored net of each copy")])
 def test_a_garbled_flip_flop_fails(case, message):
     with pytest.raises(logic.LogicError, match=message):
         logic.read(CASES / f"{case}.yaml")

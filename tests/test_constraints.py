@@ -169,15 +169,7 @@ def test_a_missing_probe_marker_fails():
 
 
 def test_the_stored_nets_come_from_the_yaml():
-    assert constraints.stored_nets(CELL, ROOT) == {"a": "slave_a", "b": "slave_b", "c": "slave_c"}
-
-
-def test_a_yaml_without_stored_nets_fails(tmp_path):
-    folder = tmp_path / "cells" / "fidra_none_1"
-    folder.mkdir(parents=True)
-    (folder / "fidra_none_1.yaml").write_text("name: fidra_none_1\nports: {D: {direction: input}}\n")
-    with pytest.raises(CharError, match="names no stored net"):
-        constraints.stored_nets("fidra_none_1", tmp_path)
+    assert simulate.describe(CELL, ROOT).stored == {"a": "slave_a", "b": "slave_b", "c": "slave_c"}
 
 
 # TABLES
@@ -229,7 +221,7 @@ def extracted(cell):
 def test_a_setup_judged_on_q_alone_is_shorter_than_one_judged_on_every_copy(tmp_path):
     """R1: the voter hides the late copy, so Q alone gives about one delay element less."""
     job = simulate.job(simulate.describe(CELL, ROOT), extracted(CELL))
-    jobs = {CELL: {"job": job, "stored": constraints.stored_nets(CELL, ROOT)}}
+    jobs = {CELL: job}
     corner = next(corner for corner in simulate.corners(LIMITS) if corner.name == CORNER.name)
     low, high = constraints.bracket("setup", 0.0186, 0.0186)
     copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, probe="copies")

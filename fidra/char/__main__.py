@@ -54,8 +54,7 @@ def main(argv=None):
             return 0
 
         # CONSTRAINTS
-        flops = {job.description.name: {"job": job, "stored": constraints.stored_nets(job.description.name, ROOT)}
-                 for job in jobs if job.description.ff}
+        flops = {job.description.name: job for job in jobs if job.description.ff}
         searches = [search for cell in flops for corner in corners for search in constraints.searches(cell, corner)]
         probes = 0
         if searches:

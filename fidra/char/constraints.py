@@ -1,12 +1,10 @@
 import itertools
 import re
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from fidra.char import simulate
 from fidra.char.simulate import FLOP_WAIT, SLEWS, CharError, ramp
-from fidra.rules import RulesError, read_yaml
 from fidra.spice import run
 
 # Clock and data slews (ns) of the 3 by 3 constraint tables and of the pulse width tables.
@@ -25,21 +23,6 @@ START = 0.5e-9
 STEP = 10e-12
 GUARD = 2e-12
 MARK = "fidra.char probe"
-
-
-# COPIES
-
-def stored_nets(cell, root):
-    """{copy: net} of the nets that hold each copy's stored value at true polarity, from the cell's YAML."""
-    path = Path(root) / "cells" / cell / f"{cell}.yaml"
-    try:
-        data = read_yaml(path)
-    except RulesError as error:
-        raise CharError(str(error)) from None
-    found = data.get("stored") if isinstance(data, dict) else None
-    if not isinstance(found, dict) or not found or not all(isinstance(net, str) and net for net in found.values()):
-        raise CharError(f"{path} names no stored net of each copy")
-    return dict(found)
 
 
 # SEARCHES
@@ -273,26 +256,21 @@ def judge(probe, volts, nets, vdd):
 # RUNS
 
 def characterise(jobs, all_searches, folder, count=None):
-    """Runs every search to its end, a round of probes at a time, and returns the numbers of ngspice processes, rounds and
-    probes."""
+    """Runs every search to its end, a round of probes at a time, on jobs {cell: Job}, and returns the numbers of ngspice
+    processes, rounds and probes."""
     folder = Path(folder)
     count = count or simulate.workers()
-    headers = {}
-    for search in all_searches:
-        if search.corner.name not in headers:
-            headers[search.corner.name] = folder / f"header_{search.corner.name}.spice"
-            headers[search.corner.name].parent.mkdir(parents=True, exist_ok=True)
-            headers[search.corner.name].write_text(search.corner.header())
+    headers = simulate.write_headers(list(dict.fromkeys(search.corner for search in all_searches)), folder)
     processes, rounds, number = 0, 0, 0
 
     def simulate_piece(piece, index):
         search = piece[0].search
         job = jobs[search.cell]
-        nets = [f"v(xdut.{net.lower()})" for net in job["stored"].values()] + [f"v({pin.lower()})" for pin in job["job"].description.outputs]
+        nets = [f"v(xdut.{net.lower()})" for net in job.description.stored.values()] + [f"v({pin.lower()})" for pin in job.description.outputs]
         place = folder / f"{search.cell}_{search.corner.name}_{index}"
         waiting, runs = list(piece), 0
         for attempt in range(simulate.ATTEMPTS):
-            text = deck(job["job"].description, job["job"].order, job["job"].netlist.resolve(), headers[search.corner.name].resolve(),
+            text = deck(job.description, job.order, job.netlist.resolve(), headers[search.corner.name].resolve(),
                         waiting, nets, attempt)
             log = run(text, place, f"round{rounds}_{attempt}", tolerated=simulate.STALLED)
             runs += 1
@@ -319,14 +297,7 @@ def characterise(jobs, all_searches, folder, count=None):
             groups.setdefault((probe.search.cell, probe.search.corner.name), []).append(probe)
         share = max(1, -(-len(probes) // count))
         pieces = [group[start:start + share] for group in groups.values() for start in range(0, len(group), share)]
-        with ThreadPoolExecutor(max_workers=count) as pool:
-            futures = [pool.submit(simulate_piece, piece, index) for index, piece in enumerate(pieces)]
-            try:
-                for future in as_completed(futures):
-                    processes += future.result()
-            except BaseException:
-                pool.shutdown(wait=True, cancel_futures=True)
-                raise
+        processes += simulate.each(simulate_piece, pieces, count)
         for search in all_searches:
             results = {probe.offset: probe.passed for probe in probes if probe.search is search}
             if results:

@@ -122,6 +122,7 @@ class Description:
     statetable: Statetable = None
     storage: str = None
     ff: FlipFlop = None
+    stored: dict = None
 
     def node(self):
         return self.statetable.node if self.statetable else self.ff.node if self.ff else None
@@ -195,7 +196,11 @@ def read(path):
             raise LogicError(f"{path}: ff is clocked on {flop.clocked_on}, which is no input of the cell")
         if table:
             raise LogicError(f"{path} has both a statetable and an ff")
-    description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"), flop)
+    stored = data.get("stored")
+    if flop and (not isinstance(stored, dict) or not stored or not all(isinstance(net, str) and net for net in stored.values())):
+        raise LogicError(f"{path} names no stored net of each copy of its flip-flop")
+    description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"), flop,
+                              dict(stored) if flop else None)
     for vector in vectors(description):
         if flop:
             evaluate(flop.next_state, dict(zip(inputs, vector)))

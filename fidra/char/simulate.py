@@ -460,16 +460,37 @@ def stalled(log, trials):
     return [trial for trial in trials if trial.number in failed]
 
 
+def write_headers(corner_list, folder):
+    """{corner name: path} of each corner's model header, written into folder."""
+    headers = {}
+    for corner in corner_list:
+        headers[corner.name] = Path(folder) / f"header_{corner.name}.spice"
+        headers[corner.name].parent.mkdir(parents=True, exist_ok=True)
+        headers[corner.name].write_text(corner.header())
+    return headers
+
+
+def each(work, pieces, count):
+    """Runs work(piece, index) for every piece on count threads, and returns the sum of what they return; the first
+    failure stops the rest."""
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        waiting = [pool.submit(work, piece, index) for index, piece in enumerate(pieces)]
+        total = 0
+        try:
+            for future in as_completed(waiting):
+                total += future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return total
+
+
 def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None):
     """{(cell, corner): {"trials": [...], "leakage": [(vector, state, watts)]}}, and the numbers of ngspice processes started and of
     transients run."""
     folder = Path(folder)
     count = count or workers()
-    headers = {}
-    for corner in corner_list:
-        headers[corner.name] = folder / f"header_{corner.name}.spice"
-        headers[corner.name].parent.mkdir(parents=True, exist_ok=True)
-        headers[corner.name].write_text(corner.header())
+    headers = write_headers(corner_list, folder)
 
     made, walks = [], []
     for job, corner in itertools.product(jobs, corner_list):
@@ -517,15 +538,7 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
                 trial.results = measure(job.description, trial, data)
         return runs
 
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        waiting = [pool.submit(simulate, piece, index) for index, piece in enumerate(pieces)]
-        processes = 0
-        try:
-            for future in as_completed(waiting):
-                processes += future.result()
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
+    processes = each(simulate, pieces, count)
 
     results = {(job.description.name, corner.name): {"trials": [], "leakage": []} for job, corner in itertools.product(jobs, corner_list)}
     for trial in walks:
