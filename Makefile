@@ -7,7 +7,7 @@ PYTHON312 := $(firstword $(foreach candidate,python3.12 $(wildcard $(shell pyenv
 
 # Cells with devices are extracted and characterised; fill cells go into the Liberty by their area alone.
 DEVICE_CELLS := $(sort $(foreach cell,$(CELLS),$(if $(shell grep -l '^M' cells/$(cell)/$(cell).cdl 2>/dev/null),$(cell))))
-CORNERS := typ_1p20V_25C slow_1p08V_125C
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

@@ -12,24 +12,28 @@ A second reading of the plan brought five more cases, R11 to R15, which were
 found by reading and not simulated. A simulation of the first cells after
 extraction brought R16, and a reading of the fixes brought R17 to R21. The
 plan carries the fix of each. Writing the keeper bench and the characteriser
-brought R22 and R23, both found in simulation.
+brought R22 and R23, both found in simulation. A simulation of the first
+release at corners that signoff did not run brought R24, and a reading of
+its fix brought R28 to R31. R25 to R27 came from the same review. They join
+the table with the work that fixes them, the flip-flop's pin access and
+benches that run on their own.
 
-The table keeps one row for each fault, R1 to R23. Each row names the test or
-run that must cover its fix and says whether that test or run exists yet. At
-present the project has the template, the rule tables ``rules/sg13g2.yaml``
-(generated from the kit) and ``rules/fidra.yaml``, whose hardening rules
-``python -m fidra.rules`` checks on the template, six drawn cells
-(fidra_maj3_1, fidra_celem_1, fidra_dly_1, fidra_dtmr_1, fidra_fill_1 and
-fidra_fill_2), and Liberty at both corners from our own ngspice runs. Each
-cell passes signoff's drc, abutment, lvs, pex and lef checks, alone and
-abutted in flipped rows, the four with devices pass its original check, and
-their Liberty passes its logic, liberty and arcs checks. R11 to R15 concern
-fidra_dtmr_1, the strike and D-pulse benches and the QA script. The
-flip-flop is drawn, and the benches and the script are not built, so none of
-these cases could be simulated yet. Each is held open by the pending rows
-named in its status. Where a row is open, its status names the part of the
-plan that brings the test. Eq. (1) is the strike current of "An Area/Delay
-Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
+The table keeps one row for each of R1 to R24 and R28 to R31. Each row names
+the test or run that must cover its fix and says whether that test or run
+exists yet. At present the project has the template, the rule tables
+``rules/sg13g2.yaml`` (generated from the kit) and ``rules/fidra.yaml``,
+whose hardening rules ``python -m fidra.rules`` checks on the template, six
+drawn cells (fidra_maj3_1, fidra_celem_1, fidra_dly_1, fidra_dtmr_1,
+fidra_fill_1 and fidra_fill_2), and Liberty at three corners from our own
+ngspice runs. Each cell passes signoff's drc, abutment, lvs, pex and lef
+checks, alone and abutted in flipped rows, the four with devices pass its
+original check, and their Liberty passes its logic, liberty and arcs checks
+at every corner. The strike bench and the QA script are not built, so the
+cases that need them could not be simulated yet. Each is held open by the
+pending rows named in its status. Where a row is open, its status names the
+part of the plan that brings the test. Eq. (1) is the strike current of "An
+Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
+(Section 3.1).
 
 .. list-table::
    :header-rows: 1
@@ -53,17 +57,19 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        only that the cell stores at the stated values. Our ``window`` bench
        checks every copy at the Liberty values and the late copy (the early
        one for hold) wrong 30 % short of them.
-     - The ``window`` bench rows at both corners, and a unit test that a
+     - The ``window`` bench rows at every corner, and a unit test that a
        bisection on Q alone gives fidra_dtmr_1 a smaller setup than the
        per-copy one.
      - Covered. ``fidra.char`` bisects setup and hold with every copy
        probed, and ``signoff/fidra.toml`` lists both under
        ``[models] differs`` with this reason. The rows
-       ``dtmr_window_held`` and ``dtmr_window_tight`` pass at both corners.
+       ``dtmr_window_held`` and ``dtmr_window_tight`` pass at all three
+       corners.
        ``tests/test_constraints.py`` bisects the setup of the extracted
        fidra_dtmr_1 (D rising, fastest slews, typical corner) on Q alone
-       and on every copy. Q alone gave 183.2 ps and every copy 427.0 ps,
-       and at the slow corner 308.2 and 708.3 ps.
+       and on every copy. With the delay element re-sized for R24, the same
+       searches run by hand gave 335.7 ps on Q alone and 717.0 ps on every
+       copy, and at the slow corner 542.0 and 1148.2 ps.
    * - R2
      - A strike on the slave node of copy a in fidra_dtmr_1 flips copy a
        while Q stays right. Counting any wrong stored node as a flip fails
@@ -223,10 +229,10 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        30 to 150 ps wide, across every copy's sampling time at every corner.
        The specification's rows ``dtmr_dpulse``, ``ed2mr_dpulse`` and
        ``ddmr_dpulse`` ask for 150 ps.
-     - ``spec:*_dpulse`` at both corners.
-     - Open. fidra_dtmr_1 is drawn, and no D-pulse bench is written yet
-       (``fidra:spec:dtmr_dpulse``, ``fidra:spec:ed2mr_*``,
-       ``fidra:spec:ddmr_*``).
+     - ``spec:*_dpulse`` at every corner.
+     - Half exists. The ``dpulse_dtmr`` bench passes ``spec:dtmr_dpulse`` at
+       all three corners (R24). fidra_ed2mr_1 and fidra_ddmr_1 are not
+       drawn (``fidra:spec:ed2mr_*``, ``fidra:spec:ddmr_*``).
    * - R14
      - tau_min taken at the Liberty's middle load. With a 10 kohm output
        stage, 20 fF more adds about 140 ps, so tau_min would be 300 ps and a
@@ -270,9 +276,11 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        sg13g2_inv_1 drives Y. Every cell with a keeper has the skew bench,
        row ``celem_skew``, at most 600 ps at fs and sf devices, -40 and
        125 C and both supplies.
-     - ``spec:celem_skew`` at both corners and both temperatures.
-     - Exists. The ``keeper_skew`` bench gives 482.15 ps at worst. The cell's
-       notes measure the first drawing's faults again on both drawings.
+     - ``spec:celem_skew`` at every corner and both temperatures.
+     - Exists. The ``keeper_skew`` bench gives 482.14 ps at worst, at the
+       slow corner's supply and -40 C, and 299.26 ps at worst at the fast
+       corner's. The cell's notes measure the first drawing's faults again
+       on both drawings.
    * - R17
      - With Y driven by an output stage, a keeper bench that kicks Y sees the
        stage restore Y within picoseconds, so an open keeper passes.
@@ -350,10 +358,11 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        charge, or a figure taken as the recovered share of the dip, would
        give more margin, but the row is the locked specification's and we
        have not changed it.
-     - ``spec:celem_keeper`` at both corners, and the ``keeper_open`` fault,
+     - ``spec:celem_keeper`` at every corner, and the ``keeper_open`` fault,
        which it must catch.
-     - Exists. The clean cell reads 99.99 % at both corners and the fault
-       reads 86.18 % and 84.55 %. If ``store`` gained about half again its
+     - Exists. The clean cell reads 99.99 % at all three corners and the
+       fault reads 86.18 % at the typical, 84.55 % at the slow and 87.51 %
+       at the fast corner. If ``store`` gained about half again its
        capacitance, the open keeper would read above 90 %, the fault would
        no longer be caught, and signoff's faults check would fail.
    * - R23
@@ -373,6 +382,87 @@ Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity" (Section 3.1).
        logs. No run of the current grid has stopped since the maximum step
        was tied to the load, so the second attempt has not run on the
        committed Liberty.
+
+   * - R24
+     - fidra_dtmr_1 at ff devices, -40 C and 1.32 V, with CLK rising at
+       4.5 ns and D at 0, takes a 150 ps pulse to 1 from 4.225 to 4.375 ns.
+       slave_b and slave_c end at 1, slave_a at 0, and Q stores 1. A pulse
+       centred 50 ps before the edge is caught by copies a and b. The delay
+       element took 158 ps rising and 168 ps falling there, less than the
+       pulse and one copy's capture window. Neither signoff corner showed it.
+     - high
+     - The lock gains the corner ``fast_1p32V_m40C``, where Liberty, logic,
+       arcs and every spec row but the strike rows run. fidra_dly_1 is
+       re-sized at the fast corner, and the D-pulse bench goes past 150 ps
+       to the first width that fails.
+     - ``spec:dtmr_dpulse`` at all three corners, and the failing case as a
+       D-pulse case in ``tests/cases/``.
+     - Exists. The ``dpulse_dtmr`` bench on the first drawing's extracted
+       fidra_dtmr_1 (commit 2eee763) at the fast corner gave 120 ps, and
+       ``tests/test_dpulse.py`` runs it on that drawing's schematic
+       (``tests/cases/dpulse/fidra_dtmr_1.spice``), which must give less
+       than 150 ps and gives 120 ps. The re-sized cell gives 234.38 ps at
+       the fast corner and 300 ps, the bench's end, at the typical and
+       slow corners.
+   * - R28
+     - Elements of 200 ps at the fast corner leave a 150 ps pulse about
+       13 ps of offsets at which two copies catch it, given a 50 ps capture
+       window and a fall-to-rise skew of about 13 ps. Offsets in 20 ps steps
+       pass or fail by where the grid falls.
+     - high
+     - The element is sized against the bench, not against tau: the first
+       failing width at the fast corner is at least 180 ps, and its rise and
+       fall are balanced. The bench slides every width in 5 ps steps around
+       the midpoints between neighbouring copies' sampling times.
+     - ``spec:dtmr_dpulse`` at the fast corner with 180 ps or more, and a
+       bench case with a failing span under 20 ps that the midpoint steps
+       find.
+     - Exists. fidra_dly_1's second and third stages have 0.5 um gates, and
+       its A to Y delay at the fast corner is 273.12 ps rising and
+       265.33 ps falling (``dly_tau``). ``spec:dtmr_dpulse`` gives
+       234.38 ps there. A copy samples D between the clock edge and the
+       fall of its inverted clock, so the bench takes each midpoint at both
+       ends of that span and steps 20 ps past both. At the fast corner the
+       failing pulses of 239 to 263 ps lie between the two midpoints of
+       each pair of copies. ``tests/test_dpulse.py`` has a
+       13 ps failing span between two sweep offsets, which only the
+       midpoint steps find.
+   * - R29
+     - fidra_ddmr_1 and fidra_ed2mr_1 feed master b through one element,
+       the a-b geometry of R24. With a 158 ps element a 150 ps pulse 50 ps
+       before the edge reaches both masters, the C-element passes it and Q
+       flips. fidra_setf_1 on that element keeps 8 ps of margin.
+     - high
+     - fidra_dly_1 itself is sized at the fast corner, and every flip-flop
+       and the SET filter use it.
+     - ``spec:*_dpulse`` and ``spec:setf_filter`` at the fast corner.
+     - Half exists. fidra_dly_1 is re-sized, its least delay at the fast
+       corner is 265.33 ps, and fidra_dtmr_1 is built on it. fidra_ddmr_1,
+       fidra_ed2mr_1 and fidra_setf_1 are not drawn
+       (``brief:cell:fidra_ddmr_1``, ``brief:cell:fidra_ed2mr_1``,
+       ``brief:cell:fidra_setf_1``).
+   * - R30
+     - The characteriser waited a fixed 1 ns after a D move for D to reach
+       copy c. With elements of about 560 ps at the slow corner copy c needs
+       about 1.2 ns, every hold and pulse-width probe fails at both ends of
+       its bracket, the search widens twice and ``make`` stops. The window
+       bench uses the same stimulus.
+     - high
+     - The cell's YAML states the chain's slow-corner delay
+       (``chain_ps``). The characteriser and the window bench wait 1.1 times
+       that and 0.3 ns after each D move, and the setup brackets are centred
+       on the chain's delay measured at each corner. A run first measures
+       the chain at every corner and refuses one more than 1.1 times slower
+       than stated.
+     - A characteriser test with a chain 30 % slower than the YAML states,
+       which must fail clearly, and one at the stated delay, which must
+       pass.
+     - Exists. ``tests/test_chain.py`` runs the chain of the extracted
+       fidra_dtmr_1 at the slow corner with its stated 1215 ps, which
+       passes, and stated 30 % faster than it is, which fails with the
+       measured and stated delays in the message. It also compares the
+       measured delay with a plain deck of ngspice measures. fidra_dtmr_1
+       waits 1.64 ns after each D move.
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

@@ -257,21 +257,21 @@ library (fidra_slow_1p08V_125C) {
     }
   }
   cell (fidra_dly_1) {
-    area : 19.354;
-    cell_leakage_power : 1189;
+    area : 21.773;
+    cell_leakage_power : 1368.8;
     leakage_power () {
-      value : 1694.9;
+      value : 1469.7;
       when : "!A";
     }
     leakage_power () {
-      value : 683.14;
+      value : 1268;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00465;
-      rise_capacitance : 0.0046496;
-      fall_capacitance : 0.0046505;
+      capacitance : 0.0016884;
+      rise_capacitance : 0.0016884;
+      fall_capacitance : 0.0016883;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -286,44 +286,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.35243, 0.46859, 0.64938, 1.1468, 1.6643", \
-            "0.37537, 0.49153, 0.67231, 1.1697, 1.6873", \
-            "0.44969, 0.56585, 0.74666, 1.2442, 1.762", \
-            "0.57686, 0.69299, 0.87381, 1.3714, 1.8892", \
-            "0.6588, 0.77509, 0.95586, 1.4534, 1.9713" \
+            "0.57766, 0.70678, 0.89125, 1.3895, 1.9072", \
+            "0.61319, 0.7423, 0.92674, 1.425, 1.9427", \
+            "0.7168, 0.84593, 1.0304, 1.5287, 2.0464", \
+            "0.99809, 1.1273, 1.3119, 1.8103, 2.3281", \
+            "1.2385, 1.368, 1.5526, 2.0511, 2.5689" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.040486, 0.17071, 0.42257, 1.1334, 1.8745", \
-            "0.040502, 0.17073, 0.42252, 1.1333, 1.8745", \
-            "0.040515, 0.17075, 0.42258, 1.1333, 1.8744", \
-            "0.040666, 0.17074, 0.42253, 1.1333, 1.8744", \
-            "0.040936, 0.1709, 0.42259, 1.1333, 1.8744" \
+            "0.051514, 0.18216, 0.42956, 1.1373, 1.8781", \
+            "0.051519, 0.18217, 0.42949, 1.1372, 1.878", \
+            "0.05154, 0.18217, 0.42957, 1.1373, 1.878", \
+            "0.051689, 0.18226, 0.42962, 1.1373, 1.8781", \
+            "0.052083, 0.18246, 0.42967, 1.1373, 1.878" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.33707, 0.4433, 0.59827, 1.0187, 1.4522", \
-            "0.36577, 0.472, 0.62699, 1.0483, 1.4829", \
-            "0.45561, 0.56184, 0.71687, 1.1394, 1.5769", \
-            "0.6427, 0.74905, 0.90416, 1.3271, 1.7671", \
-            "0.80816, 0.91458, 1.0697, 1.4927, 1.9328" \
+            "0.58048, 0.70486, 0.86815, 1.2909, 1.7243", \
+            "0.6154, 0.73967, 0.90295, 1.3265, 1.7611", \
+            "0.71698, 0.84127, 1.0046, 1.4294, 1.8667", \
+            "0.99812, 1.1224, 1.2858, 1.7112, 2.1512", \
+            "1.223, 1.3477, 1.511, 1.9365, 2.3766" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.038167, 0.14329, 0.34119, 0.90645, 1.4971", \
-            "0.03818, 0.1433, 0.34115, 0.90642, 1.4971", \
-            "0.038193, 0.14331, 0.34119, 0.90639, 1.497", \
-            "0.038432, 0.1434, 0.34118, 0.90646, 1.4971", \
-            "0.038702, 0.14356, 0.34123, 0.90638, 1.4971" \
+            "0.052247, 0.16171, 0.35507, 0.91274, 1.5018", \
+            "0.052257, 0.16173, 0.35506, 0.9127, 1.5017", \
+            "0.052262, 0.16173, 0.35508, 0.91263, 1.5016", \
+            "0.052404, 0.16181, 0.35514, 0.91273, 1.5017", \
+            "0.052718, 0.16203, 0.3552, 0.91272, 1.5017" \
           );
         }
       }
@@ -333,60 +333,60 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0094158, 0.009703, 0.0097967, 0.0098073, 0.0097995", \
-            "0.0090055, 0.0092935, 0.0093879, 0.0094005, 0.0093929", \
-            "0.0088809, 0.0091656, 0.0092596, 0.0092763, 0.0092734", \
-            "0.0097597, 0.010033, 0.010129, 0.010153, 0.010153", \
-            "0.011275, 0.011538, 0.011634, 0.011663, 0.011666" \
+            "0.01435, 0.01457, 0.014697, 0.014742, 0.01474", \
+            "0.014238, 0.014453, 0.01458, 0.014627, 0.014625", \
+            "0.014064, 0.014277, 0.014405, 0.014455, 0.014454", \
+            "0.014138, 0.014348, 0.014474, 0.01453, 0.014532", \
+            "0.014626, 0.014829, 0.014951, 0.015009, 0.015015" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011842, 0.012155, 0.012234, 0.012563, 0.012884", \
-            "0.011557, 0.01187, 0.011941, 0.012268, 0.012662", \
-            "0.011494, 0.011803, 0.011865, 0.012099, 0.012588", \
-            "0.012349, 0.012647, 0.012714, 0.012743, 0.012897", \
-            "0.013827, 0.014113, 0.014184, 0.014205, 0.014222" \
+            "0.014844, 0.015107, 0.015315, 0.016085, 0.016666", \
+            "0.014752, 0.014996, 0.015161, 0.015884, 0.016554", \
+            "0.014529, 0.014762, 0.014878, 0.015372, 0.01614", \
+            "0.0145, 0.014727, 0.014831, 0.014898, 0.015174", \
+            "0.014954, 0.015175, 0.015278, 0.015315, 0.015348" \
           );
         }
       }
     }
   }
   cell (fidra_dtmr_1) {
-    area : 193.54;
-    cell_leakage_power : 7503.8;
+    area : 200.79;
+    cell_leakage_power : 8035.5;
     leakage_power () {
-      value : 8760.2;
+      value : 8084.4;
       when : "!D&CLK&!Q";
     }
     leakage_power () {
-      value : 6051;
+      value : 7790.2;
       when : "D&CLK&!Q";
     }
     leakage_power () {
-      value : 6587.5;
+      value : 8326.6;
       when : "D&!CLK&!Q";
     }
     leakage_power () {
-      value : 5543.1;
+      value : 7282.2;
       when : "D&CLK&Q";
     }
     leakage_power () {
-      value : 9536.2;
+      value : 8860.3;
       when : "!D&CLK&Q";
     }
     leakage_power () {
-      value : 9253;
+      value : 8577.1;
       when : "!D&!CLK&Q";
     }
     leakage_power () {
-      value : 8568.5;
+      value : 7892.6;
       when : "!D&!CLK&!Q";
     }
     leakage_power () {
-      value : 5731.3;
+      value : 7470.4;
       when : "D&!CLK&Q";
     }
     ff (IQ, IQN) {
@@ -396,9 +396,9 @@ library (fidra_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.016988;
-      rise_capacitance : 0.016984;
-      fall_capacitance : 0.016992;
+      capacitance : 0.011262;
+      rise_capacitance : 0.011261;
+      fall_capacitance : 0.011262;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -407,18 +407,18 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.70825, 0.80594, 1.0151", \
-            "0.57306, 0.67075, 0.8799", \
-            "0.08891, 0.1866, 0.402" \
+            "1.1509, 1.2923, 1.814", \
+            "1.0157, 1.1571, 1.6788", \
+            "0.54404, 0.68548, 1.2009" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.752, 0.87469, 1.2276", \
-            "0.66056, 0.777, 1.1361", \
-            "0.38266, 0.4991, 0.85825" \
+            "1.2384, 1.3798, 1.8827", \
+            "1.1469, 1.2821, 1.7913", \
+            "0.86279, 0.99798, 1.5134" \
           );
         }
       }
@@ -440,18 +440,18 @@ library (fidra_slow_1p08V_125C) {
           values ( \
             "0.00511, -0.067173, -0.17175", \
             "0.10535, 0.001815, -0.073072", \
-            "0.38866, 0.2695, 0.15555" \
+            "0.38866, 0.2695, 0.15399" \
           );
         }
       }
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.036026, 0.035204, 0.034926, 0.036652, 0.039665");
+          values ("0.049287, 0.049053, 0.048687, 0.048822, 0.049778");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.039973, 0.039368, 0.03913, 0.040692, 0.043599");
+          values ("0.047343, 0.047083, 0.046521, 0.046315, 0.047179");
         }
       }
     }
@@ -477,11 +477,11 @@ library (fidra_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.037366, 0.037035, 0.035986, 0.036267, 0.038438");
+          values ("0.037367, 0.037036, 0.035986, 0.036268, 0.038439");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.048439, 0.048209, 0.047201, 0.047819, 0.05037");
+          values ("0.048433, 0.048204, 0.047196, 0.047814, 0.050366");
         }
       }
     }
@@ -497,21 +497,21 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.47852, 0.57695, 0.75022, 1.2304, 1.7306", \
-            "0.51517, 0.61374, 0.78718, 1.2673, 1.7675", \
-            "0.62083, 0.71946, 0.89321, 1.3732, 1.8734", \
-            "0.91852, 1.0172, 1.1908, 1.6707, 2.1708", \
-            "1.1679, 1.2665, 1.4401, 1.92, 2.4201" \
+            "0.47862, 0.57703, 0.75028, 1.2305, 1.7306", \
+            "0.51525, 0.61381, 0.78724, 1.2673, 1.7675", \
+            "0.62089, 0.71952, 0.89325, 1.3733, 1.8734", \
+            "0.91855, 1.0172, 1.1908, 1.6708, 2.1708", \
+            "1.168, 1.2665, 1.4401, 1.92, 2.4201" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.024826, 0.15517, 0.40181, 1.0895, 1.806", \
-            "0.025034, 0.15524, 0.40195, 1.0894, 1.8059", \
-            "0.024893, 0.15538, 0.40193, 1.0896, 1.806", \
-            "0.025197, 0.15535, 0.40195, 1.0896, 1.8061", \
+            "0.024834, 0.15517, 0.40181, 1.0895, 1.806", \
+            "0.025052, 0.15525, 0.40195, 1.0894, 1.8059", \
+            "0.024909, 0.15538, 0.40193, 1.0896, 1.806", \
+            "0.025201, 0.15535, 0.40195, 1.0896, 1.8061", \
             "0.025348, 0.15537, 0.40196, 1.0895, 1.806" \
           );
         }
@@ -519,10 +519,10 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.40139, 0.47915, 0.60894, 0.96775, 1.3409", \
-            "0.43749, 0.51535, 0.64535, 1.0041, 1.3772", \
-            "0.54515, 0.62306, 0.75316, 1.1119, 1.485", \
-            "0.83306, 0.911, 1.041, 1.3997, 1.7728", \
+            "0.40147, 0.47922, 0.60899, 0.96779, 1.3409", \
+            "0.43757, 0.51542, 0.6454, 1.0041, 1.3772", \
+            "0.54521, 0.62311, 0.7532, 1.1119, 1.485", \
+            "0.83308, 0.91102, 1.041, 1.3997, 1.7728", \
             "1.0685, 1.1465, 1.2765, 1.635, 2.0081" \
           );
         }
@@ -530,11 +530,11 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.022615, 0.11157, 0.28288, 0.76258, 1.2623", \
-            "0.023125, 0.11179, 0.28313, 0.76249, 1.2622", \
-            "0.022797, 0.11188, 0.28301, 0.76242, 1.2622", \
-            "0.022869, 0.1117, 0.28312, 0.76268, 1.2624", \
-            "0.023031, 0.11192, 0.28313, 0.76257, 1.2624" \
+            "0.0226, 0.11157, 0.28288, 0.76258, 1.2623", \
+            "0.023113, 0.11178, 0.28313, 0.76249, 1.2622", \
+            "0.022779, 0.11188, 0.28301, 0.76242, 1.2622", \
+            "0.02286, 0.1117, 0.28312, 0.76268, 1.2624", \
+            "0.023034, 0.11192, 0.28313, 0.76257, 1.2624" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.070383, 0.070777, 0.070883, 0.070897, 0.070901", \
-            "0.070055, 0.070437, 0.070518, 0.070529, 0.070532", \
-            "0.06913, 0.069516, 0.06962, 0.069619, 0.069617", \
-            "0.070456, 0.070825, 0.070901, 0.07088, 0.070867", \
-            "0.07348, 0.073841, 0.073911, 0.07388, 0.073856" \
+            "0.070388, 0.070782, 0.070887, 0.0709, 0.070904", \
+            "0.070059, 0.070442, 0.070523, 0.070533, 0.070535", \
+            "0.069134, 0.06952, 0.069624, 0.069622, 0.06962", \
+            "0.070458, 0.070828, 0.070904, 0.070883, 0.070869", \
+            "0.073483, 0.073843, 0.073914, 0.073882, 0.073858" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.069801, 0.070228, 0.070415, 0.070636, 0.070749", \
-            "0.069447, 0.069866, 0.070036, 0.070249, 0.07036", \
-            "0.068146, 0.068556, 0.068723, 0.068921, 0.069026", \
-            "0.068227, 0.068624, 0.06877, 0.068928, 0.069013", \
-            "0.070466, 0.070858, 0.070984, 0.071116, 0.071188" \
+            "0.06981, 0.070236, 0.070421, 0.07064, 0.070751", \
+            "0.069455, 0.069873, 0.070041, 0.070253, 0.070362", \
+            "0.068152, 0.068562, 0.068727, 0.068924, 0.069029", \
+            "0.06823, 0.068627, 0.068773, 0.06893, 0.069014", \
+            "0.070468, 0.070859, 0.070985, 0.071118, 0.071189" \
           );
         }
       }

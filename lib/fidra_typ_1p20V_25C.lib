@@ -257,21 +257,21 @@ library (fidra_typ_1p20V_25C) {
     }
   }
   cell (fidra_dly_1) {
-    area : 19.354;
-    cell_leakage_power : 203.14;
+    area : 21.773;
+    cell_leakage_power : 307.49;
     leakage_power () {
-      value : 271.92;
+      value : 321.51;
       when : "!A";
     }
     leakage_power () {
-      value : 134.37;
+      value : 293.47;
       when : "A";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0048993;
-      rise_capacitance : 0.0048987;
-      fall_capacitance : 0.0048999;
+      capacitance : 0.0017371;
+      rise_capacitance : 0.0017371;
+      fall_capacitance : 0.0017372;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -286,44 +286,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.2119, 0.28443, 0.39959, 0.71693, 1.0472", \
-            "0.23622, 0.30878, 0.42396, 0.7413, 1.0716", \
-            "0.28262, 0.3552, 0.47039, 0.78793, 1.1185", \
-            "0.34413, 0.41672, 0.53193, 0.84948, 1.1802", \
-            "0.36642, 0.4391, 0.5543, 0.87191, 1.2025" \
+            "0.36239, 0.44205, 0.55923, 0.87708, 1.2074", \
+            "0.39605, 0.47571, 0.59291, 0.91074, 1.2411", \
+            "0.48244, 0.5621, 0.67931, 0.99727, 1.3279", \
+            "0.67701, 0.7568, 0.87404, 1.1921, 1.5226", \
+            "0.8352, 0.91523, 1.0326, 1.3506, 1.6811" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.024091, 0.10839, 0.2718, 0.7318, 1.2113", \
-            "0.024109, 0.10844, 0.27182, 0.73176, 1.2113", \
-            "0.024157, 0.10845, 0.27182, 0.7317, 1.2112", \
-            "0.024327, 0.1085, 0.2718, 0.73171, 1.2112", \
-            "0.02461, 0.10856, 0.27186, 0.73183, 1.2112" \
+            "0.030481, 0.11459, 0.27552, 0.73377, 1.2131", \
+            "0.030491, 0.1146, 0.27553, 0.73372, 1.213", \
+            "0.030498, 0.11462, 0.27555, 0.73366, 1.2129", \
+            "0.030709, 0.11468, 0.27551, 0.73376, 1.2129", \
+            "0.031061, 0.11492, 0.27564, 0.73368, 1.2129" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.21473, 0.28061, 0.374, 0.62691, 0.88978", \
-            "0.24494, 0.31083, 0.40427, 0.65723, 0.92013", \
-            "0.31574, 0.3817, 0.47516, 0.72837, 0.99183", \
-            "0.47114, 0.53713, 0.63062, 0.88374, 1.1471", \
-            "0.62103, 0.68717, 0.78072, 1.0339, 1.2971" \
+            "0.35836, 0.43517, 0.5341, 0.78887, 1.0518", \
+            "0.39141, 0.46822, 0.56716, 0.82193, 1.0849", \
+            "0.48093, 0.55776, 0.65674, 0.91167, 1.175", \
+            "0.68127, 0.75822, 0.85724, 1.1122, 1.3755", \
+            "0.83165, 0.9089, 1.0081, 1.263, 1.5263" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.024044, 0.087962, 0.20663, 0.54688, 0.90294", \
-            "0.024056, 0.088, 0.20667, 0.54683, 0.90291", \
-            "0.024166, 0.088048, 0.20668, 0.54678, 0.90275", \
-            "0.024279, 0.088126, 0.2067, 0.54684, 0.9029", \
-            "0.02453, 0.088323, 0.20674, 0.54685, 0.90282" \
+            "0.032144, 0.099332, 0.2157, 0.55105, 0.90593", \
+            "0.032152, 0.099348, 0.21568, 0.55099, 0.9059", \
+            "0.032168, 0.099369, 0.21573, 0.5511, 0.90578", \
+            "0.032351, 0.099496, 0.21575, 0.55111, 0.90598", \
+            "0.032687, 0.099806, 0.21592, 0.55105, 0.90574" \
           );
         }
       }
@@ -333,60 +333,60 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011726, 0.012091, 0.012214, 0.012238, 0.012235", \
-            "0.011214, 0.011581, 0.011706, 0.011732, 0.011729", \
-            "0.011355, 0.011715, 0.011839, 0.011871, 0.011874", \
-            "0.013572, 0.013913, 0.014039, 0.014079, 0.01409", \
-            "0.016964, 0.017286, 0.017414, 0.017464, 0.017477" \
+            "0.018334, 0.018585, 0.01875, 0.018821, 0.018824", \
+            "0.018124, 0.018375, 0.01854, 0.018611, 0.018614", \
+            "0.01796, 0.01821, 0.018374, 0.018447, 0.018453", \
+            "0.018721, 0.018962, 0.019123, 0.019201, 0.019211", \
+            "0.02035, 0.020578, 0.020734, 0.020817, 0.02083" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014759, 0.015151, 0.015229, 0.01525, 0.015264", \
-            "0.014426, 0.014819, 0.014899, 0.014923, 0.014941", \
-            "0.014645, 0.015029, 0.015112, 0.015138, 0.015164", \
-            "0.016845, 0.017212, 0.017301, 0.017331, 0.017345", \
-            "0.020193, 0.020541, 0.020639, 0.020673, 0.020684" \
+            "0.01891, 0.01919, 0.019319, 0.019369, 0.019398", \
+            "0.018701, 0.018982, 0.019111, 0.019159, 0.01919", \
+            "0.018447, 0.018727, 0.018856, 0.018899, 0.01893", \
+            "0.019134, 0.019401, 0.019532, 0.019575, 0.019585", \
+            "0.020744, 0.020994, 0.021126, 0.021174, 0.021185" \
           );
         }
       }
     }
   }
   cell (fidra_dtmr_1) {
-    area : 193.54;
-    cell_leakage_power : 1416.7;
+    area : 200.79;
+    cell_leakage_power : 1696.5;
     leakage_power () {
-      value : 1518.2;
+      value : 1667;
       when : "!D&CLK&!Q";
     }
     leakage_power () {
-      value : 1264.2;
+      value : 1675;
       when : "D&CLK&!Q";
     }
     leakage_power () {
-      value : 1359.1;
+      value : 1769.9;
       when : "D&!CLK&!Q";
     }
     leakage_power () {
-      value : 1173.8;
+      value : 1584.6;
       when : "D&CLK&Q";
     }
     leakage_power () {
-      value : 1644.1;
+      value : 1792.9;
       when : "!D&CLK&Q";
     }
     leakage_power () {
-      value : 1637.3;
+      value : 1786;
       when : "!D&!CLK&Q";
     }
     leakage_power () {
-      value : 1530.9;
+      value : 1679.7;
       when : "!D&!CLK&!Q";
     }
     leakage_power () {
-      value : 1205.9;
+      value : 1616.7;
       when : "D&!CLK&Q";
     }
     ff (IQ, IQN) {
@@ -396,9 +396,9 @@ library (fidra_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.017424;
-      rise_capacitance : 0.017419;
-      fall_capacitance : 0.017428;
+      capacitance : 0.011296;
+      rise_capacitance : 0.011296;
+      fall_capacitance : 0.011296;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -407,18 +407,18 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.427, 0.49344, 0.58384", \
-            "0.31056, 0.377, 0.46115", \
-            "-0.01734, 0.05535, 0.152" \
+            "0.71769, 0.84038, 1.1933", \
+            "0.60125, 0.72394, 1.0768", \
+            "0.28585, 0.40854, 0.76144" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.477, 0.58094, 0.88384", \
-            "0.39806, 0.502, 0.81115", \
-            "0.21391, 0.3116, 0.6145" \
+            "0.76144, 0.88413, 1.237", \
+            "0.6825, 0.80519, 1.1581", \
+            "0.48585, 0.60854, 0.96769" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.044886, 0.043969, 0.044123, 0.048559, 0.05532");
+          values ("0.062497, 0.062107, 0.06175, 0.06324, 0.06649");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.049533, 0.048916, 0.0493, 0.053654, 0.060355");
+          values ("0.059639, 0.059239, 0.058724, 0.060056, 0.063272");
         }
       }
     }
@@ -459,7 +459,7 @@ library (fidra_typ_1p20V_25C) {
       direction : input;
       clock : true;
       capacitance : 0.0080781;
-      rise_capacitance : 0.008078;
+      rise_capacitance : 0.0080779;
       fall_capacitance : 0.0080783;
       max_transition : 2.5074;
       timing () {
@@ -477,11 +477,11 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.046238, 0.045303, 0.044319, 0.047544, 0.054472");
+          values ("0.046239, 0.045304, 0.04432, 0.047545, 0.054474");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.059629, 0.058973, 0.058198, 0.062434, 0.070328");
+          values ("0.059626, 0.058972, 0.058196, 0.06243, 0.070325");
         }
       }
     }
@@ -498,10 +498,10 @@ library (fidra_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
             "0.29728, 0.36019, 0.47057, 0.77655, 1.0954", \
-            "0.33226, 0.39538, 0.50707, 0.81292, 1.1318", \
-            "0.42241, 0.48573, 0.59744, 0.90325, 1.2221", \
-            "0.62894, 0.69218, 0.80294, 1.1089, 1.4277", \
-            "0.78981, 0.85314, 0.96392, 1.2699, 1.5888" \
+            "0.33226, 0.39537, 0.50707, 0.81292, 1.1317", \
+            "0.42241, 0.48572, 0.59744, 0.90324, 1.2221", \
+            "0.62893, 0.69217, 0.80293, 1.1089, 1.4277", \
+            "0.7898, 0.85314, 0.96392, 1.2699, 1.5888" \
           );
         }
         rise_transition (delay_5x5) {
@@ -512,29 +512,29 @@ library (fidra_typ_1p20V_25C) {
             "0.01706, 0.1003, 0.25979, 0.70421, 1.1677", \
             "0.017085, 0.10035, 0.25968, 0.70422, 1.1678", \
             "0.017075, 0.10031, 0.25982, 0.70447, 1.1679", \
-            "0.016086, 0.10034, 0.25983, 0.70432, 1.1678" \
+            "0.016087, 0.10034, 0.25983, 0.70432, 1.1678" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.2474, 0.29484, 0.37267, 0.58764, 0.81121", \
-            "0.28274, 0.33051, 0.40863, 0.62356, 0.84709", \
-            "0.3734, 0.42127, 0.49951, 0.71441, 0.93794", \
-            "0.5704, 0.61822, 0.69632, 0.9112, 1.1347", \
-            "0.72318, 0.77109, 0.84951, 1.0643, 1.2878" \
+            "0.24744, 0.29487, 0.3727, 0.58765, 0.81122", \
+            "0.28277, 0.33053, 0.40866, 0.62358, 0.8471", \
+            "0.37343, 0.42129, 0.49952, 0.71442, 0.93795", \
+            "0.57041, 0.61823, 0.69633, 0.91121, 1.1347", \
+            "0.72319, 0.7711, 0.84952, 1.0643, 1.2878" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014317, 0.067812, 0.17103, 0.46091, 0.76296", \
-            "0.015428, 0.068314, 0.17146, 0.46101, 0.76286", \
-            "0.015548, 0.067859, 0.17147, 0.46096, 0.76285", \
-            "0.015576, 0.068081, 0.17144, 0.4609, 0.76305", \
-            "0.014857, 0.068199, 0.17125, 0.46101, 0.76287" \
+            "0.014327, 0.067812, 0.17103, 0.46091, 0.76296", \
+            "0.015435, 0.068313, 0.17146, 0.46101, 0.76286", \
+            "0.015548, 0.067855, 0.17147, 0.46096, 0.76285", \
+            "0.015577, 0.06808, 0.17144, 0.4609, 0.76305", \
+            "0.014854, 0.0682, 0.17125, 0.46101, 0.76287" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.088055, 0.08856, 0.088662, 0.088617, 0.088584", \
-            "0.087086, 0.087595, 0.087729, 0.087676, 0.087642", \
-            "0.08659, 0.087102, 0.087221, 0.087161, 0.087126", \
-            "0.091206, 0.091688, 0.091792, 0.091746, 0.091709", \
-            "0.099228, 0.099701, 0.099794, 0.099749, 0.099708" \
+            "0.088057, 0.088562, 0.088663, 0.088619, 0.088586", \
+            "0.087088, 0.087597, 0.087731, 0.087677, 0.087643", \
+            "0.086591, 0.087104, 0.087223, 0.087163, 0.087127", \
+            "0.091208, 0.09169, 0.091793, 0.091748, 0.091711", \
+            "0.099229, 0.099703, 0.099795, 0.09975, 0.099709" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.086563, 0.087093, 0.087311, 0.087543, 0.087656", \
-            "0.085481, 0.086048, 0.086298, 0.086524, 0.086634", \
-            "0.084165, 0.084695, 0.084888, 0.085102, 0.085207", \
-            "0.08732, 0.087834, 0.088024, 0.088198, 0.088286", \
-            "0.094737, 0.09524, 0.095418, 0.095568, 0.095643" \
+            "0.086571, 0.087101, 0.087316, 0.087547, 0.087658", \
+            "0.085488, 0.086055, 0.086303, 0.086528, 0.086637", \
+            "0.084171, 0.084701, 0.084892, 0.085105, 0.085209", \
+            "0.087323, 0.087837, 0.088026, 0.0882, 0.088288", \
+            "0.094739, 0.095242, 0.09542, 0.095569, 0.095645" \
           );
         }
       }

@@ -281,7 +281,8 @@ def test_a_flip_flop_waits_after_each_data_move_only():
     assert [trial.moves for trial in made] == [["CLK", "D", "CLK", "CLK", "D", "CLK", "CLK", "CLK", "CLK"]]
     moments, windows = made[0].times()
     plain = simulate.phase(SLEW, LOAD)
-    assert windows == pytest.approx([plain + simulate.FLOP_WAIT * (moved == "D") for moved in made[0].moves])
+    wait = simulate.CHAIN_LIMIT * flop.chain + simulate.CHAIN_MARGIN
+    assert windows == pytest.approx([plain + wait * (moved == "D") for moved in made[0].moves])
     assert moments[1:] == pytest.approx([moment + window for moment, window in zip(moments, windows)][:-1])
 
 

@@ -13,10 +13,11 @@ LIMITS = ROOT / "signoff" / "fidra.limits.toml"
 CELL = "fidra_dtmr_1"
 CORNER = simulate.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 NETS = ["v(xdut.slave_a)", "v(xdut.slave_b)", "v(xdut.slave_c)", "v(q)"]
+WAIT = 1.6e-9
 
 
 def search(kind="setup", low=-100e-12, high=500e-12, edge=1, probe="copies", clock_slew=0.0186, data_slew=0.0186):
-    return Search(CELL, CORNER, kind, edge, clock_slew, data_slew, low, high, probe=probe)
+    return Search(CELL, CORNER, kind, edge, clock_slew, data_slew, low, high, WAIT, probe=probe)
 
 
 def run(found, threshold, limit=40):
@@ -81,9 +82,17 @@ def test_an_unfinished_search_has_no_value():
 
 
 def test_every_table_point_and_edge_gets_a_search():
-    found = constraints.searches(CELL, CORNER)
+    found = constraints.searches(CELL, CORNER, WAIT, 0.75e-9)
     points = {(s.kind, s.edge, s.clock_slew, s.data_slew) for s in found}
     assert len(found) == len(points) == 2 * 2 * 9 + 2 * 2 * 3
+    assert {s.wait for s in found} == {WAIT}
+
+
+@pytest.mark.parametrize("chain", [0.5e-9, 1.2e-9])
+def test_the_setup_bracket_follows_the_chain_at_the_corner(chain):
+    low, high = constraints.bracket("setup", 0.0186, 0.0186, chain)
+    assert low < chain - 0.05e-9 < high
+    assert high - low == pytest.approx(0.8e-9)
 
 
 # PROBE WAVEFORMS
@@ -114,8 +123,8 @@ def test_hold_moves_d_back_offset_after_the_last_clock_edge(edge, offset):
     assert points["D"][-1][1] == edge
     assert math.isclose(moves[-1] - last, offset, abs_tol=1e-15)
     assert level == 1 - edge
-    # D takes the level to be stored long enough before the edge to pass two delay elements.
-    assert last - moves[-2] > simulate.FLOP_WAIT
+    # D takes the level to be stored long enough before the edge to reach the last copy.
+    assert last - moves[-2] > WAIT
     assert judged > max(last, moves[-1])
 
 
@@ -223,8 +232,9 @@ def test_a_setup_judged_on_q_alone_is_shorter_than_one_judged_on_every_copy(tmp_
     job = simulate.job(simulate.describe(CELL, ROOT), extracted(CELL))
     jobs = {CELL: job}
     corner = next(corner for corner in simulate.corners(LIMITS) if corner.name == CORNER.name)
-    low, high = constraints.bracket("setup", 0.0186, 0.0186)
-    copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, probe="copies")
-    output = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, probe="output")
+    low, high = constraints.bracket("setup", 0.0186, 0.0186, job.description.chain)
+    wait = simulate.flop_wait(job.description)
+    copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait, probe="copies")
+    output = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait, probe="output")
     constraints.characterise(jobs, [copies, output], tmp_path, count=2)
     assert output.value() < copies.value() - 100e-12

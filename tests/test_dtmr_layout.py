@@ -26,21 +26,21 @@ def edges(cell, layer):
 
 # THE CELL
 
-def test_the_cell_takes_80_sites(drawn):
+def test_the_cell_takes_83_sites(drawn):
     cell, _ = drawn
-    assert cell.sites == 80
-    assert cell.width == 38.4
+    assert cell.sites == 83
+    assert cell.width == 39.84
 
 
 def test_the_least_spacing_agrees_with_a_hand_calculation(drawn):
     cell, regions = drawn
     # A flip-flop's columns run 1.215 um over the clock inverters, 0.51 um across the break and 4.91 um over the
     # latches, 6.635 um; with 0.15 um of Activ at each end it is centred in 15 sites (7.2 um) 0.13 um in.
-    # Copy a's flip-flop starts at site 31 (14.88 um), so its data column D is at 14.88 + 0.13 + 0.15 + 6.635 = 21.795 um,
-    # and master_a ends at the left edge of the MT gate, 21.795 - 0.365 - 0.065 = 21.365 um.
-    # Copy c's flip-flop starts at site 49 (23.52 um), and clockp_c at its Activ, 23.65 um.
+    # Copy a's flip-flop starts at site 32 (15.36 um), so its data column D is at 15.36 + 0.13 + 0.15 + 6.635 = 22.275 um,
+    # and master_a ends at the left edge of the MT gate, 22.275 - 0.365 - 0.065 = 21.845 um.
+    # Copy c's flip-flop starts at site 50 (24.0 um), and clockp_c at its Activ, 24.13 um.
     assert DTMR.spacing(regions, DESCRIPTION) == (pytest.approx(2.285, abs=1e-6), "master_a", "clockp_c")
-    assert {21.365, 23.65} <= edges(cell, "GatPoly") | edges(cell, "Activ")
+    assert {21.845, 24.13} <= edges(cell, "GatPoly") | edges(cell, "Activ")
 
 
 def test_a_gap_one_site_narrower_breaks_node_spacing(monkeypatch):

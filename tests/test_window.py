@@ -14,6 +14,7 @@ DESCRIPTION = ROOT / "cells" / CELL / f"{CELL}.yaml"
 VDD = 1.2
 ORDER = ["a", "b", "c"]
 FAST = 0.0186
+WAIT = 1.6e-9
 
 
 # SYNTHETIC WAVEFORMS
@@ -24,7 +25,7 @@ FIRST_DELAY = 0.31e-9
 
 def case(kind="setup", trial="held", edge=1, clock_slew=0.0186, data_slew=0.0186, stated=450e-12):
     short = window.tight(stated, clock_slew, data_slew, DELAY)
-    return window.Case(kind, trial, edge, clock_slew, data_slew, stated, stated if trial == "held" else short, short)
+    return window.Case(kind, trial, edge, clock_slew, data_slew, stated, stated if trial == "held" else short, short, WAIT)
 
 
 def waveforms(made, ends):
@@ -216,7 +217,7 @@ def test_the_tables_are_read_in_seconds():
     assert [(table.kind, table.edge) for table in tables] == [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]
     assert tables[0].clock_slews == tables[0].data_slews == [0.0186, 0.3294, 2.5074]
     assert tables[0].values[2][1] == pytest.approx(1.5e-9) and tables[3].values[0][2] == pytest.approx(0.4e-9)
-    assert len(window.plan(tables, DELAY)) == 72
+    assert len(window.plan(tables, DELAY, WAIT)) == 72
 
 
 def test_a_missing_liberty_fails():
@@ -277,8 +278,8 @@ def settings(monkeypatch, tmp_path):
 def test_the_liberty_defaults_to_the_corner(monkeypatch, tmp_path):
     settings(monkeypatch, tmp_path)
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
-    assert window.options([CELL]).lib == ROOT / "lib" / "fidra_slow_1p08V_125C.lib"
-    assert window.options([CELL, "--lib", "other.lib"]).lib == "other.lib"
+    assert common.library_settings("window", "", [CELL]).lib == ROOT / "lib" / "fidra_slow_1p08V_125C.lib"
+    assert common.library_settings("window", "", [CELL, "--lib", "other.lib"]).lib == "other.lib"
 
 
 def test_no_corner_and_no_liberty_fails(monkeypatch, tmp_path, capsys):
@@ -328,7 +329,7 @@ def fastest(lib, folder):
     cell = window.describe(DESCRIPTION)
     header = folder / "header.spice"
     header.write_text(corners(ROOT / "signoff" / "fidra.limits.toml")[0].header())
-    cases = [made for made in window.plan(window.constraints(lib, cell), window.delay(lib, cell)) if made.clock_slew == made.data_slew == FAST]
+    cases = [made for made in window.plan(window.constraints(lib, cell), window.delay(lib, cell), cell.wait) if made.clock_slew == made.data_slew == FAST]
     return window.simulate(cell, schematic(folder), header, folder / "run", VDD, cases)
 
 

@@ -6,7 +6,7 @@ from fidra.cdl import size
 from fidra.layout import Cell
 
 NAME = "fidra_dly_1"
-SITES = 8
+SITES = 9
 HERE = Path(__file__).resolve().parent
 
 
@@ -80,6 +80,9 @@ def build(cell):
     shift(3, max(0.0, third_head + pad_half + r["Gat_b"] + lengths[2] / 2 - x[3]))
     first_head = cell.snap_up(x[5] + half + r["M1_b"] + half)
     shift(8, max(0.0, first_head + pad_half + r["Gat_b"] + lengths[0] / 2 - x[8]))
+
+    # The A head on gate 0 keeps M1.b to the d1 bar, which a short first gate would bring too close.
+    shift(9, max(0.0, x[8] + 2 * half + r["M1_b"] - x[9]))
     output, g3, left_supply, g2, d3, d2, g1, right_supply, g0, d1 = x
     if d1 + end > cell.width - r["mos_side"] + 1e-9:
         raise ValueError(f"{NAME}: the columns need more than {cell.sites} sites")

@@ -22,12 +22,12 @@ MNASD slavek_n_a slave_a VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPASK slaven_a clockp_a slavek_p_a VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MPASD slavek_p_a slave_a VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * COPY B
-MNBD0 d1_b D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPBD0 d1_b D VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
-MNBD1 d2_b d1_b VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MPBD1 d2_b d1_b VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MNBD2 d3_b d2_b VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPBD2 d3_b d2_b VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
+MNBD0 d1_b D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPBD0 d1_b D VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+MNBD1 d2_b d1_b VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPBD1 d2_b d1_b VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
+MNBD2 d3_b d2_b VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPBD2 d3_b d2_b VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
 MNBD3 data_b d3_b VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPBD3 data_b d3_b VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MNBCN clockn_b CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
@@ -51,20 +51,20 @@ MNBSD slavek_n_b slave_b VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPBSK slaven_b clockp_b slavek_p_b VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MPBSD slavek_p_b slave_b VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * COPY C
-MNCD0 d1_c D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPCD0 d1_c D VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
-MNCD1 d2_c d1_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MPCD1 d2_c d1_c VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MNCD2 d3_c d2_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPCD2 d3_c d2_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
+MNCD0 d1_c D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPCD0 d1_c D VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+MNCD1 d2_c d1_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPCD1 d2_c d1_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
+MNCD2 d3_c d2_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPCD2 d3_c d2_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
 MNCD3 mid_c d3_c VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPCD3 mid_c d3_c VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNCD4 d4_c mid_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPCD4 d4_c mid_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
-MNCD5 d5_c d4_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MPCD5 d5_c d4_c VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MNCD6 d6_c d5_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.35u ng=1
-MPCD6 d6_c d5_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.35u ng=1
+MNCD4 d4_c mid_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPCD4 d4_c mid_c VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+MNCD5 d5_c d4_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPCD5 d5_c d4_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
+MNCD6 d6_c d5_c VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MPCD6 d6_c d5_c VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.50u ng=1
 MNCD7 data_c d6_c VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPCD7 data_c d6_c VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MNCCN clockn_c CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

@@ -3,6 +3,8 @@ import os
 import re
 from pathlib import Path
 
+from fidra.rules import ROOT
+
 DEVICES = re.compile(r"^(\.lib\s+(\S*cornerMOS(?:lv|hv)\.lib)\s+)mos_\w+[ \t]*$", re.I | re.M)
 SETTINGS = ("netlist", "header", "dir", "vdd")
 
@@ -29,6 +31,21 @@ def settings(name, description, argv=None):
         args.vdd = float(args.vdd)
     except ValueError:
         raise BenchError(f"the supply '{args.vdd}' is not a number") from None
+    return args
+
+
+def library_settings(name, description, argv=None):
+    """settings() and the corner's Liberty, from --lib or else from signoff's corner."""
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--lib")
+    known, rest = parser.parse_known_args(argv)
+    args = settings(name, description, rest)
+    args.lib = known.lib
+    if not args.lib:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise BenchError("no --lib given, and signoff set no SIGNOFF_CORNER")
+        args.lib = ROOT / "lib" / f"fidra_{corner}.lib"
     return args
 
 

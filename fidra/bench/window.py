@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +6,8 @@ from fidra import liberty
 from fidra.bench import common
 from fidra.bench.common import BenchError
 from fidra.char import constraints as characterised
-from fidra.char.simulate import ramp
+from fidra.char import logic
+from fidra.char.simulate import chain_wait, ramp
 from fidra.liberty import LibertyError
 from fidra.rules import ROOT, RulesError, read_yaml
 from fidra.spice import SpiceError, run
@@ -33,6 +32,7 @@ class Cell:
     stored: dict
     order: list
     ports: dict
+    wait: float
 
 
 def describe(path):
@@ -59,7 +59,11 @@ def describe(path):
         if pin not in (clock, data) and entry.get("use") not in ("power", "ground") and entry.get("direction") != "output":
             raise BenchError(f"{path}: the port {pin} is an input other than {clock} and {data}, which the bench can't drive")
     stored = {str(copy): net.strip() for copy, net in stored.items()}
-    return Cell(path.stem, clock, data, stored, [str(copy) for copy in order], ports)
+    try:
+        chain, _ = logic.chain(found, path)
+    except logic.LogicError as error:
+        raise BenchError(str(error)) from None
+    return Cell(path.stem, clock, data, stored, [str(copy) for copy in order], ports, chain_wait(chain))
 
 
 def reach(netlist, cell):
@@ -140,6 +144,7 @@ class Case:
     stated: float
     offset: float
     tight: float
+    wait: float
     levels: dict = field(default_factory=dict)
     right: bool = False
 
@@ -154,14 +159,15 @@ class Case:
         stop time. The waveforms are the characteriser's, so that the bench judges the Liberty by the stimulus that
         defines it; the held and tight cases of a point share one timeline."""
         points, judge, _ = characterised.stimulus(self.kind, self.edge, self.clock_slew, self.data_slew, (self.stated, self.tight),
-                                                  self.offset)
+                                                  self.offset, self.wait)
         clocks, datas = points["CLK"], points["D"]
         edge = (clocks[-2][0] + clocks[-1][0]) / 2
         return clocks, datas, edge, judge, judge + 0.0513e-9
 
 
-def plan(tables, delay):
-    """Every point of every table, each at the stated value (held) and short of it (tight)."""
+def plan(tables, delay, wait):
+    """Every point of every table, each at the stated value (held) and short of it (tight), on a cell whose D reaches
+    every copy within wait."""
     cases = []
     for table in tables:
         for row, clock_slew in enumerate(table.clock_slews):
@@ -169,7 +175,7 @@ def plan(tables, delay):
                 stated = table.values[row][column]
                 short = tight(stated, clock_slew, data_slew, delay)
                 for trial, offset in (("held", stated), ("tight", short)):
-                    cases.append(Case(table.kind, trial, table.edge, clock_slew, data_slew, stated, offset, short))
+                    cases.append(Case(table.kind, trial, table.edge, clock_slew, data_slew, stated, offset, short, wait))
     if not cases:
         raise BenchError("the tables hold no point")
     return cases
@@ -264,7 +270,7 @@ def simulate(cell, netlist, header, folder, vdd, cases):
 
 
 def bench(cell, netlist, header, lib, folder, vdd):
-    return simulate(cell, netlist, header, folder, vdd, plan(constraints(lib, cell), delay(lib, cell)))
+    return simulate(cell, netlist, header, folder, vdd, plan(constraints(lib, cell), delay(lib, cell), cell.wait))
 
 
 def table(cases, order):
@@ -278,23 +284,9 @@ def table(cases, order):
     return "\n".join(lines) + "\n"
 
 
-def options(argv):
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--lib")
-    known, rest = parser.parse_known_args(argv)
-    args = common.settings("window", "setup and hold window of a redundant flip-flop with every copy probed", rest)
-    args.lib = known.lib
-    if not args.lib:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise BenchError("no --lib given, and signoff set no SIGNOFF_CORNER")
-        args.lib = ROOT / "lib" / f"fidra_{corner}.lib"
-    return args
-
-
 def main(argv=None):
     try:
-        args = options(argv)
+        args = common.library_settings("window", "setup and hold window of a redundant flip-flop with every copy probed", argv)
         cell = describe(ROOT / "cells" / args.cell / f"{args.cell}.yaml")
         cases = bench(cell, args.netlist, args.header, args.lib, args.dir, args.vdd)
         found = verdict(cases)

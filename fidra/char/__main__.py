@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from fidra.bench.common import BenchError
-from fidra.char import constraints, library, logic, simulate
+from fidra.char import chain, constraints, library, logic, simulate
 from fidra.char.simulate import CharError
 from fidra.rules import ROOT
 from fidra.spice import SpiceError
@@ -48,14 +48,20 @@ def main(argv=None):
         if args.point:
             simulate.on_grid(*args.point)
             grid = {"slews": (args.point[0],), "loads": (args.point[1],)}
-        results, processes, transients = simulate.characterise(jobs, corners, args.work, count=args.workers, **grid)
+
+        # CHAINS
+        flops = {job.description.name: job for job in jobs if job.description.ff}
+        chains, processes = chain.characterise(list(flops.values()), corners, Path(args.work) / "chain", count=args.workers)
+
+        results, started_processes, transients = simulate.characterise(jobs, corners, args.work, count=args.workers, **grid)
+        processes, transients = processes + started_processes, transients + len(chains)
         if args.point:
             point(results, sys.stdout)
             return 0
 
         # CONSTRAINTS
-        flops = {job.description.name: job for job in jobs if job.description.ff}
-        searches = [search for cell in flops for corner in corners for search in constraints.searches(cell, corner)]
+        searches = [search for cell, job in flops.items() for corner in corners
+                    for search in constraints.searches(cell, corner, simulate.flop_wait(job.description), chains[cell, corner.name])]
         probes = 0
         if searches:
             started_processes, _, probes = constraints.characterise(flops, searches, Path(args.work) / "constraints", count=args.workers)
@@ -90,6 +96,8 @@ def main(argv=None):
           f"{events} output edges timed with their slew and energy, {charges} input charges, {states} leakage states, "
           f"{len(searches)} constraint searches in {probes} probes, "
           f"{time.monotonic() - started:.0f} s")
+    for (cell, corner), delay in sorted(chains.items()):
+        print(f"fidra.char: {cell} at {corner}: D reaches {flops[cell].description.chain_net} in {delay * 1e12:.1f} ps")
     return 0
 
 

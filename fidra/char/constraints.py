@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fidra.char import simulate
-from fidra.char.simulate import FLOP_WAIT, SLEWS, CharError, ramp
+from fidra.char.simulate import SLEWS, CharError, ramp
 from fidra.spice import run
 
 # Clock and data slews (ns) of the 3 by 3 constraint tables and of the pulse width tables.
@@ -32,7 +32,8 @@ class Search:
     """A bisection of one constraint at one table point. Larger offsets are easier, and the result is the passing end.
 
     kind is setup, hold, high or low; edge is the level D moves to at the constrained event (setup and hold), or the
-    level stored (pulses). probe is "copies" (every copy judged) or "output" (Q alone)."""
+    level stored (pulses). probe is "copies" (every copy judged) or "output" (Q alone). wait is the time D takes to
+    reach every copy."""
     cell: str
     corner: simulate.Corner
     kind: str
@@ -41,6 +42,7 @@ class Search:
     data_slew: float
     low: float
     high: float
+    wait: float
     probe: str = "copies"
     steps: int = STEPS
     widened: int = 0
@@ -101,12 +103,13 @@ class Search:
         return f"{slews}, D {'rising' if self.edge else 'falling'}" if self.kind in ("setup", "hold") else f"{slews}, storing {self.edge}"
 
 
-def bracket(kind, clock_slew, data_slew):
-    """The first bracket of a search, in s, around where the schematic of fidra_dtmr_1 put each constraint at both
-    corners. A bracket that misses is widened, and a narrow one keeps the steps short."""
+def bracket(kind, clock_slew, data_slew, chain):
+    """The first bracket of a search, in s. The setup of the last copy follows the chain's delay at the corner, and the
+    rest sits where the schematic of fidra_dtmr_1 put each constraint. A bracket that misses is widened, and a narrow
+    one keeps the steps short."""
     clock, data = ramp(clock_slew), ramp(data_slew)
     if kind == "setup":
-        middle = 0.6e-9 - 0.08 * clock + 0.08 * data
+        middle = chain - 0.05e-9 - 0.08 * clock + 0.08 * data
         return middle - 0.4e-9, middle + 0.4e-9
     if kind == "hold":
         middle = 0.02e-9 + 0.1 * clock - 0.04 * data
@@ -114,14 +117,17 @@ def bracket(kind, clock_slew, data_slew):
     return 0.0, 0.3e-9 + 0.25 * clock
 
 
-def searches(cell, corner, probe="copies", slews=CONSTRAINT_SLEWS):
+def searches(cell, corner, wait, chain, probe="copies", slews=CONSTRAINT_SLEWS):
+    """Every search of a flip-flop at a corner, where D reaches every copy within wait and the last copy in chain."""
     found = []
     for kind in ("setup", "hold"):
         for edge, clock_slew, data_slew in itertools.product((1, 0), slews, slews):
-            found.append(Search(cell, corner, kind, edge, clock_slew, data_slew, *bracket(kind, clock_slew, data_slew), probe=probe))
+            found.append(Search(cell, corner, kind, edge, clock_slew, data_slew, *bracket(kind, clock_slew, data_slew, chain), wait,
+                                probe=probe))
     for kind in ("high", "low"):
         for edge, clock_slew in itertools.product((1, 0), slews):
-            found.append(Search(cell, corner, kind, edge, clock_slew, slews[0], *bracket(kind, clock_slew, slews[0]), probe=probe))
+            found.append(Search(cell, corner, kind, edge, clock_slew, slews[0], *bracket(kind, clock_slew, slews[0], chain), wait,
+                                probe=probe))
     return found
 
 
@@ -149,12 +155,13 @@ def pulse_points(middle, width, clock, base):
 def plan(probe):
     """{pin: [(time, level 0..1)]} of the clock and data, the judging time, and the level every copy must hold."""
     search = probe.search
-    return stimulus(search.kind, search.edge, search.clock_slew, search.data_slew, (search.low, search.high), probe.offset)
+    return stimulus(search.kind, search.edge, search.clock_slew, search.data_slew, (search.low, search.high), probe.offset,
+                    search.wait)
 
 
-def stimulus(kind, edge, clock_slew, data_slew, bracket, offset):
-    """plan() of one probe of a search whose bracket runs between two offsets. The bracket sets the timeline, so that
-    every probe of a search fits it.
+def stimulus(kind, edge, clock_slew, data_slew, bracket, offset, wait):
+    """plan() of one probe of a search whose bracket runs between two offsets, on a cell whose D reaches every copy
+    within wait. The bracket sets the timeline, so that every probe of a search fits it.
 
     Only the constrained events take the table's slews; the moves that set the cell up take the fastest slew."""
     clock, data, quick = ramp(clock_slew), ramp(data_slew), ramp(SLEWS[0])
@@ -181,7 +188,7 @@ def stimulus(kind, edge, clock_slew, data_slew, bracket, offset):
         points["CLK"] += [(risen + PAUSE, 1), (fallen, 0)]
         points["D"] = [(0.0, edge)]
         away = move("D", fallen + PAUSE / 2, old, quick)
-        edge_time = away + max(FLOP_WAIT + clock / 2, data / 2 - earlier + PAUSE / 2)
+        edge_time = away + max(wait + clock / 2, data / 2 - earlier + PAUSE / 2)
         move("CLK", edge_time - clock / 2, 1, clock)
         move("D", edge_time + offset - data / 2, edge, data)
         return points, edge_time + max(clock / 2, offset + data / 2) + SETTLE, old
@@ -189,12 +196,12 @@ def stimulus(kind, edge, clock_slew, data_slew, bracket, offset):
         # Stores the old level, sets D to the new one, and gives the clock one high pulse.
         points["CLK"] += [(risen + PAUSE, 1), (fallen, 0)]
         arrived = move("D", fallen + PAUSE / 2, edge, quick)
-        middle = arrived + FLOP_WAIT + clock / 2
+        middle = arrived + wait + clock / 2
         points["CLK"] += pulse_points(middle, offset, clock, 0)
         return points, middle + offset + clock / 2 + SETTLE, edge
     # Stores the old level and keeps the clock high while D moves, then gives it one low pulse.
     arrived = move("D", risen + PAUSE / 2, edge, quick)
-    middle = arrived + FLOP_WAIT + clock / 2
+    middle = arrived + wait + clock / 2
     points["CLK"] += pulse_points(middle, offset, clock, 1)
     return points, middle + offset + clock / 2 + SETTLE, edge
 

@@ -123,6 +123,8 @@ class Description:
     storage: str = None
     ff: FlipFlop = None
     stored: dict = None
+    chain: float = None
+    chain_net: str = None
 
     def node(self):
         return self.statetable.node if self.statetable else self.ff.node if self.ff else None
@@ -201,6 +203,8 @@ def read(path):
         raise LogicError(f"{path} names no stored net of each copy of its flip-flop")
     description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"), flop,
                               dict(stored) if flop else None)
+    if flop:
+        description.chain, description.chain_net = chain(data, path)
     for vector in vectors(description):
         if flop:
             evaluate(flop.next_state, dict(zip(inputs, vector)))
@@ -209,6 +213,22 @@ def read(path):
             if table:
                 table.next(dict(zip(inputs, vector)), state)
     return description
+
+
+def chain(data, path):
+    """The slow corner's delay in s from D to the net that the last copy samples, as the YAML states it, and that net."""
+    stored = data.get("stored") or {}
+    sampled = data.get("sampled")
+    if not isinstance(sampled, dict) or sorted(map(str, sampled)) != sorted(map(str, stored)) \
+            or not all(isinstance(net, str) and net.strip() for net in sampled.values()):
+        raise LogicError(f"{path} names no sampled net of each stored copy")
+    order = data.get("order", list(stored))
+    if not isinstance(order, list) or sorted(map(str, order)) != sorted(map(str, stored)):
+        raise LogicError(f"{path}: order {order} does not list each stored copy once")
+    delay = data.get("chain_ps")
+    if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < 1e5:
+        raise LogicError(f"{path} states no chain_ps, the slow corner's delay from D to the last copy's sampled net")
+    return delay * 1e-12, sampled[order[-1]].strip()
 
 
 def vectors(description):

@@ -19,9 +19,12 @@ LOWER, UPPER = 0.2, 0.8
 START = 0.5e-9
 SETTLED = 0.05
 HOLD = 2e-9
-# A flip-flop's data goes through up to two delay elements before it reaches the last copy, so a data move waits this
-# much longer than a gate's input move. The schematic of fidra_dtmr_1 sets up in 0.71 ns at the slow corner and fastest slews.
-FLOP_WAIT = 1e-9
+# A flip-flop's data goes through a chain of delay elements before it reaches the last copy, so a data move waits longer
+# than a gate's input move: the chain's slow-corner delay that the cell's YAML states, CHAIN_LIMIT times over, and
+# CHAIN_MARGIN for the last copy's master to take the value. A chain measured slower than CHAIN_LIMIT times the stated
+# delay fails the run (fidra.char.chain).
+CHAIN_LIMIT = 1.1
+CHAIN_MARGIN = 0.3e-9
 # A flip-flop's transients are long, so its maximum step is this many times a gate's, at most 20 ps. At three grid points
 # of fidra_dtmr_1 (typical corner) its delays moved by 0.2 % at most and its slews by 0.8 ps.
 FLOP_STEP = 4
@@ -91,6 +94,15 @@ def on_grid(slew, load):
         LOADS.index(next(entry for entry in LOADS if math.isclose(load, entry, rel_tol=1e-9)))
 
 
+def chain_wait(chain):
+    """The time after a data move in which D reaches every copy of a flip-flop whose chain takes `chain` at the slow corner."""
+    return CHAIN_LIMIT * chain + CHAIN_MARGIN
+
+
+def flop_wait(description):
+    return chain_wait(description.chain) if description.ff else 0.0
+
+
 def ramp(slew):
     """The full straight ramp, in s, whose 20 to 80 % time is the slew in ns."""
     return slew * 1e-9 / (UPPER - LOWER)
@@ -127,6 +139,7 @@ class Trial:
     side: int
     hold: float = 0.0
     waits: tuple = ()
+    wait: float = 0.0
     devices: int = 1
     number: int = 0
     results: dict = field(default_factory=dict)
@@ -135,7 +148,7 @@ class Trial:
         """The moment of each move and the time from it to the next."""
         if self.hold:
             return [(index + 1) * self.hold for index in range(len(self.moves))], [self.hold] * len(self.moves)
-        windows = [phase(self.slew, self.load) + FLOP_WAIT * (moved in self.waits) for moved in self.moves]
+        windows = [phase(self.slew, self.load) + self.wait * (moved in self.waits) for moved in self.moves]
         return list(itertools.accumulate(windows[:-1], initial=START)), windows
 
     def measured_event(self, edge):
@@ -186,7 +199,7 @@ def trials(description, corner, slews=SLEWS, loads=LOADS):
             for slew, load in itertools.product(slews, loads):
                 on_grid(slew, load)
                 made.append(Trial(description.name, corner, start, moves + idle * (load == loads[0]), measured, slew, load, side,
-                                  waits=data_pins(description)))
+                                  waits=data_pins(description), wait=flop_wait(description)))
     return made
 
 

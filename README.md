@@ -1,6 +1,6 @@
 # FIDRA
 
-FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at two corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike and D-pulse benches, the other flip-flops and the routed block are still open.
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at three corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches, the other flip-flops and the routed block are still open.
 
 ## Set-up
 
@@ -11,13 +11,13 @@ make
 make test
 ```
 
-`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at both corners and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the other flip-flops and the strike and D-pulse benches), and each failure is covered by a row of `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the other flip-flops and the strike benches), and each failure is covered by a row of `signoff/pending`.
 
 ## Cells
 
@@ -25,8 +25,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|---|---|---|
 | fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Liberty, Verilog, notes |
-| fidra_dly_1 | Y = A delayed, a chain of four inverters of which the first and third have 0.35 um gates | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
-| fidra_dtmr_1 | delayed-TMR flip-flop: three master-slave flip-flops take D, D after one delay element and D after two, and a majority voter drives Q | 80 | 193.536 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_dly_1 | Y = A delayed, a chain of four inverters of which the second and third have 0.5 um gates | 9 | 21.773 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_dtmr_1 | delayed-TMR flip-flop: three master-slave flip-flops take D, D after one delay element and D after two, and a majority voter drives Q | 83 | 200.79 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Liberty, Verilog |
 
@@ -37,12 +37,12 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. W
 | drc, lvs, pex, lef | all six | pass |
 | abutment | all six, in every pair and flip, in rows that share rails | pass |
 | original | the four cells with devices; cells with no device are not compared | pass |
-| logic | the four cells with devices against their Verilog and Liberty at both corners; the fill cells have no output | pass |
-| liberty | both Liberty files, read by OpenSTA and Yosys, against the other views, and the specify blocks against the tables | pass |
-| arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the four cells at both corners, and the pulse widths of fidra_dtmr_1 | pass; setup and hold are checked only for storing, as `[models] differs` says |
-| rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, both Liberty files and the Verilog models | pass |
-| spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held` and `dtmr_window_tight` at both corners | pass; the other 21 rows are pending |
-| goals | `dtmr_area_ratio`, 193.536 / 52.6176 = 3.68 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
+| logic | the four cells with devices against their Verilog and Liberty at all three corners; the fill cells have no output | pass |
+| liberty | the three Liberty files, read by OpenSTA and Yosys, against the other views, and the specify blocks against the tables | pass |
+| arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the four cells at all three corners, and the pulse widths of fidra_dtmr_1 | pass; setup and hold are checked only for storing, as `[models] differs` says |
+| rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, the three Liberty files and the Verilog models | pass |
+| spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held`, `dtmr_window_tight` and `dtmr_dpulse` at all three corners | pass; the other 21 of the 27 rows are pending |
+| goals | `dtmr_area_ratio`, 200.79 / 52.6176 = 3.82 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
 | faults | `keeper_open`, caught by `spec:celem_keeper` | pass |
 | routed | none yet | pending |
 
@@ -52,28 +52,44 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 
 ## Flip-flop fidra_dtmr_1
 
-fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements have the sizes of fidra_dly_1, and the voter those of fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
+fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements are drawn and sized as fidra_dly_1 (section "Delay element"), and the voter as fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
 
-The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance is 2.285 um, between `master_a` and `clockp_c` across the gap. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
+The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance is 2.285 um, between `master_a` and `clockp_c` across the gap, and `tests/test_dtmr_layout.py` checks it against a hand calculation from the blocks' widths. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
 
 D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists this Metal2 as obstructions, so a router crosses most of the cell on Metal3 and above.
 
-Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, Q alone gives 183.2 ps and every copy 427.0 ps, the Liberty's value (`tests/test_constraints.py` runs this bisection). Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run of the bisection of `tests/test_constraints.py` on the extracted cell of this commit gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
 
-The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
+The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` and `sg13g2_stdcell_fast_1p32V_m40C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
 
-| figure | fidra_dtmr_1 typ | sg13g2_dfrbp_1 typ | fidra_dtmr_1 slow | sg13g2_dfrbp_1 slow |
+| figure | fidra_dtmr_1 typ | sg13g2_dfrbp_1 typ | fidra_dtmr_1 slow | sg13g2_dfrbp_1 slow | fidra_dtmr_1 fast | sg13g2_dfrbp_1 fast |
+|---|---|---|---|---|---|---|
+| area (um2) | 200.79 | 52.6176 | 200.79 | 52.6176 | 200.79 | 52.6176 |
+| CLK to Q rise / fall (ps) | 395.4 / 330.5 | 286.6 / 261.6 | 613.8 / 515.4 | 429.1 / 398.3 | 265.0 / 227.4 | 194.9 / 182.4 |
+| setup, D rise / fall (ps) | 717.7 / 761.4 | 112.5 / 114.9 | 1150.9 / 1238.4 | 188.3 / 183.4 | 489.0 / 507.8 | 73.4 / 68.5 |
+| hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 | 47.3 / 5.1 | -39.1 / -22.0 |
+| least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 240.0 / 249.6 | 175.9 / 214.4 | 95.8 / 98.2 | 76.6 / 86.2 |
+| D capacitance (fF) | 11.30 | 1.55 | 11.26 | 1.46 | 11.35 | 1.65 |
+| CLK capacitance (fF) | 8.08 | 2.80 | 7.96 | 2.61 | 8.30 | 3.02 |
+| leakage, mean of the states (pW) | 1696.5 | 567.0 | 8035.5 | 2633.7 | 3833.9 | 1160.7 |
+
+The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 600 ps longer than the kit's at the typical corner and about 960 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, seven times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
+
+## Delay element
+
+fidra_dly_1 is four inverters. The first is small (0.30 and 0.45 um, 0.13 um gates), the second and third have 0.5 um gates on 0.30 and 0.90 um devices, and the last is the output stage (0.74 and 1.12 um). The weak second stage drives the long gates of the third, so most of the delay comes from that pair. A short first stage keeps the load on A near the kit's delay gates.
+
+The element is sized at the fast corner, where it is shortest, so that fidra_dtmr_1 built on it filters a D pulse of 180 ps or more there (the design review's R24 and R28). In the first drawing the first and third stages had 0.35 um gates, the element took 158 ps rising and 168 ps falling at the fast corner, and the flip-flop caught a 150 ps pulse on D. We tried longer gates on the drawn stages and a short first stage with two long middle stages, on the extracted flip-flop with its gate lengths changed and at the fast corner. The second form came out balanced within 8 ps at 0.5 um, and it loads A with about a third of the first drawing's capacitance. We did not try more stages, which add area for the same delay. The slow corner's delay is 2.3 times the fast one's in both forms we tried. A form with less spread would need a resistor or a capacitor, and the plan draws every cell with lv MOS alone. The re-sized chain costs the flip-flop 440 to 490 ps more setup at the slow corner than the first drawing.
+
+The figures of both elements below come from their extracted netlists, the first drawing's from commit 2eee763. tau is the `tau` bench (50 ps input slew, 5 fF), rising and falling, run by hand with the corner headers that `fidra.char` writes, and its lesser figure is the one that `signoff run` gave for `dly_tau`. The input capacitance is the Liberty's: the committed files for the re-sized element, and `python -m fidra.char fidra_dly_1` of this commit run on the first drawing's netlist.
+
+| corner | first drawing, tau rise / fall (ps) | re-sized, tau rise / fall (ps) | first drawing, A capacitance (fF) | re-sized, A capacitance (fF) |
 |---|---|---|---|---|
-| area (um2) | 193.536 | 52.6176 | 193.536 | 52.6176 |
-| CLK to Q rise / fall (ps) | 395.4 / 330.5 | 286.6 / 261.6 | 613.7 / 515.4 | 429.1 / 398.3 |
-| setup, D rise / fall (ps) | 427.0 / 477.0 | 112.5 / 114.9 | 708.2 / 752.0 | 188.3 / 183.4 |
-| hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 |
-| least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 240.0 / 249.6 | 175.9 / 214.4 |
-| D capacitance (fF) | 17.42 | 1.55 | 16.99 | 1.46 |
-| CLK capacitance (fF) | 8.08 | 2.80 | 7.96 | 2.61 |
-| leakage, mean of the states (pW) | 1416.7 | 567.0 | 7503.8 | 2633.7 |
+| typ_1p20V_25C | 237.27 / 242.07 | 395.21 / 391.28 | 4.90 | 1.74 |
+| slow_1p08V_125C | 387.14 / 373.12 | 623.77 / 626.20 | 4.65 | 1.69 |
+| fast_1p32V_m40C | 158.03 / 168.27 | 273.12 / 265.33 | 5.22 | 1.79 |
 
-The area ratio to sg13g2_dfrbp_1 is 3.68, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. At the typical corner the setup is 315 ps longer than the kit's, most of it the two delay elements in front of copy c. D carries the first stages of both delay chains and a long wire, ten times the kit's capacitance, and CLK drives three pairs of clock inverters.
+The first drawing took 8 sites (19.354 um2), the re-sized element 9 (21.773 um2). Inside fidra_dtmr_1 the chain from D to copy c, two elements, takes 512 ps at the fast corner, 753 ps at the typical and 1211 ps at the slow one, the slower edge each time. `python -m fidra.char` measures and prints these before anything else (section "Characterisation").
 
 ## Benches
 
@@ -83,6 +99,7 @@ The area ratio to sg13g2_dfrbp_1 is 3.68, and the specification's goal is at mos
 | tau | dly_tau | `python -m fidra.bench.tau fidra_dly_1` | drives A of the extracted cell with 50 ps edges (20 to 80 %) into 5 fF and prints the lesser of the rising and falling delays at half the rail |
 | window_dtmr | dtmr_window_held, dtmr_window_tight | `python -m fidra.bench.window fidra_dtmr_1` | reads the setup and hold tables of D from the corner's Liberty, and at every point of both tables and both D edges drives the characteriser's stimulus at the stated value and 30 % short of it. held is 1 when every copy's stored net ends on the value due; tight is 1 when the last copy to sample D (the first, for hold) ends on the wrong one 30 % short |
 | keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
+| dpulse_dtmr | dtmr_dpulse | `python -m fidra.bench.dpulse fidra_dtmr_1` | finds when each copy samples D, puts pulses of both polarities on D around those times, and prints the widest pulse up to which Q stays on its level (below) |
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
@@ -98,11 +115,21 @@ On the extracted cells, the `signoff run` of `make test` on a fresh clone of com
 
 The window bench takes "30 % short" as signoff's arcs check takes it for a constraint it tests for disturbance: the stated value less the largest of 30 % of it, a tenth of the cell's delay (the largest first entry of its delay tables), a twentieth of the slower input ramp and 2 ps. So a hold near 0 ps is tried about 30 ps short at the typical corner, not 30 % short, where the early copy's window edge would lie within the bisection's own step. The run above wrote `window.csv` for each corner under `build/signoff/fidra/spec/window_dtmr/`, and at each corner all 36 held and all 36 tight cases were right.
 
+The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", section "Strike bench").
+
+- One unpulsed transient moves D up and down with CLK low and then raises CLK. A copy's delay is the mean of the rising and falling delays from D to the net its master samples (the YAML's `sampled`). A master closes after the clock edge and no later than the copy's inverted clock (the YAML's `closing`) crosses half the rail. So copy k samples D between -d_k and that crossing less d_k, taken from the edge in D's frame.
+- A pulse that two copies catch is centred between the midpoints of their earliest and their latest sampling times. Widths of 30, 60, 90, 120 and 150 ps slide in 5 ps steps from 20 ps before the earlier of these midpoints to 20 ps past the later one. The 150 ps pulse also slides in 20 ps steps over the span of the sampling times widened by 200 ps on both sides.
+- If all of these pass, 300 ps is tried at the midpoint offsets in the same round, and the first failing width between 150 and 300 ps is then found in five bisection steps, each width at every midpoint offset of both polarities.
+- D and CLK move in 31 ps ramps (the fastest table slew) and Q drives 1 fF. Widths are taken between the 50 % points, and a pulse narrower than its ramps turns back before the rail.
+- Each pulse has its own clock cycle, and a plain edge after it stores the base level again. The cycles are spaced by the corner's Liberty (CLK to Q, setup and hold at the fastest slews, each with 100 ps more), so that a pulse reaches no copy near the edges around its own. Several cycles share one transient, and the transients of a round run in as many processes as workers, with a maximum step of 10 ps and the characteriser's three attempts at a shorter step.
+- A pulse passes when Q does not cross half the rail after its edge and ends its cycle within 10 % of the base level. `filtered_ps` is the widest tried width below the narrowest that failed anywhere, 300 ps when none failed, and 0 when 30 ps failed. It is good to about 5 ps. At the fast corner 234.38 ps failed at -113.92 and -111.28 ps in earlier versions of the bench, whose offsets fell elsewhere, and passed at -115.10 and -110.10 ps, the offsets of this one.
+- The bench writes every pulse, with each copy's level and Q's at the end of its cycle, to `dpulse.csv` in its run folder.
+
 The keeper row has little margin against an open keeper. `store` carries about 7 to 9 fF, so 1 fC moves it by 7 to 12 % of the rail with the keeper working and by 13 to 16 % with none, and a node with no keeper at all still reads 84 to 86 % after 5 ns. A first version of the bench reached the disagreeing inputs through an input edge 2 ns before the kick. The edge coupled onto `store` and pushed it about 70 mV past its rail, and the open keeper then read 91.84 % and 90.35 % and passed. The bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
 
 ## Characterisation
 
-`python -m fidra.char` writes `build/lib/fidra_typ_1p20V_25C.lib` and `build/lib/fidra_slow_1p08V_125C.lib` from ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), which are the netlists that signoff simulates again. The corners come from `signoff/fidra.limits.toml`, and each corner's header loads the kit's MOS, resistor and capacitor sections.
+`python -m fidra.char` writes `build/lib/fidra_typ_1p20V_25C.lib`, `build/lib/fidra_slow_1p08V_125C.lib` and `build/lib/fidra_fast_1p32V_m40C.lib` from ngspice runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`), which are the netlists that signoff simulates again. The corners come from `signoff/fidra.limits.toml`, and each corner's header loads the kit's MOS, resistor and capacitor sections.
 
 - Thresholds are the kit's: delays at 50 %, slews from 20 to 80 %. The input is a straight ramp whose 20 to 80 % time is the table's slew.
 - Tables are 5 input slews (0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF). Inputs allow 2.5074 ns and outputs 0.3 pF, the last points of the grid.
@@ -116,9 +143,10 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes through the same steps, and some more.
 
 - Its state is set by the clock's rising edge, from D before it, and is unknown until the first edge. The only arcs are CLK to Q rising and falling, timing_type rising_edge, each with one side state.
-- One transient a slew and load stores a value, then makes Q rise and fall. After a D move the transient waits 1 ns longer than after a gate's input move, so that D reaches copy c before the next edge. Its maximum step is four times a gate's, at most 20 ps, because these transients are long. At three grid points of fidra_dtmr_1 at the typical corner, its delays moved by 0.2 % at the most and its slews by 0.8 ps against the gate's step.
+- D reaches the last copy through a chain of delay elements. The YAML states that chain's delay at the slow corner (`chain_ps`, 1215 ps for fidra_dtmr_1) and the net it ends on. Before anything else, one transient at each corner moves D with CLK low and measures the chain, the slower of both edges, and a chain more than 1.1 times the stated delay fails the run. After a D move every transient then waits 1.1 times the stated delay and 0.3 ns longer than after a gate's input move, 1.64 ns for fidra_dtmr_1, so that D reaches copy c before the next edge (the design review's R30).
+- One transient a slew and load stores a value, then makes Q rise and fall. Its maximum step is four times a gate's, at most 20 ps, because these transients are long. At three grid points of fidra_dtmr_1 at the typical corner, its delays moved by 0.2 % at the most and its slews by 0.8 ps against the gate's step.
 - At the lightest load the transient also runs one clock cycle that switches nothing. The moves of D and CLK that switch no output give each pin's own energy (`internal_power` of D and CLK, by slew), less the leakage over the window.
-- Setup and hold are found on a 3 by 3 grid of clock and data slews (0.0186, 0.3294 and 2.5074 ns), for D rising and falling, and the least high and low clock pulses on the 3 clock slews, each storing 1 and 0. Each is a bisection of 7 steps, after both ends of its first bracket have been simulated. The brackets sit around where the schematic put each limit, and one whose ends agree is moved by its own span, at most twice. A probe passes when every copy's stored net (the YAML's `stored`) ends within 10 % of the rail on the value due.
+- Setup and hold are found on a 3 by 3 grid of clock and data slews (0.0186, 0.3294 and 2.5074 ns), for D rising and falling, and the least high and low clock pulses on the 3 clock slews, each storing 1 and 0. Each is a bisection of 7 steps, after both ends of its first bracket have been simulated. The setup brackets are centred 50 ps short of the chain's delay measured at the corner, and the others sit around where the schematic put each limit. A bracket whose ends agree is moved by its own span, at most twice. A probe passes when every copy's stored net (the YAML's `stored`) ends within 10 % of the rail on the value due.
 - Only the constrained edges take the table's slews. The moves that store the old value take the fastest slew, and each probe is judged 0.8 ns after its last edge. Probes of all searches run a round at a time, one bisection step per round, in as many processes as workers.
 - Probes use a maximum step of 10 ps. At five table points of fidra_dtmr_1 a 20 ps step put a hold 9 ps early against a 2 ps step, and 10 ps put it 1.5 ps early at most, with no setup early. Each limit is therefore stated 2 ps past the passing end of its bracket.
 
@@ -165,7 +193,7 @@ Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3
 |---|---|
 | `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef`, `build/extracted/*.spice`, `build/lib/*.lib`, `build/verilog/*.v` |
 | `make extracted` | `build/extracted/*.spice` of the cells with devices, by `signoff extract` |
-| `make lib` | both Liberty files, by `python -m fidra.char` |
+| `make lib` | the three Liberty files, by `python -m fidra.char` |
 | `make verilog` | the Verilog models with their specify blocks, by `python -m fidra.verilog` |
 | `make views` | copies the built LEFs, Liberty and Verilog models over the committed ones |
 | `make rules` | `rules/sg13g2.yaml` from the kit |
