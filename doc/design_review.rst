@@ -184,9 +184,10 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        in the README with the run that made them.
      - Half exists. The characteriser keeps one ngspice process a worker,
        and its constraint searches bisect in 7 steps, a round of probes at a
-       time. Its wall time for the four cells with devices at both corners,
-       on 8 cores and on 2, and the CI wall time on 8 cores are in the
-       README with the runs that made them. The strike bench and
+       time. Its wall time for the four cells with devices at two corners
+       on 8 cores and on 2, and at three corners on 8 cores, and the CI wall
+       time on 8 cores are in the README with the runs that made them. The
+       2-core time with three corners was not measured. The strike bench and
        ``make compare`` are not built (``brief:part:strike_bench``,
        ``brief:part:comparison_dfrbp_1``).
 
@@ -317,8 +318,11 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        copy's sampling time, the voter fault judged on the copy-masking row,
        ``minutes`` set on the long benches, and the budget restated.
      - The first DTMR strike run timed, and the CI wall time in the README.
-     - Open. The strike and D-pulse benches are not built. The README gives
-       the CI time of the benches that exist.
+     - Half exists. The D-pulse bench tries five widths in 5 ps steps
+       around each midpoint between two copies' sampling times (R28, R31),
+       has ``minutes`` set and took 176 to 296 s a corner inside the
+       ``signoff run`` of ``.ci/run`` on commit d57ec49, on 8 cores. The strike bench is not built
+       (``brief:part:strike_bench``). The README gives the CI time.
    * - R20
      - The master-to-slave C-elements of fidra_ed2mr_1 take both masters and
        so counted as shared nets, free of node_spacing. Drawn side by side
@@ -463,6 +467,29 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        measured and stated delays in the message. It also compares the
        measured delay with a plain deck of ngspice measures. fidra_dtmr_1
        waits 1.64 ns after each D move.
+   * - R31
+     - Three corners make the first release's characterisation about 610 s
+       on 8 cores by scaling, and fidra_ed2mr_1 and fidra_ddmr_1 add
+       searches of the same kind with every copy probed, 20 to 24 min in
+       all against the plan's 12. A D-pulse sweep of every width in 20 ps
+       steps up to the first failure is about 7,000 points (110 CPU-min),
+       which takes signoff to 35 to 40 min and CI to 60 to 69 min.
+     - high
+     - D-pulse offsets only around the midpoints, and widths past 150 ps
+       found by bisection. The characteriser gets fewer and shorter
+       constraint simulations before fidra_ed2mr_1 and fidra_ddmr_1 are
+       characterised in CI, and every budget is measured again with three
+       corners.
+     - The wall time of ``make`` and of ``.ci/run`` on 8 cores with three
+       corners, in the README.
+     - Half exists. The D-pulse bench tries the midpoint offsets and one
+       sweep of 150 ps pulses, and bisects past 150 ps: 578, 748 and 844
+       pulses at the typical, slow and fast corners. ``.ci/run`` on a fresh
+       clone of commit d57ec49 took 1343 s on 8 cores, of which the
+       characterisation took 693 s, within the plan's 45 and 12 min. The
+       faster constraint searches are not written, so fidra_ed2mr_1 and
+       fidra_ddmr_1 would put the characterisation over its budget. No
+       2-core figure was measured with three corners.
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

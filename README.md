@@ -58,7 +58,7 @@ The generator places, from left to right, copy b's delay element and flip-flop, 
 
 D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists this Metal2 as obstructions, so a router crosses most of the cell on Metal3 and above.
 
-Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run of the bisection of `tests/test_constraints.py` on the extracted cell of this commit gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run by hand of the bisection of `tests/test_constraints.py` on the extracted cell of commit d57ec49 gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
 
 The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` and `sg13g2_stdcell_fast_1p32V_m40C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
 
@@ -103,15 +103,17 @@ The first drawing took 8 sites (19.354 um2), the re-sized element 9 (21.773 um2)
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
-On the extracted cells, the `signoff run` of `make test` on a fresh clone of commit 785ae3b gave these figures. The limits are the specification's.
+On the extracted cells, the `signoff run` of `.ci/run` on a fresh clone of commit d57ec49 gave these figures. The limits are the specification's.
 
-| row | typ_1p20V_25C | slow_1p08V_125C | limit |
-|---|---|---|---|
-| dly_tau | 237.27 ps | 373.12 ps | at least 150 ps |
-| celem_keeper | 99.99 % | 99.99 % | at least 90 % |
-| celem_keeper with the fault `keeper_open` | 86.18 % | 84.55 % | fails, as it must |
-| dtmr_window_held, `.ci/run` on a fresh clone of 1c10483 | 1 | 1 | at least 1 |
-| dtmr_window_tight, the same run | 1 | 1 | at least 1 |
+| row | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | limit |
+|---|---|---|---|---|
+| dly_tau | 391.28 ps | 623.77 ps | 265.33 ps | at least 150 ps |
+| celem_keeper | 99.99 % | 99.99 % | 99.99 % | at least 90 % |
+| celem_keeper with the fault `keeper_open` | 86.18 % | 84.55 % | 87.51 % | fails, as it must |
+| celem_skew, worst of -40 and 125 C | 374.49 ps | 482.14 ps | 299.26 ps | at most 600 ps |
+| dtmr_window_held | 1 | 1 | 1 | at least 1 |
+| dtmr_window_tight | 1 | 1 | 1 | at least 1 |
+| dtmr_dpulse | 300 ps | 300 ps | 234.38 ps | at least 150 ps |
 
 The window bench takes "30 % short" as signoff's arcs check takes it for a constraint it tests for disturbance: the stated value less the largest of 30 % of it, a tenth of the cell's delay (the largest first entry of its delay tables), a twentieth of the slower input ramp and 2 ps. So a hold near 0 ps is tried about 30 ps short at the typical corner, not 30 % short, where the early copy's window edge would lie within the bisection's own step. The run above wrote `window.csv` for each corner under `build/signoff/fidra/spec/window_dtmr/`, and at each corner all 36 held and all 36 tight cases were right.
 
@@ -124,6 +126,8 @@ The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", sectio
 - Each pulse has its own clock cycle, and a plain edge after it stores the base level again. The cycles are spaced by the corner's Liberty (CLK to Q, setup and hold at the fastest slews, each with 100 ps more), so that a pulse reaches no copy near the edges around its own. Several cycles share one transient, and the transients of a round run in as many processes as workers, with a maximum step of 10 ps and the characteriser's three attempts at a shorter step.
 - A pulse passes when Q does not cross half the rail after its edge and ends its cycle within 10 % of the base level. `filtered_ps` is the widest tried width below the narrowest that failed anywhere, 300 ps when none failed, and 0 when 30 ps failed. It is good to about 5 ps. At the fast corner 234.38 ps failed at -113.92 and -111.28 ps in earlier versions of the bench, whose offsets fell elsewhere, and passed at -115.10 and -110.10 ps, the offsets of this one.
 - The bench writes every pulse, with each copy's level and Q's at the end of its cycle, to `dpulse.csv` in its run folder.
+
+In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 844 at the fast one, where 43 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.10 and 115.10 ps before the edge, which copies a and b caught. The bench of d57ec49 run by hand on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
 
 The keeper row has little margin against an open keeper. `store` carries about 7 to 9 fF, so 1 fC moves it by 7 to 12 % of the rail with the keeper working and by 13 to 16 % with none, and a node with no keeper at all still reads 84 to 86 % after 5 ns. A first version of the bench reached the disagreeing inputs through an input edge 2 ns before the kick. The edge coupled onto `store` and pushed it about 70 mV past its rail, and the open keeper then read 91.84 % and 90.35 % and passed. The bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
 
@@ -150,16 +154,17 @@ A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes throu
 - Only the constrained edges take the table's slews. The moves that store the old value take the fastest slew, and each probe is judged 0.8 ns after its last edge. Probes of all searches run a round at a time, one bisection step per round, in as many processes as workers.
 - Probes use a maximum step of 10 ps. At five table points of fidra_dtmr_1 a 20 ps step put a hold 9 ps early against a 2 ps step, and 10 ps put it 1.5 ps early at most, with no setup early. Each limit is therefore stated 2 ps past the passing end of its bracket.
 
-`make` on fresh clones of commit 1c10483, with an empty HOME, characterised the four cells with devices at both corners in these times. Each run started the processes and made the measurements below, and both runs wrote Liberty files equal byte for byte to those committed in 1c10483.
+`.ci/run` on a fresh clone of commit d57ec49, with an empty HOME and 8 cores, characterised the four cells with devices at the three corners in 693 s, and wrote Liberty files equal byte for byte to those committed in d57ec49. The runs before it had two corners and the first drawing's delay element.
 
-| cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states | constraint searches | constraint probes |
-|---|---|---|---|---|---|---|---|---|
-| 8 | 408 s | 89 | 508 | 1000 | 1470 | 48 | 96 | 876 |
-| 2 (`taskset -c 0,1`) | 1532 s | 35 | 508 | 1000 | 1470 | 48 | 96 | 876 |
+| commit | corners | cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states | constraint searches | constraint probes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| d57ec49 | 3 | 8 | 693 s | 109 | 765 | 1500 | 2205 | 72 | 144 | 1313 |
+| 1c10483 | 2 | 8 | 408 s | 89 | 508 | 1000 | 1470 | 48 | 96 | 876 |
+| 1c10483 | 2 | 2 (`taskset -c 0,1`) | 1532 s | 35 | 508 | 1000 | 1470 | 48 | 96 | 876 |
 
-The plan's budget for the whole library is 8 min on 8 cores and 32 min on 2. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
+The plan's budget for the characterisation of the whole library at three corners is 12 min on 8 cores and 48 min on 2. The four cells of the first release take 11.6 min on 8 cores, so fidra_ed2mr_1 and fidra_ddmr_1 need the faster constraint searches that the plan asks for first (the design review's R31). The 2-core time was not measured with three corners. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
 
-The processes are one transient deck for each piece of work, one operating-point deck for each cell and corner, and one deck a piece for each round of constraint probes. The transients of a cell and corner fall into pieces of about equal cost, their maximum steps times the cell's devices, and no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first. The constraint searches take 10 rounds: both ends of every bracket, 7 bisection steps, and the ends of brackets that were moved.
+The processes are one chain transient for each flip-flop and corner, one transient deck for each piece of work, one operating-point deck for each cell and corner, and one deck a piece for each round of constraint probes. The transients of a cell and corner fall into pieces of about equal cost, their maximum steps times the cell's devices, and no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first. The constraint searches take 10 rounds: both ends of every bracket, 7 bisection steps, and the ends of brackets that were moved.
 
 `python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). A flip-flop's model gets `$setuphold` with the worse of the two D edges at the second clock and data slews (0.3294 ns), and `$width` of both clock pulses at the second clock slew. Yosys refuses `$width`, so those two lines stand inside `` `ifndef YOSYS ``. Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
 
@@ -167,13 +172,13 @@ The figures below come from `lib/fidra_typ_1p20V_25C.lib` and the kit's `sg13g2_
 
 | cell | area (um2) | A to Y rise (ps) | A to Y fall (ps) | A capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|
-| fidra_dly_1 | 19.354 | 308.8 | 310.8 | 4.90 | 203.1 |
+| fidra_dly_1 | 21.773 | 475.7 | 468.2 | 1.74 | 307.5 |
 | sg13g2_dlygate4sd1_1 | 14.515 | 216.1 | 229.3 | 1.49 | 186.8 |
 | sg13g2_dlygate4sd3_1 | 16.330 | 463.6 | 480.2 | 1.50 | 399.9 |
 | fidra_maj3_1 | 19.354 | 164.2 | 173.7 | 6.26 | 169.7 |
 | fidra_celem_1 | 24.192 | 162.8 | 175.4 | 4.40 | 164.7 |
 
-fidra_dly_1 loads its input with 4.9 fF, three times the kit's delay gates, because its first stage has 0.35 um gates on 0.30 and 0.90 um devices.
+fidra_dly_1 is about as slow as sg13g2_dlygate4sd3_1 and takes a third more area. Its first stage is small, so it loads its input with 1.74 fF, close to the kit's delay gates. It leaks 307.5 pW, half again the first drawing's 203.1 pW.
 
 ## Template
 
@@ -207,12 +212,15 @@ Measured on this machine (8 cores), each from a fresh clone with an empty HOME, 
 
 | step | command | commit | 8 cores | 2 cores | plan, 8 and 2 cores |
 |---|---|---|---|---|---|
-| venv from scratch, rule table, GDS, LEF, extraction, Liberty at both corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
-| of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | 8 min, 32 min |
-| pytest (553 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 1c10483 | | 493 s | 27 min, 95 min for signoff alone |
-| CI in all | `time .ci/run` | 1c10483 | 814 s | | 40 min, 135 min |
+| the characterisation at three corners, within CI | `python -m fidra.char`, as `make` runs it | d57ec49 | 693 s | not measured | 12 min, 48 min |
+| pytest (592 tests), within CI | `python -m pytest -q tests`, as `make test` runs it | d57ec49 | 169 s | not measured | |
+| CI in all, three corners | `time .ci/run` | d57ec49 | 1343 s | not measured | 45 min, 150 min |
+| venv from scratch, rule table, GDS, LEF, extraction, Liberty at two corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
+| of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | |
+| pytest (553 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 1c10483 | | 493 s | |
+| CI in all, two corners | `time .ci/run` | 1c10483 | 814 s | | |
 
-In the `.ci/run` of the last row the characterisation took 408 s. The 2-core `make test` ran in a clone with no copy of the lock beside it, so signoff's lock check had nothing to compare there. `make test` was not timed on 8 cores apart from CI. Before fidra_dtmr_1, on commit 785ae3b, `make` took 133 s and 326 s, and `make test` 118 s and 171 s. CI took 242 s on commit 5513219.
+The plan's budgets stand beside the rows of three corners. The specification's limit for CI is 60 min. `.ci/run` on d57ec49 ran with a copy of the lock beside the clone, and signoff's part took the rest of its 1343 s after the build, the characterisation and pytest. Its longest checks were spec (373 s, with the three D-pulse runs) and arcs (319 s). The 2-core `make test` of 1c10483 ran in a clone with no copy of the lock beside it, so signoff's lock check had nothing to compare there. Before fidra_dtmr_1, on commit 785ae3b, `make` took 133 s and 326 s, and `make test` 118 s and 171 s. CI took 242 s on commit 5513219.
 
 Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test` 50 s and 84 s. `make` was timed then against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
 
