@@ -294,3 +294,10 @@ def test_one_pulse_of_the_bench_agrees_with_a_plain_deck(tmp_path):
     assert pulse.levels == pytest.approx({"a": 0, "b": 1, "c": 0}, abs=0.05)
     assert {**pulse.levels, "q": pulse.output} == pytest.approx(found, abs=0.05)
     assert pulse.right
+
+
+def test_a_description_without_closing_nets_fails(tmp_path):
+    path = tmp_path / f"{CELL}.yaml"
+    path.write_text(re.sub(r"^closing: .*$", "closing: {a: clockn_a, b: clockn_b}", DESCRIPTION.read_text(), flags=re.M))
+    with pytest.raises(dpulse.BenchError, match="names no clock net that closes the master of each copy a, b, c under closing"):
+        dpulse.describe(path)

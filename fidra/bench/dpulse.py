@@ -40,17 +40,10 @@ POLARITY = {0: "high", 1: "low"}
 @dataclass
 class Flop:
     cell: window.Cell
-    sampled: dict
     closing: dict
     output: str
 
 
-def copy_nets(path, data, key, cell, what):
-    nets = data.get(key)
-    if (not isinstance(nets, dict) or sorted(map(str, nets)) != sorted(cell.order)
-            or not all(isinstance(net, str) and net.strip() for net in nets.values())):
-        raise BenchError(f"{path} names no {what} of each copy {', '.join(cell.order)} under {key}")
-    return {str(copy): net.strip() for copy, net in nets.items()}
 
 
 def describe(path):
@@ -58,15 +51,16 @@ def describe(path):
     master and the output that the voter drives."""
     path = Path(path)
     cell = window.describe(path)
-    data = read_yaml(path)
-    sampled = copy_nets(path, data, "sampled", cell, "sampled net")
-    closing = copy_nets(path, data, "closing", cell, "clock net that closes the master")
+    closing = read_yaml(path).get("closing")
+    if (not isinstance(closing, dict) or sorted(map(str, closing)) != sorted(cell.order)
+            or not all(isinstance(net, str) and net.strip() for net in closing.values())):
+        raise BenchError(f"{path} names no clock net that closes the master of each copy {', '.join(cell.order)} under closing")
     if len(cell.order) < 2:
         raise BenchError(f"{path} names {len(cell.order)} copy, and a D pulse is caught between two")
     outputs = [pin for pin, entry in cell.ports.items() if entry.get("direction") == "output"]
     if len(outputs) != 1:
         raise BenchError(f"{path} has {len(outputs)} outputs, where the bench judges one")
-    return Flop(cell, sampled, closing, outputs[0])
+    return Flop(cell, {str(copy): net.strip() for copy, net in closing.items()}, outputs[0])
 
 
 def reach(netlist, flop):
@@ -75,7 +69,7 @@ def reach(netlist, flop):
     _, body = common.subcircuit(netlist, flop.cell.name, set(flop.cell.ports))
     known = common.nodes(body) | {port.lower() for port in order}
     for copy in flop.cell.order:
-        for net, role in ((flop.sampled[copy], "samples"), (flop.closing[copy], "closes its master with")):
+        for net, role in ((flop.cell.sampled[copy], "samples"), (flop.closing[copy], "closes its master with")):
             if net.lower() not in known:
                 raise BenchError(f"{netlist}: {flop.cell.name} has no net {net} that copy {copy} {role}")
     return order
@@ -315,7 +309,7 @@ def sample(flop, ports, netlist, header, folder, vdd):
     stop = clock + RAMP + wait
     datas = [(0.0, 0), (rise, 0), (rise + RAMP, 1), (fall, 1), (fall + RAMP, 0)]
     clocks = [(0.0, 0), (clock, 0), (clock + RAMP, 1)]
-    vectors = [probe(cell.data, ports), *(probe(flop.sampled[copy], ports) for copy in cell.order),
+    vectors = [probe(cell.data, ports), *(probe(flop.cell.sampled[copy], ports) for copy in cell.order),
                probe(cell.clock, ports), *(probe(flop.closing[copy], ports) for copy in cell.order)]
     data = folder / "sampling.txt"
     data.unlink(missing_ok=True)
@@ -332,7 +326,7 @@ def sample(flop, ports, netlist, header, folder, vdd):
         for copy, wave in zip(cell.order, arrivals):
             arrived = common.crossing(times, wave, vdd / 2, rising, moment, start + RAMP + wait)
             if arrived is None:
-                raise BenchError(f"the net {flop.sampled[copy]} that copy {copy} samples does not cross half the rail within "
+                raise BenchError(f"the net {flop.cell.sampled[copy]} that copy {copy} samples does not cross half the rail within "
                                  f"{wait * 1e9:.2f} ns of {cell.data} {edge}")
             delays[copy].append(arrived - moment)
     edge = common.crossing(times, clocked, vdd / 2, True, clock, stop)

@@ -33,6 +33,7 @@ class Cell:
     order: list
     ports: dict
     wait: float
+    sampled: dict
 
 
 def describe(path):
@@ -60,10 +61,10 @@ def describe(path):
             raise BenchError(f"{path}: the port {pin} is an input other than {clock} and {data}, which the bench can't drive")
     stored = {str(copy): net.strip() for copy, net in stored.items()}
     try:
-        chain, _ = logic.chain(found, path)
+        chain, _, sampled = logic.chain(found, path)
     except logic.LogicError as error:
         raise BenchError(str(error)) from None
-    return Cell(path.stem, clock, data, stored, [str(copy) for copy in order], ports, chain_wait(chain))
+    return Cell(path.stem, clock, data, stored, [str(copy) for copy in order], ports, chain_wait(chain), sampled)
 
 
 def reach(netlist, cell):

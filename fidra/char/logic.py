@@ -204,7 +204,7 @@ def read(path):
     description = Description(str(data.get("name", path.stem)), inputs, outputs, functions, table, data.get("storage"), flop,
                               dict(stored) if flop else None)
     if flop:
-        description.chain, description.chain_net = chain(data, path)
+        description.chain, description.chain_net, _ = chain(data, path)
     for vector in vectors(description):
         if flop:
             evaluate(flop.next_state, dict(zip(inputs, vector)))
@@ -216,7 +216,8 @@ def read(path):
 
 
 def chain(data, path):
-    """The slow corner's delay in s from D to the net that the last copy samples, as the YAML states it, and that net."""
+    """The slow corner's delay in s from D to the net that the last copy samples, as the YAML states it, that net and
+    {copy: the net it samples}."""
     stored = data.get("stored") or {}
     sampled = data.get("sampled")
     if not isinstance(sampled, dict) or sorted(map(str, sampled)) != sorted(map(str, stored)) \
@@ -228,7 +229,8 @@ def chain(data, path):
     delay = data.get("chain_ps")
     if isinstance(delay, bool) or not isinstance(delay, (int, float)) or not 0 <= delay < 1e5:
         raise LogicError(f"{path} states no chain_ps, the slow corner's delay from D to the last copy's sampled net")
-    return delay * 1e-12, sampled[order[-1]].strip()
+    sampled = {str(copy): net.strip() for copy, net in sampled.items()}
+    return delay * 1e-12, sampled[str(order[-1])], sampled
 
 
 def vectors(description):
