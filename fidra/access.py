@@ -5,6 +5,7 @@ from fidra.rules import load
 
 NM = 1000
 OWN_LAYERS = ("Metal1", "Metal2", "Via1")
+LEAST = 2
 
 
 class AccessError(Exception):
@@ -24,11 +25,12 @@ def read_rect(words, path, number, line):
 
 
 def read_lef(path):
-    """Width in nm, pins {pin: {"use": USE, "shapes": {layer: rects}}} and OBS {layer: rects} of the one MACRO in a LEF file."""
+    """Width and height in nm, pins {pin: {"use": USE, "shapes": {layer: rects}}} and OBS {layer: rects} of the one MACRO
+    in a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path} is missing")
-    width, pins, obstructions = None, {}, {}
+    width, height, pins, obstructions = None, None, {}, {}
     section, closing, pin, shapes, layer = None, None, None, None, None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.replace(";", " ; ").split()
@@ -36,7 +38,7 @@ def read_lef(path):
             continue
         if words[0] == "SIZE" and not section:
             try:
-                width = round(float(words[1]) * NM)
+                width, height = round(float(words[1]) * NM), round(float(words[3]) * NM)
             except (IndexError, ValueError):
                 raise AccessError(f"{path}:{number}: can't read '{line.strip()}'") from None
         elif words[0] == "PIN" and len(words) == 2:
@@ -58,7 +60,7 @@ def read_lef(path):
         raise AccessError(f"{path} has no SIZE")
     if not pins:
         raise AccessError(f"{path} has no PIN")
-    return width, pins, obstructions
+    return width, height, pins, obstructions
 
 
 def blockers(pins, obstructions, name):
@@ -129,28 +131,59 @@ def points(rects, width, rules, blocking=None):
     return found
 
 
-def missing(path, rules=None):
-    """Signal pins of a cell's LEF with no on-grid Via1 place."""
+# EXITS
+
+def exits(places, height, rules, blocking=None):
+    """Via places from which a Metal2 wire of the least width runs on its track to the cell's top or bottom edge and keeps
+    the Metal2 space from the cell's own Metal2."""
+    blocking = blocking or {}
+    wire, space = round(rules["Mn_a"] * NM / 2), round(rules["Mn_b"] * NM)
+    found = []
+    for x, y in places:
+        x, y = round(x * NM), round(y * NM)
+        up = (x - wire, y, x + wire, height)
+        down = (x - wire, 0, x + wire, y)
+        if not clashes(up, blocking.get("Metal2", []), space) or not clashes(down, blocking.get("Metal2", []), space):
+            found.append((x / NM, y / NM))
+    return found
+
+
+def counts(path, rules=None):
+    """{pin: number of exits} of the signal and clock pins of a cell's LEF."""
     rules = rules or load()
-    width, pins, obstructions = read_lef(path)
-    return [name for name, pin in pins.items()
-            if pin["use"] in ("SIGNAL", "CLOCK")
-            and not points(pin["shapes"].get("Metal1", []), width, rules, blockers(pins, obstructions, name))]
+    width, height, pins, obstructions = read_lef(path)
+    found = {}
+    for name, pin in pins.items():
+        if pin["use"] not in ("SIGNAL", "CLOCK"):
+            continue
+        blocking = blockers(pins, obstructions, name)
+        found[name] = len(exits(points(pin["shapes"].get("Metal1", []), width, rules, blocking), height, rules, blocking))
+    return found
+
+
+def missing(path, rules=None):
+    """Signal pins of a cell's LEF with fewer than LEAST exits."""
+    return [name for name, count in counts(path, rules).items() if count < LEAST]
 
 
 def main(argv=None):
     paths = argv if argv is not None else sys.argv[1:]
+    if not paths:
+        print("fidra.access: no LEF given", file=sys.stderr)
+        return 1
     failed = 0
     for path in paths:
         try:
-            lacking = missing(path)
+            found = counts(path)
         except AccessError as error:
             print(f"fidra.access: {error}", file=sys.stderr)
             failed = 1
             continue
-        for name in lacking:
-            print(f"{path}: pin {name} has no Via1 place on the site and track grid")
-        failed |= bool(lacking)
+        print(f"{path}: " + (", ".join(f"{name} {count}" for name, count in found.items()) or "no signal pin"))
+        for name, count in found.items():
+            if count < LEAST:
+                print(f"{path}: pin {name} has {count} Via1 exit{'' if count == 1 else 's'}, fewer than {LEAST}")
+                failed = 1
     return failed
 
 

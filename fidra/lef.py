@@ -68,6 +68,44 @@ def pin_shapes(name, layout, cell):
     return found
 
 
+def drawn(layout, cell, metal):
+    """The drawn and pin shapes of a metal, merged."""
+    drawing, pin, _ = METALS[metal]
+    return (db.Region(cell.shapes(layout.layer(*LAYERS[drawing]))) + db.Region(cell.shapes(layout.layer(*LAYERS[pin])))).merged()
+
+
+def connected(seeds, metals, vias):
+    """{metal: Region} of the metal that the seeds reach through Metal1, Via1 and Metal2."""
+    reached = {metal: metals[metal].interacting(seeds.get(metal, db.Region())) for metal in METALS}
+    while True:
+        joined = {"Metal1": metals["Metal1"].interacting(vias.interacting(reached["Metal2"])),
+                  "Metal2": metals["Metal2"].interacting(vias.interacting(reached["Metal1"]))}
+        grown = {metal: (reached[metal] + joined[metal]).merged() for metal in METALS}
+        if all(grown[metal].area() == reached[metal].area() for metal in METALS):
+            return grown
+        reached = grown
+
+
+def signal_shapes(name, layout, cell, pins, ports):
+    """The pins with every piece of metal that a signal pin's own pieces reach through Via1, so that a pin's own wiring
+    is part of the pin and not an obstruction. Power and ground pins keep their labelled pieces."""
+    metals = {metal: drawn(layout, cell, metal) for metal in METALS}
+    vias = db.Region(cell.shapes(layout.layer(*LAYERS["Via1"])))
+    found, signals = dict(pins), []
+    for net, shapes in pins.items():
+        entry = ports.get(net)
+        if isinstance(entry, dict) and entry.get("use") in ("power", "ground"):
+            continue
+        found[net] = {metal: region for metal, region in connected(shapes, metals, vias).items() if not region.is_empty()}
+        signals.append(net)
+    for index, net in enumerate(signals):
+        for other in signals[index + 1:]:
+            for metal in METALS:
+                if not (found[net].get(metal, db.Region()) & found[other].get(metal, db.Region())).is_empty():
+                    raise LefError(f"{name}: pins {net} and {other} share {metal}")
+    return found
+
+
 def macro(name, gds, description):
     if not Path(gds).is_file():
         raise LefError(f"{gds} is missing")
@@ -101,6 +139,7 @@ def macro(name, gds, description):
     unknown = sorted(set(pins) - set(ports))
     if unknown:
         raise LefError(f"{name} has pin shapes of {', '.join(unknown)}, which its description does not list")
+    pins = signal_shapes(name, layout, cell, pins, ports)
     kind = keyword(CLASSES, description.get("class", "core"), name, "class")
     lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
@@ -123,7 +162,10 @@ def macro(name, gds, description):
 
     obstructions = []
     for metal, (drawing, pin, _) in METALS.items():
-        bare = db.Region(cell.shapes(layout.layer(*LAYERS[drawing]))) - db.Region(cell.shapes(layout.layer(*LAYERS[pin])))
+        owned = db.Region()
+        for shapes in pins.values():
+            owned += shapes.get(metal, db.Region())
+        bare = db.Region(cell.shapes(layout.layer(*LAYERS[drawing]))) - db.Region(cell.shapes(layout.layer(*LAYERS[pin]))) - owned
         if not bare.is_empty():
             obstructions.append(f"    LAYER {metal} ;")
             obstructions += [f"      {rect(piece)}" for piece in rectangles(bare, f"{name}: a {metal} obstruction")]

@@ -90,16 +90,16 @@ library (fidra_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0045995;
-      rise_capacitance : 0.0046048;
-      fall_capacitance : 0.0045943;
+      capacitance : 0.0049004;
+      rise_capacitance : 0.0048979;
+      fall_capacitance : 0.0049029;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0044719;
-      rise_capacitance : 0.0044658;
-      fall_capacitance : 0.0044779;
+      capacitance : 0.0045686;
+      rise_capacitance : 0.0045645;
+      fall_capacitance : 0.0045727;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -114,44 +114,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.046057, 0.091068, 0.16128, 0.35576, 0.55826", \
-            "0.068605, 0.11393, 0.18421, 0.37878, 0.58128", \
-            "0.10159, 0.15173, 0.22193, 0.41661, 0.61933", \
-            "0.1265, 0.18984, 0.259, 0.45286, 0.6552", \
-            "0.10381, 0.17426, 0.24246, 0.43535, 0.6373" \
+            "0.046067, 0.09108, 0.16129, 0.35578, 0.55828", \
+            "0.068618, 0.11394, 0.18422, 0.37879, 0.5813", \
+            "0.10161, 0.15175, 0.22196, 0.41665, 0.61938", \
+            "0.1265, 0.18993, 0.2591, 0.45297, 0.65531", \
+            "0.10382, 0.17442, 0.24264, 0.43553, 0.63748" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012954, 0.065579, 0.16598, 0.45103, 0.74809", \
-            "0.014259, 0.065646, 0.16601, 0.45103, 0.74808", \
-            "0.020717, 0.067887, 0.1664, 0.45116, 0.74816", \
-            "0.03803, 0.075727, 0.16726, 0.45149, 0.74848", \
-            "0.052672, 0.081904, 0.16809, 0.45169, 0.74878" \
+            "0.01295, 0.065595, 0.16599, 0.45103, 0.74809", \
+            "0.014257, 0.065657, 0.16601, 0.45103, 0.74808", \
+            "0.020706, 0.06792, 0.16641, 0.45116, 0.74816", \
+            "0.038006, 0.075825, 0.16728, 0.45151, 0.74846", \
+            "0.052647, 0.082065, 0.16812, 0.45171, 0.74879" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.057252, 0.098365, 0.15077, 0.29429, 0.4437", \
-            "0.077855, 0.11908, 0.17155, 0.31514, 0.46454", \
-            "0.10921, 0.1557, 0.20851, 0.35225, 0.50191", \
-            "0.13751, 0.19484, 0.24792, 0.39102, 0.5403", \
-            "0.12213, 0.18448, 0.23751, 0.37996, 0.529" \
+            "0.058011, 0.099139, 0.15155, 0.29507, 0.44448", \
+            "0.078516, 0.11973, 0.1722, 0.31578, 0.46519", \
+            "0.10991, 0.15637, 0.20918, 0.35293, 0.50256", \
+            "0.13843, 0.19577, 0.24887, 0.39199, 0.54128", \
+            "0.12314, 0.18555, 0.23859, 0.38106, 0.53011" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014552, 0.050876, 0.11777, 0.31637, 0.52397", \
-            "0.015523, 0.050963, 0.11776, 0.31639, 0.52396", \
-            "0.021844, 0.054164, 0.11876, 0.31671, 0.52415", \
-            "0.038578, 0.062283, 0.12084, 0.31723, 0.52483", \
-            "0.05231, 0.067724, 0.12244, 0.31753, 0.52492" \
+            "0.014557, 0.050908, 0.11778, 0.31637, 0.52397", \
+            "0.015502, 0.05098, 0.1178, 0.31639, 0.52396", \
+            "0.021786, 0.054165, 0.11875, 0.31671, 0.52415", \
+            "0.038379, 0.062362, 0.12086, 0.31725, 0.52482", \
+            "0.05197, 0.067878, 0.12247, 0.31755, 0.52495" \
           );
         }
       }
@@ -163,44 +163,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.047979, 0.093058, 0.16325, 0.35768, 0.56015", \
-            "0.074382, 0.11959, 0.18987, 0.38439, 0.58687", \
-            "0.11087, 0.16119, 0.23138, 0.42616, 0.62877", \
-            "0.14123, 0.20415, 0.27273, 0.4665, 0.66902", \
-            "0.1239, 0.19273, 0.25995, 0.45248, 0.65444" \
+            "0.047983, 0.093065, 0.16327, 0.3577, 0.56016", \
+            "0.074388, 0.1196, 0.18989, 0.38441, 0.58688", \
+            "0.11087, 0.16121, 0.23139, 0.42618, 0.62878", \
+            "0.14123, 0.20424, 0.27282, 0.46659, 0.66909", \
+            "0.1239, 0.19291, 0.26013, 0.45265, 0.65459" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012974, 0.065586, 0.16601, 0.45105, 0.74811", \
-            "0.014453, 0.065648, 0.166, 0.45103, 0.74807", \
-            "0.022463, 0.068049, 0.16672, 0.45133, 0.74814", \
-            "0.041132, 0.075529, 0.16721, 0.45176, 0.74897", \
-            "0.057252, 0.081124, 0.16779, 0.45176, 0.74881" \
+            "0.01297, 0.065603, 0.16602, 0.45105, 0.74811", \
+            "0.014448, 0.065664, 0.16601, 0.45103, 0.74807", \
+            "0.022449, 0.068076, 0.16672, 0.45133, 0.74814", \
+            "0.041103, 0.075636, 0.16722, 0.45176, 0.74894", \
+            "0.057226, 0.081309, 0.16781, 0.45172, 0.74877" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.059893, 0.10106, 0.15344, 0.29692, 0.4463", \
-            "0.084929, 0.12587, 0.17828, 0.32177, 0.47113", \
-            "0.12383, 0.17075, 0.22351, 0.36745, 0.51691", \
-            "0.16495, 0.22252, 0.27465, 0.41769, 0.56718", \
-            "0.1635, 0.22479, 0.27631, 0.41838, 0.56739" \
+            "0.05998, 0.10116, 0.15355, 0.29702, 0.44641", \
+            "0.085043, 0.12599, 0.17841, 0.3219, 0.47125", \
+            "0.12414, 0.17106, 0.22383, 0.36776, 0.51725", \
+            "0.16549, 0.22313, 0.27528, 0.41832, 0.5678", \
+            "0.16407, 0.22547, 0.27704, 0.41911, 0.56813" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014576, 0.050888, 0.11781, 0.31642, 0.52401", \
-            "0.015501, 0.050926, 0.11779, 0.31639, 0.52395", \
-            "0.024196, 0.054411, 0.11926, 0.31703, 0.5241", \
-            "0.04331, 0.062458, 0.12055, 0.31771, 0.52552", \
-            "0.058666, 0.067503, 0.12181, 0.31773, 0.52533" \
+            "0.014584, 0.050926, 0.11782, 0.31642, 0.52401", \
+            "0.015484, 0.050961, 0.11781, 0.31639, 0.52395", \
+            "0.024146, 0.054441, 0.11927, 0.31702, 0.5241", \
+            "0.043109, 0.062567, 0.12059, 0.31773, 0.52553", \
+            "0.058286, 0.067621, 0.12182, 0.31774, 0.52531" \
           );
         }
       }
@@ -210,22 +210,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.013989, 0.014463, 0.014607, 0.014686, 0.014714", \
-            "0.013723, 0.014043, 0.014231, 0.014349, 0.014383", \
-            "0.014477, 0.014363, 0.014511, 0.014675, 0.014738", \
-            "0.020126, 0.01877, 0.018567, 0.01857, 0.018621", \
-            "0.027045, 0.024584, 0.024004, 0.023741, 0.023713" \
+            "0.014151, 0.014626, 0.01477, 0.014849, 0.014876", \
+            "0.013872, 0.014191, 0.01438, 0.014498, 0.014532", \
+            "0.014616, 0.014502, 0.01465, 0.014814, 0.014878", \
+            "0.020259, 0.018904, 0.018701, 0.018704, 0.018755", \
+            "0.027179, 0.024717, 0.024137, 0.023874, 0.023846" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014378, 0.014766, 0.014896, 0.014968, 0.014994", \
-            "0.014174, 0.014438, 0.014599, 0.014695, 0.014723", \
-            "0.015156, 0.014937, 0.015072, 0.015202, 0.015276", \
-            "0.021661, 0.02014, 0.019979, 0.019996, 0.020033", \
-            "0.029351, 0.02679, 0.026303, 0.026126, 0.026114" \
+            "0.014501, 0.01489, 0.01502, 0.015092, 0.015117", \
+            "0.014248, 0.014511, 0.014672, 0.014767, 0.014795", \
+            "0.01517, 0.014953, 0.015088, 0.015219, 0.015296", \
+            "0.02165, 0.020139, 0.019979, 0.019997, 0.020035", \
+            "0.029309, 0.026764, 0.026281, 0.026107, 0.026097" \
           );
         }
       }
@@ -235,22 +235,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.015084, 0.015594, 0.015733, 0.015788, 0.015804", \
-            "0.014582, 0.014864, 0.015065, 0.015179, 0.015204", \
-            "0.01544, 0.015212, 0.015337, 0.015501, 0.015591", \
-            "0.021855, 0.020261, 0.019999, 0.01997, 0.020014", \
-            "0.029589, 0.026788, 0.026108, 0.025774, 0.025725" \
+            "0.015079, 0.015589, 0.015728, 0.015783, 0.015799", \
+            "0.014574, 0.014855, 0.015057, 0.01517, 0.015195", \
+            "0.015427, 0.0152, 0.015324, 0.015489, 0.015579", \
+            "0.02184, 0.020247, 0.019986, 0.019956, 0.020001", \
+            "0.029578, 0.026775, 0.026095, 0.02576, 0.025712" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014668, 0.015087, 0.015207, 0.015259, 0.015275", \
-            "0.014192, 0.014426, 0.014593, 0.014679, 0.0147", \
-            "0.015498, 0.015103, 0.015216, 0.015344, 0.015394", \
-            "0.023013, 0.021155, 0.020916, 0.020894, 0.020928", \
-            "0.031763, 0.028775, 0.02816, 0.027904, 0.027872" \
+            "0.014738, 0.015154, 0.015275, 0.015328, 0.015344", \
+            "0.014264, 0.014497, 0.014664, 0.01475, 0.014772", \
+            "0.015574, 0.015182, 0.015294, 0.015423, 0.015472", \
+            "0.023097, 0.021246, 0.021009, 0.020989, 0.021022", \
+            "0.031822, 0.028852, 0.028241, 0.027989, 0.027958" \
           );
         }
       }
@@ -269,9 +269,9 @@ library (fidra_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.001789;
-      rise_capacitance : 0.0017889;
-      fall_capacitance : 0.001789;
+      capacitance : 0.002007;
+      rise_capacitance : 0.0020069;
+      fall_capacitance : 0.002007;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -286,44 +286,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.24828, 0.29954, 0.37428, 0.57612, 0.78571", \
-            "0.27851, 0.32979, 0.40457, 0.6064, 0.816", \
-            "0.34243, 0.39374, 0.46851, 0.67058, 0.88058", \
-            "0.4736, 0.52503, 0.59985, 0.80186, 1.0118", \
-            "0.57814, 0.6298, 0.70472, 0.90678, 1.1167" \
+            "0.2495, 0.30076, 0.37551, 0.57734, 0.78694", \
+            "0.27972, 0.331, 0.40578, 0.60761, 0.81721", \
+            "0.34411, 0.39542, 0.47019, 0.67223, 0.88226", \
+            "0.47619, 0.52763, 0.60244, 0.80446, 1.0144", \
+            "0.58137, 0.63303, 0.70796, 0.90999, 1.1199" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.020007, 0.073949, 0.17689, 0.47025, 0.77735", \
-            "0.020069, 0.073988, 0.17693, 0.47019, 0.77732", \
-            "0.020098, 0.074012, 0.17694, 0.47032, 0.77709", \
-            "0.020258, 0.074128, 0.17696, 0.47009, 0.77713", \
-            "0.020708, 0.074413, 0.17711, 0.47033, 0.77722" \
+            "0.020035, 0.073955, 0.17689, 0.47025, 0.77735", \
+            "0.020045, 0.073973, 0.17692, 0.47019, 0.77732", \
+            "0.020101, 0.073992, 0.17693, 0.4701, 0.77712", \
+            "0.020304, 0.07415, 0.17697, 0.47014, 0.7771", \
+            "0.020709, 0.074414, 0.17714, 0.47026, 0.77724" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.23975, 0.29193, 0.35879, 0.52928, 0.70486", \
-            "0.27022, 0.32243, 0.38932, 0.55982, 0.7354", \
-            "0.33875, 0.39095, 0.45788, 0.62859, 0.8046", \
-            "0.47147, 0.52385, 0.59086, 0.76157, 0.93746", \
-            "0.56928, 0.62193, 0.68911, 0.85984, 1.0357" \
+            "0.24116, 0.29334, 0.36021, 0.5307, 0.70628", \
+            "0.27158, 0.32377, 0.39068, 0.56118, 0.73675", \
+            "0.34051, 0.39273, 0.45965, 0.63038, 0.80636", \
+            "0.47404, 0.52643, 0.59343, 0.76415, 0.94004", \
+            "0.57237, 0.62502, 0.6922, 0.86294, 1.0388" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.022001, 0.068619, 0.14838, 0.37767, 0.62063", \
-            "0.022017, 0.068657, 0.14844, 0.37758, 0.62059", \
-            "0.022039, 0.068661, 0.14843, 0.37776, 0.62074", \
-            "0.022267, 0.068862, 0.14854, 0.37777, 0.62061", \
-            "0.022656, 0.069243, 0.14879, 0.37785, 0.62066" \
+            "0.02201, 0.068623, 0.14838, 0.37767, 0.62063", \
+            "0.022041, 0.06866, 0.14843, 0.3776, 0.62059", \
+            "0.022046, 0.068698, 0.14846, 0.37776, 0.62073", \
+            "0.022263, 0.068883, 0.14856, 0.37777, 0.62065", \
+            "0.022648, 0.069247, 0.14882, 0.37787, 0.62072" \
           );
         }
       }
@@ -333,22 +333,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.023415, 0.023573, 0.023761, 0.023846, 0.023853", \
-            "0.023162, 0.023321, 0.023514, 0.023603, 0.02361", \
-            "0.023531, 0.023687, 0.023875, 0.023974, 0.024003", \
-            "0.027402, 0.027537, 0.027717, 0.027817, 0.027844", \
-            "0.033605, 0.0337, 0.033873, 0.033981, 0.034011" \
+            "0.023557, 0.023713, 0.023902, 0.023987, 0.023994", \
+            "0.02327, 0.023428, 0.023621, 0.02371, 0.023717", \
+            "0.023617, 0.023773, 0.02396, 0.02406, 0.024089", \
+            "0.02747, 0.027604, 0.027783, 0.027884, 0.027911", \
+            "0.033664, 0.033758, 0.03393, 0.034038, 0.034067" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.024099, 0.024226, 0.02438, 0.024429, 0.024434", \
-            "0.023816, 0.023945, 0.024101, 0.024153, 0.02416", \
-            "0.024084, 0.024206, 0.024362, 0.024422, 0.024452", \
-            "0.027885, 0.027982, 0.028137, 0.028207, 0.028236", \
-            "0.034059, 0.034112, 0.034266, 0.034343, 0.034369" \
+            "0.024282, 0.024409, 0.024563, 0.024612, 0.024617", \
+            "0.023968, 0.024095, 0.024252, 0.024303, 0.024311", \
+            "0.024214, 0.024336, 0.024491, 0.024552, 0.024581", \
+            "0.027999, 0.028095, 0.02825, 0.028319, 0.028349", \
+            "0.034165, 0.034217, 0.03437, 0.034448, 0.034474" \
           );
         }
       }
@@ -396,9 +396,9 @@ library (fidra_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.011353;
-      rise_capacitance : 0.011353;
-      fall_capacitance : 0.011353;
+      capacitance : 0.011821;
+      rise_capacitance : 0.011821;
+      fall_capacitance : 0.011821;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -407,18 +407,18 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.48903, 0.58047, 0.82087", \
-            "0.39759, 0.48903, 0.72943", \
-            "0.18844, 0.27988, 0.52028" \
+            "0.49229, 0.58373, 0.82413", \
+            "0.40085, 0.49229, 0.73269", \
+            "0.1917, 0.28314, 0.52354" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.50778, 0.60547, 0.83337", \
-            "0.44759, 0.54528, 0.77943", \
-            "0.31344, 0.41113, 0.64528" \
+            "0.51104, 0.60873, 0.84288", \
+            "0.45085, 0.54854, 0.78269", \
+            "0.3167, 0.41439, 0.64854" \
           );
         }
       }
@@ -431,7 +431,7 @@ library (fidra_fast_1p32V_m40C) {
           values ( \
             "0.047298, -0.0077975, -0.095185", \
             "0.14441, 0.07994, -0.0011975", \
-            "0.37303, 0.27263, 0.17586" \
+            "0.37303, 0.27106, 0.17586" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -447,20 +447,20 @@ library (fidra_fast_1p32V_m40C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.079363, 0.079051, 0.079826, 0.087466, 0.09987");
+          values ("0.079998, 0.0796, 0.080366, 0.087983, 0.10032");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.075724, 0.075351, 0.07582, 0.083393, 0.095669");
+          values ("0.076411, 0.075952, 0.076399, 0.083927, 0.096201");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0083003;
-      rise_capacitance : 0.008305;
-      fall_capacitance : 0.0082956;
+      capacitance : 0.0084504;
+      rise_capacitance : 0.0084558;
+      fall_capacitance : 0.008445;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -477,11 +477,11 @@ library (fidra_fast_1p32V_m40C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.055965, 0.054585, 0.055797, 0.071512, 0.096895");
+          values ("0.055997, 0.054597, 0.05579, 0.071489, 0.096864");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.072653, 0.071816, 0.073767, 0.091852, 0.11939");
+          values ("0.072802, 0.071948, 0.073884, 0.091957, 0.11949");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.19185, 0.23216, 0.30218, 0.49637, 0.69875", \
-            "0.22412, 0.26495, 0.33675, 0.53071, 0.73304", \
-            "0.292, 0.33281, 0.40373, 0.59781, 0.80011", \
-            "0.42899, 0.46987, 0.54125, 0.73528, 0.93756", \
-            "0.53274, 0.57385, 0.64526, 0.83928, 1.0416" \
+            "0.19198, 0.2323, 0.30232, 0.49651, 0.69888", \
+            "0.22424, 0.26508, 0.33689, 0.53085, 0.73318", \
+            "0.29211, 0.33295, 0.40387, 0.59794, 0.80024", \
+            "0.42912, 0.46999, 0.54142, 0.73544, 0.93773", \
+            "0.53286, 0.57399, 0.64543, 0.83944, 1.0418" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011084, 0.064369, 0.16638, 0.45147, 0.74855", \
-            "0.012176, 0.064589, 0.16659, 0.45151, 0.74845", \
-            "0.012085, 0.064879, 0.16658, 0.45156, 0.74837", \
-            "0.01215, 0.064238, 0.16646, 0.45156, 0.74847", \
-            "0.012365, 0.064583, 0.16645, 0.45153, 0.74854" \
+            "0.011086, 0.064384, 0.16639, 0.45148, 0.74857", \
+            "0.01216, 0.064588, 0.16662, 0.45153, 0.74845", \
+            "0.012058, 0.064892, 0.16657, 0.45157, 0.74838", \
+            "0.012129, 0.064237, 0.16646, 0.45157, 0.74846", \
+            "0.012389, 0.06458, 0.16648, 0.45154, 0.74851" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.16239, 0.19415, 0.2462, 0.38993, 0.53943", \
-            "0.19472, 0.22738, 0.2796, 0.42316, 0.57259", \
-            "0.26141, 0.29391, 0.34646, 0.49012, 0.63958", \
-            "0.39075, 0.42324, 0.47669, 0.62033, 0.76981", \
-            "0.49128, 0.5241, 0.57672, 0.72021, 0.86971" \
+            "0.16251, 0.19428, 0.24634, 0.39007, 0.53957", \
+            "0.19484, 0.22752, 0.27974, 0.42329, 0.57271", \
+            "0.26151, 0.29404, 0.3466, 0.49025, 0.63972", \
+            "0.39084, 0.42335, 0.4768, 0.62044, 0.76992", \
+            "0.49136, 0.52419, 0.57682, 0.72031, 0.86981" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.010199, 0.046521, 0.11733, 0.31643, 0.52405", \
-            "0.011424, 0.047133, 0.1179, 0.31674, 0.52415", \
-            "0.011279, 0.046974, 0.11799, 0.31659, 0.52422", \
-            "0.011356, 0.047083, 0.11772, 0.31656, 0.52408", \
-            "0.011551, 0.047333, 0.11753, 0.31666, 0.52411" \
+            "0.0102, 0.046533, 0.11734, 0.31644, 0.52405", \
+            "0.011472, 0.047165, 0.11791, 0.31674, 0.52415", \
+            "0.011283, 0.046967, 0.118, 0.3166, 0.52424", \
+            "0.011402, 0.047092, 0.11774, 0.31656, 0.52408", \
+            "0.011584, 0.047348, 0.11755, 0.31666, 0.52412" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10746, 0.10804, 0.10815, 0.1081, 0.10808", \
-            "0.10616, 0.10689, 0.10738, 0.10732, 0.10729", \
-            "0.10831, 0.10897, 0.10928, 0.10924, 0.10922", \
-            "0.1263, 0.12688, 0.12718, 0.12709, 0.12705", \
-            "0.15352, 0.15412, 0.15433, 0.15424, 0.1542" \
+            "0.10752, 0.1081, 0.1082, 0.10816, 0.10813", \
+            "0.10619, 0.10692, 0.10741, 0.10735, 0.10732", \
+            "0.10833, 0.109, 0.1093, 0.10926, 0.10924", \
+            "0.12632, 0.1269, 0.1272, 0.12711, 0.12707", \
+            "0.15353, 0.15414, 0.15435, 0.15426, 0.15422" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10544, 0.10608, 0.10634, 0.10659, 0.10671", \
-            "0.10377, 0.10449, 0.10492, 0.10517, 0.10528", \
-            "0.10491, 0.10565, 0.10598, 0.1062, 0.1063", \
-            "0.12182, 0.12246, 0.1228, 0.12299, 0.12309", \
-            "0.14946, 0.15013, 0.15034, 0.15049, 0.15057" \
+            "0.10562, 0.10625, 0.10652, 0.10677, 0.10689", \
+            "0.10392, 0.10464, 0.10508, 0.10532, 0.10543", \
+            "0.10504, 0.10578, 0.10611, 0.10633, 0.10643", \
+            "0.12192, 0.12256, 0.1229, 0.12309, 0.12319", \
+            "0.14955, 0.15021, 0.15042, 0.15058, 0.15066" \
           );
         }
       }
@@ -616,23 +616,23 @@ library (fidra_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0065409;
-      rise_capacitance : 0.0065934;
-      fall_capacitance : 0.0064884;
+      capacitance : 0.0065413;
+      rise_capacitance : 0.0065938;
+      fall_capacitance : 0.0064888;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0068107;
-      rise_capacitance : 0.0068437;
-      fall_capacitance : 0.0067778;
+      capacitance : 0.006812;
+      rise_capacitance : 0.006845;
+      fall_capacitance : 0.006779;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0034592;
-      rise_capacitance : 0.0034592;
-      fall_capacitance : 0.0034593;
+      capacitance : 0.0035511;
+      rise_capacitance : 0.0035511;
+      fall_capacitance : 0.0035512;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -647,44 +647,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.048976, 0.09168, 0.16223, 0.35696, 0.55953", \
-            "0.071926, 0.11497, 0.18548, 0.38016, 0.58268", \
-            "0.10902, 0.15583, 0.22681, 0.42193, 0.62465", \
-            "0.1784, 0.23908, 0.31241, 0.50891, 0.71194", \
-            "0.22821, 0.30191, 0.3806, 0.58247, 0.78805" \
+            "0.049019, 0.091727, 0.16228, 0.357, 0.55958", \
+            "0.071976, 0.11502, 0.18553, 0.38021, 0.58274", \
+            "0.10909, 0.15592, 0.22689, 0.42201, 0.62473", \
+            "0.17852, 0.23922, 0.31255, 0.50905, 0.71208", \
+            "0.22837, 0.30209, 0.3808, 0.58266, 0.78823" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012215, 0.065242, 0.16711, 0.45214, 0.74917", \
-            "0.013414, 0.065243, 0.16696, 0.45199, 0.74904", \
-            "0.019024, 0.067704, 0.16815, 0.45257, 0.74933", \
-            "0.033026, 0.079682, 0.17385, 0.45555, 0.75124", \
-            "0.045381, 0.095758, 0.1849, 0.46498, 0.75871" \
+            "0.012233, 0.06525, 0.16712, 0.45215, 0.74918", \
+            "0.013423, 0.065251, 0.16697, 0.452, 0.74904", \
+            "0.019027, 0.067713, 0.16815, 0.45258, 0.74934", \
+            "0.033042, 0.079695, 0.17385, 0.45555, 0.75126", \
+            "0.045391, 0.095782, 0.18491, 0.46498, 0.75871" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.060789, 0.098111, 0.15133, 0.29544, 0.44504", \
-            "0.080935, 0.11859, 0.1719, 0.31605, 0.46565", \
-            "0.11775, 0.15987, 0.21435, 0.35923, 0.50897", \
-            "0.19138, 0.24596, 0.30502, 0.45214, 0.60255", \
-            "0.24684, 0.31263, 0.37865, 0.53262, 0.68667" \
+            "0.060847, 0.098181, 0.1514, 0.29551, 0.44511", \
+            "0.080997, 0.11867, 0.17198, 0.31613, 0.46572", \
+            "0.11784, 0.15997, 0.21445, 0.35934, 0.50908", \
+            "0.19151, 0.24612, 0.30518, 0.4523, 0.60271", \
+            "0.24702, 0.31282, 0.37886, 0.53283, 0.68687" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.013432, 0.050254, 0.11979, 0.31829, 0.5258", \
-            "0.014352, 0.050567, 0.11988, 0.31832, 0.52579", \
-            "0.019371, 0.054397, 0.12217, 0.31929, 0.52625", \
-            "0.032469, 0.067735, 0.13073, 0.32382, 0.52974", \
-            "0.044434, 0.083078, 0.14429, 0.33616, 0.54018" \
+            "0.013444, 0.050267, 0.1198, 0.3183, 0.52581", \
+            "0.014361, 0.050578, 0.11989, 0.31832, 0.5258", \
+            "0.019384, 0.054416, 0.12218, 0.31929, 0.52626", \
+            "0.032481, 0.067756, 0.13074, 0.32381, 0.52973", \
+            "0.044446, 0.0831, 0.14431, 0.33616, 0.54018" \
           );
         }
       }
@@ -696,44 +696,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.049111, 0.091968, 0.16255, 0.35729, 0.55987", \
-            "0.075333, 0.11842, 0.18907, 0.38389, 0.58647", \
-            "0.11829, 0.16479, 0.23587, 0.43123, 0.63403", \
-            "0.19747, 0.25776, 0.32988, 0.52597, 0.72919", \
-            "0.25861, 0.33256, 0.40938, 0.60967, 0.81478" \
+            "0.049151, 0.092014, 0.1626, 0.35734, 0.55992", \
+            "0.075382, 0.11847, 0.18913, 0.38394, 0.58653", \
+            "0.11836, 0.16488, 0.23596, 0.43132, 0.63412", \
+            "0.19761, 0.25791, 0.33004, 0.52613, 0.72935", \
+            "0.25879, 0.33276, 0.40959, 0.60988, 0.81498" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012514, 0.065265, 0.16715, 0.45219, 0.74921", \
-            "0.01388, 0.065455, 0.16715, 0.45214, 0.74914", \
-            "0.020457, 0.067838, 0.16862, 0.45273, 0.74925", \
-            "0.035803, 0.079664, 0.17322, 0.45571, 0.75182", \
-            "0.049961, 0.09725, 0.18382, 0.4639, 0.75821" \
+            "0.01253, 0.065272, 0.16716, 0.45219, 0.74922", \
+            "0.013893, 0.065463, 0.16715, 0.45215, 0.74915", \
+            "0.020462, 0.067846, 0.16863, 0.45274, 0.74926", \
+            "0.035817, 0.079685, 0.17322, 0.45572, 0.75186", \
+            "0.049976, 0.097277, 0.18383, 0.46389, 0.75821" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.061055, 0.098386, 0.15159, 0.29567, 0.44525", \
-            "0.086222, 0.12358, 0.17684, 0.32091, 0.47046", \
-            "0.13227, 0.17418, 0.22861, 0.37369, 0.52339", \
-            "0.22204, 0.27684, 0.33429, 0.48034, 0.63077", \
-            "0.29682, 0.36351, 0.42753, 0.57844, 0.73139" \
+            "0.06111, 0.098453, 0.15166, 0.29574, 0.44532", \
+            "0.086279, 0.12364, 0.17691, 0.32098, 0.47053", \
+            "0.13236, 0.17428, 0.22872, 0.3738, 0.5235", \
+            "0.22219, 0.277, 0.33447, 0.48052, 0.63095", \
+            "0.29701, 0.36372, 0.42777, 0.57867, 0.73162" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.013434, 0.050273, 0.11983, 0.31835, 0.52587", \
-            "0.014302, 0.05044, 0.11983, 0.31831, 0.52578", \
-            "0.021038, 0.054559, 0.12259, 0.31949, 0.5262", \
-            "0.036225, 0.068447, 0.12956, 0.32336, 0.53015", \
-            "0.050301, 0.085742, 0.14273, 0.33322, 0.53806" \
+            "0.01345, 0.050287, 0.11983, 0.31836, 0.52587", \
+            "0.014308, 0.050452, 0.11984, 0.31832, 0.52579", \
+            "0.021051, 0.054576, 0.1226, 0.3195, 0.5262", \
+            "0.036235, 0.068473, 0.12957, 0.32336, 0.53015", \
+            "0.050311, 0.085775, 0.14276, 0.33322, 0.53805" \
           );
         }
       }
@@ -745,44 +745,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.043717, 0.086479, 0.15683, 0.35133, 0.5538", \
-            "0.069403, 0.11232, 0.18282, 0.37754, 0.58008", \
-            "0.10864, 0.15564, 0.22645, 0.42134, 0.62396", \
-            "0.17466, 0.23993, 0.31426, 0.51023, 0.71298", \
-            "0.21628, 0.29887, 0.38222, 0.58421, 0.78999" \
+            "0.043861, 0.086621, 0.15697, 0.35147, 0.55394", \
+            "0.069545, 0.11248, 0.18297, 0.37769, 0.58024", \
+            "0.10881, 0.15581, 0.22663, 0.42153, 0.62415", \
+            "0.17489, 0.24016, 0.31449, 0.51047, 0.71323", \
+            "0.21655, 0.29914, 0.3825, 0.5845, 0.79027" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012233, 0.065348, 0.16681, 0.45186, 0.74891", \
-            "0.013929, 0.065265, 0.16693, 0.452, 0.74903", \
-            "0.020834, 0.069446, 0.16829, 0.45235, 0.74903", \
-            "0.038047, 0.088215, 0.17636, 0.45561, 0.75132", \
-            "0.054221, 0.11173, 0.19318, 0.46717, 0.76016" \
+            "0.012232, 0.065358, 0.16681, 0.45186, 0.74891", \
+            "0.013928, 0.06527, 0.16694, 0.45201, 0.74903", \
+            "0.020861, 0.06946, 0.16831, 0.45237, 0.74903", \
+            "0.03806, 0.088227, 0.17638, 0.45562, 0.75135", \
+            "0.054224, 0.11175, 0.19318, 0.46718, 0.76017" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.05379, 0.090934, 0.14397, 0.28784, 0.43732", \
-            "0.079031, 0.11647, 0.16959, 0.3135, 0.46299", \
-            "0.12159, 0.16361, 0.21773, 0.36241, 0.512", \
-            "0.20144, 0.25852, 0.31784, 0.46466, 0.6147", \
-            "0.26246, 0.33381, 0.40355, 0.55842, 0.71229" \
+            "0.053976, 0.091135, 0.14417, 0.28804, 0.43753", \
+            "0.079212, 0.11666, 0.16979, 0.3137, 0.46318", \
+            "0.12178, 0.16382, 0.21797, 0.36266, 0.51225", \
+            "0.20167, 0.25878, 0.31812, 0.46496, 0.61501", \
+            "0.26273, 0.33411, 0.40388, 0.55876, 0.71263" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.013177, 0.050075, 0.11952, 0.31803, 0.52556", \
-            "0.014411, 0.050353, 0.1196, 0.31807, 0.52559", \
-            "0.021325, 0.054518, 0.12212, 0.31906, 0.52577", \
-            "0.038373, 0.07101, 0.13519, 0.32379, 0.52931", \
-            "0.054596, 0.091875, 0.15545, 0.33856, 0.54069" \
+            "0.013188, 0.05009, 0.11953, 0.31804, 0.52557", \
+            "0.014449, 0.050362, 0.1196, 0.31808, 0.52559", \
+            "0.021347, 0.054555, 0.12217, 0.31908, 0.52577", \
+            "0.038376, 0.071039, 0.13523, 0.32381, 0.52935", \
+            "0.054605, 0.091903, 0.15547, 0.33856, 0.5407" \
           );
         }
       }
@@ -792,22 +792,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011053, 0.012187, 0.012357, 0.012458, 0.0125", \
-            "0.0108, 0.011202, 0.011398, 0.01151, 0.011542", \
-            "0.012761, 0.012765, 0.012954, 0.01315, 0.013237", \
-            "0.023015, 0.022156, 0.022091, 0.022193, 0.022275", \
-            "0.037797, 0.036132, 0.035795, 0.035718, 0.035753" \
+            "0.011049, 0.012183, 0.012352, 0.012454, 0.012496", \
+            "0.010797, 0.011198, 0.011395, 0.011507, 0.011538", \
+            "0.012756, 0.01276, 0.012949, 0.013145, 0.013232", \
+            "0.023009, 0.022149, 0.022085, 0.022187, 0.022269", \
+            "0.037789, 0.036125, 0.035788, 0.03571, 0.035746" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011114, 0.011582, 0.01174, 0.011843, 0.011886", \
-            "0.010886, 0.011224, 0.011414, 0.011538, 0.011583", \
-            "0.01258, 0.012553, 0.01273, 0.012884, 0.012946", \
-            "0.023084, 0.022143, 0.022133, 0.022243, 0.022309", \
-            "0.037857, 0.036059, 0.035818, 0.035806, 0.035847" \
+            "0.011142, 0.011609, 0.011768, 0.01187, 0.011913", \
+            "0.010913, 0.011251, 0.011441, 0.011565, 0.01161", \
+            "0.012607, 0.012579, 0.012756, 0.01291, 0.012972", \
+            "0.023109, 0.022168, 0.022158, 0.022268, 0.022334", \
+            "0.037881, 0.036083, 0.035842, 0.03583, 0.03587" \
           );
         }
       }
@@ -817,22 +817,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011753, 0.012304, 0.012478, 0.012573, 0.012612", \
-            "0.011361, 0.011683, 0.01191, 0.012065, 0.012116", \
-            "0.013222, 0.01313, 0.013296, 0.013493, 0.01358", \
-            "0.024155, 0.02311, 0.022995, 0.023067, 0.023141", \
-            "0.039701, 0.037725, 0.037296, 0.037155, 0.037172" \
+            "0.011751, 0.012302, 0.012476, 0.012571, 0.012609", \
+            "0.011359, 0.01168, 0.011908, 0.012063, 0.012113", \
+            "0.013218, 0.013127, 0.013293, 0.01349, 0.013577", \
+            "0.024151, 0.023106, 0.02299, 0.023063, 0.023137", \
+            "0.039696, 0.03772, 0.037291, 0.037149, 0.037166" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011463, 0.011945, 0.012099, 0.012189, 0.012225", \
-            "0.011175, 0.011479, 0.011676, 0.011801, 0.011843", \
-            "0.013307, 0.013164, 0.01333, 0.013494, 0.013562", \
-            "0.024413, 0.023204, 0.023143, 0.023235, 0.023301", \
-            "0.039885, 0.03767, 0.037327, 0.037263, 0.037293" \
+            "0.011489, 0.01197, 0.012124, 0.012214, 0.01225", \
+            "0.0112, 0.011504, 0.0117, 0.011826, 0.011867", \
+            "0.013332, 0.013188, 0.013354, 0.013518, 0.013586", \
+            "0.024436, 0.023227, 0.023166, 0.023258, 0.023323", \
+            "0.039907, 0.037693, 0.037349, 0.037285, 0.037315" \
           );
         }
       }
@@ -842,22 +842,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0094608, 0.0096263, 0.0097477, 0.0097912, 0.0098002", \
-            "0.0094646, 0.0097727, 0.0099827, 0.010119, 0.010159", \
-            "0.011468, 0.011228, 0.011352, 0.011501, 0.011563", \
-            "0.022546, 0.021665, 0.021409, 0.021381, 0.021415", \
-            "0.038391, 0.036805, 0.036121, 0.035789, 0.03574" \
+            "0.0094445, 0.0096075, 0.0097289, 0.0097719, 0.0097808", \
+            "0.0094393, 0.0097475, 0.0099576, 0.010094, 0.010134", \
+            "0.011438, 0.011197, 0.01132, 0.011469, 0.011532", \
+            "0.022512, 0.021631, 0.021374, 0.021346, 0.021381", \
+            "0.038356, 0.036769, 0.036085, 0.035753, 0.035704" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095835, 0.010052, 0.010188, 0.010255, 0.010277", \
-            "0.0096669, 0.0099613, 0.010145, 0.010256, 0.01029", \
-            "0.011909, 0.011755, 0.011913, 0.012062, 0.012121", \
-            "0.023195, 0.021898, 0.021805, 0.021825, 0.021861", \
-            "0.039076, 0.036674, 0.036446, 0.036246, 0.036228" \
+            "0.0096496, 0.010119, 0.010254, 0.010321, 0.010343", \
+            "0.0097251, 0.010019, 0.010204, 0.010314, 0.010348", \
+            "0.011965, 0.01181, 0.011968, 0.012117, 0.012176", \
+            "0.023247, 0.021951, 0.021857, 0.021877, 0.021913", \
+            "0.039127, 0.036726, 0.036497, 0.036297, 0.03628" \
           );
         }
       }

@@ -90,16 +90,16 @@ library (fidra_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0042324;
-      rise_capacitance : 0.0042413;
-      fall_capacitance : 0.0042235;
+      capacitance : 0.0045346;
+      rise_capacitance : 0.0045348;
+      fall_capacitance : 0.0045343;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0041621;
-      rise_capacitance : 0.0041615;
-      fall_capacitance : 0.0041627;
+      capacitance : 0.0042584;
+      rise_capacitance : 0.00426;
+      fall_capacitance : 0.0042567;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -114,44 +114,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10341, 0.21159, 0.38477, 0.86531, 1.3657", \
-            "0.13493, 0.24293, 0.41618, 0.89675, 1.3971", \
-            "0.21287, 0.32307, 0.49639, 0.97717, 1.4777", \
-            "0.36672, 0.49973, 0.67234, 1.1531, 1.6535", \
-            "0.45213, 0.61243, 0.78382, 1.2636, 1.764" \
+            "0.10344, 0.21163, 0.38481, 0.86534, 1.3657", \
+            "0.13495, 0.24296, 0.41621, 0.89678, 1.3972", \
+            "0.21291, 0.32311, 0.49643, 0.97722, 1.4777", \
+            "0.36676, 0.4998, 0.67245, 1.1532, 1.6536", \
+            "0.45217, 0.61261, 0.78403, 1.2638, 1.7642" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.029898, 0.15806, 0.40083, 1.0885, 1.8049", \
-            "0.029914, 0.15802, 0.40078, 1.0884, 1.8048", \
-            "0.035004, 0.15852, 0.40077, 1.0884, 1.8048", \
-            "0.062574, 0.16787, 0.40211, 1.0889, 1.8051", \
-            "0.090495, 0.18119, 0.40337, 1.0896, 1.8057" \
+            "0.029885, 0.1581, 0.40084, 1.0885, 1.8049", \
+            "0.029901, 0.15805, 0.40079, 1.0884, 1.8048", \
+            "0.034991, 0.15855, 0.40078, 1.0884, 1.8048", \
+            "0.062534, 0.16798, 0.40217, 1.0889, 1.8051", \
+            "0.090424, 0.18143, 0.40342, 1.0896, 1.8058" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.13535, 0.2358, 0.36589, 0.72394, 1.0968", \
-            "0.16476, 0.26513, 0.39525, 0.75333, 1.1262", \
-            "0.23823, 0.34028, 0.47046, 0.82864, 1.2015", \
-            "0.38611, 0.51234, 0.64348, 1.0018, 1.3746", \
-            "0.46694, 0.61834, 0.75013, 1.1073, 1.4801" \
+            "0.13742, 0.23792, 0.36802, 0.72606, 1.0989", \
+            "0.16663, 0.26704, 0.39718, 0.75525, 1.1281", \
+            "0.23996, 0.34194, 0.47213, 0.83032, 1.2032", \
+            "0.38841, 0.51446, 0.64561, 1.0039, 1.3767", \
+            "0.4699, 0.62112, 0.75295, 1.1102, 1.4829" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.035178, 0.12312, 0.2839, 0.76235, 1.2621", \
-            "0.035178, 0.12309, 0.28384, 0.76224, 1.2619", \
-            "0.039148, 0.12346, 0.28382, 0.7622, 1.2619", \
-            "0.065793, 0.13762, 0.28728, 0.76333, 1.2625", \
-            "0.09377, 0.15369, 0.29088, 0.76433, 1.2638" \
+            "0.035193, 0.12321, 0.28392, 0.76235, 1.2621", \
+            "0.035194, 0.12317, 0.28387, 0.76224, 1.2619", \
+            "0.039077, 0.12348, 0.28382, 0.76222, 1.2619", \
+            "0.065499, 0.13763, 0.28728, 0.76332, 1.2625", \
+            "0.093314, 0.15377, 0.2909, 0.76432, 1.2638" \
           );
         }
       }
@@ -163,44 +163,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10688, 0.21521, 0.38831, 0.86867, 1.369", \
-            "0.13797, 0.24596, 0.41917, 0.89953, 1.3998", \
-            "0.21925, 0.32963, 0.50283, 0.98344, 1.4838", \
-            "0.36285, 0.49873, 0.67085, 1.1519, 1.6522", \
-            "0.43466, 0.5982, 0.76838, 1.2482, 1.7489" \
+            "0.10689, 0.21523, 0.38834, 0.8687, 1.369", \
+            "0.13799, 0.24598, 0.41919, 0.89955, 1.3998", \
+            "0.21926, 0.32965, 0.50285, 0.98346, 1.4838", \
+            "0.36283, 0.49879, 0.6709, 1.152, 1.6522", \
+            "0.43462, 0.5984, 0.76857, 1.2483, 1.7491" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.029928, 0.15808, 0.40088, 1.0885, 1.805", \
-            "0.029914, 0.15802, 0.40081, 1.0884, 1.8049", \
-            "0.036544, 0.15871, 0.40076, 1.0884, 1.8048", \
-            "0.069804, 0.16892, 0.4028, 1.0897, 1.8054", \
-            "0.10028, 0.18221, 0.40359, 1.0907, 1.8069" \
+            "0.029916, 0.15812, 0.40089, 1.0885, 1.805", \
+            "0.029901, 0.15805, 0.40082, 1.0884, 1.8049", \
+            "0.036527, 0.15875, 0.40077, 1.0884, 1.8048", \
+            "0.069763, 0.16904, 0.4028, 1.0897, 1.8054", \
+            "0.1002, 0.1825, 0.40358, 1.0907, 1.8069" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14128, 0.24188, 0.37189, 0.72979, 1.1025", \
-            "0.16903, 0.26936, 0.39933, 0.75711, 1.1298", \
-            "0.25159, 0.35347, 0.48348, 0.84141, 1.2141", \
-            "0.40811, 0.53786, 0.66811, 1.0273, 1.3999", \
-            "0.49136, 0.64696, 0.77662, 1.1339, 1.5073" \
+            "0.14143, 0.24205, 0.37208, 0.72997, 1.1027", \
+            "0.16923, 0.26958, 0.39956, 0.75734, 1.13", \
+            "0.25193, 0.3538, 0.48383, 0.84176, 1.2145", \
+            "0.40918, 0.53888, 0.66914, 1.0283, 1.401", \
+            "0.49296, 0.64862, 0.77829, 1.1356, 1.5089" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.035243, 0.12318, 0.28402, 0.76247, 1.2622", \
-            "0.035184, 0.12307, 0.28389, 0.76231, 1.262", \
-            "0.040393, 0.12339, 0.28379, 0.76219, 1.2619", \
-            "0.074742, 0.13912, 0.28801, 0.76491, 1.2635", \
-            "0.10584, 0.15527, 0.29056, 0.76583, 1.2662" \
+            "0.035257, 0.12327, 0.28404, 0.76247, 1.2622", \
+            "0.035198, 0.12316, 0.28391, 0.7623, 1.262", \
+            "0.040343, 0.12347, 0.28381, 0.7622, 1.2619", \
+            "0.074509, 0.13927, 0.288, 0.7649, 1.2635", \
+            "0.10546, 0.15555, 0.2906, 0.76582, 1.2662" \
           );
         }
       }
@@ -210,22 +210,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.009203, 0.0095263, 0.0096105, 0.0096608, 0.0096793", \
-            "0.0090764, 0.0093773, 0.0094702, 0.0095217, 0.0095392", \
-            "0.0088676, 0.0090944, 0.0092138, 0.0092948, 0.009323", \
-            "0.0091319, 0.0091518, 0.0092484, 0.0093558, 0.0093982", \
-            "0.010016, 0.0098178, 0.0098605, 0.0099495, 0.0099946" \
+            "0.009312, 0.0096357, 0.0097198, 0.0097699, 0.0097884", \
+            "0.0091831, 0.0094841, 0.0095771, 0.0096286, 0.0096461", \
+            "0.0089665, 0.0091933, 0.0093127, 0.0093937, 0.0094219", \
+            "0.0092251, 0.009245, 0.0093416, 0.0094491, 0.0094915", \
+            "0.010106, 0.009909, 0.0099517, 0.01004, 0.010086" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0094001, 0.0097037, 0.0097869, 0.0098398, 0.0098614", \
-            "0.0092967, 0.0095887, 0.0096737, 0.0097241, 0.0097438", \
-            "0.0091299, 0.0093546, 0.0094623, 0.0095297, 0.0095549", \
-            "0.0094282, 0.0094054, 0.0095013, 0.0095906, 0.0096222", \
-            "0.0104, 0.010112, 0.010151, 0.010227, 0.010259" \
+            "0.0094937, 0.0097992, 0.0098822, 0.0099343, 0.0099557", \
+            "0.0093751, 0.0096687, 0.0097537, 0.0098035, 0.0098229", \
+            "0.0091752, 0.0094004, 0.0095085, 0.0095758, 0.0096008", \
+            "0.0094365, 0.0094147, 0.0095108, 0.0096004, 0.0096319", \
+            "0.010397, 0.010111, 0.010151, 0.010227, 0.01026" \
           );
         }
       }
@@ -235,22 +235,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0099027, 0.010248, 0.010325, 0.010357, 0.010366", \
-            "0.0097145, 0.010024, 0.010124, 0.010163, 0.010172", \
-            "0.0093488, 0.0095558, 0.0096801, 0.0097629, 0.009785", \
-            "0.0097525, 0.0097224, 0.0098089, 0.0099132, 0.0099553", \
-            "0.010905, 0.010625, 0.010652, 0.010734, 0.010779" \
+            "0.0098994, 0.010245, 0.010322, 0.010354, 0.010363", \
+            "0.0097105, 0.010019, 0.010119, 0.010159, 0.010168", \
+            "0.0093424, 0.0095493, 0.0096738, 0.0097565, 0.0097787", \
+            "0.0097434, 0.0097147, 0.0098007, 0.0099052, 0.0099473", \
+            "0.010895, 0.010616, 0.010643, 0.010725, 0.01077" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095878, 0.0099106, 0.0099846, 0.010022, 0.010036", \
-            "0.0093479, 0.0096524, 0.0097357, 0.0097735, 0.009786", \
-            "0.0090267, 0.0092266, 0.0093397, 0.0094045, 0.0094242", \
-            "0.009573, 0.0094717, 0.0095548, 0.009644, 0.0096752", \
-            "0.01084, 0.010437, 0.010454, 0.010524, 0.010559" \
+            "0.0096284, 0.0099498, 0.010025, 0.010062, 0.010076", \
+            "0.009392, 0.0096954, 0.0097789, 0.0098171, 0.0098298", \
+            "0.0090749, 0.0092741, 0.0093876, 0.0094525, 0.0094722", \
+            "0.0096266, 0.0095249, 0.0096075, 0.0096975, 0.0097292", \
+            "0.010892, 0.010491, 0.010509, 0.010579, 0.010614" \
           );
         }
       }
@@ -269,9 +269,9 @@ library (fidra_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0016884;
-      rise_capacitance : 0.0016884;
-      fall_capacitance : 0.0016883;
+      capacitance : 0.0019064;
+      rise_capacitance : 0.0019064;
+      fall_capacitance : 0.0019063;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -286,44 +286,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.57766, 0.70678, 0.89125, 1.3895, 1.9072", \
-            "0.61319, 0.7423, 0.92674, 1.425, 1.9427", \
-            "0.7168, 0.84593, 1.0304, 1.5287, 2.0464", \
-            "0.99809, 1.1273, 1.3119, 1.8103, 2.3281", \
-            "1.2385, 1.368, 1.5526, 2.0511, 2.5689" \
+            "0.58094, 0.71007, 0.89454, 1.3928, 1.9105", \
+            "0.61632, 0.74543, 0.92988, 1.4281, 1.9458", \
+            "0.72009, 0.84923, 1.0337, 1.532, 2.0497", \
+            "1.0037, 1.1329, 1.3175, 1.8159, 2.3336", \
+            "1.246, 1.3756, 1.5601, 2.0586, 2.5764" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.051514, 0.18216, 0.42956, 1.1373, 1.8781", \
-            "0.051519, 0.18217, 0.42949, 1.1372, 1.878", \
-            "0.05154, 0.18217, 0.42957, 1.1373, 1.878", \
-            "0.051689, 0.18226, 0.42962, 1.1373, 1.8781", \
-            "0.052083, 0.18246, 0.42967, 1.1373, 1.878" \
+            "0.051532, 0.18217, 0.42956, 1.1373, 1.8781", \
+            "0.051553, 0.18218, 0.42951, 1.1372, 1.878", \
+            "0.051538, 0.18218, 0.42958, 1.1373, 1.878", \
+            "0.051714, 0.18226, 0.42962, 1.1373, 1.8781", \
+            "0.052102, 0.18248, 0.42968, 1.1373, 1.878" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.58048, 0.70486, 0.86815, 1.2909, 1.7243", \
-            "0.6154, 0.73967, 0.90295, 1.3265, 1.7611", \
-            "0.71698, 0.84127, 1.0046, 1.4294, 1.8667", \
-            "0.99812, 1.1224, 1.2858, 1.7112, 2.1512", \
-            "1.223, 1.3477, 1.511, 1.9365, 2.3766" \
+            "0.58434, 0.70874, 0.87202, 1.2948, 1.7282", \
+            "0.61907, 0.74335, 0.90664, 1.3302, 1.7648", \
+            "0.7207, 0.84499, 1.0083, 1.4332, 1.8704", \
+            "1.004, 1.1283, 1.2917, 1.7171, 2.1571", \
+            "1.2307, 1.3554, 1.5188, 1.9443, 2.3843" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.052247, 0.16171, 0.35507, 0.91274, 1.5018", \
-            "0.052257, 0.16173, 0.35506, 0.9127, 1.5017", \
-            "0.052262, 0.16173, 0.35508, 0.91263, 1.5016", \
-            "0.052404, 0.16181, 0.35514, 0.91273, 1.5017", \
-            "0.052718, 0.16203, 0.3552, 0.91272, 1.5017" \
+            "0.052266, 0.16172, 0.35508, 0.91275, 1.5018", \
+            "0.052274, 0.16174, 0.35509, 0.91272, 1.5017", \
+            "0.052274, 0.16174, 0.35508, 0.91264, 1.5017", \
+            "0.052416, 0.16182, 0.35515, 0.91272, 1.5018", \
+            "0.052738, 0.16205, 0.35521, 0.91274, 1.5017" \
           );
         }
       }
@@ -333,22 +333,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01435, 0.01457, 0.014697, 0.014742, 0.01474", \
-            "0.014238, 0.014453, 0.01458, 0.014627, 0.014625", \
-            "0.014064, 0.014277, 0.014405, 0.014455, 0.014454", \
-            "0.014138, 0.014348, 0.014474, 0.01453, 0.014532", \
-            "0.014626, 0.014829, 0.014951, 0.015009, 0.015015" \
+            "0.014452, 0.014672, 0.014799, 0.014844, 0.014842", \
+            "0.014325, 0.01454, 0.014667, 0.014714, 0.014711", \
+            "0.014135, 0.014347, 0.014475, 0.014525, 0.014525", \
+            "0.014195, 0.014405, 0.014531, 0.014587, 0.014588", \
+            "0.014678, 0.01488, 0.015002, 0.015061, 0.015067" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014844, 0.015107, 0.015315, 0.016085, 0.016666", \
-            "0.014752, 0.014996, 0.015161, 0.015884, 0.016554", \
-            "0.014529, 0.014762, 0.014878, 0.015372, 0.01614", \
-            "0.0145, 0.014727, 0.014831, 0.014898, 0.015174", \
-            "0.014954, 0.015175, 0.015278, 0.015315, 0.015348" \
+            "0.014976, 0.01524, 0.01545, 0.016228, 0.016813", \
+            "0.014871, 0.015115, 0.015281, 0.016011, 0.016684", \
+            "0.014633, 0.014866, 0.014982, 0.01548, 0.016252", \
+            "0.014589, 0.014815, 0.014919, 0.014987, 0.015265", \
+            "0.015037, 0.015258, 0.015361, 0.015399, 0.015432" \
           );
         }
       }
@@ -396,9 +396,9 @@ library (fidra_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.011262;
-      rise_capacitance : 0.011261;
-      fall_capacitance : 0.011262;
+      capacitance : 0.01173;
+      rise_capacitance : 0.011729;
+      fall_capacitance : 0.01173;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -407,18 +407,18 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "1.1509, 1.2923, 1.814", \
-            "1.0157, 1.1571, 1.6788", \
-            "0.54404, 0.68548, 1.2009" \
+            "1.1604, 1.3019, 1.8298", \
+            "1.0252, 1.1604, 1.6946", \
+            "0.5536, 0.69504, 1.2167" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "1.2384, 1.3798, 1.8827", \
-            "1.1469, 1.2821, 1.7913", \
-            "0.86279, 0.99798, 1.5134" \
+            "1.2479, 1.3894, 1.8985", \
+            "1.1565, 1.2917, 1.8071", \
+            "0.87235, 1.0075, 1.5229" \
           );
         }
       }
@@ -447,20 +447,20 @@ library (fidra_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.049287, 0.049053, 0.048687, 0.048822, 0.049778");
+          values ("0.049731, 0.049466, 0.049068, 0.049176, 0.05012");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.047343, 0.047083, 0.046521, 0.046315, 0.047179");
+          values ("0.047836, 0.047548, 0.046954, 0.046718, 0.04757");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0079577;
-      rise_capacitance : 0.0080413;
-      fall_capacitance : 0.0078741;
+      capacitance : 0.0081036;
+      rise_capacitance : 0.0081839;
+      fall_capacitance : 0.0080234;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -477,11 +477,11 @@ library (fidra_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.037367, 0.037036, 0.035986, 0.036268, 0.038439");
+          values ("0.03739, 0.037056, 0.035994, 0.036263, 0.038428");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.048433, 0.048204, 0.047196, 0.047814, 0.050366");
+          values ("0.048533, 0.048303, 0.047284, 0.047892, 0.05044");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.47862, 0.57703, 0.75028, 1.2305, 1.7306", \
-            "0.51525, 0.61381, 0.78724, 1.2673, 1.7675", \
-            "0.62089, 0.71952, 0.89325, 1.3733, 1.8734", \
-            "0.91855, 1.0172, 1.1908, 1.6708, 2.1708", \
-            "1.168, 1.2665, 1.4401, 1.92, 2.4201" \
+            "0.47895, 0.57737, 0.75062, 1.2308, 1.7309", \
+            "0.51556, 0.61413, 0.78756, 1.2677, 1.7678", \
+            "0.62118, 0.71983, 0.89355, 1.3736, 1.8737", \
+            "0.91884, 1.0175, 1.1911, 1.6711, 2.1711", \
+            "1.1682, 1.2668, 1.4404, 1.9204, 2.4204" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.024834, 0.15517, 0.40181, 1.0895, 1.806", \
-            "0.025052, 0.15525, 0.40195, 1.0894, 1.8059", \
-            "0.024909, 0.15538, 0.40193, 1.0896, 1.806", \
-            "0.025201, 0.15535, 0.40195, 1.0896, 1.8061", \
-            "0.025348, 0.15537, 0.40196, 1.0895, 1.806" \
+            "0.0249, 0.1552, 0.40184, 1.0896, 1.8061", \
+            "0.02516, 0.15529, 0.40198, 1.0895, 1.8059", \
+            "0.025026, 0.1554, 0.40195, 1.0896, 1.806", \
+            "0.025274, 0.15539, 0.40197, 1.0896, 1.8061", \
+            "0.025395, 0.1554, 0.40199, 1.0895, 1.8061" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.40147, 0.47922, 0.60899, 0.96779, 1.3409", \
-            "0.43757, 0.51542, 0.6454, 1.0041, 1.3772", \
-            "0.54521, 0.62311, 0.7532, 1.1119, 1.485", \
-            "0.83308, 0.91102, 1.041, 1.3997, 1.7728", \
-            "1.0685, 1.1465, 1.2765, 1.635, 2.0081" \
+            "0.40179, 0.47956, 0.60933, 0.96813, 1.3413", \
+            "0.43788, 0.51575, 0.64574, 1.0045, 1.3776", \
+            "0.54554, 0.62347, 0.75357, 1.1123, 1.4854", \
+            "0.83336, 0.91133, 1.0414, 1.4, 1.7731", \
+            "1.0688, 1.1468, 1.2768, 1.6353, 2.0084" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0226, 0.11157, 0.28288, 0.76258, 1.2623", \
-            "0.023113, 0.11178, 0.28313, 0.76249, 1.2622", \
-            "0.022779, 0.11188, 0.28301, 0.76242, 1.2622", \
-            "0.02286, 0.1117, 0.28312, 0.76268, 1.2624", \
-            "0.023034, 0.11192, 0.28313, 0.76257, 1.2624" \
+            "0.022588, 0.11158, 0.2829, 0.76259, 1.2623", \
+            "0.023103, 0.1118, 0.28315, 0.76251, 1.2622", \
+            "0.022762, 0.11191, 0.28304, 0.76245, 1.2622", \
+            "0.022818, 0.11174, 0.28314, 0.7627, 1.2624", \
+            "0.023139, 0.11195, 0.28315, 0.7626, 1.2624" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.070388, 0.070782, 0.070887, 0.0709, 0.070904", \
-            "0.070059, 0.070442, 0.070523, 0.070533, 0.070535", \
-            "0.069134, 0.06952, 0.069624, 0.069622, 0.06962", \
-            "0.070458, 0.070828, 0.070904, 0.070883, 0.070869", \
-            "0.073483, 0.073843, 0.073914, 0.073882, 0.073858" \
+            "0.070426, 0.070821, 0.070927, 0.070939, 0.070943", \
+            "0.070094, 0.070477, 0.070559, 0.070569, 0.070571", \
+            "0.069155, 0.069542, 0.069646, 0.069644, 0.069641", \
+            "0.070477, 0.070846, 0.070923, 0.070901, 0.070887", \
+            "0.0735, 0.073861, 0.073932, 0.0739, 0.073876" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.06981, 0.070236, 0.070421, 0.07064, 0.070751", \
-            "0.069455, 0.069873, 0.070041, 0.070253, 0.070362", \
-            "0.068152, 0.068562, 0.068727, 0.068924, 0.069029", \
-            "0.06823, 0.068627, 0.068773, 0.06893, 0.069014", \
-            "0.070468, 0.070859, 0.070985, 0.071118, 0.071189" \
+            "0.069931, 0.070357, 0.070544, 0.070764, 0.070875", \
+            "0.069572, 0.06999, 0.07016, 0.070372, 0.070482", \
+            "0.068255, 0.068666, 0.068832, 0.069031, 0.069135", \
+            "0.068314, 0.068711, 0.068857, 0.069016, 0.069101", \
+            "0.070543, 0.070935, 0.071062, 0.071195, 0.071266" \
           );
         }
       }
@@ -616,23 +616,23 @@ library (fidra_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0060023;
-      rise_capacitance : 0.0060599;
-      fall_capacitance : 0.0059447;
+      capacitance : 0.0060027;
+      rise_capacitance : 0.0060603;
+      fall_capacitance : 0.0059451;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0062598;
-      rise_capacitance : 0.0062993;
-      fall_capacitance : 0.0062204;
+      capacitance : 0.0062611;
+      rise_capacitance : 0.0063005;
+      fall_capacitance : 0.0062217;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0031918;
-      rise_capacitance : 0.0031918;
-      fall_capacitance : 0.0031918;
+      capacitance : 0.0032837;
+      rise_capacitance : 0.0032837;
+      fall_capacitance : 0.0032837;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -647,44 +647,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.11056, 0.21345, 0.38762, 0.8689, 1.3696", \
-            "0.14255, 0.24473, 0.41853, 0.89948, 1.4001", \
-            "0.22168, 0.32603, 0.50004, 0.98115, 1.4817", \
-            "0.39022, 0.51073, 0.68554, 1.1676, 1.6683", \
-            "0.51671, 0.65989, 0.83609, 1.3181, 1.8192" \
+            "0.11067, 0.21357, 0.38774, 0.86902, 1.3697", \
+            "0.14266, 0.24485, 0.41865, 0.8996, 1.4002", \
+            "0.22182, 0.32618, 0.50018, 0.9813, 1.4819", \
+            "0.39048, 0.51101, 0.68582, 1.1679, 1.6686", \
+            "0.51706, 0.66027, 0.83648, 1.3185, 1.8196" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.028703, 0.15727, 0.40376, 1.0914, 1.8078", \
-            "0.028189, 0.15663, 0.40311, 1.0913, 1.8077", \
-            "0.032517, 0.15754, 0.40321, 1.0908, 1.8072", \
-            "0.055772, 0.16676, 0.40705, 1.0929, 1.8085", \
-            "0.078046, 0.18259, 0.41217, 1.0956, 1.8108" \
+            "0.028732, 0.15728, 0.40377, 1.0914, 1.8078", \
+            "0.028213, 0.15665, 0.40312, 1.0913, 1.8077", \
+            "0.032548, 0.15755, 0.40322, 1.0908, 1.8072", \
+            "0.055803, 0.16678, 0.40706, 1.0929, 1.8085", \
+            "0.078072, 0.18263, 0.41219, 1.0957, 1.8108" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14537, 0.23579, 0.36798, 0.72642, 1.0959", \
-            "0.17265, 0.26301, 0.39524, 0.75413, 1.1244", \
-            "0.2459, 0.33841, 0.47093, 0.83059, 1.2024", \
-            "0.40983, 0.521, 0.65709, 1.0186, 1.3923", \
-            "0.53432, 0.66664, 0.80793, 1.1697, 1.5439" \
+            "0.14552, 0.23597, 0.36817, 0.7266, 1.0961", \
+            "0.1728, 0.26319, 0.39543, 0.75432, 1.1245", \
+            "0.24607, 0.3386, 0.47114, 0.8308, 1.2026", \
+            "0.41012, 0.52132, 0.65743, 1.019, 1.3926", \
+            "0.53471, 0.66707, 0.80838, 1.1701, 1.5444" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.032444, 0.12086, 0.28918, 0.76777, 1.2674", \
-            "0.032446, 0.12084, 0.28911, 0.76761, 1.2672", \
-            "0.03598, 0.12208, 0.28938, 0.76764, 1.2672", \
-            "0.057544, 0.13749, 0.2971, 0.77145, 1.2696", \
-            "0.079052, 0.15736, 0.30724, 0.77538, 1.2736" \
+            "0.032481, 0.12089, 0.2892, 0.76778, 1.2674", \
+            "0.032474, 0.12087, 0.28912, 0.76761, 1.2672", \
+            "0.036008, 0.1221, 0.28939, 0.76765, 1.2672", \
+            "0.057564, 0.13752, 0.29712, 0.77146, 1.2696", \
+            "0.079081, 0.1574, 0.30727, 0.77539, 1.2736" \
           );
         }
       }
@@ -696,44 +696,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.11063, 0.21367, 0.3879, 0.86921, 1.3699", \
-            "0.13998, 0.24268, 0.41698, 0.89825, 1.3989", \
-            "0.22221, 0.32692, 0.50129, 0.98285, 1.4836", \
-            "0.3876, 0.50859, 0.68318, 1.1662, 1.6669", \
-            "0.5053, 0.65005, 0.82487, 1.3071, 1.8089" \
+            "0.11073, 0.21378, 0.38801, 0.86932, 1.37", \
+            "0.14008, 0.2428, 0.41709, 0.89837, 1.399", \
+            "0.22235, 0.32707, 0.50144, 0.983, 1.4838", \
+            "0.38786, 0.50889, 0.68348, 1.1665, 1.6672", \
+            "0.50566, 0.65046, 0.82529, 1.3075, 1.8093" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.028728, 0.15733, 0.40385, 1.0915, 1.8079", \
-            "0.028737, 0.15725, 0.40372, 1.0913, 1.8078", \
-            "0.034302, 0.15839, 0.40378, 1.0913, 1.8077", \
-            "0.061736, 0.1674, 0.40815, 1.0941, 1.8092", \
-            "0.086144, 0.18431, 0.41281, 1.0974, 1.8125" \
+            "0.028757, 0.15735, 0.40387, 1.0915, 1.8079", \
+            "0.028765, 0.15727, 0.40374, 1.0914, 1.8078", \
+            "0.034319, 0.1584, 0.40379, 1.0913, 1.8077", \
+            "0.061766, 0.16742, 0.40816, 1.0941, 1.8092", \
+            "0.086169, 0.18435, 0.41282, 1.0974, 1.8125" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.1457, 0.23618, 0.36832, 0.72667, 1.0961", \
-            "0.17103, 0.26126, 0.39334, 0.75196, 1.122", \
-            "0.25512, 0.34726, 0.47956, 0.83894, 1.2106", \
-            "0.43378, 0.54537, 0.6805, 1.0431, 1.4166", \
-            "0.56376, 0.69766, 0.8364, 1.1977, 1.5725" \
+            "0.14584, 0.23635, 0.3685, 0.72685, 1.0963", \
+            "0.17117, 0.26143, 0.39351, 0.75214, 1.1222", \
+            "0.25528, 0.34745, 0.47976, 0.83914, 1.2108", \
+            "0.43408, 0.54572, 0.68087, 1.0435, 1.4169", \
+            "0.56417, 0.69813, 0.83689, 1.1982, 1.573" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.032488, 0.12094, 0.28934, 0.76796, 1.2676", \
-            "0.032447, 0.12085, 0.28912, 0.76768, 1.2673", \
-            "0.036854, 0.12198, 0.28929, 0.76758, 1.2672", \
-            "0.064243, 0.13824, 0.29773, 0.77295, 1.2704", \
-            "0.088433, 0.15964, 0.30671, 0.77673, 1.276" \
+            "0.032521, 0.12097, 0.28935, 0.76797, 1.2676", \
+            "0.032479, 0.12088, 0.28914, 0.76769, 1.2673", \
+            "0.036872, 0.12201, 0.28931, 0.76759, 1.2672", \
+            "0.064268, 0.13828, 0.29775, 0.77295, 1.2704", \
+            "0.088465, 0.15971, 0.30674, 0.77674, 1.276" \
           );
         }
       }
@@ -745,44 +745,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.097635, 0.20078, 0.37413, 0.85458, 1.3549", \
-            "0.12819, 0.23086, 0.40442, 0.88499, 1.3854", \
-            "0.20696, 0.31146, 0.48516, 0.96631, 1.4669", \
-            "0.35794, 0.48403, 0.65812, 1.1395, 1.6396", \
-            "0.46244, 0.61871, 0.79633, 1.2767, 1.7774" \
+            "0.098016, 0.20116, 0.37451, 0.85496, 1.3553", \
+            "0.12852, 0.23118, 0.40475, 0.88533, 1.3858", \
+            "0.20733, 0.31184, 0.48557, 0.96672, 1.4673", \
+            "0.35845, 0.48455, 0.65867, 1.1401, 1.6402", \
+            "0.46307, 0.61933, 0.79698, 1.2774, 1.7781" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.028161, 0.15692, 0.40263, 1.0903, 1.8072", \
-            "0.028204, 0.15697, 0.40264, 1.0903, 1.8072", \
-            "0.034867, 0.15893, 0.4031, 1.0908, 1.8072", \
-            "0.063937, 0.1747, 0.40749, 1.0924, 1.8077", \
-            "0.090416, 0.20255, 0.416, 1.0953, 1.8102" \
+            "0.028175, 0.15693, 0.40264, 1.0903, 1.8072", \
+            "0.028225, 0.15699, 0.40266, 1.0908, 1.8072", \
+            "0.034893, 0.15896, 0.40312, 1.0908, 1.8072", \
+            "0.063969, 0.17474, 0.40755, 1.0925, 1.8078", \
+            "0.090437, 0.20259, 0.41604, 1.0953, 1.8103" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.12732, 0.21728, 0.34917, 0.70671, 1.0757", \
-            "0.1546, 0.24443, 0.37645, 0.73446, 1.1042", \
-            "0.23651, 0.3289, 0.46072, 0.81953, 1.1909", \
-            "0.40165, 0.51448, 0.65021, 1.0114, 1.3846", \
-            "0.52181, 0.65916, 0.80457, 1.1653, 1.5392" \
+            "0.12785, 0.21784, 0.34974, 0.70729, 1.0763", \
+            "0.15505, 0.24491, 0.37695, 0.73496, 1.1047", \
+            "0.23698, 0.32942, 0.46125, 0.82006, 1.1915", \
+            "0.40225, 0.51514, 0.65093, 1.0122, 1.3854", \
+            "0.5225, 0.65991, 0.80538, 1.1662, 1.5401" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.031865, 0.1203, 0.28885, 0.76597, 1.2655", \
-            "0.031896, 0.12035, 0.28887, 0.76598, 1.2655", \
-            "0.037299, 0.122, 0.28852, 0.76677, 1.2664", \
-            "0.066047, 0.13898, 0.30082, 0.77073, 1.2682", \
-            "0.092025, 0.1629, 0.31636, 0.7751, 1.2728" \
+            "0.031896, 0.12033, 0.28887, 0.76598, 1.2655", \
+            "0.031924, 0.12038, 0.28889, 0.76599, 1.2655", \
+            "0.037316, 0.12203, 0.28853, 0.76678, 1.2664", \
+            "0.06607, 0.13903, 0.30091, 0.77082, 1.2683", \
+            "0.092057, 0.16298, 0.31643, 0.7752, 1.2729" \
           );
         }
       }
@@ -792,22 +792,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0077795, 0.0081484, 0.00826, 0.0083421, 0.0083801", \
-            "0.0071612, 0.007505, 0.0076022, 0.0081061, 0.008142", \
-            "0.0070287, 0.0072996, 0.0074294, 0.0075133, 0.0075407", \
-            "0.0081325, 0.0082061, 0.0083289, 0.0084702, 0.0085332", \
-            "0.0098157, 0.0097296, 0.0098082, 0.0099343, 0.010001" \
+            "0.0077767, 0.0081454, 0.0082571, 0.0083393, 0.0083773", \
+            "0.0071588, 0.0075024, 0.0075997, 0.0081034, 0.0081393", \
+            "0.0070263, 0.0072971, 0.0074269, 0.0075109, 0.0075383", \
+            "0.0081294, 0.0082029, 0.0083258, 0.008467, 0.0085301", \
+            "0.0098123, 0.0097261, 0.0098046, 0.0099307, 0.0099976" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0073858, 0.0077397, 0.0078522, 0.0079954, 0.0081126", \
-            "0.0071506, 0.0074863, 0.0076005, 0.0077693, 0.0079475", \
-            "0.0070522, 0.0073156, 0.0074497, 0.0076281, 0.0078923", \
-            "0.0078035, 0.0078537, 0.0079744, 0.0080951, 0.0082225", \
-            "0.00951, 0.0093723, 0.0094526, 0.0095617, 0.0096172" \
+            "0.0074038, 0.0077576, 0.0078702, 0.0080135, 0.0081308", \
+            "0.0071688, 0.0075043, 0.0076186, 0.0077875, 0.0079658", \
+            "0.0070704, 0.0073336, 0.0074677, 0.0076462, 0.0079105", \
+            "0.0078211, 0.0078713, 0.0079919, 0.0081126, 0.0082401", \
+            "0.0095271, 0.0093894, 0.0094697, 0.0095788, 0.0096343" \
           );
         }
       }
@@ -817,22 +817,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0078628, 0.0082475, 0.0083609, 0.008439, 0.0084753", \
-            "0.0075185, 0.0078595, 0.0079916, 0.0080787, 0.0081148", \
-            "0.0073775, 0.0076124, 0.0077626, 0.0078878, 0.0079366", \
-            "0.0085495, 0.008582, 0.0086957, 0.0088344, 0.0088979", \
-            "0.010639, 0.010492, 0.010557, 0.010677, 0.010741" \
+            "0.007861, 0.0082454, 0.0083589, 0.0084371, 0.0084735", \
+            "0.007517, 0.0078578, 0.00799, 0.0080772, 0.0081133", \
+            "0.0073759, 0.0076107, 0.0077609, 0.0078861, 0.0079349", \
+            "0.0085475, 0.0085798, 0.0086935, 0.0088322, 0.0088957", \
+            "0.010637, 0.01049, 0.010555, 0.010674, 0.010739" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0076467, 0.0080094, 0.0081163, 0.008249, 0.0083609", \
-            "0.0072508, 0.0075846, 0.0076979, 0.0078584, 0.0080305", \
-            "0.0071685, 0.007403, 0.0075406, 0.00772, 0.0079798", \
-            "0.0083266, 0.00832, 0.0084351, 0.0085612, 0.008691", \
-            "0.010311, 0.010091, 0.010158, 0.010269, 0.010329" \
+            "0.0076633, 0.0080258, 0.0081328, 0.0082656, 0.0083775", \
+            "0.0072676, 0.0076012, 0.0077146, 0.0078753, 0.0080474", \
+            "0.0071851, 0.0074195, 0.0075571, 0.0077366, 0.0079965", \
+            "0.008343, 0.0083361, 0.0084512, 0.0085775, 0.0087071", \
+            "0.010327, 0.010107, 0.010174, 0.010285, 0.010344" \
           );
         }
       }
@@ -842,22 +842,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0063179, 0.0063788, 0.006436, 0.0064516, 0.0068224", \
-            "0.006147, 0.0061286, 0.0062218, 0.0062579, 0.0066534", \
-            "0.0061467, 0.0060688, 0.006505, 0.0066077, 0.0066424", \
-            "0.007394, 0.0071962, 0.0072909, 0.0073972, 0.0074386", \
-            "0.0095314, 0.0092154, 0.0092544, 0.0093444, 0.0093897" \
+            "0.0063101, 0.0063699, 0.006427, 0.0064422, 0.006815", \
+            "0.0061339, 0.0061138, 0.006207, 0.0066215, 0.0066405", \
+            "0.0061292, 0.00605, 0.0064879, 0.0065906, 0.0066253", \
+            "0.0073741, 0.0071753, 0.0072699, 0.0073763, 0.0074177", \
+            "0.0095105, 0.0091936, 0.0092326, 0.0093225, 0.0093679" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0063612, 0.0067017, 0.0064207, 0.006492, 0.0065568", \
-            "0.0061542, 0.0064692, 0.0061931, 0.0063052, 0.0064353", \
-            "0.0061908, 0.0064148, 0.0065403, 0.0066981, 0.0069351", \
-            "0.0074236, 0.007409, 0.007288, 0.0073835, 0.0074922", \
-            "0.0094927, 0.0092623, 0.0091725, 0.0092508, 0.0092918" \
+            "0.006409, 0.00675, 0.0064683, 0.0065398, 0.0066049", \
+            "0.0061963, 0.0065117, 0.0062349, 0.006347, 0.0064775", \
+            "0.0062296, 0.0064537, 0.0065793, 0.0067372, 0.0069745", \
+            "0.0074606, 0.0074459, 0.0073247, 0.0074203, 0.0075292", \
+            "0.0095287, 0.0092982, 0.0092083, 0.0092866, 0.0093276" \
           );
         }
       }

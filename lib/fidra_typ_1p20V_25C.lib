@@ -90,16 +90,16 @@ library (fidra_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0044048;
-      rise_capacitance : 0.0044129;
-      fall_capacitance : 0.0043968;
+      capacitance : 0.0047068;
+      rise_capacitance : 0.0047062;
+      fall_capacitance : 0.0047074;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0043106;
-      rise_capacitance : 0.0043077;
-      fall_capacitance : 0.0043135;
+      capacitance : 0.0044069;
+      rise_capacitance : 0.0044062;
+      fall_capacitance : 0.0044077;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -114,44 +114,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.065742, 0.13466, 0.24517, 0.55169, 0.87085", \
-            "0.094149, 0.16285, 0.27345, 0.58001, 0.89918", \
-            "0.15034, 0.22332, 0.33398, 0.6407, 0.96003", \
-            "0.2337, 0.32666, 0.43629, 0.74262, 1.0619", \
-            "0.25992, 0.36919, 0.47784, 0.78331, 1.1023" \
+            "0.065758, 0.13468, 0.2452, 0.55171, 0.87087", \
+            "0.09417, 0.16286, 0.27347, 0.58003, 0.8992", \
+            "0.15036, 0.22335, 0.33402, 0.64074, 0.96008", \
+            "0.23372, 0.32674, 0.43639, 0.74273, 1.062", \
+            "0.25994, 0.36937, 0.47804, 0.78351, 1.1025" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018813, 0.10164, 0.25888, 0.70366, 1.1671", \
-            "0.019121, 0.10162, 0.25889, 0.70365, 1.1671", \
-            "0.025903, 0.10317, 0.25908, 0.70367, 1.1671", \
-            "0.048446, 0.11195, 0.26007, 0.70419, 1.1675", \
-            "0.068059, 0.12135, 0.26101, 0.70458, 1.1678" \
+            "0.018806, 0.10166, 0.25889, 0.70366, 1.1671", \
+            "0.019112, 0.10164, 0.25889, 0.70365, 1.1671", \
+            "0.025893, 0.10321, 0.25909, 0.70367, 1.1671", \
+            "0.048411, 0.11205, 0.2601, 0.70423, 1.1675", \
+            "0.068004, 0.12156, 0.26105, 0.70459, 1.1678" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.087686, 0.15009, 0.22838, 0.44295, 0.66634", \
-            "0.11316, 0.17542, 0.25378, 0.46841, 0.6918", \
-            "0.16692, 0.23385, 0.31255, 0.52721, 0.7507", \
-            "0.24919, 0.33515, 0.41458, 0.62899, 0.85246", \
-            "0.27949, 0.37919, 0.45926, 0.67301, 0.89616" \
+            "0.088949, 0.15138, 0.22969, 0.44425, 0.66764", \
+            "0.11428, 0.17657, 0.25494, 0.46956, 0.69296", \
+            "0.16802, 0.23489, 0.3136, 0.52826, 0.75173", \
+            "0.25075, 0.33662, 0.41606, 0.63048, 0.85396", \
+            "0.28137, 0.38109, 0.46119, 0.67494, 0.89808" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.02213, 0.075318, 0.17188, 0.4608, 0.76285", \
-            "0.022177, 0.07531, 0.1719, 0.46077, 0.76279", \
-            "0.028264, 0.077708, 0.17242, 0.4608, 0.76285", \
-            "0.050079, 0.089361, 0.17551, 0.46202, 0.76382", \
-            "0.069117, 0.099384, 0.17823, 0.46243, 0.76432" \
+            "0.022144, 0.075374, 0.1719, 0.4608, 0.76285", \
+            "0.022159, 0.075371, 0.1719, 0.46076, 0.7628", \
+            "0.028189, 0.077717, 0.17241, 0.46078, 0.76286", \
+            "0.049857, 0.089404, 0.17549, 0.46201, 0.76382", \
+            "0.068774, 0.09955, 0.17827, 0.46246, 0.76429" \
           );
         }
       }
@@ -163,44 +163,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.067958, 0.13698, 0.24747, 0.55389, 0.873", \
-            "0.098387, 0.167, 0.27761, 0.58407, 0.90318", \
-            "0.15726, 0.23044, 0.34115, 0.64779, 0.9671", \
-            "0.23661, 0.33065, 0.43971, 0.74611, 1.0657", \
-            "0.25721, 0.36625, 0.4739, 0.77921, 1.0983" \
+            "0.067965, 0.13699, 0.24748, 0.5539, 0.87301", \
+            "0.098395, 0.16701, 0.27762, 0.58409, 0.9032", \
+            "0.15727, 0.23045, 0.34117, 0.6478, 0.96711", \
+            "0.2366, 0.33072, 0.43978, 0.74619, 1.0657", \
+            "0.2572, 0.36645, 0.47409, 0.7794, 1.0985" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018855, 0.10166, 0.25892, 0.7037, 1.1671", \
-            "0.019039, 0.10161, 0.25887, 0.70363, 1.1671", \
-            "0.027895, 0.10353, 0.25929, 0.70363, 1.1671", \
-            "0.053048, 0.11231, 0.26023, 0.70489, 1.1681", \
-            "0.074385, 0.12099, 0.26088, 0.70486, 1.1684" \
+            "0.018848, 0.10168, 0.25892, 0.7037, 1.1671", \
+            "0.019032, 0.10163, 0.25888, 0.70363, 1.1671", \
+            "0.02788, 0.10356, 0.2593, 0.70363, 1.1671", \
+            "0.052997, 0.11243, 0.26018, 0.70488, 1.1681", \
+            "0.074318, 0.12123, 0.2609, 0.70486, 1.1684" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.091484, 0.15399, 0.23225, 0.44674, 0.67009", \
-            "0.11836, 0.18055, 0.25883, 0.4733, 0.6966", \
-            "0.18136, 0.24877, 0.3275, 0.54197, 0.76542", \
-            "0.27253, 0.36076, 0.43914, 0.65372, 0.87765", \
-            "0.3082, 0.40918, 0.48736, 0.70088, 0.9242" \
+            "0.091608, 0.15413, 0.2324, 0.44689, 0.67024", \
+            "0.11849, 0.1807, 0.259, 0.47346, 0.69677", \
+            "0.18173, 0.24912, 0.32786, 0.54233, 0.76577", \
+            "0.27338, 0.36165, 0.44004, 0.65463, 0.87855", \
+            "0.30933, 0.41047, 0.48868, 0.70219, 0.92551" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.022156, 0.075341, 0.17196, 0.46089, 0.76294", \
-            "0.022126, 0.075288, 0.17191, 0.46079, 0.76282", \
-            "0.03057, 0.07827, 0.17269, 0.46078, 0.76284", \
-            "0.056987, 0.090235, 0.17544, 0.46308, 0.76523", \
-            "0.078267, 0.099751, 0.17747, 0.46305, 0.76509" \
+            "0.022169, 0.0754, 0.17197, 0.46089, 0.76294", \
+            "0.022138, 0.075343, 0.17192, 0.46079, 0.76282", \
+            "0.030495, 0.07834, 0.1727, 0.46078, 0.76284", \
+            "0.056775, 0.090369, 0.17546, 0.46308, 0.76522", \
+            "0.077909, 0.099986, 0.17754, 0.46304, 0.76511" \
           );
         }
       }
@@ -210,22 +210,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0114, 0.011817, 0.011927, 0.011989, 0.012013", \
-            "0.011173, 0.011531, 0.01167, 0.01175, 0.011775", \
-            "0.011043, 0.011238, 0.011396, 0.011521, 0.011567", \
-            "0.012446, 0.012186, 0.012249, 0.01237, 0.012431", \
-            "0.014938, 0.014189, 0.014123, 0.014176, 0.014225" \
+            "0.011535, 0.011951, 0.012061, 0.012124, 0.012147", \
+            "0.0113, 0.011658, 0.011797, 0.011877, 0.011902", \
+            "0.011161, 0.011357, 0.011515, 0.011639, 0.011686", \
+            "0.012558, 0.012299, 0.012361, 0.012483, 0.012543", \
+            "0.015047, 0.0143, 0.014234, 0.014287, 0.014336" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011668, 0.012045, 0.01215, 0.012211, 0.012234", \
-            "0.011495, 0.011839, 0.011959, 0.012025, 0.012048", \
-            "0.011411, 0.011591, 0.011734, 0.011833, 0.011871", \
-            "0.013076, 0.012711, 0.012778, 0.01288, 0.012922", \
-            "0.015844, 0.014957, 0.014903, 0.014954, 0.014991" \
+            "0.011778, 0.012156, 0.012261, 0.012321, 0.012344", \
+            "0.01158, 0.011925, 0.012044, 0.012111, 0.012133", \
+            "0.011444, 0.011623, 0.011767, 0.011866, 0.011904", \
+            "0.013074, 0.012712, 0.012779, 0.012881, 0.012923", \
+            "0.015834, 0.014953, 0.0149, 0.014952, 0.014989" \
           );
         }
       }
@@ -235,22 +235,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012298, 0.012745, 0.01285, 0.012891, 0.012904", \
-            "0.011901, 0.012256, 0.01241, 0.012486, 0.012503", \
-            "0.011651, 0.011801, 0.011957, 0.012088, 0.012134", \
-            "0.013438, 0.013074, 0.013115, 0.013229, 0.01329", \
-            "0.016365, 0.015444, 0.015342, 0.015377, 0.015424" \
+            "0.012294, 0.012741, 0.012846, 0.012887, 0.0129", \
+            "0.011895, 0.01225, 0.012404, 0.01248, 0.012496", \
+            "0.011642, 0.011793, 0.011949, 0.012079, 0.012125", \
+            "0.013426, 0.013063, 0.013104, 0.013218, 0.013279", \
+            "0.016353, 0.015433, 0.01533, 0.015366, 0.015413" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011908, 0.012312, 0.012407, 0.012451, 0.012465", \
-            "0.011476, 0.011822, 0.011945, 0.012001, 0.012017", \
-            "0.011361, 0.011476, 0.011619, 0.011719, 0.011755", \
-            "0.013597, 0.013057, 0.013096, 0.013191, 0.013235", \
-            "0.016851, 0.01572, 0.015616, 0.015646, 0.015681" \
+            "0.011962, 0.012363, 0.01246, 0.012504, 0.012519", \
+            "0.011533, 0.011878, 0.012001, 0.012057, 0.012073", \
+            "0.011427, 0.01154, 0.011683, 0.011783, 0.011819", \
+            "0.013661, 0.013124, 0.013163, 0.013258, 0.013303", \
+            "0.016918, 0.015792, 0.015688, 0.015719, 0.015754" \
           );
         }
       }
@@ -269,9 +269,9 @@ library (fidra_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0017371;
-      rise_capacitance : 0.0017371;
-      fall_capacitance : 0.0017372;
+      capacitance : 0.0019551;
+      rise_capacitance : 0.0019551;
+      fall_capacitance : 0.0019552;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -286,44 +286,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.36239, 0.44205, 0.55923, 0.87708, 1.2074", \
-            "0.39605, 0.47571, 0.59291, 0.91074, 1.2411", \
-            "0.48244, 0.5621, 0.67931, 0.99727, 1.3279", \
-            "0.67701, 0.7568, 0.87404, 1.1921, 1.5226", \
-            "0.8352, 0.91523, 1.0326, 1.3506, 1.6811" \
+            "0.36431, 0.44397, 0.56116, 0.87901, 1.2093", \
+            "0.39787, 0.47754, 0.59473, 0.91257, 1.2429", \
+            "0.48477, 0.56444, 0.68165, 0.99962, 1.3302", \
+            "0.68092, 0.76071, 0.87797, 1.196, 1.5265", \
+            "0.84024, 0.92029, 1.0376, 1.3557, 1.6861" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.030481, 0.11459, 0.27552, 0.73377, 1.2131", \
-            "0.030491, 0.1146, 0.27553, 0.73372, 1.213", \
-            "0.030498, 0.11462, 0.27555, 0.73366, 1.2129", \
-            "0.030709, 0.11468, 0.27551, 0.73376, 1.2129", \
-            "0.031061, 0.11492, 0.27564, 0.73368, 1.2129" \
+            "0.030488, 0.11459, 0.27553, 0.73377, 1.2131", \
+            "0.030515, 0.11462, 0.27555, 0.73374, 1.213", \
+            "0.030507, 0.11461, 0.27555, 0.73364, 1.2129", \
+            "0.030708, 0.11468, 0.27552, 0.73379, 1.213", \
+            "0.031045, 0.11493, 0.27564, 0.73371, 1.2129" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.35836, 0.43517, 0.5341, 0.78887, 1.0518", \
-            "0.39141, 0.46822, 0.56716, 0.82193, 1.0849", \
-            "0.48093, 0.55776, 0.65674, 0.91167, 1.175", \
-            "0.68127, 0.75822, 0.85724, 1.1122, 1.3755", \
-            "0.83165, 0.9089, 1.0081, 1.263, 1.5263" \
+            "0.3607, 0.43752, 0.53645, 0.79122, 1.0542", \
+            "0.3936, 0.47042, 0.56935, 0.82411, 1.0871", \
+            "0.48349, 0.56033, 0.65929, 0.91423, 1.1775", \
+            "0.68531, 0.76228, 0.86129, 1.1162, 1.3795", \
+            "0.83671, 0.91397, 1.0131, 1.2681, 1.5314" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.032144, 0.099332, 0.2157, 0.55105, 0.90593", \
-            "0.032152, 0.099348, 0.21568, 0.55099, 0.9059", \
-            "0.032168, 0.099369, 0.21573, 0.5511, 0.90578", \
-            "0.032351, 0.099496, 0.21575, 0.55111, 0.90598", \
-            "0.032687, 0.099806, 0.21592, 0.55105, 0.90574" \
+            "0.032143, 0.099333, 0.2157, 0.55105, 0.90593", \
+            "0.032159, 0.099364, 0.21572, 0.55099, 0.90589", \
+            "0.032166, 0.09936, 0.21574, 0.55106, 0.90589", \
+            "0.03236, 0.099511, 0.21575, 0.55109, 0.906", \
+            "0.032721, 0.099827, 0.21594, 0.55109, 0.90579" \
           );
         }
       }
@@ -333,22 +333,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018334, 0.018585, 0.01875, 0.018821, 0.018824", \
-            "0.018124, 0.018375, 0.01854, 0.018611, 0.018614", \
-            "0.01796, 0.01821, 0.018374, 0.018447, 0.018453", \
-            "0.018721, 0.018962, 0.019123, 0.019201, 0.019211", \
-            "0.02035, 0.020578, 0.020734, 0.020817, 0.02083" \
+            "0.018457, 0.018708, 0.018873, 0.018943, 0.018947", \
+            "0.018224, 0.018474, 0.01864, 0.01871, 0.018714", \
+            "0.018039, 0.018289, 0.018453, 0.018526, 0.018532", \
+            "0.018785, 0.019026, 0.019187, 0.019265, 0.019275", \
+            "0.020408, 0.020635, 0.020791, 0.020874, 0.020887" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01891, 0.01919, 0.019319, 0.019369, 0.019398", \
-            "0.018701, 0.018982, 0.019111, 0.019159, 0.01919", \
-            "0.018447, 0.018727, 0.018856, 0.018899, 0.01893", \
-            "0.019134, 0.019401, 0.019532, 0.019575, 0.019585", \
-            "0.020744, 0.020994, 0.021126, 0.021174, 0.021185" \
+            "0.019068, 0.019348, 0.019477, 0.019528, 0.019556", \
+            "0.018837, 0.019117, 0.019246, 0.019295, 0.019325", \
+            "0.018564, 0.018843, 0.018972, 0.019015, 0.019047", \
+            "0.019236, 0.019503, 0.019633, 0.019676, 0.019686", \
+            "0.02084, 0.02109, 0.02122, 0.02127, 0.02128" \
           );
         }
       }
@@ -396,9 +396,9 @@ library (fidra_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.011296;
-      rise_capacitance : 0.011296;
-      fall_capacitance : 0.011296;
+      capacitance : 0.011764;
+      rise_capacitance : 0.011764;
+      fall_capacitance : 0.011764;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -407,18 +407,18 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.71769, 0.84038, 1.1933", \
-            "0.60125, 0.72394, 1.0768", \
-            "0.28585, 0.40854, 0.76144" \
+            "0.72287, 0.84556, 1.1985", \
+            "0.60643, 0.72912, 1.082", \
+            "0.29103, 0.41372, 0.76662" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.76144, 0.88413, 1.237", \
-            "0.6825, 0.80519, 1.1581", \
-            "0.48585, 0.60854, 0.96769" \
+            "0.76662, 0.88931, 1.2422", \
+            "0.68768, 0.81037, 1.1695", \
+            "0.49728, 0.61997, 0.97287" \
           );
         }
       }
@@ -447,20 +447,20 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.062497, 0.062107, 0.06175, 0.06324, 0.06649");
+          values ("0.063037, 0.062619, 0.062197, 0.06367, 0.066879");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.059639, 0.059239, 0.058724, 0.060056, 0.063272");
+          values ("0.06023, 0.059779, 0.059219, 0.060548, 0.06372");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0080781;
-      rise_capacitance : 0.0080779;
-      fall_capacitance : 0.0080783;
+      capacitance : 0.0082275;
+      rise_capacitance : 0.0082273;
+      fall_capacitance : 0.0082276;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -477,11 +477,11 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.046239, 0.045304, 0.04432, 0.047545, 0.054474");
+          values ("0.046268, 0.045322, 0.044322, 0.047532, 0.054455");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.059626, 0.058972, 0.058196, 0.06243, 0.070325");
+          values ("0.059749, 0.05909, 0.058298, 0.062523, 0.070413");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.29728, 0.36019, 0.47057, 0.77655, 1.0954", \
-            "0.33226, 0.39537, 0.50707, 0.81292, 1.1317", \
-            "0.42241, 0.48572, 0.59744, 0.90324, 1.2221", \
-            "0.62893, 0.69217, 0.80293, 1.1089, 1.4277", \
-            "0.7898, 0.85314, 0.96392, 1.2699, 1.5888" \
+            "0.29748, 0.36039, 0.47077, 0.77675, 1.0956", \
+            "0.33244, 0.39556, 0.50726, 0.81311, 1.1319", \
+            "0.42257, 0.48592, 0.59764, 0.90344, 1.2223", \
+            "0.6291, 0.69236, 0.80312, 1.1091, 1.4279", \
+            "0.78999, 0.85332, 0.96409, 1.2701, 1.5889" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.016316, 0.10013, 0.25958, 0.70441, 1.1679", \
-            "0.01706, 0.1003, 0.25979, 0.70421, 1.1677", \
-            "0.017085, 0.10035, 0.25968, 0.70422, 1.1678", \
-            "0.017075, 0.10031, 0.25982, 0.70447, 1.1679", \
-            "0.016087, 0.10034, 0.25983, 0.70432, 1.1678" \
+            "0.016343, 0.10015, 0.2596, 0.70442, 1.1679", \
+            "0.017097, 0.10031, 0.25981, 0.70423, 1.1678", \
+            "0.017109, 0.10038, 0.25971, 0.70424, 1.1678", \
+            "0.017076, 0.10032, 0.25983, 0.70448, 1.1679", \
+            "0.016082, 0.10035, 0.25985, 0.70434, 1.1678" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.24744, 0.29487, 0.3727, 0.58765, 0.81122", \
-            "0.28277, 0.33053, 0.40866, 0.62358, 0.8471", \
-            "0.37343, 0.42129, 0.49952, 0.71442, 0.93795", \
-            "0.57041, 0.61823, 0.69633, 0.91121, 1.1347", \
-            "0.72319, 0.7711, 0.84952, 1.0643, 1.2878" \
+            "0.24764, 0.29508, 0.37291, 0.58787, 0.81143", \
+            "0.28296, 0.33075, 0.40888, 0.62381, 0.84733", \
+            "0.37361, 0.4215, 0.49973, 0.71463, 0.93816", \
+            "0.57057, 0.61842, 0.69651, 0.9114, 1.1349", \
+            "0.72334, 0.77126, 0.84968, 1.0644, 1.288" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014327, 0.067812, 0.17103, 0.46091, 0.76296", \
-            "0.015435, 0.068313, 0.17146, 0.46101, 0.76286", \
-            "0.015548, 0.067855, 0.17147, 0.46096, 0.76285", \
-            "0.015577, 0.06808, 0.17144, 0.4609, 0.76305", \
-            "0.014854, 0.0682, 0.17125, 0.46101, 0.76287" \
+            "0.014406, 0.067832, 0.17105, 0.46092, 0.76298", \
+            "0.015492, 0.068329, 0.17147, 0.46102, 0.76287", \
+            "0.015565, 0.067841, 0.17148, 0.46097, 0.76286", \
+            "0.01561, 0.068077, 0.17145, 0.46092, 0.76305", \
+            "0.014793, 0.068234, 0.17127, 0.46102, 0.76289" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.088057, 0.088562, 0.088663, 0.088619, 0.088586", \
-            "0.087088, 0.087597, 0.087731, 0.087677, 0.087643", \
-            "0.086591, 0.087104, 0.087223, 0.087163, 0.087127", \
-            "0.091208, 0.09169, 0.091793, 0.091748, 0.091711", \
-            "0.099229, 0.099703, 0.099795, 0.09975, 0.099709" \
+            "0.088109, 0.088614, 0.088716, 0.08867, 0.088637", \
+            "0.087128, 0.087637, 0.08777, 0.087716, 0.087681", \
+            "0.086616, 0.08713, 0.087249, 0.087188, 0.087151", \
+            "0.091232, 0.091715, 0.091819, 0.091771, 0.091733", \
+            "0.099254, 0.099727, 0.09982, 0.099774, 0.099732" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.086571, 0.087101, 0.087316, 0.087547, 0.087658", \
-            "0.085488, 0.086055, 0.086303, 0.086528, 0.086637", \
-            "0.084171, 0.084701, 0.084892, 0.085105, 0.085209", \
-            "0.087323, 0.087837, 0.088026, 0.0882, 0.088288", \
-            "0.094739, 0.095242, 0.09542, 0.095569, 0.095645" \
+            "0.086719, 0.08725, 0.087466, 0.087698, 0.087809", \
+            "0.085626, 0.086193, 0.086443, 0.086669, 0.086778", \
+            "0.084286, 0.084817, 0.08501, 0.085224, 0.085329", \
+            "0.087415, 0.08793, 0.088121, 0.088296, 0.088384", \
+            "0.094822, 0.095325, 0.095504, 0.095655, 0.09573" \
           );
         }
       }
@@ -616,23 +616,23 @@ library (fidra_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0062562;
-      rise_capacitance : 0.006314;
-      fall_capacitance : 0.0061984;
+      capacitance : 0.0062566;
+      rise_capacitance : 0.0063144;
+      fall_capacitance : 0.0061988;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0065199;
-      rise_capacitance : 0.0065583;
-      fall_capacitance : 0.0064815;
+      capacitance : 0.0065212;
+      rise_capacitance : 0.0065596;
+      fall_capacitance : 0.0064827;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0033215;
-      rise_capacitance : 0.0033215;
-      fall_capacitance : 0.0033216;
+      capacitance : 0.0034134;
+      rise_capacitance : 0.0034133;
+      fall_capacitance : 0.0034135;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -647,44 +647,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.070003, 0.13575, 0.24678, 0.55365, 0.87294", \
-            "0.09898, 0.16425, 0.27516, 0.58186, 0.90106", \
-            "0.15665, 0.22558, 0.33693, 0.64385, 0.9632", \
-            "0.26537, 0.3496, 0.46137, 0.76878, 1.0885", \
-            "0.34545, 0.44759, 0.56233, 0.87087, 1.1907" \
+            "0.070067, 0.13582, 0.24685, 0.55372, 0.87301", \
+            "0.099047, 0.16432, 0.27523, 0.58194, 0.90114", \
+            "0.15675, 0.22569, 0.33705, 0.64396, 0.96331", \
+            "0.26555, 0.3498, 0.46158, 0.76899, 1.0887", \
+            "0.3457, 0.44786, 0.56261, 0.87115, 1.1909" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018151, 0.10116, 0.26052, 0.70529, 1.1687", \
-            "0.017992, 0.10084, 0.26023, 0.70503, 1.1684", \
-            "0.024013, 0.10274, 0.26086, 0.70511, 1.1685", \
-            "0.042485, 0.1122, 0.26408, 0.70724, 1.17", \
-            "0.058002, 0.12804, 0.27098, 0.7104, 1.1723" \
+            "0.018165, 0.10117, 0.26053, 0.7053, 1.1687", \
+            "0.018006, 0.10085, 0.26024, 0.70504, 1.1685", \
+            "0.024027, 0.10275, 0.26087, 0.70512, 1.1685", \
+            "0.042497, 0.11221, 0.26409, 0.70725, 1.17", \
+            "0.058025, 0.12807, 0.27099, 0.71041, 1.1723" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.093633, 0.14958, 0.22921, 0.44477, 0.66845", \
-            "0.1178, 0.17368, 0.25337, 0.46898, 0.69268", \
-            "0.17287, 0.23305, 0.31401, 0.52984, 0.75369", \
-            "0.28363, 0.35942, 0.44372, 0.66064, 0.88508", \
-            "0.36801, 0.45947, 0.5501, 0.76983, 0.99468" \
+            "0.093726, 0.14969, 0.22933, 0.44489, 0.66857", \
+            "0.11789, 0.17379, 0.25349, 0.4691, 0.6928", \
+            "0.17299, 0.2332, 0.31415, 0.52999, 0.75383", \
+            "0.28383, 0.35965, 0.44396, 0.66089, 0.88533", \
+            "0.36828, 0.45977, 0.55042, 0.77015, 0.995" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.020284, 0.074004, 0.1752, 0.46409, 0.76603", \
-            "0.020373, 0.074058, 0.17519, 0.46404, 0.76597", \
-            "0.025538, 0.077535, 0.17692, 0.46434, 0.76615", \
-            "0.042407, 0.091323, 0.18407, 0.46818, 0.76932", \
-            "0.057479, 0.10866, 0.19582, 0.4737, 0.77299" \
+            "0.02031, 0.074022, 0.17521, 0.46409, 0.76604", \
+            "0.020397, 0.07408, 0.1752, 0.46405, 0.76597", \
+            "0.025551, 0.077556, 0.17693, 0.46435, 0.76616", \
+            "0.042425, 0.091356, 0.18409, 0.46818, 0.76933", \
+            "0.057492, 0.10869, 0.19584, 0.47369, 0.77299" \
           );
         }
       }
@@ -696,44 +696,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.069922, 0.13577, 0.24684, 0.55373, 0.87303", \
-            "0.099351, 0.16485, 0.27602, 0.58293, 0.90222", \
-            "0.16101, 0.22963, 0.34138, 0.64853, 0.96799", \
-            "0.27146, 0.35549, 0.4666, 0.7743, 1.0945", \
-            "0.35021, 0.45281, 0.56598, 0.87416, 1.1941" \
+            "0.069983, 0.13583, 0.24691, 0.5538, 0.87309", \
+            "0.099415, 0.16492, 0.27609, 0.58301, 0.90229", \
+            "0.16112, 0.22974, 0.34149, 0.64864, 0.96811", \
+            "0.27165, 0.35571, 0.46682, 0.77452, 1.0947", \
+            "0.35046, 0.4531, 0.56628, 0.87446, 1.1944" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018168, 0.1012, 0.26058, 0.70535, 1.1688", \
-            "0.018348, 0.10118, 0.26051, 0.70525, 1.1687", \
-            "0.025838, 0.10341, 0.26148, 0.70535, 1.1687", \
-            "0.046194, 0.11238, 0.26433, 0.70825, 1.1708", \
-            "0.063534, 0.1293, 0.27084, 0.71102, 1.1733" \
+            "0.018183, 0.10121, 0.26059, 0.70536, 1.1688", \
+            "0.01837, 0.10119, 0.26051, 0.70526, 1.1687", \
+            "0.025853, 0.10342, 0.26149, 0.70536, 1.1687", \
+            "0.046213, 0.1124, 0.26433, 0.70826, 1.1708", \
+            "0.06355, 0.12934, 0.27086, 0.71102, 1.1733" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.093728, 0.14971, 0.22931, 0.44484, 0.6685", \
-            "0.11954, 0.17532, 0.25494, 0.4704, 0.69403", \
-            "0.18612, 0.2462, 0.32718, 0.54281, 0.76657", \
-            "0.30927, 0.38572, 0.46866, 0.68552, 0.91051", \
-            "0.40342, 0.49643, 0.58487, 0.80294, 1.0277" \
+            "0.093816, 0.14982, 0.22943, 0.44495, 0.66861", \
+            "0.11962, 0.17543, 0.25505, 0.47052, 0.69414", \
+            "0.18625, 0.24634, 0.32733, 0.54296, 0.76673", \
+            "0.30949, 0.38597, 0.46893, 0.68579, 0.91077", \
+            "0.40371, 0.49675, 0.58522, 0.80329, 1.0281" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.020306, 0.07404, 0.17528, 0.46421, 0.76616", \
-            "0.020348, 0.074058, 0.17521, 0.46406, 0.76598", \
-            "0.027178, 0.078033, 0.1771, 0.46426, 0.76604", \
-            "0.047547, 0.092318, 0.18377, 0.46923, 0.77068", \
-            "0.064837, 0.1116, 0.19494, 0.47325, 0.7735" \
+            "0.020332, 0.07406, 0.17529, 0.46421, 0.76616", \
+            "0.020375, 0.074074, 0.17522, 0.46406, 0.76598", \
+            "0.027195, 0.078049, 0.17711, 0.46426, 0.76604", \
+            "0.047563, 0.092344, 0.1838, 0.46924, 0.77068", \
+            "0.064855, 0.11164, 0.19496, 0.47326, 0.7735" \
           );
         }
       }
@@ -745,44 +745,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.062121, 0.12796, 0.23859, 0.54508, 0.86419", \
-            "0.092097, 0.15726, 0.26814, 0.57489, 0.89411", \
-            "0.14935, 0.21807, 0.32934, 0.63605, 0.95544", \
-            "0.2483, 0.33748, 0.44923, 0.75589, 1.0755", \
-            "0.31381, 0.42675, 0.54485, 0.85275, 1.1721" \
+            "0.062342, 0.12818, 0.23881, 0.5453, 0.86441", \
+            "0.092298, 0.15746, 0.26835, 0.5751, 0.89432", \
+            "0.1496, 0.21833, 0.32961, 0.63634, 0.95573", \
+            "0.24864, 0.33782, 0.44958, 0.75626, 1.0759", \
+            "0.31421, 0.42715, 0.54527, 0.85318, 1.1725" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.017797, 0.10106, 0.26, 0.70481, 1.1682", \
-            "0.018276, 0.10116, 0.26023, 0.70502, 1.1684", \
-            "0.026388, 0.10428, 0.2609, 0.70505, 1.1684", \
-            "0.048159, 0.12052, 0.26516, 0.70713, 1.1698", \
-            "0.067815, 0.14673, 0.27718, 0.7109, 1.1722" \
+            "0.017819, 0.10107, 0.26001, 0.70482, 1.1682", \
+            "0.018276, 0.10117, 0.26024, 0.70503, 1.1684", \
+            "0.02641, 0.10431, 0.26092, 0.70506, 1.1684", \
+            "0.048178, 0.12054, 0.26518, 0.70717, 1.1698", \
+            "0.067831, 0.14675, 0.27719, 0.71092, 1.1723" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.082131, 0.13784, 0.21716, 0.4323, 0.65577", \
-            "0.10933, 0.16491, 0.24434, 0.45956, 0.68304", \
-            "0.17203, 0.23213, 0.31284, 0.52803, 0.75164", \
-            "0.28584, 0.36377, 0.44772, 0.66426, 0.8887", \
-            "0.37177, 0.46906, 0.56358, 0.78363, 1.0079" \
+            "0.082446, 0.13818, 0.2175, 0.43265, 0.65611", \
+            "0.1096, 0.1652, 0.24465, 0.45986, 0.68335", \
+            "0.17234, 0.23248, 0.31322, 0.52841, 0.75202", \
+            "0.28621, 0.36418, 0.44818, 0.66475, 0.88922", \
+            "0.3722, 0.46953, 0.5641, 0.78417, 1.0085" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.019938, 0.073722, 0.17475, 0.4636, 0.76556", \
-            "0.020021, 0.073803, 0.17545, 0.46325, 0.76517", \
-            "0.027668, 0.077805, 0.17664, 0.46369, 0.76564", \
-            "0.049133, 0.093623, 0.18838, 0.46817, 0.76895", \
-            "0.068774, 0.11646, 0.20713, 0.47488, 0.77245" \
+            "0.019946, 0.073742, 0.17476, 0.46361, 0.76557", \
+            "0.020053, 0.073815, 0.17547, 0.46326, 0.76518", \
+            "0.027677, 0.077851, 0.17668, 0.4637, 0.76565", \
+            "0.04914, 0.09367, 0.18842, 0.46824, 0.76903", \
+            "0.068786, 0.11651, 0.20718, 0.47491, 0.7725" \
           );
         }
       }
@@ -792,22 +792,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0095552, 0.010021, 0.010156, 0.010244, 0.010283", \
-            "0.0087905, 0.0092023, 0.0093453, 0.0094193, 0.0094416", \
-            "0.0087995, 0.0090588, 0.0092356, 0.0093645, 0.0094102", \
-            "0.011924, 0.011807, 0.011914, 0.012078, 0.012159", \
-            "0.016548, 0.01611, 0.016125, 0.016242, 0.016318" \
+            "0.0095518, 0.010018, 0.010153, 0.010241, 0.010279", \
+            "0.0087876, 0.0091992, 0.0093423, 0.0094164, 0.0094388", \
+            "0.0087964, 0.0090556, 0.0092324, 0.0093614, 0.0094071", \
+            "0.01192, 0.011802, 0.01191, 0.012074, 0.012155", \
+            "0.016543, 0.016105, 0.01612, 0.016237, 0.016313" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0090796, 0.0095134, 0.0096453, 0.0097388, 0.0097838", \
-            "0.0087708, 0.0091607, 0.009308, 0.0094086, 0.0094555", \
-            "0.0089107, 0.0091482, 0.0093186, 0.0094459, 0.0095036", \
-            "0.011754, 0.011601, 0.011718, 0.011857, 0.011915", \
-            "0.016427, 0.015912, 0.015949, 0.016063, 0.016123" \
+            "0.0091021, 0.0095357, 0.0096676, 0.0097612, 0.0098062", \
+            "0.0087932, 0.009183, 0.0093303, 0.0094311, 0.0094779", \
+            "0.0089329, 0.0091702, 0.0093407, 0.009468, 0.0095258", \
+            "0.011775, 0.011622, 0.011739, 0.011878, 0.011936", \
+            "0.016448, 0.015933, 0.01597, 0.016084, 0.016143" \
           );
         }
       }
@@ -817,22 +817,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0096564, 0.010143, 0.010282, 0.010364, 0.0104", \
-            "0.0091512, 0.009534, 0.0097148, 0.0098306, 0.0098719", \
-            "0.0093853, 0.0095774, 0.0097589, 0.0099254, 0.0099915", \
-            "0.012715, 0.012523, 0.012613, 0.012769, 0.012849", \
-            "0.017934, 0.01737, 0.017354, 0.017454, 0.017526" \
+            "0.0096543, 0.01014, 0.010279, 0.010361, 0.010398", \
+            "0.0091494, 0.0095321, 0.0097129, 0.0098288, 0.0098701", \
+            "0.0093831, 0.0095751, 0.0097566, 0.0099231, 0.0099892", \
+            "0.012712, 0.01252, 0.01261, 0.012765, 0.012846", \
+            "0.017931, 0.017366, 0.01735, 0.01745, 0.017522" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0093825, 0.0098295, 0.0099563, 0.010039, 0.010078", \
-            "0.0088714, 0.0092499, 0.0093997, 0.0094959, 0.0095382", \
-            "0.0092414, 0.0094242, 0.0095958, 0.0097307, 0.0097889", \
-            "0.012629, 0.012358, 0.01246, 0.012602, 0.012665", \
-            "0.017764, 0.017065, 0.017068, 0.017173, 0.017235" \
+            "0.0094032, 0.00985, 0.0099769, 0.01006, 0.010098", \
+            "0.0088922, 0.0092705, 0.0094203, 0.0095165, 0.0095589", \
+            "0.0092618, 0.0094444, 0.009616, 0.0097509, 0.0098091", \
+            "0.012649, 0.012378, 0.012479, 0.012622, 0.012685", \
+            "0.017784, 0.017084, 0.017087, 0.017192, 0.017253" \
           );
         }
       }
@@ -842,22 +842,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0077603, 0.0079081, 0.0079914, 0.0080173, 0.0080221", \
-            "0.0075297, 0.0075625, 0.0080556, 0.0081505, 0.0081793", \
-            "0.0079259, 0.0078537, 0.0080118, 0.0084242, 0.0084784", \
-            "0.01135, 0.011057, 0.011108, 0.011225, 0.011282", \
-            "0.016727, 0.016173, 0.01608, 0.016123, 0.01617" \
+            "0.007749, 0.0078952, 0.0079783, 0.0080039, 0.0080085", \
+            "0.0075111, 0.0075418, 0.0080375, 0.0081322, 0.008161", \
+            "0.007903, 0.0078292, 0.0079873, 0.0084015, 0.0084557", \
+            "0.011325, 0.01103, 0.011081, 0.011198, 0.011255", \
+            "0.0167, 0.016145, 0.016052, 0.016095, 0.016142" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0078212, 0.0082481, 0.0083537, 0.0084104, 0.0084323", \
-            "0.0075872, 0.0079525, 0.0076872, 0.0077539, 0.0077783", \
-            "0.0080863, 0.0082612, 0.0084226, 0.0085421, 0.0085901", \
-            "0.011586, 0.011301, 0.011235, 0.01134, 0.011384", \
-            "0.016953, 0.016212, 0.016157, 0.016213, 0.016252" \
+            "0.0078779, 0.0083053, 0.0084108, 0.0084673, 0.0084892", \
+            "0.0076368, 0.0080023, 0.0077364, 0.007803, 0.0078274", \
+            "0.008133, 0.0083078, 0.0084692, 0.0085888, 0.0086367", \
+            "0.011631, 0.011346, 0.011279, 0.011385, 0.011429", \
+            "0.016996, 0.016256, 0.0162, 0.016256, 0.016295" \
           );
         }
       }

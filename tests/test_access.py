@@ -27,8 +27,12 @@ def obs(layer, rect):
 
 
 def places(path, rules=RULES):
-    width, pins, obstructions = access.read_lef(path)
+    width, _, pins, obstructions = access.read_lef(path)
     return access.points(pins["A"]["shapes"]["Metal1"], width, rules, access.blockers(pins, obstructions, "A"))
+
+
+def placed(path, rules=RULES):
+    return bool(places(path, rules))
 
 
 def rules_with(**changes):
@@ -38,8 +42,98 @@ def rules_with(**changes):
 # COMMITTED CELLS
 
 @pytest.mark.parametrize("path", LEFS, ids=[path.stem for path in LEFS])
-def test_every_signal_pin_has_an_on_grid_via_place(path):
+def test_every_signal_pin_has_two_exits(path):
     assert access.missing(path, RULES) == []
+
+
+# EXITS
+# Pin A is a tall pad at x 0.24 that holds places on tracks 1.47 and 1.89. A Metal2 wire from either runs 0.14 to 0.34.
+
+TALL = "        RECT 0.135 1.325 0.345 2.035 ;"
+ABOVE = "0.0 2.3 0.96 2.5"
+BELOW = "0.0 0.8 0.96 1.0"
+
+
+def obstructions(*rects):
+    return ["  OBS", "    LAYER Metal2 ;", *[f"      RECT {rect} ;" for rect in rects], "  END"]
+
+
+def exits(path, rules=RULES):
+    width, height, pins, found = access.read_lef(path)
+    blocking = access.blockers(pins, found, "A")
+    return access.exits(access.points(pins["A"]["shapes"]["Metal1"], width, rules, blocking), height, rules, blocking)
+
+
+def test_a_pin_with_two_exits_passes(tmp_path):
+    path = lef(tmp_path, [TALL])
+    assert exits(path) == [(0.24, 1.47), (0.24, 1.89)]
+    assert access.missing(path, RULES) == []
+
+
+def test_a_pin_with_one_place_fails(tmp_path):
+    path = lef(tmp_path, [PLACE])
+    assert access.counts(path, RULES) == {"A": 1}
+    assert access.missing(path, RULES) == ["A"]
+
+
+def test_a_pin_boxed_in_above_and_below_fails(tmp_path):
+    path = lef(tmp_path, [TALL], extra=obstructions(ABOVE, BELOW))
+    assert places(path) == [(0.24, 1.47), (0.24, 1.89)]
+    assert exits(path) == []
+    assert access.missing(path, RULES) == ["A"]
+
+
+@pytest.mark.parametrize("rects", [(ABOVE,), (BELOW,)], ids=["blocked_above", "blocked_below"])
+def test_a_pin_open_on_one_side_keeps_its_exits(tmp_path, rects):
+    assert access.missing(lef(tmp_path, [TALL], extra=obstructions(*rects)), RULES) == []
+
+
+def test_a_bar_between_the_places_leaves_each_its_own_side(tmp_path):
+    # Two pads on tracks 1.05 and 2.31 with a bar on track 1.68 between them: the lower leaves down, the upper up.
+    pads = ["        RECT 0.135 0.905 0.345 1.195 ;", "        RECT 0.135 2.165 0.345 2.455 ;"]
+    assert exits(lef(tmp_path, pads, extra=obstructions("0.0 1.58 0.96 1.78"))) == [(0.24, 1.05), (0.24, 2.31)]
+
+
+@pytest.mark.parametrize("left, free", [("0.55", True), ("0.549", False)], ids=["far", "near"])
+def test_the_wire_above_needs_the_metal2_space(tmp_path, left, free):
+    # The wire above the upper place runs from 1.89 to the top at 0.14 to 0.34, and the shape beside it starts 0.4 um up.
+    path = lef(tmp_path, [TALL], extra=obstructions(BELOW, f"{left} 2.4 0.9 4.0"))
+    assert exits(path) == ([(0.24, 1.47), (0.24, 1.89)] if free else [])
+
+
+@pytest.mark.parametrize("right, free", [("-0.07", True), ("-0.069", False)], ids=["far", "near"])
+def test_the_wire_below_needs_the_metal2_space(tmp_path, right, free):
+    path = lef(tmp_path, [TALL], extra=obstructions(ABOVE, f"-0.5 0.1 {right} 1.0"))
+    assert exits(path) == ([(0.24, 1.47), (0.24, 1.89)] if free else [])
+
+
+def test_a_wire_that_ends_at_the_cell_top_leaves(tmp_path):
+    # A shape past the cell's top edge is another row's, and the count stops at the edge.
+    path = lef(tmp_path, [TALL], extra=obstructions(BELOW, "0.0 5.25 0.96 5.45"))
+    assert len(exits(path)) == 2
+
+
+def test_the_pins_own_metal2_across_the_column_does_not_box_it_in(tmp_path):
+    path = lef(tmp_path, [TALL, "      LAYER Metal2 ;", "        RECT 0.0 2.3 0.96 2.5 ;"], extra=obstructions(BELOW))
+    assert access.missing(path, RULES) == []
+
+
+def test_another_pins_metal2_across_the_column_boxes_it_in(tmp_path):
+    other = ["  PIN B", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;", "        RECT 0.575 3.465 0.865 3.675 ;",
+             "      LAYER Metal2 ;", f"        RECT {ABOVE} ;", "    END", "  END B"]
+    assert access.counts(lef(tmp_path, [TALL], extra=other + obstructions(BELOW)), RULES)["A"] == 0
+
+
+def test_a_clock_pin_is_counted(tmp_path):
+    path = lef(tmp_path, [PLACE])
+    path.write_text(path.read_text().replace("USE SIGNAL", "USE CLOCK"))
+    assert access.counts(path, RULES) == {"A": 1}
+
+
+def test_a_power_pin_is_not_counted(tmp_path):
+    path = lef(tmp_path, [PLACE])
+    path.write_text(path.read_text().replace("USE SIGNAL", "USE POWER"))
+    assert access.counts(path, RULES) == {}
 
 
 # LIMITS
@@ -47,34 +141,34 @@ def test_every_signal_pin_has_an_on_grid_via_place(path):
 def test_a_pin_wide_enough_for_the_via_has_a_place(tmp_path):
     # Via1 0.19 um with 0.01 um on the sides and 0.05 um endcaps, at x 0.24 and y 1.89.
     path = lef(tmp_path, ["        RECT 0.095 1.785 0.385 1.995 ;"])
-    assert access.missing(path, RULES) == []
+    assert placed(path, RULES)
 
 
 def test_a_pin_one_grid_step_too_short_has_none(tmp_path):
     path = lef(tmp_path, ["        RECT 0.1 1.785 0.385 1.995 ;"])
-    assert access.missing(path, RULES) == ["A"]
+    assert not placed(path, RULES)
 
 
 def test_a_pin_one_grid_step_too_narrow_has_none(tmp_path):
     path = lef(tmp_path, ["        RECT 0.095 1.79 0.385 1.995 ;"])
-    assert access.missing(path, RULES) == ["A"]
+    assert not placed(path, RULES)
 
 
 def test_a_tall_pin_holds_the_via_with_endcaps_above_and_below(tmp_path):
     path = lef(tmp_path, ["        RECT 0.135 1.745 0.345 2.035 ;"])
-    assert access.missing(path, RULES) == []
+    assert placed(path, RULES)
 
 
 def test_two_rectangles_that_join_hold_the_via_in_either_order(tmp_path):
     left, right = "        RECT 0.095 1.785 0.24 1.995 ;", "        RECT 0.24 1.785 0.385 1.995 ;"
-    assert access.missing(lef(tmp_path, [left, right]), RULES) == []
-    assert access.missing(lef(tmp_path, [right, left]), RULES) == []
+    assert placed(lef(tmp_path, [left, right]), RULES)
+    assert placed(lef(tmp_path, [right, left]), RULES)
 
 
 def test_two_rectangles_with_a_gap_hold_none_in_either_order(tmp_path):
     left, right = "        RECT 0.095 1.785 0.235 1.995 ;", "        RECT 0.24 1.785 0.385 1.995 ;"
-    assert access.missing(lef(tmp_path, [left, right]), RULES) == ["A"]
-    assert access.missing(lef(tmp_path, [right, left]), RULES) == ["A"]
+    assert not placed(lef(tmp_path, [left, right]), RULES)
+    assert not placed(lef(tmp_path, [right, left]), RULES)
 
 
 # GRID ENDS
@@ -112,7 +206,7 @@ def test_a_jumper_over_part_of_a_tall_pad_leaves_the_tracks_above_it(tmp_path):
 # OWN METAL2
 
 def test_a_place_under_a_metal2_jumper_is_refused():
-    assert access.missing(CASES / "under_jumper.lef", RULES) == ["A"]
+    assert not placed(CASES / "under_jumper.lef", RULES)
 
 
 @pytest.mark.parametrize("pin, jumper, free", [
@@ -131,23 +225,23 @@ def test_a_place_under_a_metal2_jumper_is_refused():
 def test_a_metal2_jumper_needs_the_metal2_space_from_the_pad(tmp_path, pin, jumper, free):
     # The diagonal pair sits 0.15 by 0.15 um (0.212 um) and 0.15 by 0.14 um (0.205 um) from the pad's corner.
     path = lef(tmp_path, [pin], extra=obs("Metal2", jumper))
-    assert access.missing(path, RULES) == ([] if free else ["A"])
+    assert placed(path, RULES) == free
 
 
 def test_another_pins_metal2_blocks_the_place(tmp_path):
     other = ["  PIN B", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;", "        RECT 0.575 3.465 0.865 3.675 ;",
              "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;", "    END", "  END B"]
-    assert access.missing(lef(tmp_path, [PLACE], extra=other), RULES) == ["A"]
+    assert not placed(lef(tmp_path, [PLACE], extra=other), RULES)
 
 
 def test_a_power_pins_metal2_blocks_the_place(tmp_path):
     rail = ["  PIN VDD", "    USE POWER ;", "    PORT", "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;", "    END", "  END VDD"]
-    assert access.missing(lef(tmp_path, [PLACE], extra=rail), RULES) == ["A"]
+    assert not placed(lef(tmp_path, [PLACE], extra=rail), RULES)
 
 
 def test_the_pins_own_metal2_does_not_block_it(tmp_path):
     path = lef(tmp_path, [PLACE, "      LAYER Metal2 ;", "        RECT 0.14 1.5 0.34 2.3 ;"])
-    assert access.missing(path, RULES) == []
+    assert placed(path, RULES)
 
 
 @pytest.mark.parametrize("changes, near, far", [
@@ -157,8 +251,8 @@ def test_the_pins_own_metal2_does_not_block_it(tmp_path):
 def test_the_pad_is_the_larger_of_the_enclosed_cut_and_the_wire(tmp_path, changes, near, far):
     # A 0.3 um pad reaches 0.39 um, a 0.29 um pad 0.385 um, and the jumper keeps 0.21 um from it.
     rules = rules_with(**changes)
-    assert access.missing(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{near} 1.0 0.8 3.0")), rules) == ["A"]
-    assert access.missing(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{far} 1.0 0.8 3.0")), rules) == []
+    assert not placed(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{near} 1.0 0.8 3.0")), rules)
+    assert placed(lef(tmp_path, [PLACE], extra=obs("Metal2", f"{far} 1.0 0.8 3.0")), rules)
 
 
 # OWN VIA1
@@ -167,19 +261,19 @@ def test_the_pad_is_the_larger_of_the_enclosed_cut_and_the_wire(tmp_path, change
                          ids=["far", "near"])
 def test_an_own_via1_needs_the_via1_space_from_the_cut(tmp_path, cut, free):
     path = lef(tmp_path, [PLACE], extra=obs("Via1", cut))
-    assert access.missing(path, RULES) == ([] if free else ["A"])
+    assert placed(path, RULES) == free
 
 
 # METAL1 OBS
 
 def test_a_metal1_obstruction_over_the_enclosure_refuses_the_place(tmp_path):
     path = lef(tmp_path, [PLACE], extra=obs("Metal1", "0.3 1.9 0.5 2.1"))
-    assert access.missing(path, RULES) == ["A"]
+    assert not placed(path, RULES)
 
 
 def test_a_metal1_obstruction_touching_the_pin_leaves_the_place(tmp_path):
     path = lef(tmp_path, [PLACE], extra=obs("Metal1", "0.385 1.785 0.6 1.995"))
-    assert access.missing(path, RULES) == []
+    assert placed(path, RULES)
 
 
 @pytest.mark.parametrize("rect, free", [
@@ -190,7 +284,7 @@ def test_a_metal1_obstruction_touching_the_pin_leaves_the_place(tmp_path):
 ], ids=["wide_blocked", "both_blocked_at_the_side", "tall_blocked", "both_blocked_above"])
 def test_a_metal1_obstruction_over_one_orientation_leaves_the_other(tmp_path, rect, free):
     path = lef(tmp_path, ["        RECT 0.095 1.745 0.385 2.035 ;"], extra=obs("Metal1", rect))
-    assert access.missing(path, RULES) == ([] if free else ["A"])
+    assert placed(path, RULES) == free
 
 
 # BAD INPUT
@@ -228,10 +322,21 @@ def test_a_garbled_case_fails(name, message):
         access.missing(CASES / f"{name}.lef", RULES)
 
 
-def test_main_reports_a_pin_without_a_place(tmp_path, capsys):
-    path = lef(tmp_path, ["        RECT 0.1 1.785 0.385 1.995 ;"])
+def test_main_reports_a_pin_with_one_exit(tmp_path, capsys):
+    path = lef(tmp_path, [PLACE])
     assert access.main([str(path)]) == 1
-    assert "pin A has no Via1 place" in capsys.readouterr().out
+    assert "pin A has 1 Via1 exit, fewer than 2" in capsys.readouterr().out
+
+
+def test_main_prints_the_counts_and_passes_two_exits(tmp_path, capsys):
+    path = lef(tmp_path, [TALL])
+    assert access.main([str(path)]) == 0
+    assert capsys.readouterr().out == f"{path}: A 2\n"
+
+
+def test_main_without_a_lef_fails(capsys):
+    assert access.main([]) == 1
+    assert "no LEF given" in capsys.readouterr().err
 
 
 def test_main_reports_a_missing_lef(tmp_path, capsys):

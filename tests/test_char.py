@@ -352,6 +352,36 @@ def test_a_missing_point_marker_fails():
         simulate.stalled(log, stall_trials())
 
 
+def test_a_point_that_stalls_is_run_again_with_a_shorter_step(tmp_path, monkeypatch):
+    # Point 0 is the one measured trial and point 1 the walk through the standing states. Point 0 stalls at the first
+    # attempt alone.
+    decks = []
+
+    def fake_run(deck, folder, name, tolerated=None):
+        decks.append((name, deck))
+        log = ""
+        for number in re.findall(rf"^echo {simulate.MARK} (\d+)$", deck, re.M):
+            stalls = name == "char0" and number == "0"
+            log += f"{simulate.MARK} {number}\n" + ("doAnalyses: TRAN:  Timestep too small\n" if stalls else "No. of Data Rows : 1957\n")
+        return log
+
+    def steps(deck):
+        return {number: float(step) for number, step in re.findall(rf"^echo {simulate.MARK} (\d+)\ntran \S+ \S+ 0 (\S+)$", deck, re.M)}
+
+    monkeypatch.setattr(simulate, "run", fake_run)
+    monkeypatch.setattr(simulate, "read_data", lambda path, columns: None)
+    monkeypatch.setattr(simulate, "held_levels", lambda description, trial, data, inner: [])
+    monkeypatch.setattr(simulate, "measure", lambda description, trial, data: {"events": {}, "charges": [], "quiet": []})
+    job = simulate.Job(description("fidra_dly_1"), tmp_path / "fidra_dly_1.spice", ["A", "Y", "VDD", "VSS"])
+    _, processes, transients = simulate.characterise([job], [CORNER], tmp_path, slews=(SLEW,), loads=(LOAD,), count=1)
+
+    assert [name for name, _ in decks] == ["char0", "char1", "leakage"]
+    first, second = steps(decks[0][1]), steps(decks[1][1])
+    assert sorted(first) == ["0", "1"] and list(second) == ["0"]
+    assert second["0"] == pytest.approx(first["0"] * simulate.STEP_CUT, rel=1e-3)
+    assert (processes, transients) == (3, 2)
+
+
 # LIBERTY
 
 def test_written_tables_read_back_in_ns_and_pj(tmp_path):

@@ -128,6 +128,20 @@ def test_hold_moves_d_back_offset_after_the_last_clock_edge(edge, offset):
     assert judged > max(last, moves[-1])
 
 
+@pytest.mark.parametrize("edge", [1, 0])
+def test_hold_sets_d_old_half_a_pause_after_clk_falls_and_moves_it_back_offset_after_clk_rises(edge):
+    found = search(kind="hold", edge=edge, low=-200e-12, high=200e-12, clock_slew=0.3294)
+    points, _, _ = constraints.plan(Probe(found, 60e-12))
+    stored, fell, rose = halves(points["CLK"])
+    away, back = halves(points["D"])
+    fallen = next(t1 for (t0, v0), (t1, v1) in zip(points["CLK"], points["CLK"][1:]) if (v0, v1) == (1, 0))
+    leaving = next(t0 for (t0, v0), (t1, v1) in zip(points["D"], points["D"][1:]) if (v0, v1) == (edge, 1 - edge))
+    assert points["D"][0][1] == edge
+    assert stored < fell < away < rose < back
+    assert math.isclose(leaving - fallen, constraints.PAUSE / 2, abs_tol=1e-15)
+    assert math.isclose(back - rose, 60e-12, abs_tol=1e-15)
+
+
 @pytest.mark.parametrize("kind, base", [("high", 0), ("low", 1)])
 @pytest.mark.parametrize("width", [300e-12, 20e-12])
 def test_a_pulse_is_as_wide_as_its_offset_between_half_rail_points(kind, base, width):

@@ -139,6 +139,49 @@ def test_width_not_a_whole_number_of_sites(tmp_path, right, width):
         probe(tmp_path, boundary=(0, 0, right, 5040))
 
 
+# A PIN'S OWN WIRING
+
+VIA_LOW, VIA_HIGH = ("Via1", db.Box(145, 1585, 335, 1775)), ("Via1", db.Box(625, 3265, 815, 3455))
+WIRE = [("Metal2", db.Box(140, 1580, 340, 3460)), ("Metal2", db.Box(340, 3260, 820, 3460))]
+FAR_METAL1 = ("Metal1", db.Box(640, 3200, 800, 3600))
+
+
+def section(text, start, end):
+    return text[text.index(start):text.index(end, text.index(start))]
+
+
+def test_a_pins_metal2_joined_through_via1_is_part_of_the_pin(tmp_path):
+    text = probe(tmp_path, PIN_A + [VIA_LOW, VIA_HIGH, *WIRE, FAR_METAL1])
+    pin_a = section(text, "  PIN A\n", "  END A\n")
+    assert "      LAYER Metal2 ;\n        RECT 0.14 1.58 0.34 3.26 ;\n        RECT 0.14 3.26 0.82 3.46 ;\n" in pin_a
+    assert "        RECT 0.64 3.2 0.8 3.6 ;\n" in pin_a
+    assert "  OBS" not in text
+
+
+def test_metal2_that_no_via_joins_stays_an_obstruction(tmp_path):
+    text = probe(tmp_path, PIN_A + [VIA_HIGH, *WIRE, FAR_METAL1])
+    assert "LAYER Metal2" not in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS\n    LAYER Metal1 ;\n      RECT 0.64 3.2 0.8 3.6 ;\n    LAYER Metal2 ;\n" in text
+
+
+def test_metal1_that_touches_a_pin_is_part_of_the_pin(tmp_path):
+    text = probe(tmp_path, PIN_A + [("Metal1", db.Box(320, 1260, 640, 1420))])
+    assert "        RECT 0.16 1.26 0.64 1.42 ;\n        RECT 0.16 1.42 0.32 2.1 ;\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS" not in text
+
+
+def test_a_supply_bar_on_a_rail_stays_an_obstruction(tmp_path):
+    text = probe(tmp_path, PIN_A + [("Metal1", db.Box(640, 0, 800, 1000))])
+    assert "RECT 0.64 0.36 0.8 1 ;" not in section(text, "  PIN VSS\n", "  END VSS\n")
+    assert "  OBS\n    LAYER Metal1 ;\n      RECT 0.64 0.36 0.8 1 ;\n" in text
+
+
+def test_two_pins_joined_through_metal2_fail(tmp_path):
+    shapes = PIN_A + pin("B", 640, 3200, 800, 3600) + [VIA_LOW, VIA_HIGH, *WIRE]
+    with pytest.raises(LefError, match="probe: pins A and B share Metal1"):
+        probe(tmp_path, shapes, {"A": INPUT, "B": INPUT})
+
+
 # FAULTS IN THE PINS AND OBSTRUCTIONS
 
 @pytest.mark.parametrize("metal", ["Metal1", "Metal2"])

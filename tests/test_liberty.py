@@ -109,6 +109,12 @@ def test_garbled_table(case, line, message):
         liberty.table(arc(library, "probe", "Y", "A").children("cell_rise")[0])
 
 
+def test_a_pin_stated_twice_fails():
+    library = liberty.read(CASES / "doubled_pin.lib")
+    with pytest.raises(LibertyError, match=r"doubled_pin\.lib:11: cell \(probe\) already has the pin A at line 4"):
+        liberty.pins(liberty.cell(library, "probe"))
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(LibertyError, match="absent.lib is missing"):
         liberty.read(tmp_path / "absent.lib")

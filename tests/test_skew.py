@@ -127,6 +127,14 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
         spice.run("* broken\nX1 a b nothing\n.tran 1p 10p\n.end\n", tmp_path, "broken")
 
 
+def test_ngspice_missing_from_path_fails_the_run(tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run("* nothing\n.end\n", tmp_path / "run", "nothing")
+
+
 def test_the_run_folder_loads_the_kit_models_on_one_thread(tmp_path):
     spice.spiceinit(tmp_path)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()

@@ -51,6 +51,11 @@ def test_no_delay_is_an_error():
         tau.least([])
 
 
+def test_y_stalling_at_85_percent_of_the_rail_fails():
+    with pytest.raises(common.BenchError, match="Y stalls at 85 % of the rail after A rises"):
+        tau.measure(*waveforms(200e-12, 200e-12, stall=0.85), VDD)
+
+
 def test_an_inverting_cell_fails():
     times, a, y = waveforms(200e-12, 200e-12)
     with pytest.raises(common.BenchError, match="stalls at 0 %"):

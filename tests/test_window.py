@@ -55,6 +55,17 @@ def test_a_held_copy_just_past_10_percent_of_its_rail_is_wrong(edge, away, right
     assert found.levels["b"] == pytest.approx(level)
 
 
+# Only copies that end low are tried, since 0.9 of the rail is not exactly 10 % off 1 in floating point.
+@pytest.mark.parametrize("kind, trial, edge", [("setup", "held", 0), ("hold", "held", 1), ("setup", "tight", 1), ("hold", "tight", 0)])
+def test_a_copy_exactly_10_percent_off_its_rail_is_right(kind, trial, edge):
+    made = case(kind, trial, edge, stated=450e-12 if kind == "setup" else 30e-12)
+    old, new = made.values()
+    wanted = new if trial == "held" else old
+    found = judged(made, [wanted + window.RAIL] * 3)
+    assert all(abs(level - wanted) == window.RAIL for level in found.levels.values())
+    assert found.right
+
+
 @pytest.mark.parametrize("kind, edge", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
 @pytest.mark.parametrize("away, right", [(0.0999, True), (0.1001, False)])
 def test_a_tight_copy_just_past_10_percent_of_its_old_rail_is_not_wrong(kind, edge, away, right):

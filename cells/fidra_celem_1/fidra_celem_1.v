@@ -11,7 +11,7 @@ module fidra_celem_1 (Y, A, B);
 
   specify
     // Delays written by python -m fidra.verilog from the Liberty fidra_typ_1p20V_25C at the second slew and load.
-    (A => Y) = (0.163, 0.175);
+    (A => Y) = (0.163, 0.177);
     (B => Y) = (0.167, 0.181);
   endspecify
 endmodule

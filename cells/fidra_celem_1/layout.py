@@ -117,10 +117,17 @@ def draw():
     cell.m1(access - r["V1_a"] / 2 - r["V1_c1"], t(8) - pin_half, access + r["V1_a"] / 2 + r["V1_c1"], top_head, net="A")
     cell.pin("A", access, t(8))
 
+    # A ON TRACK 4
+    # The top of the cell holds no second via place, so A's right gate gets a head between the rows too. The two Metal1
+    # pieces of A join through the gate line. The pad spans two sites for M1.d.
+    cell.head(g5, t(4), net="A")
+    cell.access(cell.grid_x(8), t(4), net="A", left=g5 - half)
+
     # B ON TRACK 5
     cell.head(g3, t(5), net="B")
     cell.head(g6, t(5), net="B")
     cell.m1(g3, t(5) - half, g6, t(5) + half, net="B")
+    cell.access(cell.grid_x(6), t(5), net="B")
     cell.access(cell.grid_x(7), t(5), net="B")
     return cell
 

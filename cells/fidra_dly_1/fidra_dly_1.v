@@ -9,7 +9,7 @@ module fidra_dly_1 (Y, A);
 
   specify
     // Delays written by python -m fidra.verilog from the Liberty fidra_typ_1p20V_25C at the second slew and load.
-    (A => Y) = (0.476, 0.468);
+    (A => Y) = (0.478, 0.470);
   endspecify
 endmodule
 `endcelldefine

@@ -3,59 +3,17 @@ import sys
 from pathlib import Path
 
 from fidra.cdl import subcircuit
-from fidra.layout import Cell
-from fidra.layout.build import generator
+from fidra.layout import Block, Cell, delay, voter
 from fidra.rules import load, read_yaml
 
 NAME = "fidra_dtmr_1"
 HERE = Path(__file__).resolve().parent
-DELAY = generator("fidra_dly_1")
-VOTER = generator("fidra_maj3_1")
 FLIP_FLOP_SITES = 15
 GAP_SITES = 3
 
 
 class SpacingError(ValueError):
     pass
-
-
-class Block(Cell):
-    """A block drawn in its own coordinates into a larger cell, at x and mirrored if asked.
-
-    nets renames the block's pin nets; a net renamed to None is drawn as plain metal with no pin."""
-
-    def __init__(self, parent, x, sites, nets, mirror=False):
-        self.parent, self.x, self.mirror, self.nets = parent, x, mirror, nets
-        self.rules, self.layout, self.top, self.pins = parent.rules, parent.layout, parent.top, parent.pins
-        self.name, self.sites, self.height = parent.name, sites, parent.height
-        self.width = round(sites * self.rules["site_width"], 3)
-        self.points = {}
-
-    def place(self, x):
-        return round(self.x + (self.width - x if self.mirror else x), 3)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.parent.box(layer, self.place(x0), y0, self.place(x1), y1)
-
-    def m1(self, x0, y0, x1, y1, net=None):
-        super().m1(x0, y0, x1, y1, self.nets[net] if net else None)
-
-    def m2(self, x0, y0, x1, y1, net=None):
-        super().m2(x0, y0, x1, y1, self.nets[net] if net else None)
-
-    def pin(self, net, x, y):
-        """Labels a renamed pin; every pin's place is kept in points, in the parent's coordinates."""
-        self.points[net] = (self.place(x), y)
-        if self.nets[net]:
-            self.parent.label(self.nets[net], self.place(x), y)
-
-    def regions(self, found, names):
-        """Source and drain boxes of the block in the parent's coordinates, nets renamed by names."""
-        placed = []
-        for net, x0, y0, x1, y1 in found:
-            left, right = sorted((self.place(x0), self.place(x1)))
-            placed.append((names.get(net, net), left, y0, right, y1))
-        return placed
 
 
 # WIRING
@@ -155,20 +113,20 @@ def sizes(folder, name):
     return found
 
 
+def gate_line(schematic, code):
+    """(N width, P width, length) of the gate line that MN{code} and MP{code} share, from the schematic's {device: (w, l)}."""
+    if f"MN{code}" not in schematic or f"MP{code}" not in schematic:
+        raise ValueError(f"{NAME}: the schematic has no MN{code} or MP{code}")
+    wn, length = schematic[f"MN{code}"]
+    wp, p_length = schematic[f"MP{code}"]
+    if p_length != length:
+        raise ValueError(f"{NAME}: MN{code} and MP{code} share a gate line but differ in length")
+    return wn, wp, length
+
+
 def flip_flop_devices(schematic, copy):
-    """{gate: (N width, P width, length)} of one copy's flip-flop, from the schematic's {device: (w, l)}."""
-    found = {}
-    for item in SEQUENCE:
-        if item != "|" and item[0] == "g":
-            code = f"{copy.upper()}{item[1]}"
-            if f"MN{code}" not in schematic or f"MP{code}" not in schematic:
-                raise ValueError(f"{NAME}: the schematic has no MN{code} or MP{code}")
-            wn, length = schematic[f"MN{code}"]
-            wp, p_length = schematic[f"MP{code}"]
-            if p_length != length:
-                raise ValueError(f"{NAME}: MN{code} and MP{code} share a gate line but differ in length")
-            found[item[1]] = (wn, wp, length)
-    return found
+    """{gate: (N width, P width, length)} of one copy's flip-flop."""
+    return {item[1]: gate_line(schematic, f"{copy.upper()}{item[1]}") for item in SEQUENCE if item != "|" and item[0] == "g"}
 
 
 def gate_device(devices, index):
@@ -287,8 +245,8 @@ def flip_flop(cell, copy, schematic):
         cx = x[index]
         around = [found for found in (gate_device(devices, index - 1), gate_device(devices, index + 1)) if found]
         wn, wp = max(found[0] for found in around), max(found[1] for found in around)
-        n_contacts = DELAY.contacts(cell, nmos_bottom + end, nmos_bottom + wn - end)
-        p_contacts = DELAY.contacts(cell, pmos_top - wp + end, pmos_top - end)
+        n_contacts = cell.contacts(nmos_bottom + end, nmos_bottom + wn - end)
+        p_contacts = cell.contacts(pmos_top - wp + end, pmos_top - end)
         cell.bar(cx, n_contacts)
         cell.bar(cx, p_contacts)
         if item[1] == "VSS":
@@ -362,14 +320,6 @@ def check_spacing(regions, description, limit):
 
 # CELL
 
-def same_sizes(schematic, block, devices):
-    """Raises unless the schematic sizes the devices of a placed block as the block's own schematic does."""
-    own = sizes(block.HERE, block.NAME)
-    for device, theirs in devices.items():
-        if device not in schematic or schematic[device] != own.get(theirs):
-            raise ValueError(f"{NAME}: {device} is missing or not sized as {theirs} of {block.NAME}")
-
-
 def draw():
     return layout()[0]
 
@@ -379,8 +329,8 @@ def layout():
     description = read_yaml(HERE / f"{NAME}.yaml")
     schematic = sizes(HERE, NAME)
     rules = load()
-    plan = [("delay_b", DELAY.SITES), ("flip_flop_b", FLIP_FLOP_SITES), ("voter", VOTER.SITES), ("flip_flop_a", FLIP_FLOP_SITES),
-            ("gap", GAP_SITES), ("flip_flop_c", FLIP_FLOP_SITES), ("delay_c2", DELAY.SITES), ("delay_c1", DELAY.SITES)]
+    plan = [("delay_b", delay.SITES), ("flip_flop_b", FLIP_FLOP_SITES), ("voter", voter.SITES), ("flip_flop_a", FLIP_FLOP_SITES),
+            ("gap", GAP_SITES), ("flip_flop_c", FLIP_FLOP_SITES), ("delay_c2", delay.SITES), ("delay_c1", delay.SITES)]
     starts, sites = {}, 0
     for name, width in plan:
         starts[name] = round(sites * rules["site_width"], 3)
@@ -393,18 +343,17 @@ def layout():
     # BLOCKS
     # Copy b runs mirrored from the left into the voter, copies a and c from the right, with the gap between a and c.
     # The chain of copy c starts at the right edge, so that each delay element's Y meets the next block's input.
-    same_sizes(schematic, DELAY, {f"M{kind}{copy}D{stage + shift}": f"M{kind}{stage}" for kind in "NP"
-                       for copy, shift in (("B", 0), ("C", 0), ("C", 4)) for stage in range(4)})
-    same_sizes(schematic, VOTER, {f"M{kind}V{index}": f"M{kind}{index}" for kind in "NP" for index in range(6)})
     regions, delays = [], {}
-    for name, mirror, nets in (("delay_b", True, {"d1": "d1_b", "d2": "d2_b", "d3": "d3_b", "Y": "data_b"}),
-                               ("delay_c1", False, {"d1": "d1_c", "d2": "d2_c", "d3": "d3_c", "Y": "mid_c"}),
-                               ("delay_c2", False, {"d1": "d4_c", "d2": "d5_c", "d3": "d6_c", "Y": "data_c"})):
-        block = Block(cell, starts[name], DELAY.SITES, {"A": None, "Y": None}, mirror)
-        regions += block.regions(DELAY.build(block), nets)
+    for name, copy, first, mirror, nets in (("delay_b", "B", 0, True, {"d1": "d1_b", "d2": "d2_b", "d3": "d3_b", "Y": "data_b"}),
+                                            ("delay_c1", "C", 0, False, {"d1": "d1_c", "d2": "d2_c", "d3": "d3_c", "Y": "mid_c"}),
+                                            ("delay_c2", "C", 4, False, {"d1": "d4_c", "d2": "d5_c", "d3": "d6_c", "Y": "data_c"})):
+        stages = [gate_line(schematic, f"{copy}D{first + stage}") for stage in range(4)]
+        block = Block(cell, starts[name], delay.SITES, {"A": None, "Y": None}, mirror)
+        regions += block.regions(delay.draw(block, stages), nets)
         delays[name] = block
-    voter = Block(cell, starts["voter"], VOTER.SITES, {"A": None, "B": None, "C": None, "Y": "Q"})
-    regions += voter.regions(VOTER.build(voter), {"x": "vote", "n1": "vote_n1", "n2": "vote_n2", "p1": "vote_p1", "p2": "vote_p2", "Y": "Q"})
+    majority = Block(cell, starts["voter"], voter.SITES, {"A": None, "B": None, "C": None, "Y": "Q"})
+    found = voter.draw(majority, *gate_line(schematic, "V0"))
+    regions += majority.regions(found, {"x": "vote", "n1": "vote_n1", "n2": "vote_n2", "p1": "vote_p1", "p2": "vote_p2", "Y": "Q"})
     flops = {}
     for copy, mirror, data in (("a", False, "D"), ("b", True, "data_b"), ("c", False, "data_c")):
         block = Block(cell, starts[f"flip_flop_{copy}"], FLIP_FLOP_SITES, {}, mirror)
@@ -433,21 +382,26 @@ def layout():
     cell.pin("D", d_pin, t(8))
 
     # CLK
-    # CLK runs on track 5 through the flip-flops and steps up to track 6 over the voter, whose B pad takes track 5.
+    # CLK runs on track 5 through the flip-flops and steps up to track 6 over the voter, whose B pad takes track 5. The
+    # steps stand one site inside the voter, so that Q's column stays free above track 5.
     clk_pin = gap + cell.grid_x(2)
-    up, down = left + cell.grid_x(0), left + cell.grid_x(VOTER.SITES - 1)
+    up, down = left + cell.grid_x(1), left + cell.grid_x(voter.SITES - 2)
     m2_path(cell, [(flops["b"]["CLK"], t(5)), (up, t(5)), (up, t(6)), (down, t(6)), (down, t(5)), (flops["c"]["CLK"], t(5))])
     for x in (flops["b"]["CLK"], flops["c"]["CLK"]):
         m2_pad(cell, x, t(5), tall=False)
     via_m1(cell, clk_pin, t(5))
-    cell.m1(clk_pin - via_side, t(2) - via_end, clk_pin + via_side, t(5) + via_end, "CLK")
+
+    # The pin reaches track 8 over slave_c's bar and spans two sites there, so that it holds two via places with
+    # nothing above them.
+    cell.m1(clk_pin - via_side, t(2) - via_end, clk_pin + via_side, t(8) + via_side, "CLK")
+    cell.m1(gap + cell.grid_x(1) - via_end, t(8) - via_side, clk_pin + via_end, t(8) + via_side, "CLK")
     cell.pin("CLK", clk_pin, t(3))
 
     # VOTER INPUTS
     # slave_b comes from the left and slave_a from the right on track 2, slave_c on track 7 from beyond the gap.
     # C takes its via at the voter's own access point. The vias on B and A sit left and right of the A drop's Metal2
     # and keep off the gate contacts under those pads.
-    c_via = voter.points["C"]
+    c_via = majority.points["C"]
     for copy, track, (x, y), tall in (("b", 2, (left + VOTER_VIAS["B"], t(5)), False), ("a", 2, (left + VOTER_VIAS["A"], t(4)), True),
                                       ("c", 7, c_via, True)):
         start = flops[copy]["slave"]
@@ -458,8 +412,8 @@ def layout():
         via_m1(cell, x, y, tall=False)
 
     # DATA
-    for delay, copy in (("delay_b", "b"), ("delay_c2", "c")):
-        cell.m1(min(delay_y[delay], flops[copy]["in"]), t(4) - half, max(delay_y[delay], flops[copy]["in"]), t(4) + half)
+    for name, copy in (("delay_b", "b"), ("delay_c2", "c")):
+        cell.m1(min(delay_y[name], flops[copy]["in"]), t(4) - half, max(delay_y[name], flops[copy]["in"]), t(4) + half)
 
     # MID_C
     # The second element's A pad takes mid_c from the first element's Y bar on track 5 of Metal2.

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -6,7 +7,8 @@ from pathlib import Path
 from fidra.rules import ROOT
 
 DEVICES = re.compile(r"^(\.lib\s+(\S*cornerMOS(?:lv|hv)\.lib)\s+)mos_\w+[ \t]*$", re.I | re.M)
-SETTINGS = ("netlist", "header", "dir", "vdd")
+ENVIRONMENT = {"netlist": "SIGNOFF_NETLIST", "header": "SIGNOFF_HEADER", "dir": "SIGNOFF_DIR", "vdd": "SIGNOFF_VDD"}
+LIMITS = ROOT / "signoff" / "fidra.limits.toml"
 
 
 class BenchError(Exception):
@@ -15,38 +17,89 @@ class BenchError(Exception):
 
 # SETTINGS
 
-def settings(name, description, argv=None):
-    """The cell and the run settings, from the command line or else from signoff's environment."""
+def settings(name, description, argv=None, temperature=False, library=False):
+    """The cell and the run settings. Each comes from its option, else from signoff's environment, else from --corner."""
     parser = argparse.ArgumentParser(prog=f"python -m fidra.bench.{name}", description=description)
     parser.add_argument("cell")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", help="a corner of the limits file, which gives what signoff would set")
+    parser.add_argument("--limits", default=str(LIMITS), help="the limits file with the corners (default: %(default)s)")
+    for setting, variable in ENVIRONMENT.items():
+        parser.add_argument(f"--{setting}", default=os.environ.get(variable))
+    if temperature:
+        parser.add_argument("--temp", help="the temperature in C (default: the header's)")
+    if library:
+        parser.add_argument("--lib", help="the corner's Liberty (default: lib/fidra_CORNER.lib)")
+    parser.set_defaults(temp=None)
     args = parser.parse_args(argv)
-    missing = [setting for setting in SETTINGS if getattr(args, setting) in (None, "")]
+    if args.temp is not None:
+        args.temp = number(args.temp, "temperature")
+    if args.corner:
+        from_corner(name, args)
+    missing = [setting for setting in ENVIRONMENT if getattr(args, setting) in (None, "")]
     if missing:
-        raise BenchError(f"no {', '.join(missing)} given, and signoff set none")
-    try:
-        args.vdd = float(args.vdd)
-    except ValueError:
-        raise BenchError(f"the supply '{args.vdd}' is not a number") from None
+        raise BenchError(f"no {', '.join(missing)} given or set by signoff, and no --corner named")
+    args.vdd = number(args.vdd, "supply")
+    if library:
+        args.lib = args.lib or liberty(args.corner)
     return args
 
 
 def library_settings(name, description, argv=None):
-    """settings() and the corner's Liberty, from --lib or else from signoff's corner."""
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--lib")
-    known, rest = parser.parse_known_args(argv)
-    args = settings(name, description, rest)
-    args.lib = known.lib
-    if not args.lib:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise BenchError("no --lib given, and signoff set no SIGNOFF_CORNER")
-        args.lib = ROOT / "lib" / f"fidra_{corner}.lib"
-    return args
+    """settings() and the corner's Liberty."""
+    return settings(name, description, argv, library=True)
+
+
+def number(value, what):
+    try:
+        return float(value)
+    except ValueError:
+        raise BenchError(f"the {what} '{value}' is not a number") from None
+
+
+def liberty(corner):
+    """The Liberty of signoff's corner, else of --corner."""
+    corner = os.environ.get("SIGNOFF_CORNER") or corner
+    if not corner:
+        raise BenchError("no --lib given, and signoff set no SIGNOFF_CORNER, and no --corner named")
+    return ROOT / "lib" / f"fidra_{corner}.lib"
+
+
+def from_corner(name, args):
+    """Fills the settings that no option gave and signoff did not set from the named corner of the limits file."""
+    # fidra.char imports this module, so the corner reader is imported here, on use.
+    from fidra.char import simulate
+
+    try:
+        known = simulate.corners(args.limits)
+    except simulate.CharError as error:
+        raise BenchError(str(error)) from None
+    corner = next((entry for entry in known if entry.name == args.corner), None)
+    if corner is None:
+        raise BenchError(f"{args.limits} has no corner {args.corner}, only {', '.join(entry.name for entry in known)}")
+    if args.temp is not None:
+        corner = dataclasses.replace(corner, temp=args.temp)
+
+    if not args.netlist:
+        netlist = ROOT / "build" / "extracted" / f"{args.cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"the extracted netlist {netlist} is missing, and make extracted writes it "
+                             f"(signoff extract signoff/fidra.toml {args.cell})")
+        args.netlist = str(netlist)
+
+    if not args.dir:
+        args.dir = str(ROOT / "build" / "bench" / name / args.cell / corner.name)
+    Path(args.dir).mkdir(parents=True, exist_ok=True)
+
+    if not args.header:
+        header = Path(args.dir) / "header.spice"
+        try:
+            header.write_text(corner.header())
+        except simulate.CharError as error:
+            raise BenchError(str(error)) from None
+        args.header = str(header)
+
+    if not args.vdd:
+        args.vdd = corner.vdd
 
 
 # INPUTS

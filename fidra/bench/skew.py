@@ -15,21 +15,25 @@ LOAD = 10e-15
 START = 1e-9
 PHASE = 4e-9
 STEP = 5e-12
+TEMPERATURE = re.compile(r"^\.temp\b.*\n?", re.I | re.M)
 # Each input edge, and whether it completes the agreement and so moves Y.
 EDGES = [("A", 1, False), ("B", 1, True), ("A", 0, False), ("B", 0, True),
          ("B", 1, False), ("A", 1, True), ("B", 0, False), ("A", 0, True)]
 
 # INPUTS
 
-def swap(header, section):
-    """The header with its MOS device sections replaced by the kit's section mos_<section>."""
+def swap(header, section, temp=None):
+    """The header with its MOS device sections replaced by the kit's section mos_<section>, and at temp if given."""
     for match in common.devices(header):
         library = Path(match.group(2))
         if not library.is_file():
             raise SkewError(f"the header's device library {library} is missing")
         if not re.search(rf"^\s*\.lib\s+mos_{section}\s*$", library.read_text(), re.I | re.M):
             raise SkewError(f"{library} has no section mos_{section}")
-    return common.DEVICES.sub(lambda match: f"{match.group(1)}mos_{section}", header)
+    swapped = common.DEVICES.sub(lambda match: f"{match.group(1)}mos_{section}", header)
+    if temp is None:
+        return swapped
+    return TEMPERATURE.sub("", swapped).rstrip("\n") + f"\n.temp {temp:g}\n"
 
 
 def ports(netlist, cell):
@@ -102,7 +106,7 @@ def picoseconds(seconds):
 
 # BENCH
 
-def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
+def bench(cell, netlist, header, folder, vdd, sections=SECTIONS, temp=None):
     folder = Path(folder)
     order = ports(netlist, cell)
     text = common.read_header(header)
@@ -110,7 +114,7 @@ def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
     folder.mkdir(parents=True, exist_ok=True)
     for section in sections:
         swapped = folder / f"header_{section}.spice"
-        swapped.write_text(swap(text, section))
+        swapped.write_text(swap(text, section, temp))
         data = f"skew_{section}.txt"
         run(deck(cell, order, Path(netlist).resolve(), swapped.resolve(), vdd, data), folder, f"skew_{section}")
         for result in measure(*read_data(folder / data), vdd):
@@ -120,8 +124,8 @@ def bench(cell, netlist, header, folder, vdd, sections=SECTIONS):
 
 def main(argv=None):
     try:
-        args = common.settings("skew", "keeper skew bench at the kit's fs and sf devices", argv)
-        results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd)
+        args = common.settings("skew", "keeper skew bench at the kit's fs and sf devices", argv, temperature=True)
+        results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd, temp=args.temp)
         slowest = worst(results)
     except (SkewError, SpiceError) as error:
         print(f"keeper_skew: {error}", file=sys.stderr)

@@ -102,6 +102,17 @@ class Cell:
     def via(self, x, y):
         self.cut("Via1", x, y)
 
+    def contacts(self, low, high):
+        """Contact centres spread evenly from low to high at no less than the contact pitch."""
+        r = self.rules
+        if high < low - 1e-9:
+            raise ValueError(f"{self.name}: no room for a contact between {low} and {high}")
+        count = 1 + math.floor(round((high - low) / (r["Cnt_a"] + r["Cnt_b"]), 6))
+        if count == 1:
+            return [self.snap_down((low + high) / 2)]
+        step = (high - low) / (count - 1)
+        return [self.snap_up(low + index * step) if index < count - 1 else self.snap_down(high) for index in range(count)]
+
     def head(self, x, y, net=None):
         """A gate head with Metal1 endcaps above and below its contact."""
         half = self.rules["Cnt_a"] / 2
@@ -191,3 +202,46 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
+
+
+class Block(Cell):
+    """A block drawn in its own coordinates into parent at x, mirrored if asked.
+
+    nets renames the block's pin nets, and a net renamed to None is drawn as plain metal with no pin.
+    points keeps the place of every pin in the parent's coordinates. The rules, layout, name and pins are the parent's."""
+
+    def __init__(self, parent, x, sites, nets, mirror=False):
+        self.parent, self.x, self.sites, self.nets, self.mirror = parent, x, sites, nets, mirror
+        self.width = round(sites * parent.rules["site_width"], 3)
+        self.points = {}
+
+    def __getattr__(self, name):
+        return getattr(self.parent, name)
+
+    def place(self, x):
+        return round(self.x + (self.width - x if self.mirror else x), 3)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.parent.box(layer, self.place(x0), y0, self.place(x1), y1)
+
+    def label(self, net, x, y, layer="Metal1text"):
+        self.parent.label(net, self.place(x), y, layer)
+
+    def m1(self, x0, y0, x1, y1, net=None):
+        super().m1(x0, y0, x1, y1, self.nets[net] if net else None)
+
+    def m2(self, x0, y0, x1, y1, net=None):
+        super().m2(x0, y0, x1, y1, self.nets[net] if net else None)
+
+    def pin(self, net, x, y):
+        self.points[net] = (self.place(x), y)
+        if self.nets[net]:
+            self.label(self.nets[net], x, y)
+
+    def regions(self, found, names):
+        """Source and drain boxes of the block in the parent's coordinates, nets renamed by names."""
+        placed = []
+        for net, x0, y0, x1, y1 in found:
+            left, right = sorted((self.place(x0), self.place(x1)))
+            placed.append((names.get(net, net), left, y0, right, y1))
+        return placed
