@@ -447,7 +447,7 @@ library (fidra_fast_1p32V_m40C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.079998, 0.0796, 0.080366, 0.087983, 0.10032");
+          values ("0.079998, 0.0796, 0.080366, 0.087984, 0.10032");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
@@ -481,7 +481,7 @@ library (fidra_fast_1p32V_m40C) {
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.072802, 0.071948, 0.073884, 0.091957, 0.11949");
+          values ("0.072802, 0.071946, 0.073883, 0.091957, 0.11949");
         }
       }
     }
@@ -509,7 +509,7 @@ library (fidra_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
             "0.011086, 0.064384, 0.16639, 0.45148, 0.74857", \
-            "0.01216, 0.064588, 0.16662, 0.45153, 0.74845", \
+            "0.012159, 0.064588, 0.16662, 0.45153, 0.74845", \
             "0.012058, 0.064892, 0.16657, 0.45157, 0.74838", \
             "0.012129, 0.064237, 0.16646, 0.45157, 0.74846", \
             "0.012389, 0.06458, 0.16648, 0.45154, 0.74851" \

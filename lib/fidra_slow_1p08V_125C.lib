@@ -451,7 +451,7 @@ library (fidra_slow_1p08V_125C) {
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.047836, 0.047548, 0.046954, 0.046718, 0.04757");
+          values ("0.047836, 0.047548, 0.046954, 0.046718, 0.047571");
         }
       }
     }
@@ -519,7 +519,7 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.40179, 0.47956, 0.60933, 0.96813, 1.3413", \
+            "0.40179, 0.47956, 0.60934, 0.96813, 1.3413", \
             "0.43788, 0.51575, 0.64574, 1.0045, 1.3776", \
             "0.54554, 0.62347, 0.75357, 1.1123, 1.4854", \
             "0.83336, 0.91133, 1.0414, 1.4, 1.7731", \
@@ -530,11 +530,11 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.022588, 0.11158, 0.2829, 0.76259, 1.2623", \
+            "0.022587, 0.11158, 0.2829, 0.76259, 1.2623", \
             "0.023103, 0.1118, 0.28315, 0.76251, 1.2622", \
             "0.022762, 0.11191, 0.28304, 0.76245, 1.2622", \
-            "0.022818, 0.11174, 0.28314, 0.7627, 1.2624", \
-            "0.023139, 0.11195, 0.28315, 0.7626, 1.2624" \
+            "0.022817, 0.11174, 0.28314, 0.7627, 1.2624", \
+            "0.02314, 0.11195, 0.28315, 0.7626, 1.2624" \
           );
         }
       }
@@ -548,15 +548,15 @@ library (fidra_slow_1p08V_125C) {
             "0.070094, 0.070477, 0.070559, 0.070569, 0.070571", \
             "0.069155, 0.069542, 0.069646, 0.069644, 0.069641", \
             "0.070477, 0.070846, 0.070923, 0.070901, 0.070887", \
-            "0.0735, 0.073861, 0.073932, 0.0739, 0.073876" \
+            "0.0735, 0.073861, 0.073933, 0.0739, 0.073876" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.069931, 0.070357, 0.070544, 0.070764, 0.070875", \
-            "0.069572, 0.06999, 0.07016, 0.070372, 0.070482", \
+            "0.069931, 0.070358, 0.070544, 0.070764, 0.070875", \
+            "0.069572, 0.069991, 0.07016, 0.070372, 0.070482", \
             "0.068255, 0.068666, 0.068832, 0.069031, 0.069135", \
             "0.068314, 0.068711, 0.068857, 0.069016, 0.069101", \
             "0.070543, 0.070935, 0.071062, 0.071195, 0.071266" \

@@ -447,11 +447,11 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.063037, 0.062619, 0.062197, 0.06367, 0.066879");
+          values ("0.063037, 0.06262, 0.062197, 0.06367, 0.066879");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.06023, 0.059779, 0.059219, 0.060548, 0.06372");
+          values ("0.06023, 0.05978, 0.059219, 0.060549, 0.06372");
         }
       }
     }
@@ -481,7 +481,7 @@ library (fidra_typ_1p20V_25C) {
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.059749, 0.05909, 0.058298, 0.062523, 0.070413");
+          values ("0.059749, 0.05909, 0.058298, 0.062522, 0.070413");
         }
       }
     }
@@ -530,7 +530,7 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014406, 0.067832, 0.17105, 0.46092, 0.76298", \
+            "0.014407, 0.067832, 0.17105, 0.46092, 0.76298", \
             "0.015492, 0.068329, 0.17147, 0.46102, 0.76287", \
             "0.015565, 0.067841, 0.17148, 0.46097, 0.76286", \
             "0.01561, 0.068077, 0.17145, 0.46092, 0.76305", \
@@ -555,7 +555,7 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.086719, 0.08725, 0.087466, 0.087698, 0.087809", \
+            "0.086719, 0.08725, 0.087466, 0.087698, 0.08781", \
             "0.085626, 0.086193, 0.086443, 0.086669, 0.086778", \
             "0.084286, 0.084817, 0.08501, 0.085224, 0.085329", \
             "0.087415, 0.08793, 0.088121, 0.088296, 0.088384", \

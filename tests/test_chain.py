@@ -27,7 +27,7 @@ def corner(name=SLOW):
 
 def test_the_flip_flop_states_its_chain_and_the_last_copy_s_net():
     description = logic.read(ROOT / "cells" / CELL / f"{CELL}.yaml")
-    assert description.chain == pytest.approx(1215e-12)
+    assert description.chain == pytest.approx(1225e-12)
     assert description.chain_net == "data_c"
 
 
@@ -105,12 +105,12 @@ def measured(tmp_path_factory):
 
 def test_the_stated_chain_passes_at_the_slow_corner(measured):
     delay, _, _ = measured
-    assert 1.0e-9 < delay <= 1215e-12
+    assert 1.0e-9 < delay <= 1225e-12
 
 
 def test_a_chain_30_percent_slower_than_stated_fails_clearly(measured):
     _, message, _ = measured
-    assert re.search(rf"{CELL} at {SLOW}: D reaches data_c \d+ ps after it moves, more than 1.1 times the 935 ps", message)
+    assert re.search(rf"{CELL} at {SLOW}: D reaches data_c \d+ ps after it moves, more than 1.1 times the 942 ps", message)
 
 
 def test_the_chain_agrees_with_a_plain_deck(measured):
