@@ -236,7 +236,7 @@ def test_a_copy_samples_between_the_edge_and_its_closing_net_less_its_mean_delay
 def test_a_sampled_net_that_never_crosses_fails(monkeypatch, tmp_path, capsys):
     settings(monkeypatch, tmp_path)
     sampled(monkeypatch, [(0, 0), (140 * PS, 160 * PS), None])
-    assert "the net data_c that copy c samples does not cross half the rail within 3.27 ns of D rising" in refused(
+    assert "the net data_c that copy c samples does not cross half the rail within 3.30 ns of D rising" in refused(
         capsys, ["--lib", str(TYPICAL)])
 
 
