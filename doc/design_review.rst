@@ -14,11 +14,11 @@ extraction brought R16, and a reading of the fixes brought R17 to R21. The
 plan carries the fix of each. Writing the keeper bench and the characteriser
 brought R22 and R23, both found in simulation. A simulation of the first
 release at corners that signoff did not run brought R24, and a reading of
-its fix brought R28 to R31. R25 to R27 came from the same review. They join
-the table with the work that fixes them, the flip-flop's pin access and
-benches that run on their own.
+its fix brought R28 to R31. R25 to R27 came from the same review, from a
+routed block of our own cells, mutations of our own checks and a first run
+of the benches by hand.
 
-The table keeps one row for each of R1 to R24 and R28 to R31. Each row names
+The table keeps one row for each of R1 to R31. Each row names
 the test or run that must cover its fix and says whether that test or run
 exists yet. At present the project has the template, the rule tables
 ``rules/sg13g2.yaml`` (generated from the kit) and ``rules/fidra.yaml``,
@@ -82,8 +82,8 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        masked single-copy upsets are counted as ``copy_upsets``.
      - The strike bench passing fidra_dtmr_1 at 90 % or more, and the voter
        fault failing ``spec:dtmr_strike_pass``.
-     - Open. It comes with the strike bench in a later issue ("FIDRA
-       architecture", section "Strike bench").
+     - Open. It comes with the strike bench ("FIDRA architecture", section
+       "Strike bench", ``brief:part:strike_bench``).
    * - R3
      - fidra_ed2mr_1 with Q = D = 0 and CLK low takes 100 fC on a clock net.
        The slaves reload 0 and the node looks hardened, but with D = 1 the
@@ -94,8 +94,8 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        in five steps.
      - A strike case in ``tests/cases/`` on a clock net with D opposite,
        which shows the early load on an unhardened latch.
-     - Open. It comes with the strike bench in a later issue ("FIDRA
-       architecture", section "Strike bench").
+     - Open. It comes with the strike bench ("FIDRA architecture", section
+       "Strike bench", ``brief:part:strike_bench``).
    * - R4
      - In the DDMR C-element bench, a 100 fC strike with T = 30 ps on Y while
        both masters are 1 is over after about 130 ps. Y recovers and the
@@ -107,8 +107,8 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - ``spec:ddmr_cstrike`` passing at both corners, and the merged
        C-element fault failing ``spec:ed2mr_cstrike``.
      - Open. It comes with the C-element bench, which is part of the strike
-       bench in a later issue ("FIDRA architecture", section "Strike
-       bench").
+       bench ("FIDRA architecture", section "Strike bench",
+       ``brief:part:strike_bench``).
    * - R5
      - PMOS Activ top 3.80 + pSD.i 0.30 + pSD.d1 0.03 puts the ntap1 strip
        at 4.13 um. With a 0.36 um strip and guard_enclosure (0.31 um) as the
@@ -121,7 +121,7 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - ``make qa`` clean on every cell, and the abutment check.
      - Half exists. The top stack is covered now by signoff's drc and
        abutment checks on every drawn cell. The ``make qa`` half is open and
-       comes with the hardening QA script (issue 4 of 5).
+       comes with the hardening QA script (``brief:part:qa_script``).
    * - R6
      - A strip and an NWell of the same full cell width end together, and
        the deck reports NW.e errors on a cell alone.
@@ -141,7 +141,7 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - signoff ``routed`` DRC on the block.
      - Half exists. fidra_fill_1 and fidra_fill_2 are drawn and pass drc and
        abutment. The routed-block DRC is open and comes with the sr8 block
-       (issue 5 of 5).
+       (``brief:part:block_sr8``).
    * - R8
      - This machine sets PDK=sky130A. The kit's ``.spiceinit`` copied into a
        run folder then loads the OSDI models from the sky130A tree, fails,
@@ -166,7 +166,7 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        CDL with ``NetlistComparer``.
      - ``make qa-kit`` reporting the master and slave nodes of
        sg13g2_dfrbp_1 by their CDL names.
-     - Open. It comes with the QA script (issue 4 of 5).
+     - Open. It comes with the QA script (``brief:part:qa_kit_report``).
    * - R10
      - Strikes inside signoff at 4 states, 3 values of T, 2 shapes and 2
        charges are about 7,400 transients, which take 17 to 61 min on 8
@@ -263,8 +263,8 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        fidra_dtmr_1 lists its nets by copy, clock and delay nets included,
        and its generator refuses a placement that puts the drain Activ of
        two copies closer than node_spacing. It measures this from its own
-       coordinates, not from the GDS, and finds 2.285 um at the least,
-       between ``master_a`` and ``clockp_c``.
+       coordinates, not from the GDS. The generator of commit 2e3d8c7
+       finds 2.285 um at the least, between ``master_a`` and ``clockp_c``.
    * - R16
      - fidra_celem_1 as first drawn held Y with an NMOS feedback device of
        0.35/0.5 um against two 1.16 um PMOS in series. At fs devices, -40 C,
@@ -278,9 +278,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        row ``celem_skew``, at most 600 ps at fs and sf devices, -40 and
        125 C and both supplies.
      - ``spec:celem_skew`` at every corner and both temperatures.
-     - Exists. The ``keeper_skew`` bench gives 482.14 ps at worst, at the
-       slow corner's supply and -40 C, and 299.26 ps at worst at the fast
-       corner's. The cell's notes measure the first drawing's faults again
+     - Exists. In the ``signoff run`` of ``.ci/run`` on commit f490571 the
+       ``keeper_skew`` bench gave 482.84 ps at worst, at the slow corner's
+       supply and -40 C, and 299.87 ps at worst at the fast corner's. The cell's notes measure the first drawing's faults again
        on both drawings.
    * - R17
      - With Y driven by an output stage, a keeper bench that kicks Y sees the
@@ -289,9 +289,12 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - The keeper bench kicks and measures the inner storage node, which the
        cell's YAML names (``storage: store``).
      - The keeper fault failing ``spec:celem_keeper``.
-     - Half exists. The storage node is named. The keeper bench and its
-       fault come with issue 2 of 5 (``fidra:spec:celem_keeper*``,
-       ``brief:fault:keeper_open``).
+     - Exists. The YAML names ``store``, and the ``keeper`` bench kicks it
+       with 1 fC while A and B disagree. In the ``signoff run`` of
+       ``.ci/run`` on commit f490571 the clean cell read 99.99 % at every
+       corner, and the ``keeper_open`` fault read 86.19 %, 84.56 % and
+       87.52 % at the typical, slow and fast corners, which signoff's faults
+       check counts as caught.
    * - R18
      - A node in front of a delay element is most sensitive near the edge
        less that delay and the setup, about -210 ps at tt for copy c's first
@@ -354,8 +357,13 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        16 % of the rail and reads 84 to 86 % after 5 ns, only 4 to 6 points
        under the 90 % limit. A bench that reaches the disagreeing inputs
        through an input edge 2 ns before the kick lets that edge push
-       ``store`` about 70 mV past its rail, and the open keeper then read
-       91.84 % and 90.35 % and passed.
+       ``store`` past its rail, and an open keeper passes. Run by hand on
+       the extracted fidra_celem_1 of commit 903c61b with the
+       ``keeper_open`` fault and 50 ps edges, such a bench read 90.24 % at
+       the typical corner, 89.00 % at the slow and 90.75 % at the fast,
+       with ``store`` still 49 to 78 mV past its rail at the kick. At the
+       typical corner it read 92.92 % with 20 ps edges and 87.51 % with
+       200 ps edges.
      - medium
      - The keeper bench sets the stored value with ``.ic`` and holds A and B
        still, so no input edge moves the node before the kick. A larger
@@ -364,9 +372,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        have not changed it.
      - ``spec:celem_keeper`` at every corner, and the ``keeper_open`` fault,
        which it must catch.
-     - Exists. The clean cell reads 99.99 % at all three corners and the
-       fault reads 86.18 % at the typical, 84.55 % at the slow and 87.51 %
-       at the fast corner. If ``store`` gained about half again its
+     - Exists. In the CI run of commit f490571 the clean cell read
+       99.99 % at all three corners and the fault read 86.19 % at the
+       typical, 84.56 % at the slow and 87.52 % at the fast corner. If ``store`` gained about half again its
        capacitance, the open keeper would read above 90 %, the fault would
        no longer be caught, and signoff's faults check would fail.
    * - R23
@@ -405,9 +413,80 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        fidra_dtmr_1 (commit 2eee763) at the fast corner gave 120 ps, and
        ``tests/test_dpulse.py`` runs it on that drawing's schematic
        (``tests/cases/dpulse/fidra_dtmr_1.spice``), which must give less
-       than 150 ps and gives 120 ps. The re-sized cell gives 234.38 ps at
-       the fast corner and 300 ps, the bench's end, at the typical and
-       slow corners.
+       than 150 ps and gives 120 ps. In the CI run of commit f490571 the
+       re-sized cell gave 234.38 ps at the fast corner and 300 ps, the
+       bench's end, at the typical and slow corners.
+   * - R25
+     - In a block of 70 instances with 16 fidra_dtmr_1, routing ends with no
+       violation, but 27 of 29 (60 % utilisation) and 53 of 55 (80 %)
+       intermediate violations are Metal2 spacing or shorts at D and CLK. D
+       is boxed in by its own Metal2 stub, the CLK bar on track 5 and copy
+       c's slave wire on track 7, so every route lands at one via place on
+       track 8. CLK lies between D's Metal2 and its own bar and must stack
+       straight to Metal3. The LEF lists the pins' own Metal2 as
+       obstructions.
+     - medium
+     - A pin's own Metal2 is part of the pin in the LEF, and every pin keeps
+       at least two Via1 places from which Metal2 can leave on its track.
+     - The routed block of the project with no more than a few intermediate
+       violations at any one pin, and ``fidra.access`` counting the places
+       from which Metal2 can leave, with a case of a pin boxed in on both
+       sides.
+     - Half exists. The LEF writer puts into a signal pin all the Metal1 and
+       Metal2 that its labelled pieces reach through Via1.
+       ``python -m fidra.access`` counts a pin's exits, the via places from
+       which a Metal2 wire runs on its track to the cell's top or bottom
+       edge, and fails a pin with fewer than two. ``tests/test_access.py``
+       has a pin boxed in above and below, which fails, one with two exits,
+       and one whose own Metal2 crosses its column, which pass. The
+       committed LEFs of commit 2e3d8c7 give D 7 exits, CLK 2 and Q 2 on
+       fidra_dtmr_1, and at least 2 on every pin of the other cells, whose
+       single-place pins (A of fidra_dly_1 and fidra_celem_1, B of
+       fidra_celem_1, C of fidra_maj3_1) were redrawn too. The routed block
+       is not built (``brief:part:block_sr8``), so the intermediate
+       violations were not counted again.
+   * - R26
+     - Seven of eighteen fresh mutations of the project's own checks pass
+       every test. A Liberty with a doubled pin is read, ``spice.run``
+       with no ngspice returns an empty log, ``level_at`` reads without
+       interpolation, tau's stall limit sits at 80 % instead of 90 %, the
+       window's 10 % limit is strict, the hold stimulus moves D before CLK
+       falls, and ngspice gets one attempt instead of three.
+     - medium
+     - Each is a missing case: a doubled pin, an empty PATH, a reading
+       between two samples, a stall at 85 %, a level exactly at the limit,
+       the hold stimulus's timeline, a stubbed first attempt that stalls.
+     - Those seven cases, each failing on its mutation.
+     - Exists. ``test_a_pin_stated_twice_fails`` (``tests/test_liberty.py``),
+       ``test_ngspice_missing_from_path_fails_the_run``
+       (``tests/test_skew.py``),
+       ``test_a_level_halfway_between_two_samples_is_their_mean``
+       (``tests/test_common.py``),
+       ``test_y_stalling_at_85_percent_of_the_rail_fails``
+       (``tests/test_tau.py``),
+       ``test_a_copy_exactly_10_percent_off_its_rail_is_right``
+       (``tests/test_window.py``),
+       ``test_hold_sets_d_old_half_a_pause_after_clk_falls_and_moves_it_back_offset_after_clk_rises``
+       (``tests/test_constraints.py``) and
+       ``test_a_point_that_stalls_is_run_again_with_a_shorter_step``
+       (``tests/test_char.py``). Each was run on a copy with its mutation
+       applied and failed there, and passes on the code as it is. None of
+       the seven found a fault in the code.
+   * - R27
+     - The README's bench commands (``python -m fidra.bench.tau
+       fidra_dly_1`` and the others) exit 1 on their own, because they
+       expect signoff's environment, and nothing says so.
+     - low
+     - Each bench runs on its own with the cell's extracted netlist and a
+       named corner, and the README shows that command.
+     - A test that runs one bench outside signoff at the typical corner.
+     - Exists. Each bench takes ``--corner`` with a corner of the locked
+       specification and then finds the extracted netlist, writes the
+       corner's header and takes its supply and Liberty. Signoff's
+       environment wins where it is set. ``tests/test_alone.py`` runs the
+       tau bench on its own and through ``signoff sim`` at the typical
+       corner and compares the printed figures, which agree to the last
+       digit.
    * - R28
      - Elements of 200 ps at the fast corner leave a 150 ps pulse about
        13 ps of offsets at which two copies catch it, given a 50 ps capture
@@ -421,14 +500,14 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - ``spec:dtmr_dpulse`` at the fast corner with 180 ps or more, and a
        bench case with a failing span under 20 ps that the midpoint steps
        find.
-     - Exists. fidra_dly_1's second and third stages have 0.5 um gates, and
-       its A to Y delay at the fast corner is 273.12 ps rising and
-       265.33 ps falling (``dly_tau``). ``spec:dtmr_dpulse`` gives
-       234.38 ps there. A copy samples D between the clock edge and the
+     - Exists. fidra_dly_1's second and third stages have 0.5 um gates. In
+       the CI run of commit f490571 its A to Y delay at the fast corner was
+       274.29 ps rising and 266.67 ps falling (``dly_tau``), and
+       ``spec:dtmr_dpulse`` gave 234.38 ps there. A copy samples D between the clock edge and the
        fall of its inverted clock, so the bench takes each midpoint at both
        ends of that span and steps 20 ps past both. At the fast corner the
-       failing pulses of 239 to 263 ps lie between the two midpoints of
-       each pair of copies. ``tests/test_dpulse.py`` has a
+       failing pulses of 239 to 263 ps in that run lay between the two
+       midpoints of each pair of copies. ``tests/test_dpulse.py`` has a
        13 ps failing span between two sweep offsets, which only the
        midpoint steps find.
    * - R29
@@ -441,7 +520,8 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        and the SET filter use it.
      - ``spec:*_dpulse`` and ``spec:setf_filter`` at the fast corner.
      - Half exists. fidra_dly_1 is re-sized, its least delay at the fast
-       corner is 265.33 ps, and fidra_dtmr_1 is built on it. fidra_ddmr_1,
+       corner was 266.67 ps in the CI run of commit f490571, and
+       fidra_dtmr_1 is built on it. fidra_ddmr_1,
        fidra_ed2mr_1 and fidra_setf_1 are not drawn
        (``brief:cell:fidra_ddmr_1``, ``brief:cell:fidra_ed2mr_1``,
        ``brief:cell:fidra_setf_1``).
@@ -462,11 +542,14 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        which must fail clearly, and one at the stated delay, which must
        pass.
      - Exists. ``tests/test_chain.py`` runs the chain of the extracted
-       fidra_dtmr_1 at the slow corner with its stated 1215 ps, which
+       fidra_dtmr_1 at the slow corner with its stated 1225 ps, which
        passes, and stated 30 % faster than it is, which fails with the
        measured and stated delays in the message. It also compares the
        measured delay with a plain deck of ngspice measures. fidra_dtmr_1
-       waits 1.64 ns after each D move.
+       waits 1.65 ns after each D move. The second via place on each delay
+       element's A pad (R25) made the chain 1221 ps at the slow corner in
+       the CI run of commit 2e3d8c7, past the 1215 ps stated then, and this
+       test failed there. The YAML now states 1225 ps.
    * - R31
      - Three corners make the first release's characterisation about 610 s
        on 8 cores by scaling, and fidra_ed2mr_1 and fidra_ddmr_1 add
@@ -483,10 +566,11 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - The wall time of ``make`` and of ``.ci/run`` on 8 cores with three
        corners, in the README.
      - Half exists. The D-pulse bench tries the midpoint offsets and one
-       sweep of 150 ps pulses, and bisects past 150 ps: 578, 748 and 844
-       pulses at the typical, slow and fast corners. ``.ci/run`` on a fresh
-       clone of commit d57ec49 took 1343 s on 8 cores, of which the
-       characterisation took 693 s, within the plan's 45 and 12 min. The
+       sweep of 150 ps pulses, and bisects past 150 ps: 578, 748 and 846
+       pulses at the typical, slow and fast corners in the CI run of commit
+       f490571. ``.ci/run`` on a fresh clone of that commit took 1182 s on
+       8 cores, of which the characterisation took 555 s, within the plan's
+       45 and 12 min. On d57ec49 they took 1343 s and 693 s. The
        faster constraint searches are not written, so fidra_ed2mr_1 and
        fidra_ddmr_1 would put the characterisation over its budget. No
        2-core figure was measured with three corners.

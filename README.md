@@ -54,26 +54,28 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 
 fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements are drawn and sized as fidra_dly_1 (section "Delay element"), and the voter as fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
 
-The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance is 2.285 um, between `master_a` and `clockp_c` across the gap, and `tests/test_dtmr_layout.py` checks it against a hand calculation from the blocks' widths. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
+The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance, as the generator of commit 2e3d8c7 computes it, is 2.285 um, between `master_a` and `clockp_c` across the gap, and `tests/test_dtmr_layout.py` checks it against a hand calculation from the blocks' widths. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
 
-D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists this Metal2 as obstructions, so a router crosses most of the cell on Metal3 and above.
+D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists the Metal2 of D and CLK as part of those pins and the rest as obstructions, so a router crosses most of the cell on Metal3 and above.
 
-Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run by hand of the bisection of `tests/test_constraints.py` on the extracted cell of commit d57ec49 gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+The pins D, CLK and Q sit in the gap and at the voter's output, where their tracks can stay free of Metal2 (section "Template", the design review's R25). D is reached through its own Metal2 down to the cell's bottom edge and on track 8 upward. CLK reaches up to track 8, over copy c's slave wire on track 7, and spans two sites there. CLK's Metal2 steps up to track 6 one site inside the voter, so that Q's column is free above track 5.
+
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run by hand of the bisection of `tests/test_constraints.py` on the extracted cell of commit d57ec49 gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty of that commit states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
 
 The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` and `sg13g2_stdcell_fast_1p32V_m40C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
 
 | figure | fidra_dtmr_1 typ | sg13g2_dfrbp_1 typ | fidra_dtmr_1 slow | sg13g2_dfrbp_1 slow | fidra_dtmr_1 fast | sg13g2_dfrbp_1 fast |
 |---|---|---|---|---|---|---|
 | area (um2) | 200.79 | 52.6176 | 200.79 | 52.6176 | 200.79 | 52.6176 |
-| CLK to Q rise / fall (ps) | 395.4 / 330.5 | 286.6 / 261.6 | 613.8 / 515.4 | 429.1 / 398.3 | 265.0 / 227.4 | 194.9 / 182.4 |
-| setup, D rise / fall (ps) | 717.7 / 761.4 | 112.5 / 114.9 | 1150.9 / 1238.4 | 188.3 / 183.4 | 489.0 / 507.8 | 73.4 / 68.5 |
+| CLK to Q rise / fall (ps) | 395.6 / 330.8 | 286.6 / 261.6 | 614.1 / 515.8 | 429.1 / 398.3 | 265.1 / 227.5 | 194.9 / 182.4 |
+| setup, D rise / fall (ps) | 722.9 / 766.6 | 112.5 / 114.9 | 1160.4 / 1247.9 | 188.3 / 183.4 | 492.3 / 511.0 | 73.4 / 68.5 |
 | hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 | 47.3 / 5.1 | -39.1 / -22.0 |
 | least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 240.0 / 249.6 | 175.9 / 214.4 | 95.8 / 98.2 | 76.6 / 86.2 |
-| D capacitance (fF) | 11.30 | 1.55 | 11.26 | 1.46 | 11.35 | 1.65 |
-| CLK capacitance (fF) | 8.08 | 2.80 | 7.96 | 2.61 | 8.30 | 3.02 |
+| D capacitance (fF) | 11.76 | 1.55 | 11.73 | 1.46 | 11.82 | 1.65 |
+| CLK capacitance (fF) | 8.23 | 2.80 | 8.10 | 2.61 | 8.45 | 3.02 |
 | leakage, mean of the states (pW) | 1696.5 | 567.0 | 8035.5 | 2633.7 | 3833.9 | 1160.7 |
 
-The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 600 ps longer than the kit's at the typical corner and about 960 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, seven times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
+The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
 
 ## Delay element
 
@@ -81,7 +83,7 @@ fidra_dly_1 is four inverters. The first is small (0.30 and 0.45 um, 0.13 um gat
 
 The element is sized at the fast corner, where it is shortest, so that fidra_dtmr_1 built on it filters a D pulse of 180 ps or more there (the design review's R24 and R28). In the first drawing the first and third stages had 0.35 um gates, the element took 158 ps rising and 168 ps falling at the fast corner, and the flip-flop caught a 150 ps pulse on D. We tried longer gates on the drawn stages and a short first stage with two long middle stages, on the extracted flip-flop with its gate lengths changed and at the fast corner. The second form came out balanced within 8 ps at 0.5 um, and it loads A with about a third of the first drawing's capacitance. We did not try more stages, which add area for the same delay. The slow corner's delay is 2.3 times the fast one's in both forms we tried. A form with less spread would need a resistor or a capacitor, and the plan draws every cell with lv MOS alone. The re-sized chain costs the flip-flop 440 to 490 ps more setup at the slow corner than the first drawing.
 
-The figures of both elements below come from their extracted netlists, the first drawing's from commit 2eee763. tau is the `tau` bench (50 ps input slew, 5 fF), rising and falling, run by hand with the corner headers that `fidra.char` writes, and its lesser figure is the one that `signoff run` gave for `dly_tau`. The input capacitance is the Liberty's: the committed files for the re-sized element, and `python -m fidra.char fidra_dly_1` of this commit run on the first drawing's netlist.
+The figures of both elements below come from their extracted netlists, the first drawing's from commit 2eee763 and the re-sized element's from commit d57ec49. tau is the `tau` bench (50 ps input slew, 5 fF), rising and falling, run by hand with the corner headers that `fidra.char` writes, and its lesser figure is the one that `signoff run` gave for `dly_tau`. The input capacitance is the Liberty's: the files committed in d57ec49 for the re-sized element, and `python -m fidra.char fidra_dly_1` of d57ec49 run on the first drawing's netlist.
 
 | corner | first drawing, tau rise / fall (ps) | re-sized, tau rise / fall (ps) | first drawing, A capacitance (fF) | re-sized, A capacitance (fF) |
 |---|---|---|---|---|
@@ -89,28 +91,30 @@ The figures of both elements below come from their extracted netlists, the first
 | slow_1p08V_125C | 387.14 / 373.12 | 623.77 / 626.20 | 4.65 | 1.69 |
 | fast_1p32V_m40C | 158.03 / 168.27 | 273.12 / 265.33 | 5.22 | 1.79 |
 
-The first drawing took 8 sites (19.354 um2), the re-sized element 9 (21.773 um2). Inside fidra_dtmr_1 the chain from D to copy c, two elements, takes 512 ps at the fast corner, 753 ps at the typical and 1211 ps at the slow one, the slower edge each time. `python -m fidra.char` measures and prints these before anything else (section "Characterisation").
+The first drawing took 8 sites (19.354 um2), the re-sized element 9 (21.773 um2). Commit 2e3d8c7 gave A's pad a second via place for pin access (section "Template"), one site further over stage 1's gate. That added 0.22 fF to A at the typical corner (1.96 fF in the committed Liberty), and in the `signoff run` of f490571 tau was 397.07 / 393.53 ps at the typical corner, 626.98 / 629.96 ps at the slow one and 274.29 / 266.67 ps at the fast one. Inside fidra_dtmr_1 the chain from D to copy c, two elements, took 515.3 ps at the fast corner, 758.4 ps at the typical and 1220.9 ps at the slow one in the characterisation of the same CI run, the slower edge each time. `python -m fidra.char` measures and prints these before anything else (section "Characterisation"). In the CI run of d57ec49 the chain took 1211.4 ps at the slow corner, and the larger pad on the second element's input made it 10 ps slower, so its stated delay went from 1215 to 1225 ps.
 
 ## Benches
 
 | bench | row | command | what it does |
 |---|---|---|---|
-| keeper_skew | celem_skew | `python -m fidra.bench.skew fidra_celem_1` | swaps the corner's MOS section for the kit's fs and sf, drives the extracted cell with 1 ns edges into 10 fF, and prints the worst delay from the input that completes the agreement to Y; Y that does not settle within 10 % of a rail fails the run |
-| tau | dly_tau | `python -m fidra.bench.tau fidra_dly_1` | drives A of the extracted cell with 50 ps edges (20 to 80 %) into 5 fF and prints the lesser of the rising and falling delays at half the rail |
-| window_dtmr | dtmr_window_held, dtmr_window_tight | `python -m fidra.bench.window fidra_dtmr_1` | reads the setup and hold tables of D from the corner's Liberty, and at every point of both tables and both D edges drives the characteriser's stimulus at the stated value and 30 % short of it. held is 1 when every copy's stored net ends on the value due; tight is 1 when the last copy to sample D (the first, for hold) ends on the wrong one 30 % short |
-| keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
-| dpulse_dtmr | dtmr_dpulse | `python -m fidra.bench.dpulse fidra_dtmr_1` | finds when each copy samples D, puts pulses of both polarities on D around those times, and prints the widest pulse up to which Q stays on its level (below) |
+| keeper_skew | celem_skew | `python -m fidra.bench.skew fidra_celem_1 --corner typ_1p20V_25C` | swaps the corner's MOS section for the kit's fs and sf, drives the extracted cell with 1 ns edges into 10 fF, and prints the worst delay from the input that completes the agreement to Y; Y that does not settle within 10 % of a rail fails the run |
+| tau | dly_tau | `python -m fidra.bench.tau fidra_dly_1 --corner typ_1p20V_25C` | drives A of the extracted cell with 50 ps edges (20 to 80 %) into 5 fF and prints the lesser of the rising and falling delays at half the rail |
+| window_dtmr | dtmr_window_held, dtmr_window_tight | `python -m fidra.bench.window fidra_dtmr_1 --corner typ_1p20V_25C` | reads the setup and hold tables of D from the corner's Liberty, and at every point of both tables and both D edges drives the characteriser's stimulus at the stated value and 30 % short of it. held is 1 when every copy's stored net ends on the value due; tight is 1 when the last copy to sample D (the first, for hold) ends on the wrong one 30 % short |
+| keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1 --corner typ_1p20V_25C` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
+| dpulse_dtmr | dtmr_dpulse | `python -m fidra.bench.dpulse fidra_dtmr_1 --corner typ_1p20V_25C` | finds when each copy samples D, puts pulses of both polarities on D around those times, and prints the widest pulse up to which Q stays on its level (below) |
+
+Signoff runs each bench with the command of `signoff/fidra.toml`, which names no corner, and gives the netlist, the corner's header, the supply and the run folder in its environment (`SIGNOFF_NETLIST`, `SIGNOFF_HEADER`, `SIGNOFF_VDD`, `SIGNOFF_DIR`, and `SIGNOFF_CORNER` for the Liberty). Run by hand after `make`, a bench takes `--corner` with a corner of `signoff/fidra.limits.toml`. It then reads the extracted netlist `build/extracted/CELL.spice`, writes that corner's header into its run folder `build/bench/BENCH/CELL/CORNER`, takes the corner's supply and, for window and dpulse, `lib/fidra_CORNER.lib`, and prints what it prints under signoff. Where signoff's environment is set, it wins over `--corner`, and the options `--netlist`, `--header`, `--vdd`, `--dir` and `--lib` win over both. The skew bench runs at the corner's temperature unless `--temp` names another, as signoff runs it at -40 and 125 C. Our header loads only the kit's MOS, resistor and capacitor sections, and signoff's loads its other sections too, which these cells do not use. `tests/test_alone.py` runs the tau bench both ways at the typical corner and gets the same figures.
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
-On the extracted cells, the `signoff run` of `.ci/run` on a fresh clone of commit d57ec49 gave these figures. The limits are the specification's.
+On the extracted cells, the `signoff run` of `.ci/run` on a fresh clone of commit f490571 gave these figures. The limits are the specification's.
 
 | row | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | limit |
 |---|---|---|---|---|
-| dly_tau | 391.28 ps | 623.77 ps | 265.33 ps | at least 150 ps |
+| dly_tau | 393.53 ps | 626.98 ps | 266.67 ps | at least 150 ps |
 | celem_keeper | 99.99 % | 99.99 % | 99.99 % | at least 90 % |
-| celem_keeper with the fault `keeper_open` | 86.18 % | 84.55 % | 87.51 % | fails, as it must |
-| celem_skew, worst of -40 and 125 C | 374.49 ps | 482.14 ps | 299.26 ps | at most 600 ps |
+| celem_keeper with the fault `keeper_open` | 86.19 % | 84.56 % | 87.52 % | fails, as it must |
+| celem_skew, worst of -40 and 125 C | 375.15 ps | 482.84 ps | 299.87 ps | at most 600 ps |
 | dtmr_window_held | 1 | 1 | 1 | at least 1 |
 | dtmr_window_tight | 1 | 1 | 1 | at least 1 |
 | dtmr_dpulse | 300 ps | 300 ps | 234.38 ps | at least 150 ps |
@@ -124,12 +128,12 @@ The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", sectio
 - If all of these pass, 300 ps is tried at the midpoint offsets in the same round, and the first failing width between 150 and 300 ps is then found in five bisection steps, each width at every midpoint offset of both polarities.
 - D and CLK move in 31 ps ramps (the fastest table slew) and Q drives 1 fF. Widths are taken between the 50 % points, and a pulse narrower than its ramps turns back before the rail.
 - Each pulse has its own clock cycle, and a plain edge after it stores the base level again. The cycles are spaced by the corner's Liberty (CLK to Q, setup and hold at the fastest slews, each with 100 ps more), so that a pulse reaches no copy near the edges around its own. Several cycles share one transient, and the transients of a round run in as many processes as workers, with a maximum step of 10 ps and the characteriser's three attempts at a shorter step.
-- A pulse passes when Q does not cross half the rail after its edge and ends its cycle within 10 % of the base level. `filtered_ps` is the widest tried width below the narrowest that failed anywhere, 300 ps when none failed, and 0 when 30 ps failed. It is good to about 5 ps. At the fast corner 234.38 ps failed at -113.92 and -111.28 ps in earlier versions of the bench, whose offsets fell elsewhere, and passed at -115.10 and -110.10 ps, the offsets of this one.
+- A pulse passes when Q does not cross half the rail after its edge and ends its cycle within 10 % of the base level. `filtered_ps` is the widest tried width below the narrowest that failed anywhere, 300 ps when none failed, and 0 when 30 ps failed. It is good to about 5 ps. On the cell of commit d57ec49 at the fast corner, 234.38 ps failed at -113.92 and -111.28 ps in earlier versions of the bench, whose offsets fell elsewhere, and passed at -115.10 and -110.10 ps, the offsets of the committed bench there.
 - The bench writes every pulse, with each copy's level and Q's at the end of its cycle, to `dpulse.csv` in its run folder.
 
-In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 844 at the fast one, where 43 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.10 and 115.10 ps before the edge, which copies a and b caught. The bench of d57ec49 run by hand on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
+In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 846 at the fast one, where 41 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.75 and 115.75 ps before the edge, which copies a and b caught. The bench of d57ec49 run by hand on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
 
-The keeper row has little margin against an open keeper. `store` carries about 7 to 9 fF, so 1 fC moves it by 7 to 12 % of the rail with the keeper working and by 13 to 16 % with none, and a node with no keeper at all still reads 84 to 86 % after 5 ns. A first version of the bench reached the disagreeing inputs through an input edge 2 ns before the kick. The edge coupled onto `store` and pushed it about 70 mV past its rail, and the open keeper then read 91.84 % and 90.35 % and passed. The bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
+The keeper row has little margin against an open keeper. In the same run 1 fC moved `store` by 6 to 12 % of the rail with the keeper working, and by 10 to 16 % under the fault `keeper_open`, whose weakest case still read 84.56 % after 5 ns at the slow corner and 87.52 % at the fast one (each corner's `keeper.csv`). A bench that reaches the disagreeing inputs through an input edge 2 ns before the kick lets the edge couple onto `store` and push it past its rail. We ran such a bench by hand on the extracted fidra_celem_1 of commit 903c61b with the fault `keeper_open`, with the kick, settling time and measure of the committed bench and 50 ps input edges. The open keeper read 90.24 % at the typical corner, 89.00 % at the slow and 90.75 % at the fast, so it passed at two corners, and `store` was still 49 to 78 mV past its rail at the kick. The figure depends on the edge: at the typical corner it read 92.92 % with 20 ps edges and 87.51 % with 200 ps edges. The committed bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
 
 ## Characterisation
 
@@ -147,22 +151,23 @@ The keeper row has little margin against an open keeper. `store` carries about 7
 A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes through the same steps, and some more.
 
 - Its state is set by the clock's rising edge, from D before it, and is unknown until the first edge. The only arcs are CLK to Q rising and falling, timing_type rising_edge, each with one side state.
-- D reaches the last copy through a chain of delay elements. The YAML states that chain's delay at the slow corner (`chain_ps`, 1215 ps for fidra_dtmr_1) and the net it ends on. Before anything else, one transient at each corner moves D with CLK low and measures the chain, the slower of both edges, and a chain more than 1.1 times the stated delay fails the run. After a D move every transient then waits 1.1 times the stated delay and 0.3 ns longer than after a gate's input move, 1.64 ns for fidra_dtmr_1, so that D reaches copy c before the next edge (the design review's R30).
+- D reaches the last copy through a chain of delay elements. The YAML states that chain's delay at the slow corner (`chain_ps`, 1225 ps for fidra_dtmr_1) and the net it ends on. Before anything else, one transient at each corner moves D with CLK low and measures the chain, the slower of both edges, and a chain more than 1.1 times the stated delay fails the run. After a D move every transient then waits 1.1 times the stated delay and 0.3 ns longer than after a gate's input move, 1.65 ns for fidra_dtmr_1, so that D reaches copy c before the next edge (the design review's R30).
 - One transient a slew and load stores a value, then makes Q rise and fall. Its maximum step is four times a gate's, at most 20 ps, because these transients are long. At three grid points of fidra_dtmr_1 at the typical corner, its delays moved by 0.2 % at the most and its slews by 0.8 ps against the gate's step.
 - At the lightest load the transient also runs one clock cycle that switches nothing. The moves of D and CLK that switch no output give each pin's own energy (`internal_power` of D and CLK, by slew), less the leakage over the window.
 - Setup and hold are found on a 3 by 3 grid of clock and data slews (0.0186, 0.3294 and 2.5074 ns), for D rising and falling, and the least high and low clock pulses on the 3 clock slews, each storing 1 and 0. Each is a bisection of 7 steps, after both ends of its first bracket have been simulated. The setup brackets are centred 50 ps short of the chain's delay measured at the corner, and the others sit around where the schematic put each limit. A bracket whose ends agree is moved by its own span, at most twice. A probe passes when every copy's stored net (the YAML's `stored`) ends within 10 % of the rail on the value due.
 - Only the constrained edges take the table's slews. The moves that store the old value take the fastest slew, and each probe is judged 0.8 ns after its last edge. Probes of all searches run a round at a time, one bisection step per round, in as many processes as workers.
 - Probes use a maximum step of 10 ps. At five table points of fidra_dtmr_1 a 20 ps step put a hold 9 ps early against a 2 ps step, and 10 ps put it 1.5 ps early at most, with no setup early. Each limit is therefore stated 2 ps past the passing end of its bracket.
 
-`.ci/run` on a fresh clone of commit d57ec49, with an empty HOME and 8 cores, characterised the four cells with devices at the three corners in 693 s, and wrote Liberty files equal byte for byte to those committed in d57ec49. The runs before it had two corners and the first drawing's delay element.
+`.ci/run` on a fresh clone of commit f490571, with an empty HOME and 8 cores, characterised the four cells with devices at the three corners in 555 s, and wrote Liberty files equal byte for byte to those committed in f490571. The run of d57ec49 took 693 s for the same counts. The runs before it had two corners and the first drawing's delay element.
 
 | commit | corners | cores | wall time | ngspice processes | transients | output edges timed, each with its slew and energy | input charges | leakage states | constraint searches | constraint probes |
 |---|---|---|---|---|---|---|---|---|---|---|
+| f490571 | 3 | 8 | 555 s | 109 | 765 | 1500 | 2205 | 72 | 144 | 1313 |
 | d57ec49 | 3 | 8 | 693 s | 109 | 765 | 1500 | 2205 | 72 | 144 | 1313 |
 | 1c10483 | 2 | 8 | 408 s | 89 | 508 | 1000 | 1470 | 48 | 96 | 876 |
 | 1c10483 | 2 | 2 (`taskset -c 0,1`) | 1532 s | 35 | 508 | 1000 | 1470 | 48 | 96 | 876 |
 
-The plan's budget for the characterisation of the whole library at three corners is 12 min on 8 cores and 48 min on 2. The four cells of the first release take 11.6 min on 8 cores, so fidra_ed2mr_1 and fidra_ddmr_1 need the faster constraint searches that the plan asks for first (the design review's R31). The 2-core time was not measured with three corners. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
+The plan's budget for the characterisation of the whole library at three corners is 12 min on 8 cores and 48 min on 2. The four cells of the first release took 9.3 min on 8 cores in the run of f490571 and 11.6 min in that of d57ec49, on the same counts of processes and probes. fidra_ed2mr_1 and fidra_ddmr_1 add searches of the same kind, so they need the faster constraint searches that the plan asks for first (the design review's R31). The 2-core time was not measured with three corners. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
 
 The processes are one chain transient for each flip-flop and corner, one transient deck for each piece of work, one operating-point deck for each cell and corner, and one deck a piece for each round of constraint probes. The transients of a cell and corner fall into pieces of about equal cost, their maximum steps times the cell's devices, and no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first. The constraint searches take 10 rounds: both ends of every bracket, 7 bisection steps, and the ends of brackets that were moved.
 
@@ -172,13 +177,13 @@ The figures below come from `lib/fidra_typ_1p20V_25C.lib` and the kit's `sg13g2_
 
 | cell | area (um2) | A to Y rise (ps) | A to Y fall (ps) | A capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|
-| fidra_dly_1 | 21.773 | 475.7 | 468.2 | 1.74 | 307.5 |
+| fidra_dly_1 | 21.773 | 477.5 | 470.4 | 1.96 | 307.5 |
 | sg13g2_dlygate4sd1_1 | 14.515 | 216.1 | 229.3 | 1.49 | 186.8 |
 | sg13g2_dlygate4sd3_1 | 16.330 | 463.6 | 480.2 | 1.50 | 399.9 |
-| fidra_maj3_1 | 19.354 | 164.2 | 173.7 | 6.26 | 169.7 |
-| fidra_celem_1 | 24.192 | 162.8 | 175.4 | 4.40 | 164.7 |
+| fidra_maj3_1 | 19.354 | 164.3 | 173.8 | 6.26 | 169.7 |
+| fidra_celem_1 | 24.192 | 162.9 | 176.6 | 4.71 | 164.7 |
 
-fidra_dly_1 is about as slow as sg13g2_dlygate4sd3_1 and takes a third more area. Its first stage is small, so it loads its input with 1.74 fF, close to the kit's delay gates. It leaks 307.5 pW, half again the first drawing's 203.1 pW.
+fidra_dly_1 is about as slow as sg13g2_dlygate4sd3_1 and takes a third more area. Its first stage is small, so it loads its input with 1.96 fF, about a third more than the kit's delay gates. It leaks 307.5 pW, half again the first drawing's 203.1 pW.
 
 ## Template
 
@@ -188,9 +193,34 @@ The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.ya
 - The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
 - The NWell spans 2.20 to 4.73 um and overhangs both sides by 0.24 um. pSD covers the ptap1 strip and the PMOS region and overhangs the sides by 0.18 um.
 - Gates are straight GatPoly lines with contact heads between the rows or above the PMOS row.
-- Signal pins are Metal1. Each holds at least one Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j) whose via keeps clear of the cell's own Metal2, Via1 and Metal1 obstructions. `fidra.access` checks this on every committed LEF in the tests, taking the router's Metal2 pad as a 0.20 um square.
+- Signal pins are Metal1. The LEF writer puts into each signal pin all the Metal1 and Metal2 that its labelled pieces reach through Via1, so that a pin's own wiring is never an obstruction. The rails keep their labelled pieces.
+- Every signal pin holds at least two exits. An exit is a Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j) whose via keeps clear of the cell's own Metal2, Via1 and Metal1 obstructions, and from which a Metal2 wire of the least width runs on its track to the cell's top or bottom edge at the Metal2 space from the cell's other Metal2. `python -m fidra.access cells/*/*.lef` prints the exits of every pin and fails a pin with fewer than two, and the tests run it on every committed LEF. It takes the router's Metal2 pad as a 0.20 um square.
+
+`python -m fidra.access cells/*/*.lef` on the LEFs of commit 2e3d8c7 counts the exits below. On the LEFs of commit 903c61b, before it, the same count gave one exit or none to A of fidra_dly_1 and fidra_celem_1, B of fidra_celem_1, C of fidra_maj3_1 and D, CLK and Q of fidra_dtmr_1. D gained its exits from its own Metal2, which those LEFs listed as an obstruction, and the others were redrawn with a second via place (the design review's R25).
+
+| cell | exits of each signal pin |
+|---|---|
+| fidra_maj3_1 | A 3, B 3, C 2, Y 5 |
+| fidra_celem_1 | A 2, B 2, Y 4 |
+| fidra_dly_1 | A 2, Y 6 |
+| fidra_dtmr_1 | D 7, CLK 2, Q 2 |
 
 Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
+
+## Files for a place-and-route flow
+
+A flow such as OpenROAD reads these files. The routed block of the plan, which will use them, is not built yet (`brief:part:block_sr8`), so no flow has run on them in this project.
+
+| file | what it gives |
+|---|---|
+| `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` | the kit's technology LEF: layers, vias and their rules, read before any cell LEF |
+| `tech/fidra_site.lef` | the site `FidraSite`, 0.48 by 5.04 um |
+| `cells/*/*.lef` | one abstract for each cell |
+| `lib/fidra_typ_1p20V_25C.lib`, `lib/fidra_slow_1p08V_125C.lib`, `lib/fidra_fast_1p32V_m40C.lib` | timing and power at each corner |
+| `cells/*/*.v` | the Verilog models, for synthesis and simulation |
+| `build/gds/*.gds`, written by `make` | the layouts, for the final stream-out |
+
+Our rows are 5.04 um tall, not the kit's 3.78 um, so FIDRA cells do not share rows with the kit's cells. The pins are drawn for Metal1 tracks at y = 0.21 + 0.42 j and Metal2 tracks at x = 0.24 + 0.48 i from the row's origin. A flow makes its tracks on that grid, for example with `make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42` and the same for Metal2. The ihp-sg13g2 platform of OpenROAD-flow-scripts makes Metal1 tracks every 0.48 um and Metal2 tracks every 0.42 um from 0 (its `make_tracks.tcl`), which miss our pins' grid, so a flow with FIDRA cells makes its own.
 
 ## Build
 
@@ -212,15 +242,17 @@ Measured on this machine (8 cores), each from a fresh clone with an empty HOME, 
 
 | step | command | commit | 8 cores | 2 cores | plan, 8 and 2 cores |
 |---|---|---|---|---|---|
+| the characterisation at three corners, within CI | `python -m fidra.char`, as `make` runs it | f490571 | 555 s | not measured | 12 min, 48 min |
+| pytest (645 tests), within CI | `python -m pytest -q tests`, as `make test` runs it | f490571 | 161 s | not measured | |
+| CI in all, three corners | `time .ci/run` | f490571 | 1182 s | not measured | 45 min, 150 min |
 | the characterisation at three corners, within CI | `python -m fidra.char`, as `make` runs it | d57ec49 | 693 s | not measured | 12 min, 48 min |
-| pytest (592 tests), within CI | `python -m pytest -q tests`, as `make test` runs it | d57ec49 | 169 s | not measured | |
 | CI in all, three corners | `time .ci/run` | d57ec49 | 1343 s | not measured | 45 min, 150 min |
 | venv from scratch, rule table, GDS, LEF, extraction, Liberty at two corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
 | of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | |
 | pytest (553 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 1c10483 | | 493 s | |
 | CI in all, two corners | `time .ci/run` | 1c10483 | 814 s | | |
 
-The plan's budgets stand beside the rows of three corners. The specification's limit for CI is 60 min. `.ci/run` on d57ec49 ran with a copy of the lock beside the clone, and signoff's part took the rest of its 1343 s after the build, the characterisation and pytest. Its longest checks were spec (373 s, with the three D-pulse runs) and arcs (319 s). The 2-core `make test` of 1c10483 ran in a clone with no copy of the lock beside it, so signoff's lock check had nothing to compare there. Before fidra_dtmr_1, on commit 785ae3b, `make` took 133 s and 326 s, and `make test` 118 s and 171 s. CI took 242 s on commit 5513219.
+The plan's budgets stand beside the rows of three corners. The specification's limit for CI is 60 min. `.ci/run` on f490571 ran with a copy of the lock beside the clone, and signoff's part took the rest of its 1182 s after the build, the characterisation and pytest. Its longest checks were spec (358 s, with the three D-pulse runs) and arcs (296 s). On d57ec49 they took 373 s and 319 s. The 2-core `make test` of 1c10483 ran in a clone with no copy of the lock beside it, so signoff's lock check had nothing to compare there. Before fidra_dtmr_1, on commit 785ae3b, `make` took 133 s and 326 s, and `make test` 118 s and 171 s. CI took 242 s on commit 5513219.
 
 Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test` 50 s and 84 s. `make` was timed then against the commit before it started writing the LEFs in the layout process and compiling the venv, on 8 cores, three runs of each in turn: the timed command was a fresh `git worktree add` of the commit followed by `HOME=$(mktemp -d) make`.
 
