@@ -61,7 +61,7 @@ $(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.cdl)
 
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard cells/*/*.yaml fidra/char/*.py) fidra/spice.py fidra/bench/common.py signoff/fidra.limits.toml
+$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard cells/*/*.yaml fidra/char/*.py) fidra/corners.py fidra/spice.py fidra/bench/common.py signoff/fidra.limits.toml
 	$(PYTHON) -m fidra.char $(CELLS) --lef build/lef/{cell}.lef --out build/lib/fidra_{corner}.lib --work build/char
 
 # VERILOG MODELS

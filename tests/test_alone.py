@@ -5,8 +5,8 @@ import sys
 
 import pytest
 
+from fidra import corners
 from fidra.bench import common, skew, tau
-from fidra.char.simulate import corners
 from fidra.rules import ROOT
 
 CELL = "fidra_dly_1"
@@ -29,7 +29,7 @@ def extracted():
 
 
 def typical():
-    return next(corner for corner in corners(LIMITS) if corner.name == TYPICAL)
+    return next(corner for corner in corners.read(LIMITS) if corner.name == TYPICAL)
 
 
 def refused(capsys, argv):
@@ -76,9 +76,9 @@ def test_a_library_bench_takes_the_corner_liberty(tmp_path):
 def test_the_skew_bench_takes_the_temperature_given(tmp_path):
     args = common.settings("skew", "", ["fidra_celem_1", "--corner", TYPICAL, "--temp", "-40", "--netlist", "cell.spice",
                                         "--dir", str(tmp_path)], temperature=True)
-    header = (tmp_path / "header.spice").read_text()
-    assert args.temp == -40 and ".temp -40\n" in header and ".temp 25" not in header
-    swapped = skew.swap(typical().header(), "fs", args.temp)
+    # The corner's header keeps the corner's temperature, and the bench's swapped headers take the one given.
+    swapped = skew.swap((tmp_path / "header.spice").read_text(), "fs", args.temp)
+    assert args.temp == -40
     assert re.findall(r"^\.temp.*$", swapped, re.M) == [".temp -40"] and " mos_fs\n" in swapped
 
 
@@ -120,7 +120,7 @@ def test_an_option_wins_over_signoff(monkeypatch, tmp_path):
 # REFUSALS
 
 def test_an_unknown_corner_fails(tmp_path, capsys):
-    known = ", ".join(corner.name for corner in corners(LIMITS))
+    known = ", ".join(corner.name for corner in corners.read(LIMITS))
     error = refused(capsys, [CELL, "--corner", "nokit_corner", "--dir", str(tmp_path)])
     assert f"has no corner nokit_corner, only {known}" in error
 

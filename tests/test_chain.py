@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from fidra import corners
 from fidra.char import chain, logic, simulate
 from fidra.char.simulate import CharError
 from fidra.rules import ROOT
@@ -20,7 +21,7 @@ def flop(stated=1e-9):
 
 
 def corner(name=SLOW):
-    return next(found for found in simulate.corners(LIMITS) if found.name == name)
+    return next(found for found in corners.read(LIMITS) if found.name == name)
 
 
 # THE YAML

@@ -6,10 +6,11 @@ import re
 
 import pytest
 
-from fidra import liberty, spice
+from fidra import corners, liberty, spice
 from fidra.char import library, logic, simulate
 from fidra.char.__main__ import main
 from fidra.char.simulate import LOADS, SLEWS, CharError
+from fidra.corners import Corner
 from fidra.rules import ROOT
 
 CASES = ROOT / "tests" / "cases" / "char"
@@ -17,7 +18,7 @@ LIMITS = ROOT / "signoff" / "fidra.limits.toml"
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
 SLEW, LOAD = 0.0966, 0.0234
-CORNER = simulate.Corner(TYPICAL, "tt", VDD, 25)
+CORNER = Corner(TYPICAL, "tt", VDD, 25)
 
 
 def extracted(cell):
@@ -466,7 +467,7 @@ def test_the_run_counts_its_processes_and_transients(tmp_path):
     # Three arcs with two side states each, and the walk through the eight standing states: one transient deck and
     # one operating-point deck on one worker.
     job = simulate.job(simulate.describe("fidra_maj3_1", ROOT), extracted("fidra_maj3_1"))
-    corner = next(corner for corner in simulate.corners(LIMITS) if corner.name == TYPICAL)
+    corner = next(corner for corner in corners.read(LIMITS) if corner.name == TYPICAL)
     results, processes, transients = simulate.characterise([job], [corner], tmp_path, slews=(SLEW,), loads=(LOAD,), count=1)
     assert (processes, transients) == (2, 7)
     assert len(results["fidra_maj3_1", TYPICAL]["leakage"]) == 8

@@ -4,14 +4,16 @@ from pathlib import Path
 
 import pytest
 
+from fidra import corners
 from fidra.char import constraints, library, simulate
 from fidra.char.constraints import Probe, Search
 from fidra.char.simulate import CharError, ramp
+from fidra.corners import Corner
 from fidra.rules import ROOT
 
 LIMITS = ROOT / "signoff" / "fidra.limits.toml"
 CELL = "fidra_dtmr_1"
-CORNER = simulate.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 NETS = ["v(xdut.slave_a)", "v(xdut.slave_b)", "v(xdut.slave_c)", "v(q)"]
 WAIT = 1.6e-9
 
@@ -245,7 +247,7 @@ def test_a_setup_judged_on_q_alone_is_shorter_than_one_judged_on_every_copy(tmp_
     """R1: the voter hides the late copy, so Q alone gives about one delay element less."""
     job = simulate.job(simulate.describe(CELL, ROOT), extracted(CELL))
     jobs = {CELL: job}
-    corner = next(corner for corner in simulate.corners(LIMITS) if corner.name == CORNER.name)
+    corner = next(corner for corner in corners.read(LIMITS) if corner.name == CORNER.name)
     low, high = constraints.bracket("setup", 0.0186, 0.0186, job.description.chain)
     wait = simulate.flop_wait(job.description)
     copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait, probe="copies")

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from fidra.bench import dpulse
-from fidra.char.simulate import ATTEMPTS, Corner
+from fidra.char.simulate import ATTEMPTS
+from fidra.corners import Corner
 from fidra.rules import ROOT
 from fidra.spice import run
 from waves import ramp

@@ -2,8 +2,9 @@ import re
 
 import pytest
 
+from fidra import corners
 from fidra.bench import common, window
-from fidra.char.simulate import corners, ramp as full_ramp
+from fidra.char.simulate import ramp as full_ramp
 from fidra.liberty import LibertyError
 from fidra.rules import ROOT
 from waves import ramp
@@ -339,7 +340,7 @@ def schematic(folder):
 def fastest(lib, folder):
     cell = window.describe(DESCRIPTION)
     header = folder / "header.spice"
-    header.write_text(corners(ROOT / "signoff" / "fidra.limits.toml")[0].header())
+    header.write_text(corners.read(ROOT / "signoff" / "fidra.limits.toml")[0].header())
     cases = [made for made in window.plan(window.constraints(lib, cell), window.delay(lib, cell), cell.wait) if made.clock_slew == made.data_slew == FAST]
     return window.simulate(cell, schematic(folder), header, folder / "run", VDD, cases)
 

@@ -1,9 +1,9 @@
 import argparse
-import dataclasses
 import os
 import re
 from pathlib import Path
 
+from fidra import corners
 from fidra.rules import ROOT
 
 DEVICES = re.compile(r"^(\.lib\s+(\S*cornerMOS(?:lv|hv)\.lib)\s+)mos_\w+[ \t]*$", re.I | re.M)
@@ -66,19 +66,13 @@ def liberty(corner):
 
 def from_corner(name, args):
     """Fills the settings that no option gave and signoff did not set from the named corner of the limits file."""
-    # fidra.char imports this module, so the corner reader is imported here, on use.
-    from fidra.char import simulate
-
     try:
-        known = simulate.corners(args.limits)
-    except simulate.CharError as error:
+        known = corners.read(args.limits)
+    except corners.CornerError as error:
         raise BenchError(str(error)) from None
     corner = next((entry for entry in known if entry.name == args.corner), None)
     if corner is None:
         raise BenchError(f"{args.limits} has no corner {args.corner}, only {', '.join(entry.name for entry in known)}")
-    if args.temp is not None:
-        corner = dataclasses.replace(corner, temp=args.temp)
-
     if not args.netlist:
         netlist = ROOT / "build" / "extracted" / f"{args.cell}.spice"
         if not netlist.is_file():
@@ -94,7 +88,7 @@ def from_corner(name, args):
         header = Path(args.dir) / "header.spice"
         try:
             header.write_text(corner.header())
-        except simulate.CharError as error:
+        except corners.CornerError as error:
             raise BenchError(str(error)) from None
         args.header = str(header)
 

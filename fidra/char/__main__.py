@@ -6,6 +6,7 @@ from pathlib import Path
 from fidra.bench.common import BenchError
 from fidra.char import chain, constraints, library, logic, simulate
 from fidra.char.simulate import CharError
+from fidra.corners import CornerError, read
 from fidra.rules import ROOT
 from fidra.spice import SpiceError
 
@@ -35,7 +36,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        corners = simulate.corners(args.limits)
+        corners = read(args.limits)
         if args.corner:
             unknown = set(args.corner) - {corner.name for corner in corners}
             if unknown:
@@ -86,7 +87,7 @@ def main(argv=None):
             target = Path(args.out.format(corner=corner.name))
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(library.write(corner, name, entries))
-    except (CharError, BenchError, SpiceError, logic.LogicError) as error:
+    except (CharError, CornerError, BenchError, SpiceError, logic.LogicError) as error:
         print(f"fidra.char: {error}", file=sys.stderr)
         return 1
     events = sum(len(trial.results["events"]) for found in results.values() for trial in found["trials"])

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from fidra.char import simulate
 from fidra.char.simulate import SLEWS, CharError, ramp
+from fidra.corners import Corner
 from fidra.spice import run
 
 # Clock and data slews (ns) of the 3 by 3 constraint tables and of the pulse width tables.
@@ -35,7 +36,7 @@ class Search:
     level stored (pulses). probe is "copies" (every copy judged) or "output" (Q alone). wait is the time D takes to
     reach every copy."""
     cell: str
-    corner: simulate.Corner
+    corner: Corner
     kind: str
     edge: int
     clock_slew: float

@@ -2,7 +2,6 @@ import itertools
 import math
 import os
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +9,8 @@ from pathlib import Path
 from fidra.bench import common
 from fidra.bench.common import crossing, integral, level_at, read_data
 from fidra.char import logic
-from fidra.spice import kit_root, run
+from fidra.corners import Corner
+from fidra.spice import run
 
 # Input slews (ns, 20 to 80 %) and loads (pF) of every table.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
@@ -38,49 +38,6 @@ STALLED = re.compile(r"timestep too small", re.I)
 
 class CharError(Exception):
     pass
-
-
-# CORNERS
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-
-    def header(self):
-        models = kit_root() / "libs.tech" / "ngspice" / "models"
-        sections = [("cornerMOSlv.lib", f"mos_{self.process}"), ("cornerRES.lib", f"res_{self.res}"), ("cornerCAP.lib", f"cap_{self.cap}")]
-        lines = [f"* {self.name}"]
-        for library, section in sections:
-            if not (models / library).is_file():
-                raise CharError(f"the kit's model library {models / library} is missing")
-            lines.append(f".lib {models / library} {section}")
-        lines += [f".temp {self.temp:g}", f".param vdd={self.vdd:g}", ""]
-        return "\n".join(lines)
-
-
-def corners(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"the limits file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path}: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ")))
-        except (KeyError, TypeError, ValueError):
-            raise CharError(f"{path}: a corner needs name, process, vdd and temp") from None
-    if not found:
-        raise CharError(f"{path} names no corner")
-    return found
 
 
 # GRID
