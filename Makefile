@@ -16,7 +16,7 @@ LIB := $(CORNERS:%=build/lib/fidra_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard fidra/*.py fidra/*/*.py) rules/sg13g2.yaml rules/fidra.yaml
 
-.PHONY: all venv gds lef extracted lib verilog views rules test clean
+.PHONY: all venv gds lef extracted lib verilog views rules qa qa-kit test clean
 
 all: gds lef build/rules/sg13g2.yaml lib verilog
 
@@ -77,8 +77,15 @@ views: all
 	mkdir -p lib
 	cp $(LIB) lib/
 
+# HARDENING QA
+qa: $(GDS)
+	$(PYTHON) -m fidra.qa.hardening $(CELLS)
+
+qa-kit: $(VENV)/done
+	$(PYTHON) -m fidra.qa.hardening --kit --out doc/qa_sg13g2_stdcell.rst
+
 # TESTS AND SIGN-OFF
-test: all
+test: all qa
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/fidra.toml
 

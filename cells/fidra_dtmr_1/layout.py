@@ -1,19 +1,14 @@
-import math
 import sys
 from pathlib import Path
 
 from fidra.cdl import subcircuit
 from fidra.layout import Block, Cell, delay, voter
-from fidra.rules import load, read_yaml
+from fidra.rules import load
 
 NAME = "fidra_dtmr_1"
 HERE = Path(__file__).resolve().parent
 FLIP_FLOP_SITES = 15
 GAP_SITES = 3
-
-
-class SpacingError(ValueError):
-    pass
 
 
 # WIRING
@@ -177,9 +172,7 @@ def flip_flop_columns(rules, devices):
 
 
 def flip_flop(cell, copy, schematic):
-    """Draws one copy's master-slave flip-flop into the block cell.
-
-    Returns the parent's x of each net's column and of the CLK head, and the source and drain boxes with SEQUENCE's net names."""
+    """Draws one copy's master-slave flip-flop into the block cell, and returns the parent's x of each net's column and of the CLK head."""
     r, t = cell.rules, cell.track
     devices = flip_flop_devices(schematic, copy)
     half = r["Cnt_a"] / 2
@@ -201,7 +194,6 @@ def flip_flop(cell, copy, schematic):
     x = [None if value is None else round(value + offset, 3) for value in x]
 
     # ACTIV
-    regions = []
     for index, item in enumerate(SEQUENCE):
         if item == "|" or item[0] != "g":
             continue
@@ -211,9 +203,6 @@ def flip_flop(cell, copy, schematic):
         nmos, pmos = (nmos_bottom, round(nmos_bottom + wn, 3)), (round(pmos_top - wp, 3), pmos_top)
         cell.activ(left, right, *nmos)
         cell.activ(left, right, *pmos)
-        for side, low, high in ((index - 1, left, x[index] - length / 2), (index + 1, x[index] + length / 2, right)):
-            regions.append((SEQUENCE[side][1], low, nmos[0], high, nmos[1]))
-            regions.append((SEQUENCE[side][2], low, pmos[0], high, pmos[1]))
 
     # GATES
     heads = {}
@@ -274,59 +263,12 @@ def flip_flop(cell, copy, schematic):
 
     places = {net: cell.place(cx) for net, cx in columns.items()}
     places["CLK"] = cell.place(heads["CLK"][0][0])
-    return places, regions
-
-
-# NODE SPACING
-
-def spacing(regions, description):
-    """(distance, net, net): the least edge-to-edge distance between the source and drain boxes of two nets of different copies."""
-    copies = description.get("copies")
-    if not isinstance(copies, dict) or len(copies) < 2:
-        raise SpacingError(f"{NAME}: the description lists fewer than two copies")
-    copy_of = {}
-    for copy, nets in copies.items():
-        for net in nets or []:
-            if net in copy_of:
-                raise SpacingError(f"{NAME}: the net {net} is listed in copies {copy_of[net]} and {copy}")
-            copy_of[net] = copy
-    exempt = set(description.get("shared") or []) | set(description.get("ports") or {})
-    boxes = []
-    for net, x0, y0, x1, y1 in regions:
-        if net in exempt:
-            continue
-        if net not in copy_of:
-            raise SpacingError(f"{NAME}: the net {net} is in no copy, and neither shared nor a port")
-        boxes.append((copy_of[net], net, x0, y0, x1, y1))
-    least = None
-    for index, (copy, net, x0, y0, x1, y1) in enumerate(boxes):
-        for other_copy, other, u0, v0, u1, v1 in boxes[index + 1:]:
-            if other_copy == copy:
-                continue
-            distance = math.hypot(max(u0 - x1, x0 - u1, 0), max(v0 - y1, y0 - v1, 0))
-            if least is None or distance < least[0]:
-                least = (round(distance, 6), net, other)
-    if least is None:
-        raise SpacingError(f"{NAME}: no source or drain of two different copies was drawn")
-    return least
-
-
-def check_spacing(regions, description, limit):
-    distance, net, other = spacing(regions, description)
-    if distance < limit - 1e-9:
-        raise SpacingError(f"{NAME}: the drains of {net} and {other} are {distance:.3f} um apart, below the node spacing of {limit} um")
-    return distance, net, other
+    return places
 
 
 # CELL
 
 def draw():
-    return layout()[0]
-
-
-def layout():
-    """The cell and the source and drain boxes of its nets, as (net, x0, y0, x1, y1)."""
-    description = read_yaml(HERE / f"{NAME}.yaml")
     schematic = sizes(HERE, NAME)
     rules = load()
     plan = [("delay_b", delay.SITES), ("flip_flop_b", FLIP_FLOP_SITES), ("voter", voter.SITES), ("flip_flop_a", FLIP_FLOP_SITES),
@@ -343,27 +285,18 @@ def layout():
     # BLOCKS
     # Copy b runs mirrored from the left into the voter, copies a and c from the right, with the gap between a and c.
     # The chain of copy c starts at the right edge, so that each delay element's Y meets the next block's input.
-    regions, delays = [], {}
-    for name, copy, first, mirror, nets in (("delay_b", "B", 0, True, {"d1": "d1_b", "d2": "d2_b", "d3": "d3_b", "Y": "data_b"}),
-                                            ("delay_c1", "C", 0, False, {"d1": "d1_c", "d2": "d2_c", "d3": "d3_c", "Y": "mid_c"}),
-                                            ("delay_c2", "C", 4, False, {"d1": "d4_c", "d2": "d5_c", "d3": "d6_c", "Y": "data_c"})):
+    delays = {}
+    for name, copy, first, mirror in (("delay_b", "B", 0, True), ("delay_c1", "C", 0, False), ("delay_c2", "C", 4, False)):
         stages = [gate_line(schematic, f"{copy}D{first + stage}") for stage in range(4)]
         block = Block(cell, starts[name], delay.SITES, {"A": None, "Y": None}, mirror)
-        regions += block.regions(delay.draw(block, stages), nets)
+        delay.draw(block, stages)
         delays[name] = block
     majority = Block(cell, starts["voter"], voter.SITES, {"A": None, "B": None, "C": None, "Y": "Q"})
-    found = voter.draw(majority, *gate_line(schematic, "V0"))
-    regions += majority.regions(found, {"x": "vote", "n1": "vote_n1", "n2": "vote_n2", "p1": "vote_p1", "p2": "vote_p2", "Y": "Q"})
+    voter.draw(majority, *gate_line(schematic, "V0"))
     flops = {}
-    for copy, mirror, data in (("a", False, "D"), ("b", True, "data_b"), ("c", False, "data_c")):
+    for copy, mirror in (("a", False), ("b", True), ("c", False)):
         block = Block(cell, starts[f"flip_flop_{copy}"], FLIP_FLOP_SITES, {}, mirror)
-        places, found = flip_flop(block, copy, schematic)
-        names = {net: net if net in ("VSS", "VDD") else data if net == "in" else f"{net}_{copy}" for net, *_ in found}
-        regions += block.regions(found, names)
-        flops[copy] = places
-
-    # NODE SPACING
-    check_spacing(regions, description, r["node_spacing"])
+        flops[copy] = flip_flop(block, copy, schematic)
 
     # PLACES
     delay_a = {name: block.points["A"][0] for name, block in delays.items()}
@@ -422,7 +355,7 @@ def layout():
     m2_path(cell, [(delay_a["delay_c2"], t(5)), (delay_y["delay_c1"], t(5))])
     for x in (delay_a["delay_c2"], delay_y["delay_c1"]):
         m2_pad(cell, x, t(5), tall=False)
-    return cell, regions
+    return cell
 
 
 if __name__ == "__main__":

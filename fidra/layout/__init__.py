@@ -237,11 +237,3 @@ class Block(Cell):
         self.points[net] = (self.place(x), y)
         if self.nets[net]:
             self.label(self.nets[net], x, y)
-
-    def regions(self, found, names):
-        """Source and drain boxes of the block in the parent's coordinates, nets renamed by names."""
-        placed = []
-        for net, x0, y0, x1, y1 in found:
-            left, right = sorted((self.place(x0), self.place(x1)))
-            placed.append((names.get(net, net), left, y0, right, y1))
-        return placed

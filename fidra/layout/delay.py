@@ -4,7 +4,7 @@ SITES = 9
 
 
 def draw(cell, stages):
-    """Draws the delay element into cell, which may be a placed block of a larger cell, and returns its source and drain Activ as (net, x0, y0, x1, y1).
+    """Draws the delay element into cell, which may be a placed block of a larger cell.
 
     stages gives the (N width, P width, length) of each stage, from A to Y."""
     r, t = cell.rules, cell.track
@@ -61,17 +61,6 @@ def draw(cell, stages):
     for stage, (left, right) in enumerate(stages):
         cell.activ(left - end, right + end, *nmos[stage])
         cell.activ(left - end, right + end, *pmos[stage])
-
-    # SOURCES AND DRAINS
-    # None stands for the row's supply.
-    nets = [(None, "d1"), ("d2", None), (None, "d3"), ("Y", None)]
-    gates = [g0, g1, g2, g3]
-    regions = []
-    for stage, (left, right) in enumerate(stages):
-        for rows, supply in ((nmos[stage], "VSS"), (pmos[stage], "VDD")):
-            left_net, right_net = (net or supply for net in nets[stage])
-            regions.append((left_net, left - end, rows[0], gates[stage] - lengths[stage] / 2, rows[1]))
-            regions.append((right_net, gates[stage] + lengths[stage] / 2, rows[0], right + end, rows[1]))
 
     # GATES
     # Stage 2 is contacted above the PMOS row, as high as Gat.d to the ntap1 strip lets its head go.
@@ -132,5 +121,4 @@ def draw(cell, stages):
     cell.head(g0, t(5), net="A")
     cell.m1(second - pin_long, t(5) - pin_half, g0, t(5) + pin_half, net="A")
     cell.pin("A", access, t(5))
-    return regions
 

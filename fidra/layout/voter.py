@@ -4,7 +4,7 @@ SITES = 8
 
 
 def draw(cell, wn, wp, length):
-    """Draws the voter into cell, which may be a placed block of a larger cell, and returns its source and drain Activ as (net, x0, y0, x1, y1).
+    """Draws the voter into cell, which may be a placed block of a larger cell.
 
     Every NMOS is wn wide, every PMOS wp wide and every gate length long."""
     r, t = cell.rules, cell.track
@@ -27,12 +27,6 @@ def draw(cell, wn, wp, length):
     for index, gx in enumerate(g):
         top = top_head + half_cut + r["Cnt_d"] if index == 3 else pmos[1] + r["Gat_c"]
         cell.gate(gx, nmos[0] - r["Gat_c"], top, length)
-
-    # SOURCES AND DRAINS
-    edges = [left] + [value for gx in g for value in (gx - length / 2, gx + length / 2)] + [right]
-    nets = [("Y", "Y"), ("VSS", "VDD"), ("n1", "p1"), ("x", "x"), ("n2", "p2"), ("VSS", "VDD"), ("n2", "p2")]
-    regions = [(net, edges[2 * index], rows[0], edges[2 * index + 1], rows[1])
-               for index, pair in enumerate(nets) for net, rows in zip(pair, (nmos, pmos))]
 
     # SUPPLIES
     for column in (c[1], c[5]):
@@ -94,5 +88,4 @@ def draw(cell, wn, wp, length):
     cell.m1(g[3] - half_cut, t(8) - pin_half, access + pin_long, top_head, net="C")
     cell.m1(cell.grid_x(3) - pin_long, t(8) - pin_half, access + pin_long, t(8) + pin_half, net="C")
     cell.pin("C", access, t(8))
-    return regions
 
