@@ -7,7 +7,7 @@ import pytest
 
 from fidra.layout.build import generator
 from fidra.layout.layers import OWN_MAP
-from fidra.qa.hardening import (KIT_CDL, KIT_GDS, KIT_REPORT, LAYERS, Finding, QaError, Schematic, check, contact_pitch,
+from fidra.qa.hardening import (KIT_CDL, KIT_GDS, KIT_REPORT, LAYERS, QaError, Schematic, check, contact_pitch,
                                 guard_strips, kit_report, least_distance, main, node_spacing, read_layout, row_well,
                                 storage_loops)
 from fidra.rules import ROOT, RulesError, load, read_yaml
@@ -185,13 +185,13 @@ def pitch(*xs, width=4.8):
     return None if found is None else round(found[0] * DBU, 6)
 
 
-def test_contacts_tap_pitch_apart_pass_and_a_step_further_fail():
-    assert pitch(0.24, 1.2, 2.16, 3.12, 4.08, width=4.32) == 0.96
+@pytest.mark.parametrize("second, found", [(1.2, []), (1.205, [("tap pitch", 0.965)])])
+def test_contacts_tap_pitch_apart_pass_and_a_step_further_fail(second, found):
     findings = []
-    contacts = [(x - 0.08, 0.22, x + 0.08, 0.38) for x in (0.24, 1.205, 2.16, 3.12, 4.08)]
+    contacts = [(x - 0.08, 0.22, x + 0.08, 0.38) for x in (0.24, second, 2.16, 3.12, 4.08)]
     contacts += [(0.16 + 0.48 * k, 4.23, 0.32 + 0.48 * k, 4.39) for k in range(9)]
     guard_strips(cell(width=4.32, ptap=((0, 0.12, 4.32, 0.48),), ntap=((0, 4.13, 4.32, 4.49),), contacts=contacts), RULES, findings)
-    assert [(finding.rule, finding.value) for finding in findings] == [("tap pitch", 0.965)]
+    assert [(finding.rule, finding.value) for finding in findings] == found
 
 
 def test_each_end_counts_twice_its_distance_to_the_first_contact():
@@ -214,9 +214,11 @@ def test_a_strip_without_contacts_is_a_finding():
 
 # ROW WELL
 
-def test_a_well_half_nw_b_inside_its_row_stays_in_it():
-    assert row_well(cell(), RULES)[0] == 0.31
-    assert row_well(cell(nwell=((-0.24, 2.2, 5.04, 4.735),)), RULES)[0] == 0.305
+@pytest.mark.parametrize("top, margin, found", [(4.73, 0.31, []), (4.735, 0.305, ["row well"])])
+def test_a_well_just_closer_to_the_row_edge_than_half_nw_b_is_a_finding(top, margin, found):
+    findings = []
+    assert row_well(cell(nwell=((-0.24, 2.2, 5.04, top),)), RULES, findings)[0] == margin
+    assert rules_of(findings) == found
 
 
 def test_the_least_margin_wins_in_either_order():
@@ -317,6 +319,21 @@ def test_a_garbled_yaml_fails(tmp_path):
         read_yaml(garbled)
 
 
+def test_a_yaml_without_copies_fails(dtmr_gds):
+    description = read_yaml(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
+    del description["copies"]
+    schematic = Schematic(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.cdl")
+    with pytest.raises(QaError, match="fidra_dtmr_1: the YAML has no copies mapping"):
+        check("fidra_dtmr_1", read_layout(dtmr_gds), schematic, RULES, description)
+
+
+def test_devices_drawn_in_a_cell_whose_schematic_has_none_fail(dtmr_gds, tmp_path):
+    empty = tmp_path / "fidra_dtmr_1.cdl"
+    empty.write_text(".SUBCKT fidra_dtmr_1 D CLK Q VDD VSS\n.ENDS\n")
+    with pytest.raises(QaError, match="the layout holds 96 devices, where its schematic .* has none"):
+        dtmr_report(dtmr_gds, empty)
+
+
 def test_the_command_fails_on_a_finding_and_names_it(dtmr_gds, tmp_path, capsys):
     # A copy of the YAML in which master_a and d1_b change copies gives pairs of one copy's nets side by side.
     description = (ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml").read_text()
@@ -328,6 +345,13 @@ def test_the_command_fails_on_a_finding_and_names_it(dtmr_gds, tmp_path, capsys)
     printed = capsys.readouterr().out
     assert status == 1
     assert "qa: fidra_dtmr_1: node spacing" in printed and "findings" in printed
+
+
+def test_a_clean_run_passes_and_never_says_node_spacing(dtmr_gds, capsys):
+    # The masters_too_close fault is caught by these words in the output, so a clean run must not print them.
+    assert main(["fidra_dtmr_1", "--gds", str(dtmr_gds)]) == 0
+    printed = capsys.readouterr().out
+    assert "node spacing" not in printed and "qa: 1 cells, 0 findings" in printed
 
 
 def test_the_command_fails_on_a_cell_it_cannot_measure(tmp_path, capsys):

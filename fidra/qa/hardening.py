@@ -67,7 +67,7 @@ def least_distance(first, second, dbu):
     best = None
     for a, b in edges(first):
         for c, d in edges(second):
-            for point, start, end, flip in ((a, c, d, False), (b, c, d, False), (c, a, b, True), (d, a, b, True)):
+            for point, start, end in ((a, c, d), (b, c, d), (c, a, b), (d, a, b)):
                 distance, nearest = point_to_segment(point, start, end)
                 if best is None or distance < best[0]:
                     best = (distance, point, nearest)
@@ -202,9 +202,12 @@ def devices(circuit):
 def name_nets(extraction, schematic, reference, cell):
     """{schematic net name in capitals: layout net}, after the layout is matched against reference, the schematic's
     netlist of the cell alone."""
-    if not any(True for _ in reference.circuit_by_name(cell).each_device()):
-        return {}
     netlist = extraction.lvs.netlist()
+    if not any(True for _ in reference.circuit_by_name(cell).each_device()):
+        drawn = sum(1 for circuit in netlist.each_circuit() for _ in circuit.each_device())
+        if drawn:
+            raise QaError(f"{cell}: the layout holds {drawn} devices, where its schematic {schematic.path} has none")
+        return {}
     netlist.make_top_level_pins()
     netlist.purge()
     netlist.combine_devices()
@@ -352,9 +355,10 @@ def guard_strips(extraction, rules, findings=None):
     return found
 
 
-def row_well(extraction, rules):
+def row_well(extraction, rules, findings=None):
     """(margin, x, y): the least distance in um from an NWell island to the top or bottom edge of the cell's row, negative
-    where it crosses. Half of NW.b keeps the wells of two mirrored rows apart. None for a cell without NWell."""
+    where it crosses, with a finding below half of NW.b when findings is a list. Half of NW.b keeps the wells of two
+    mirrored rows apart. None for a cell without NWell."""
     dbu, boundary = extraction.dbu, extraction.boundary
     least = None
     for island in extraction.nwell.each_merged():
@@ -364,7 +368,10 @@ def row_well(extraction, rules):
                 least = (margin, box.center().x, y)
     if least is None:
         return None
-    return round(least[0] * dbu, 6), least[1] * dbu, least[2] * dbu
+    margin, x, y = round(least[0] * dbu, 6), least[1] * dbu, least[2] * dbu
+    if findings is not None and margin < rules["NW_b"] / 2 - 1e-9:
+        findings.append(Finding(extraction.name, "row well", "NWell to the edge of its row", margin, rules["NW_b"] / 2, x, y))
+    return margin, x, y
 
 
 # FLIP-FLOPS
@@ -449,17 +456,17 @@ def check(cell, layout, schematic, rules, description=None):
     named = name_nets(extraction, schematic, reference, cell)
     findings = [] if description is not None else None
     strips = guard_strips(extraction, rules, findings)
-    well = row_well(extraction, rules)
+    well = row_well(extraction, rules, findings)
     in_row = None if well is None else well[0] >= rules["NW_b"] / 2 - 1e-9
-    if findings is not None and in_row is False:
-        findings.append(Finding(cell, "row well", "NWell to the edge of its row", well[0], rules["NW_b"] / 2, well[1], well[2]))
     drains = {}
     for net, layout_net in named.items():
         region = extraction.drains(layout_net)
         if not region.is_empty():
             drains[net] = (region, extraction.dbu)
     spacing = None
-    if description is not None and description.get("copies"):
+    if description is not None and not isinstance(description.get("copies"), dict):
+        raise QaError(f"{cell}: the YAML has no copies mapping")
+    if description is not None and description["copies"]:
         spacing, found = node_spacing(cell, drains, description, rules["node_spacing"])
         findings += found
     loops = closest = None
@@ -487,7 +494,7 @@ def summary(report):
     parts = []
     if report.spacing:
         distance, net, other, *_ = report.spacing
-        parts.append(f"node spacing {distance:.3f} um between {net.lower()} and {other.lower()}")
+        parts.append(f"copies {distance:.3f} um apart at the least, {net.lower()} and {other.lower()}")
     for kind, strip in report.strips.items():
         if strip:
             parts.append(f"{kind} width {um(strip.width)}, enclosure {um(strip.enclosure, 'none')}, pitch {um(strip.pitch, 'none')}")
