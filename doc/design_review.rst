@@ -28,8 +28,9 @@ fidra_fill_1 and fidra_fill_2), and Liberty at three corners from our own
 ngspice runs. Each cell passes signoff's drc, abutment, lvs, pex and lef
 checks, alone and abutted in flipped rows, the four with devices pass its
 original check, and their Liberty passes its logic, liberty and arcs checks
-at every corner. The strike bench and the QA script are not built, so the
-cases that need them could not be simulated yet. Each is held open by the
+at every corner. The hardening QA script measures node spacing, the guard
+strips and the row wells on every cell's GDS. The strike bench is not built,
+so the cases that need it could not be simulated yet. Each is held open by the
 pending rows named in its status. Where a row is open, its status names the
 part of the plan that brings the test. Eq. (1) is the strike current of "An
 Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
@@ -119,9 +120,11 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        puts the NWell top at 4.73 um. guard_enclosure (0.31 um) is the
        strip's distance to the MOS Activ of its own well.
      - ``make qa`` clean on every cell, and the abutment check.
-     - Half exists. The top stack is covered now by signoff's drc and
-       abutment checks on every drawn cell. The ``make qa`` half is open and
-       comes with the hardening QA script (``brief:part:qa_script``).
+     - Exists. signoff's drc and abutment checks pass on every drawn cell.
+       ``make qa`` measures on every cell's GDS a guard enclosure of 0.33 um
+       to the NMOS Activ and 0.44 um or more to the PMOS Activ, strips 0.36 um
+       wide, and an NWell 0.31 um inside the row's top edge, half of NW.b
+       (``make qa`` on commit aeabd97).
    * - R6
      - A strip and an NWell of the same full cell width end together, and
        the deck reports NW.e errors on a cell alone.
@@ -166,7 +169,11 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        CDL with ``NetlistComparer``.
      - ``make qa-kit`` reporting the master and slave nodes of
        sg13g2_dfrbp_1 by their CDL names.
-     - Open. It comes with the QA script (``brief:part:qa_kit_report``).
+     - Exists. ``make qa-kit`` matches every kit cell with devices against
+       ``sg13g2_stdcell.cdl`` and names the master nodes of sg13g2_dfrbp_1
+       ``net4`` and ``net6`` and its slave nodes ``net2`` and ``net5``
+       (``doc/qa_sg13g2_stdcell.rst``). ``tests/test_qa.py`` holds the report
+       equal to a new run.
    * - R10
      - Strikes inside signoff at 4 states, 3 values of T, 2 shapes and 2
        charges are about 7,400 transients, which take 17 to 61 min on 8
@@ -258,13 +265,14 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        holds between every two nets of different copies.
      - ``make qa`` on every redundant cell, and the masters-too-close fault
        caught by it.
-     - Open. The QA script is not built (``brief:part:qa_script``,
-       ``brief:invariant:node_spacing``, ``brief:fault:masters_too_close``).
-       fidra_dtmr_1 lists its nets by copy, clock and delay nets included,
-       and its generator refuses a placement that puts the drain Activ of
-       two copies closer than node_spacing. It measures this from its own
-       coordinates, not from the GDS. The generator of commit 2e3d8c7
-       finds 2.285 um at the least, between ``master_a`` and ``clockp_c``.
+     - Exists. fidra_dtmr_1 lists its nets by copy, clock and delay nets
+       included. ``make qa`` measures the source and drain Activ of every
+       two nets of different copies on the GDS and finds 2.285 um at the
+       least, between ``master_a`` and ``clockp_c`` (``make qa`` on commit aeabd97),
+       which ``tests/test_qa.py`` compares with a hand calculation. The
+       ``masters_too_close`` fault brings master_a and master_c 1.43 um apart,
+       and ``make qa`` reports ``node spacing`` on it in signoff's faults
+       check.
    * - R16
      - fidra_celem_1 as first drawn held Y with an NMOS feedback device of
        0.35/0.5 um against two 1.16 um PMOS in series. At fs devices, -40 C,
@@ -336,8 +344,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        only the output C-element is shared.
      - ``make qa`` on fidra_ed2mr_1, and a QA case with the two C-elements
        1.9 um apart that must be flagged.
-     - Open. fidra_ed2mr_1 and the QA script are not built
-       (``brief:cell:fidra_ed2mr_1``, ``brief:part:qa_script``).
+     - Open. fidra_ed2mr_1 is not built (``brief:cell:fidra_ed2mr_1``). The
+       QA script judges every net of a copy, so a C-element listed under its
+       slave's copy is covered once the cell and its QA case exist.
    * - R21
      - tau_min taken as the least D-pulse width filtered over every
        flip-flop and corner can't be had inside one bench run, which sees

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest and then `signoff run signoff/fidra.toml`.
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest, then the hardening QA script on every cell (`make qa`) and then `signoff run signoff/fidra.toml`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
@@ -43,7 +43,7 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. W
 | rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, the three Liberty files and the Verilog models | pass |
 | spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held`, `dtmr_window_tight` and `dtmr_dpulse` at all three corners | pass; the other 21 of the 27 rows are pending |
 | goals | `dtmr_area_ratio`, 200.79 / 52.6176 = 3.82 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
-| faults | `keeper_open`, caught by `spec:celem_keeper` | pass |
+| faults | `keeper_open`, caught by `spec:celem_keeper`, and `masters_too_close`, caught by `make qa` | pass |
 | routed | none yet | pending |
 
 The other benches and the other cells of the plan are open and listed in `signoff/pending`.
@@ -54,7 +54,7 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 
 fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements are drawn and sized as fidra_dly_1 (section "Delay element"), and the voter as fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
 
-The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. The generator takes the source and drain Activ of every net from its own coordinates and refuses a placement that brings two nets of different copies (the YAML's `copies`) closer than node_spacing (2.0 um). The least such distance, as the generator of commit 2e3d8c7 computes it, is 2.285 um, between `master_a` and `clockp_c` across the gap, and `tests/test_dtmr_layout.py` checks it against a hand calculation from the blocks' widths. This figure comes from the generator and not from the GDS. The QA script that measures it on the layout is not built yet.
+The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. node_spacing (2.0 um) holds between the source and drain Activ of every two nets of different copies (the YAML's `copies`). `make qa` measures it on the GDS (section "Hardening QA") and finds 2.285 um at the least, between `master_a` and `clockp_c` across the gap, on commit aeabd97. `tests/test_qa.py` compares that figure with a hand calculation from the blocks' widths.
 
 D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists the Metal2 of D and CLK as part of those pins and the rest as obstructions, so a router crosses most of the cell on Metal3 and above.
 
@@ -74,8 +74,9 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 | D capacitance (fF) | 11.76 | 1.55 | 11.73 | 1.46 | 11.82 | 1.65 |
 | CLK capacitance (fF) | 8.23 | 2.80 | 8.10 | 2.61 | 8.45 | 3.02 |
 | leakage, mean of the states (pW) | 1696.5 | 567.0 | 8035.5 | 2633.7 | 3833.9 | 1160.7 |
+| least distance between nets of two copies (um) | 2.285 | one copy | 2.285 | one copy | 2.285 | one copy |
 
-The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
+The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit aeabd97. sg13g2_dfrbp_1 has one copy, and its closest master and slave storage nodes, `net4` and `net5`, are 0.13 um apart across one gate (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
 
 ## Delay element
 
@@ -187,7 +188,7 @@ fidra_dly_1 is about as slow as sg13g2_dlygate4sd3_1 and takes a third more area
 
 ## Template
 
-The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.yaml` gives every template value with the kit rule that sets it, as a citation, and the hardening rules. `rules/sg13g2.yaml` is generated from the kit's `sg13g2_tech_default.json` by `python -m fidra.rules`, and signoff's rebuilt check holds it equal to the kit's table. The kit rules themselves are judged by signoff's drc and abutment checks on every drawn cell. `fidra.rules` checks our own hardening rules on the template: guard width and guard enclosure of both strips, the contact pitch along them against tap_pitch, and a positive node_spacing.
+The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.yaml` gives every template value with the kit rule that sets it, as a citation, and the hardening rules. `rules/sg13g2.yaml` is generated from the kit's `sg13g2_tech_default.json` by `python -m fidra.rules`, and signoff's rebuilt check holds it equal to the kit's table. The kit rules themselves are judged by signoff's drc and abutment checks on every drawn cell. `fidra.rules` checks our own hardening rules on the template: guard width and guard enclosure of both strips, the contact pitch along them against tap_pitch, and a positive node_spacing. `make qa` measures them again on every drawn cell (section "Hardening QA").
 
 - Metal1 rails, 0.48 um wide and centred on the cell edges, are shared by flipped rows.
 - The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
@@ -206,6 +207,33 @@ The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.ya
 | fidra_dtmr_1 | D 7, CLK 2, Q 2 |
 
 Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
+
+## Hardening QA
+
+`python -m fidra.qa.hardening CELL...`, run by `make qa` on every cell, measures the hardening rules of `rules/fidra.yaml` on the built GDS. It extracts the low-voltage MOS devices and the kit's antenna diodes with KLayout's `LayoutToNetlist`, deriving their layers as the kit's LVS deck derives them, and names the nets by matching the extracted netlist against the cell's CDL with `NetlistComparer`. A cell whose layout does not match its CDL fails. It measures five things.
+
+- Node spacing is the least edge-to-edge distance between the source and drain Activ of two nets of different copies. It is held against node_spacing (2.0 um) for every such pair.
+- Each ptap1 and ntap1 strip is held against guard_width (0.36 um), and one strip of each kind must span the cell.
+- The least distance from each strip to the MOS Activ of its well is held against guard_enclosure (0.31 um).
+- The contact pitch along each strip is held against tap_pitch (0.96 um). Each end counts twice its distance to the first contact, so that abutted cells keep the pitch.
+- Each NWell island must stay at least half of NW.b (0.31 um) inside the top and bottom edges of the row, so that mirrored rows keep their wells apart.
+
+Each finding names the cell, the rule, the nets or strip and the place in um, and any finding fails `make qa`. `make qa` on commit aeabd97 printed no finding and these figures:
+
+| cell | least node spacing (um) | ptap width, enclosure, pitch (um) | ntap width, enclosure, pitch (um) | well margin (um) |
+|---|---|---|---|---|
+| fidra_maj3_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
+| fidra_celem_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
+| fidra_dly_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.48, 0.48 | 0.31 |
+| fidra_dtmr_1 | 2.285, `master_a` to `clockp_c` | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
+| fidra_fill_1 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
+| fidra_fill_2 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
+
+The planted fault `tests/faults/masters_too_close.patch` draws copy c's flip-flop mirrored right after copy a's, so that master_a and master_c stand 1.43 um apart and data_c 0.85 um from master_a. The layout still matches the CDL and the kit's DRC passes on it, so only `make qa` catches it, and signoff's faults check runs it there.
+
+`make qa-kit` runs the same measures on every cell of the kit's `sg13g2_stdcell.gds` against `sg13g2_stdcell.cdl` and writes `doc/qa_sg13g2_stdcell.rst`. The committed report came with commit 8288874 and was written again, unchanged, by `make qa-kit` on aeabd97, and `tests/test_qa.py` holds it equal to a new run. The kit's cells are not drawn to our rules, so the report measures and judges nothing, and the command fails only on a cell it cannot extract or match. All 80 cells with devices match. For each flip-flop the report names the master and slave storage nodes, found from the schematic as pairs of nets that each gate a device on the other's stage, and gives the closest pair. In sg13g2_dfrbp_1 these are `net4` and `net6` in the master and `net2` and `net5` in the slave, and `net4` and `net5` stand 0.13 um apart across the slave's transmission gate. The kit's NWells cross the row's edge by 0.39 um, to be shared with the mirrored row, so no kit cell keeps its well in its row.
+
+The extraction knows only the low-voltage MOS devices and the antenna diodes, and connects layers up to Metal2, which is all that our cells and the kit's standard cells use. A cell with another device kind, thick-oxide gates for one, or with wiring above Metal2 fails to match and is reported.
 
 ## Files for a place-and-route flow
 
@@ -232,7 +260,9 @@ Our rows are 5.04 um tall, not the kit's 3.78 um, so FIDRA cells do not share ro
 | `make verilog` | the Verilog models with their specify blocks, by `python -m fidra.verilog` |
 | `make views` | copies the built LEFs, Liberty and Verilog models over the committed ones |
 | `make rules` | `rules/sg13g2.yaml` from the kit |
-| `make test` | pytest, then `signoff run signoff/fidra.toml` |
+| `make qa` | the hardening QA script on every cell's GDS, which fails on any finding |
+| `make qa-kit` | `doc/qa_sg13g2_stdcell.rst`, the same measures on the kit's library |
+| `make test` | pytest, `make qa`, then `signoff run signoff/fidra.toml` |
 
 Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.layout.build` once, which draws every cell's GDS and then writes each cell's LEF from its GDS and YAML, and the site LEF, in the same process, because importing ihp-gdsfactory is the slowest step. `python -m fidra.lef` writes the same LEFs on its own. Signoff's rebuilt check holds the committed LEFs equal to the rebuilt ones. The venv's packages are compiled to bytecode at install, because this machine sets `PYTHONDONTWRITEBYTECODE` and each process would otherwise compile ihp-gdsfactory's imports again, about 40 s a process on commit 974c91a.
 
