@@ -303,8 +303,8 @@ def contact_pitch(strip, contacts, boundary):
     along = 0 if box.width() >= box.height() else 1
     low = max(box.left, boundary.left) if along == 0 else max(box.bottom, boundary.bottom)
     high = min(box.right, boundary.right) if along == 0 else min(box.top, boundary.top)
-    centres = sorted(((c.bbox().center().x, c.bbox().center().y)[along], c.bbox().center())
-                     for c in contacts.each() if db.Region(strip).covering(db.Region(c)).count())
+    centres = sorted((c.bbox().center().x if along == 0 else c.bbox().center().y, c.bbox().center())
+                     for c in contacts.inside(db.Region(strip)).each())
     if not centres:
         return None
     gaps = [(2 * (centres[0][0] - low), centres[0][1]), (2 * (high - centres[-1][0]), centres[-1][1])]
