@@ -86,22 +86,42 @@ def connected(seeds, metals, vias):
         reached = grown
 
 
-def signal_shapes(name, layout, cell, pins, ports):
-    """The pins with every piece of metal that a signal pin's own pieces reach through Via1, so that a pin's own wiring
-    is part of the pin and not an obstruction. Power and ground pins keep their labelled pieces."""
+def columns(shapes, box, site_width):
+    """The sites that a pin's labelled pieces cover and one more site on each side, over the cell's height."""
+    strip = db.Region()
+    for region in shapes.values():
+        for piece in region.each():
+            left = (piece.bbox().left // site_width - 1) * site_width
+            right = (-(-piece.bbox().right // site_width) + 1) * site_width
+            strip.insert(db.Box(max(left, box.left), box.bottom, min(right, box.right), box.top))
+    return strip.merged()
+
+
+def signal_shapes(name, layout, cell, pins, ports, box, site_width):
+    """The pins with the metal that a signal pin's labelled pieces reach through Via1 within the pin's columns, so that
+    the pin's own wiring next to it and on its tracks is part of the pin. What they reach outside these columns is left
+    to the obstructions. Power and ground pins keep their labelled pieces."""
     metals = {metal: drawn(layout, cell, metal) for metal in METALS}
     vias = db.Region(cell.shapes(layout.layer(*LAYERS["Via1"])))
-    found, signals = dict(pins), []
+    found, reached = dict(pins), {}
     for net, shapes in pins.items():
         entry = ports.get(net)
         if isinstance(entry, dict) and entry.get("use") in ("power", "ground"):
             continue
-        found[net] = {metal: region for metal, region in connected(shapes, metals, vias).items() if not region.is_empty()}
-        signals.append(net)
+        reached[net] = connected(shapes, metals, vias)
+
+        # A pin keeps only its own columns, because D's Metal2 bus across fidra_dtmr_1 in its pin made OpenROAD's pin
+        # access of a block take minutes instead of seconds (the design review's R34).
+        strip = columns(shapes, box, site_width)
+        near = {metal: ((reached[net][metal] & strip) + shapes.get(metal, db.Region())).merged() for metal in METALS}
+        found[net] = {metal: region for metal, region in near.items() if not region.is_empty()}
+
+    # Two pins are checked on all they reach, so that a short far from both pins is still found.
+    signals = list(reached)
     for index, net in enumerate(signals):
         for other in signals[index + 1:]:
             for metal in METALS:
-                if not (found[net].get(metal, db.Region()) & found[other].get(metal, db.Region())).is_empty():
+                if not (reached[net][metal] & reached[other][metal]).is_empty():
                     raise LefError(f"{name}: pins {net} and {other} share {metal}")
     return found
 
@@ -139,7 +159,7 @@ def macro(name, gds, description):
     unknown = sorted(set(pins) - set(ports))
     if unknown:
         raise LefError(f"{name} has pin shapes of {', '.join(unknown)}, which its description does not list")
-    pins = signal_shapes(name, layout, cell, pins, ports)
+    pins = signal_shapes(name, layout, cell, pins, ports, box, site_width)
     kind = keyword(CLASSES, description.get("class", "core"), name, "class")
     lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]

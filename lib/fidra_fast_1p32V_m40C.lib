@@ -355,7 +355,7 @@ library (fidra_fast_1p32V_m40C) {
     }
   }
   cell (fidra_dtmr_1) {
-    area : 200.79;
+    area : 203.21;
     cell_leakage_power : 3833.9;
     leakage_power () {
       value : 3723.6;
@@ -396,9 +396,9 @@ library (fidra_fast_1p32V_m40C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.011821;
-      rise_capacitance : 0.011821;
-      fall_capacitance : 0.011821;
+      capacitance : 0.011865;
+      rise_capacitance : 0.011865;
+      fall_capacitance : 0.011865;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -409,7 +409,7 @@ library (fidra_fast_1p32V_m40C) {
           values ( \
             "0.49229, 0.58373, 0.82413", \
             "0.40085, 0.49229, 0.73269", \
-            "0.1917, 0.28314, 0.52354" \
+            "0.1917, 0.28939, 0.52354" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -447,20 +447,20 @@ library (fidra_fast_1p32V_m40C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.079998, 0.0796, 0.080366, 0.087984, 0.10032");
+          values ("0.080026, 0.079629, 0.080395, 0.088012, 0.10035");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.076411, 0.075952, 0.076399, 0.083927, 0.096201");
+          values ("0.076382, 0.075923, 0.07637, 0.083898, 0.096172");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0084504;
-      rise_capacitance : 0.0084558;
-      fall_capacitance : 0.008445;
+      capacitance : 0.0085241;
+      rise_capacitance : 0.0085296;
+      fall_capacitance : 0.0085187;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -477,11 +477,11 @@ library (fidra_fast_1p32V_m40C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.055997, 0.054597, 0.05579, 0.071489, 0.096864");
+          values ("0.055749, 0.054383, 0.055617, 0.071353, 0.096747");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.072802, 0.071946, 0.073883, 0.091957, 0.11949");
+          values ("0.072532, 0.071703, 0.073669, 0.091771, 0.11932");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.19198, 0.2323, 0.30232, 0.49651, 0.69888", \
-            "0.22424, 0.26508, 0.33689, 0.53085, 0.73318", \
-            "0.29211, 0.33295, 0.40387, 0.59794, 0.80024", \
-            "0.42912, 0.46999, 0.54142, 0.73544, 0.93773", \
-            "0.53286, 0.57399, 0.64543, 0.83944, 1.0418" \
+            "0.1919, 0.23222, 0.30224, 0.49643, 0.6988", \
+            "0.22418, 0.26502, 0.33683, 0.53079, 0.7331", \
+            "0.29205, 0.33288, 0.4038, 0.59788, 0.80017", \
+            "0.42899, 0.46988, 0.54125, 0.73528, 0.93756", \
+            "0.5327, 0.57381, 0.6452, 0.83922, 1.0415" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011086, 0.064384, 0.16639, 0.45148, 0.74857", \
-            "0.012159, 0.064588, 0.16662, 0.45153, 0.74845", \
-            "0.012058, 0.064892, 0.16657, 0.45157, 0.74838", \
-            "0.012129, 0.064237, 0.16646, 0.45157, 0.74846", \
-            "0.012389, 0.06458, 0.16648, 0.45154, 0.74851" \
+            "0.011093, 0.064384, 0.16639, 0.45148, 0.74856", \
+            "0.012175, 0.064595, 0.16661, 0.45153, 0.74845", \
+            "0.012084, 0.064893, 0.16658, 0.45157, 0.74838", \
+            "0.012162, 0.064251, 0.16647, 0.45157, 0.74847", \
+            "0.012371, 0.064601, 0.16646, 0.45155, 0.74851" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.16251, 0.19428, 0.24634, 0.39007, 0.53957", \
-            "0.19484, 0.22752, 0.27974, 0.42329, 0.57271", \
-            "0.26151, 0.29404, 0.3466, 0.49025, 0.63972", \
-            "0.39084, 0.42335, 0.4768, 0.62044, 0.76992", \
-            "0.49136, 0.52419, 0.57682, 0.72031, 0.86981" \
+            "0.16261, 0.19438, 0.24644, 0.39016, 0.53967", \
+            "0.19492, 0.22761, 0.27982, 0.42337, 0.5728", \
+            "0.26161, 0.29415, 0.34672, 0.49037, 0.63984", \
+            "0.39099, 0.42351, 0.47697, 0.62062, 0.7701", \
+            "0.49157, 0.52442, 0.57708, 0.72058, 0.87008" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0102, 0.046533, 0.11734, 0.31644, 0.52405", \
-            "0.011472, 0.047165, 0.11791, 0.31674, 0.52415", \
-            "0.011283, 0.046967, 0.118, 0.3166, 0.52424", \
-            "0.011402, 0.047092, 0.11774, 0.31656, 0.52408", \
-            "0.011584, 0.047348, 0.11755, 0.31666, 0.52412" \
+            "0.010233, 0.046531, 0.11734, 0.31644, 0.52405", \
+            "0.011495, 0.047177, 0.1179, 0.31674, 0.52415", \
+            "0.011264, 0.046948, 0.118, 0.31661, 0.52424", \
+            "0.011453, 0.047085, 0.11775, 0.31655, 0.52408", \
+            "0.01164, 0.047345, 0.11757, 0.31666, 0.52413" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10752, 0.1081, 0.1082, 0.10816, 0.10813", \
-            "0.10619, 0.10692, 0.10741, 0.10735, 0.10732", \
-            "0.10833, 0.109, 0.1093, 0.10926, 0.10924", \
-            "0.12632, 0.1269, 0.1272, 0.12711, 0.12707", \
-            "0.15353, 0.15414, 0.15435, 0.15426, 0.15422" \
+            "0.1073, 0.10788, 0.10798, 0.10794, 0.10792", \
+            "0.10601, 0.10675, 0.10724, 0.10717, 0.10715", \
+            "0.10818, 0.10884, 0.10915, 0.10911, 0.10909", \
+            "0.12618, 0.12676, 0.12705, 0.12696, 0.12692", \
+            "0.15341, 0.15401, 0.15421, 0.15412, 0.15408" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.10562, 0.10625, 0.10652, 0.10677, 0.10689", \
-            "0.10392, 0.10464, 0.10508, 0.10532, 0.10543", \
-            "0.10504, 0.10578, 0.10611, 0.10633, 0.10643", \
-            "0.12192, 0.12256, 0.1229, 0.12309, 0.12319", \
-            "0.14955, 0.15021, 0.15042, 0.15058, 0.15066" \
+            "0.10537, 0.106, 0.10627, 0.10653, 0.10664", \
+            "0.10371, 0.10443, 0.10487, 0.10511, 0.10522", \
+            "0.10488, 0.10562, 0.10595, 0.10617, 0.10627", \
+            "0.12181, 0.12245, 0.12279, 0.12299, 0.12309", \
+            "0.14946, 0.15013, 0.15035, 0.1505, 0.15058" \
           );
         }
       }

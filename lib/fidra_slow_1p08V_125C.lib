@@ -355,7 +355,7 @@ library (fidra_slow_1p08V_125C) {
     }
   }
   cell (fidra_dtmr_1) {
-    area : 200.79;
+    area : 203.21;
     cell_leakage_power : 8035.5;
     leakage_power () {
       value : 8084.4;
@@ -396,9 +396,9 @@ library (fidra_slow_1p08V_125C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.01173;
-      rise_capacitance : 0.011729;
-      fall_capacitance : 0.01173;
+      capacitance : 0.011774;
+      rise_capacitance : 0.011773;
+      fall_capacitance : 0.011774;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -408,7 +408,7 @@ library (fidra_slow_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
             "1.1604, 1.3019, 1.8298", \
-            "1.0252, 1.1604, 1.6946", \
+            "1.0252, 1.1667, 1.6946", \
             "0.5536, 0.69504, 1.2167" \
           );
         }
@@ -429,7 +429,7 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.11449, 0.018765, -0.21081", \
+            "0.11449, 0.018765, -0.20925", \
             "0.25535, 0.15338, -0.080885", \
             "0.76366, 0.63513, 0.33993" \
           );
@@ -438,7 +438,7 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-            "0.00511, -0.067173, -0.17175", \
+            "0.00511, -0.067173, -0.17019", \
             "0.10535, 0.001815, -0.073072", \
             "0.38866, 0.2695, 0.15399" \
           );
@@ -447,27 +447,27 @@ library (fidra_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.049731, 0.049466, 0.049068, 0.049176, 0.05012");
+          values ("0.04975, 0.049485, 0.049087, 0.049195, 0.050139");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.047836, 0.047548, 0.046954, 0.046718, 0.047571");
+          values ("0.047816, 0.047528, 0.046934, 0.046699, 0.047551");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0081036;
-      rise_capacitance : 0.0081839;
-      fall_capacitance : 0.0080234;
+      capacitance : 0.0081816;
+      rise_capacitance : 0.0082661;
+      fall_capacitance : 0.0080972;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.24003, 0.41192, 1.0841");
+          values ("0.23762, 0.41192, 1.0841");
         }
         fall_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
@@ -477,11 +477,11 @@ library (fidra_slow_1p08V_125C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.03739, 0.037056, 0.035994, 0.036263, 0.038428");
+          values ("0.037223, 0.036889, 0.035852, 0.036148, 0.038325");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.048533, 0.048303, 0.047284, 0.047892, 0.05044");
+          values ("0.048356, 0.048121, 0.047122, 0.04775, 0.050305");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.47895, 0.57737, 0.75062, 1.2308, 1.7309", \
-            "0.51556, 0.61413, 0.78756, 1.2677, 1.7678", \
-            "0.62118, 0.71983, 0.89355, 1.3736, 1.8737", \
-            "0.91884, 1.0175, 1.1911, 1.6711, 2.1711", \
-            "1.1682, 1.2668, 1.4404, 1.9204, 2.4204" \
+            "0.47873, 0.57715, 0.7504, 1.2306, 1.7307", \
+            "0.51534, 0.61392, 0.78734, 1.2674, 1.7676", \
+            "0.62101, 0.71966, 0.89339, 1.3734, 1.8735", \
+            "0.91865, 1.0173, 1.1909, 1.6709, 2.1709", \
+            "1.168, 1.2666, 1.4402, 1.9201, 2.4201" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0249, 0.1552, 0.40184, 1.0896, 1.8061", \
-            "0.02516, 0.15529, 0.40198, 1.0895, 1.8059", \
-            "0.025026, 0.1554, 0.40195, 1.0896, 1.806", \
-            "0.025274, 0.15539, 0.40197, 1.0896, 1.8061", \
-            "0.025395, 0.1554, 0.40199, 1.0895, 1.8061" \
+            "0.024884, 0.1552, 0.40184, 1.0896, 1.8061", \
+            "0.025113, 0.15528, 0.40198, 1.0895, 1.8059", \
+            "0.024985, 0.15541, 0.40195, 1.0896, 1.806", \
+            "0.025253, 0.15538, 0.40197, 1.0896, 1.8061", \
+            "0.025386, 0.1554, 0.40198, 1.0895, 1.8061" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.40179, 0.47956, 0.60934, 0.96813, 1.3413", \
-            "0.43788, 0.51575, 0.64574, 1.0045, 1.3776", \
-            "0.54554, 0.62347, 0.75357, 1.1123, 1.4854", \
-            "0.83336, 0.91133, 1.0414, 1.4, 1.7731", \
-            "1.0688, 1.1468, 1.2768, 1.6353, 2.0084" \
+            "0.40206, 0.47983, 0.6096, 0.9684, 1.3415", \
+            "0.43815, 0.51603, 0.64601, 1.0048, 1.3779", \
+            "0.54577, 0.62371, 0.7538, 1.1125, 1.4856", \
+            "0.83368, 0.91166, 1.0417, 1.4003, 1.7734", \
+            "1.0692, 1.1472, 1.2772, 1.6357, 2.0088" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.022587, 0.11158, 0.2829, 0.76259, 1.2623", \
-            "0.023103, 0.1118, 0.28315, 0.76251, 1.2622", \
-            "0.022762, 0.11191, 0.28304, 0.76245, 1.2622", \
-            "0.022817, 0.11174, 0.28314, 0.7627, 1.2624", \
-            "0.02314, 0.11195, 0.28315, 0.7626, 1.2624" \
+            "0.022577, 0.11159, 0.2829, 0.76259, 1.2623", \
+            "0.023057, 0.11178, 0.28315, 0.76251, 1.2622", \
+            "0.022759, 0.11191, 0.28305, 0.76245, 1.2622", \
+            "0.022791, 0.11176, 0.28313, 0.7627, 1.2624", \
+            "0.023215, 0.11195, 0.28315, 0.76262, 1.2624" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.070426, 0.070821, 0.070927, 0.070939, 0.070943", \
-            "0.070094, 0.070477, 0.070559, 0.070569, 0.070571", \
-            "0.069155, 0.069542, 0.069646, 0.069644, 0.069641", \
-            "0.070477, 0.070846, 0.070923, 0.070901, 0.070887", \
-            "0.0735, 0.073861, 0.073933, 0.0739, 0.073876" \
+            "0.070283, 0.070677, 0.070782, 0.070794, 0.070797", \
+            "0.069952, 0.070334, 0.070416, 0.070424, 0.070426", \
+            "0.06904, 0.069426, 0.06953, 0.069527, 0.069523", \
+            "0.070373, 0.070742, 0.070819, 0.070797, 0.070782", \
+            "0.0734, 0.073761, 0.073831, 0.073799, 0.073774" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.069931, 0.070358, 0.070544, 0.070764, 0.070875", \
-            "0.069572, 0.069991, 0.07016, 0.070372, 0.070482", \
-            "0.068255, 0.068666, 0.068832, 0.069031, 0.069135", \
-            "0.068314, 0.068711, 0.068857, 0.069016, 0.069101", \
-            "0.070543, 0.070935, 0.071062, 0.071195, 0.071266" \
+            "0.069763, 0.070189, 0.070375, 0.070595, 0.070707", \
+            "0.069407, 0.069824, 0.069994, 0.070206, 0.070315", \
+            "0.068116, 0.068526, 0.068693, 0.068891, 0.068995", \
+            "0.068209, 0.068606, 0.068752, 0.06891, 0.068996", \
+            "0.070453, 0.070844, 0.070972, 0.071105, 0.071176" \
           );
         }
       }

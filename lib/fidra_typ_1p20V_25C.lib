@@ -355,7 +355,7 @@ library (fidra_typ_1p20V_25C) {
     }
   }
   cell (fidra_dtmr_1) {
-    area : 200.79;
+    area : 203.21;
     cell_leakage_power : 1696.5;
     leakage_power () {
       value : 1667;
@@ -396,9 +396,9 @@ library (fidra_typ_1p20V_25C) {
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.011764;
-      rise_capacitance : 0.011764;
-      fall_capacitance : 0.011764;
+      capacitance : 0.011808;
+      rise_capacitance : 0.011808;
+      fall_capacitance : 0.011808;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -447,20 +447,20 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.063037, 0.06262, 0.062197, 0.06367, 0.066879");
+          values ("0.06306, 0.062643, 0.062221, 0.063694, 0.066903");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.06023, 0.05978, 0.059219, 0.060549, 0.06372");
+          values ("0.060206, 0.059755, 0.059195, 0.060524, 0.063696");
         }
       }
     }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0082275;
-      rise_capacitance : 0.0082273;
-      fall_capacitance : 0.0082276;
+      capacitance : 0.0083012;
+      rise_capacitance : 0.0083011;
+      fall_capacitance : 0.0083014;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -477,11 +477,11 @@ library (fidra_typ_1p20V_25C) {
       internal_power () {
         rise_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.046268, 0.045322, 0.044322, 0.047532, 0.054455");
+          values ("0.046059, 0.045129, 0.044163, 0.047404, 0.05434");
         }
         fall_power (energy_slew_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.059749, 0.05909, 0.058298, 0.062522, 0.070413");
+          values ("0.059529, 0.058874, 0.058111, 0.062355, 0.070255");
         }
       }
     }
@@ -497,44 +497,44 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.29748, 0.36039, 0.47077, 0.77675, 1.0956", \
-            "0.33244, 0.39556, 0.50726, 0.81311, 1.1319", \
-            "0.42257, 0.48592, 0.59764, 0.90344, 1.2223", \
-            "0.6291, 0.69236, 0.80312, 1.1091, 1.4279", \
-            "0.78999, 0.85332, 0.96409, 1.2701, 1.5889" \
+            "0.29735, 0.36026, 0.47064, 0.77662, 1.0955", \
+            "0.33232, 0.39545, 0.50714, 0.81299, 1.1318", \
+            "0.4225, 0.48583, 0.59755, 0.90335, 1.2222", \
+            "0.62897, 0.69222, 0.80298, 1.1089, 1.4277", \
+            "0.78977, 0.85312, 0.9639, 1.2699, 1.5888" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.016343, 0.10015, 0.2596, 0.70442, 1.1679", \
-            "0.017097, 0.10031, 0.25981, 0.70423, 1.1678", \
-            "0.017109, 0.10038, 0.25971, 0.70424, 1.1678", \
-            "0.017076, 0.10032, 0.25983, 0.70448, 1.1679", \
-            "0.016082, 0.10035, 0.25985, 0.70434, 1.1678" \
+            "0.016343, 0.10015, 0.2596, 0.70443, 1.1679", \
+            "0.017089, 0.10032, 0.25981, 0.70423, 1.1678", \
+            "0.01711, 0.10038, 0.2597, 0.70423, 1.1678", \
+            "0.017094, 0.10033, 0.25983, 0.70449, 1.1679", \
+            "0.016111, 0.10036, 0.25985, 0.70433, 1.1678" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.24764, 0.29508, 0.37291, 0.58787, 0.81143", \
-            "0.28296, 0.33075, 0.40888, 0.62381, 0.84733", \
-            "0.37361, 0.4215, 0.49973, 0.71463, 0.93816", \
-            "0.57057, 0.61842, 0.69651, 0.9114, 1.1349", \
-            "0.72334, 0.77126, 0.84968, 1.0644, 1.288" \
+            "0.2478, 0.29523, 0.37306, 0.58802, 0.81158", \
+            "0.2831, 0.33089, 0.40902, 0.62395, 0.84747", \
+            "0.37376, 0.42165, 0.49988, 0.71478, 0.9383", \
+            "0.57077, 0.61863, 0.69674, 0.91163, 1.1352", \
+            "0.72363, 0.77154, 0.84994, 1.0647, 1.2882" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014407, 0.067832, 0.17105, 0.46092, 0.76298", \
-            "0.015492, 0.068329, 0.17147, 0.46102, 0.76287", \
-            "0.015565, 0.067841, 0.17148, 0.46097, 0.76286", \
-            "0.01561, 0.068077, 0.17145, 0.46092, 0.76305", \
-            "0.014793, 0.068234, 0.17127, 0.46102, 0.76289" \
+            "0.014441, 0.067833, 0.17105, 0.46092, 0.76298", \
+            "0.015518, 0.068327, 0.17146, 0.46103, 0.76286", \
+            "0.015559, 0.067819, 0.17148, 0.46098, 0.76286", \
+            "0.015618, 0.068052, 0.17144, 0.46092, 0.76306", \
+            "0.014769, 0.068258, 0.17129, 0.46102, 0.76287" \
           );
         }
       }
@@ -544,22 +544,22 @@ library (fidra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.088109, 0.088614, 0.088716, 0.08867, 0.088637", \
-            "0.087128, 0.087637, 0.08777, 0.087716, 0.087681", \
-            "0.086616, 0.08713, 0.087249, 0.087188, 0.087151", \
-            "0.091232, 0.091715, 0.091819, 0.091771, 0.091733", \
-            "0.099254, 0.099727, 0.09982, 0.099774, 0.099732" \
+            "0.087921, 0.088426, 0.088528, 0.088482, 0.088449", \
+            "0.086958, 0.087468, 0.087603, 0.087548, 0.087514", \
+            "0.086479, 0.086992, 0.08711, 0.087049, 0.087013", \
+            "0.091105, 0.091587, 0.091691, 0.091644, 0.091606", \
+            "0.099129, 0.099603, 0.099696, 0.09965, 0.099608" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.086719, 0.08725, 0.087466, 0.087698, 0.08781", \
-            "0.085626, 0.086193, 0.086443, 0.086669, 0.086778", \
-            "0.084286, 0.084817, 0.08501, 0.085224, 0.085329", \
-            "0.087415, 0.08793, 0.088121, 0.088296, 0.088384", \
-            "0.094822, 0.095325, 0.095504, 0.095655, 0.09573" \
+            "0.08651, 0.08704, 0.087257, 0.087488, 0.0876", \
+            "0.085433, 0.086, 0.086252, 0.086477, 0.086587", \
+            "0.084135, 0.084666, 0.08486, 0.085073, 0.085178", \
+            "0.087303, 0.087818, 0.088011, 0.088186, 0.088274", \
+            "0.094729, 0.095233, 0.095409, 0.09556, 0.095636" \
           );
         }
       }

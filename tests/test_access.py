@@ -1,3 +1,6 @@
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -44,6 +47,15 @@ def rules_with(**changes):
 @pytest.mark.parametrize("path", LEFS, ids=[path.stem for path in LEFS])
 def test_every_signal_pin_has_two_exits(path):
     assert access.missing(path, RULES) == []
+
+
+def test_openroad_finds_an_access_point_on_every_pin_of_the_flip_flop_case():
+    environment = {**os.environ, "LEF_DIR": str(ROOT / "cells" / "fidra_dtmr_1")}
+    result = subprocess.run(["openroad", "-exit", "-no_init", "tests/cases/pin_access/chain.tcl"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts = dict(re.findall(r"^#(stdCellPinCnt|stdCellPinNoAp)\s*=\s*(\d+)$", result.stdout, re.MULTILINE))
+    assert counts == {"stdCellPinCnt": "24", "stdCellPinNoAp": "0"}
 
 
 # EXITS

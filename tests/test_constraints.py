@@ -235,6 +235,21 @@ def test_a_missing_constraint_fails():
         library.pulse_tables(found)
 
 
+# DECK
+
+def maximum_steps(deck):
+    """The maximum step of each tran line of a deck, in seconds."""
+    return [float(line.split()[4]) for line in deck.splitlines() if line.startswith("tran ")]
+
+
+@pytest.mark.parametrize("attempt, step", [(0, 10e-12), (1, 4e-12), (2, 1.6e-12)])
+def test_the_deck_steps_10_ps_at_most_and_cuts_the_step_on_each_attempt(attempt, step):
+    description = simulate.describe(CELL, ROOT)
+    probes = [Probe(search(), 100e-12, 1), Probe(search(kind="hold", low=-200e-12, high=200e-12), -20e-12, 2)]
+    deck = constraints.deck(description, ["D", "CLK", "Q", "VDD", "VSS"], "cell.spice", "header.spice", probes, NETS, attempt)
+    assert maximum_steps(deck) == [pytest.approx(step, rel=1e-3)] * 2
+
+
 # ON THE EXTRACTED CELL
 
 def extracted(cell):

@@ -26,9 +26,9 @@ def texts(cell):
 
 # THE CELL
 
-def test_the_cell_takes_83_sites(drawn):
-    assert drawn.sites == 83
-    assert drawn.width == 39.84
+def test_the_cell_takes_84_sites(drawn):
+    assert drawn.sites == 84
+    assert drawn.width == 40.32
 
 
 # BLOCKS

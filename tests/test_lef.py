@@ -182,6 +182,57 @@ def test_two_pins_joined_through_metal2_fail(tmp_path):
         probe(tmp_path, shapes, {"A": INPUT, "B": INPUT})
 
 
+# A PIN'S COLUMNS
+# Pin A lies in site 0 of an eight-site cell, so it keeps its own wiring in sites 0 and 1, up to 0.96 um.
+
+EIGHT_SITES = (0, 0, 3840, 5040)
+
+
+def bus(right):
+    return [VIA_LOW, ("Metal2", db.Box(140, 1580, right, 1780))]
+
+
+def test_a_pins_metal2_past_its_columns_is_an_obstruction(tmp_path):
+    text = probe(tmp_path, PIN_A + bus(3000), boundary=EIGHT_SITES)
+    assert "      LAYER Metal2 ;\n        RECT 0.14 1.58 0.96 1.78 ;\n    END\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS\n    LAYER Metal2 ;\n      RECT 0.96 1.58 3 1.78 ;\n  END\n" in text
+
+
+def test_a_pins_metal2_that_ends_at_its_columns_stays_in_the_pin(tmp_path):
+    text = probe(tmp_path, PIN_A + bus(960), boundary=EIGHT_SITES)
+    assert "        RECT 0.14 1.58 0.96 1.78 ;\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS" not in text
+
+
+def test_a_pins_metal2_one_nanometre_past_its_columns_leaves_it_to_the_obstructions(tmp_path):
+    text = probe(tmp_path, PIN_A + bus(961), boundary=EIGHT_SITES)
+    assert "        RECT 0.14 1.58 0.96 1.78 ;\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS\n    LAYER Metal2 ;\n      RECT 0.96 1.58 0.961 1.78 ;\n" in text
+
+
+def test_a_pin_in_the_middle_keeps_a_site_on_each_side(tmp_path):
+    shapes = pin("A", 1600, 1260, 1760, 2100) + [("Via1", db.Box(1585, 1585, 1775, 1775)),
+                                                  ("Metal2", db.Box(140, 1580, 3700, 1780))]
+    text = probe(tmp_path, shapes, boundary=EIGHT_SITES)
+    assert "        RECT 0.96 1.58 2.4 1.78 ;\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "      RECT 0.14 1.58 0.96 1.78 ;\n      RECT 2.4 1.58 3.7 1.78 ;\n" in section(text, "  OBS\n", "END probe")
+
+
+def test_a_pin_in_the_last_site_keeps_its_columns_inside_the_cell(tmp_path):
+    shapes = pin("A", 3520, 1260, 3680, 2100) + [("Via1", db.Box(3505, 1585, 3695, 1775)),
+                                                  ("Metal2", db.Box(2000, 1580, 3700, 1780))]
+    text = probe(tmp_path, shapes, boundary=EIGHT_SITES)
+    assert "        RECT 2.88 1.58 3.7 1.78 ;\n" in section(text, "  PIN A\n", "  END A\n")
+    assert "  OBS\n    LAYER Metal2 ;\n      RECT 2 1.58 2.88 1.78 ;\n" in text
+
+
+def test_two_pins_joined_far_from_both_fail(tmp_path):
+    shapes = PIN_A + pin("B", 3520, 1260, 3680, 2100) + [VIA_LOW, ("Via1", db.Box(3505, 1585, 3695, 1775)),
+                                                         ("Metal2", db.Box(140, 1580, 3700, 1780))]
+    with pytest.raises(LefError, match="probe: pins A and B share Metal1"):
+        probe(tmp_path, shapes, {"A": INPUT, "B": INPUT}, boundary=EIGHT_SITES)
+
+
 # FAULTS IN THE PINS AND OBSTRUCTIONS
 
 @pytest.mark.parametrize("metal", ["Metal1", "Metal2"])

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,9 +8,9 @@ import pytest
 
 from fidra.layout.build import generator
 from fidra.layout.layers import OWN_MAP
-from fidra.qa.hardening import (KIT_CDL, KIT_GDS, KIT_REPORT, LAYERS, QaError, Schematic, check, contact_pitch,
-                                guard_strips, kit_report, least_distance, main, node_spacing, read_layout, row_well,
-                                storage_loops)
+from fidra.qa.hardening import (KIT_CDL, KIT_GDS, KIT_REPORT, LAYERS, Extraction, Junction, QaError, Schematic, check,
+                                contact_pitch, devices, guard_strips, junction_spacing, junctions, kit_report, least_distance,
+                                main, name_nets, node_spacing, read_layout, Report, row_well, storage_loops, Strip, summary)
 from fidra.rules import ROOT, RulesError, load, read_yaml
 
 RULES = load()
@@ -17,6 +18,10 @@ DBU = 0.001
 COPIES = {"ports": {"D": {}, "VSS": {}}, "copies": {"a": ["x_a", "y_a"], "b": ["x_b"], "c": ["x_c"]}, "shared": ["vote"]}
 PAIR = {"ports": {"D": {}}, "copies": {"a": ["x_a"], "b": ["x_b"]}}
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
+CASES = ROOT / "tests" / "cases" / "qa"
+SPEC = importlib.util.spec_from_file_location("junction_cases", CASES / "junctions.py")
+junction_cases = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(junction_cases)
 
 
 def region(*boxes):
@@ -80,55 +85,164 @@ def test_an_empty_region_fails():
 
 # NODE SPACING
 
+def junction(net, *boxes, devices=()):
+    """A junction of boxes in um on net, serving (device, net across) devices."""
+    return Junction(net.upper(), region(*boxes), [(device, across.upper()) for device, across in devices])
+
+
+def spacing(*found, limit=2.0):
+    """junction_spacing with the groups named by the letter after a net's last underscore."""
+    group_of = {item.net: item.net.rpartition("_")[2].lower() for item in found if "_" in item.net}
+    return junction_spacing("probe", list(found), group_of, limit, DBU)
+
+
+def pair(least):
+    return least[0], {least[1].net, least[2].net}
+
+
 def test_a_spacing_at_the_limit_passes():
-    least, findings = spacing(x_a=[(0, 0, 1, 1)], x_b=[(3, 0, 4, 1)])
-    assert least[:3] == (2.0, "X_A", "X_B") and findings == []
+    least, findings = spacing(junction("x_a", (0, 0, 1, 1)), junction("x_b", (3, 0, 4, 1)))
+    assert pair(least) == (2.0, {"X_A", "X_B"}) and findings == []
 
 
-def test_a_spacing_one_grid_step_below_the_limit_is_a_finding():
-    _, findings = spacing(x_a=[(0, 0, 1, 1)], x_b=[(2.995, 0, 4, 1)])
+def test_a_spacing_one_grid_step_below_the_limit_is_a_finding_naming_nets_and_devices():
+    _, findings = junction_spacing("probe", [junction("x_a", (0, 0, 1, 1), devices=[("MNA", "VSS")]),
+                                             junction("x_b", (2.995, 0, 4, 1), devices=[("MNB", "y_b"), ("MPB", "y_b")])],
+                                   {"X_A": "a", "X_B": "b", "Y_B": "b"}, 2.0, DBU, {"X_A": "x_a", "X_B": "x_b"})
     assert [str(finding) for finding in findings] == [
-        "probe: node spacing 1.995 um against 2.0 um, x_a of copy a and x_b of copy b, at (1.998, 1.000)"]
+        "probe: node spacing 1.995 um against 2.0 um, x_a at MNA of group a and x_b at MNB, MPB of group b, at (1.998, 1.000)"]
 
 
 def test_the_least_pair_wins_in_either_order():
     # x_a to x_b 2.5 um, x_b to x_c 2.0 um, x_a to x_c 5.0 um
-    first, second, third = {"x_a": [(0, 0, 1, 1)]}, {"x_b": [(3.5, 0, 4, 1)]}, {"x_c": [(6, 0, 7, 1)]}
-    for order in ((first, second, third), (third, second, first)):
-        least, _ = spacing(1.0, **order[0], **order[1], **order[2])
-        assert least[0] == 2.0 and {least[1], least[2]} == {"X_B", "X_C"}
+    found = [junction("x_a", (0, 0, 1, 1)), junction("x_b", (3.5, 0, 4, 1)), junction("x_c", (6, 0, 7, 1))]
+    for order in (found, found[::-1]):
+        least, _ = spacing(*order, limit=1.0)
+        assert pair(least) == (2.0, {"X_B", "X_C"})
 
 
 def test_every_pair_below_the_limit_is_a_finding():
-    _, findings = spacing(x_a=[(0, 0, 1, 1)], x_b=[(1.5, 0, 2, 1)], x_c=[(2.5, 0, 3, 1)])
+    _, findings = spacing(junction("x_a", (0, 0, 1, 1)), junction("x_b", (1.5, 0, 2, 1)), junction("x_c", (2.5, 0, 3, 1)))
     assert sorted(finding.value for finding in findings) == [0.5, 0.5, 1.5]
 
 
-def test_nets_of_one_copy_ports_and_shared_nets_are_exempt():
-    least, findings = spacing(x_a=[(0, 0, 1, 1)], y_a=[(1, 0, 2, 1)], d=[(2, 0, 3, 1)], vote=[(3, 0, 4, 1)], vss=[(4, 0, 5, 1)],
-                              x_b=[(10, 0, 11, 1)])
-    assert least[:3] == (8.0, "Y_A", "X_B") and findings == []
+def test_a_far_pair_is_still_the_least_when_no_pair_is_nearer():
+    least, findings = spacing(junction("x_a", (0, 0, 1, 1)), junction("x_b", (10, 0, 11, 1)))
+    assert pair(least) == (9.0, {"X_A", "X_B"}) and findings == []
+
+
+def test_junctions_of_one_group_and_of_no_group_are_not_measured():
+    least, findings = spacing(junction("x_a", (0, 0, 1, 1)), junction("y_a", (1, 0, 2, 1)), junction("vote", (2, 0, 3, 1)),
+                              junction("vss", (3, 0, 4, 1), devices=[("MN", "x_b")]), junction("x_b", (10, 0, 11, 1)))
+    assert pair(least) == (8.0, {"Y_A", "X_B"}) and findings == []
+
+
+def test_a_junction_of_a_group_net_is_that_groups_alone():
+    assert junction("x_a", devices=[("MN", "y_b")]).groups({"X_A": "a", "Y_B": "b"}) == {"a"}
+
+
+def test_a_shared_junction_takes_the_group_across_its_device():
+    assert junction("d", devices=[("MNT", "x_a")]).groups({"X_A": "a"}) == {"a"}
+
+
+def test_a_merged_shared_junction_takes_the_groups_of_every_device_it_serves():
+    served = [("MN1", "x_a"), ("MN2", "y_b"), ("MN3", "vss"), ("MN4", "q")]
+    assert junction("d", devices=served).groups({"X_A": "a", "Y_B": "b"}) == {"a", "b"}
+
+
+def test_a_device_whose_sides_are_both_shared_gives_a_junction_of_no_group():
+    assert junction("d", devices=[("MN", "q")]).groups({"X_A": "a"}) == set()
+
+
+def test_a_rail_junction_belongs_to_no_group():
+    assert junction("vss", devices=[("MN1", "x_a"), ("MN2", "y_b")]).groups({"X_A": "a", "Y_B": "b"}) == set()
+
+
+def test_the_two_sides_of_one_device_are_not_measured_against_each_other():
+    least, findings = spacing(junction("x_a", (0, 0, 1, 1), devices=[("MN", "x_b")]), junction("x_b", (1.13, 0, 2, 1), devices=[("MN", "x_a")]))
+    assert least is None and findings == []
+
+
+def test_two_pieces_of_one_net_are_not_measured_against_each_other():
+    group_of = {"X_A": "a", "Y_B": "b"}
+    found = [junction("d", (0, 0, 1, 1), devices=[("MN1", "x_a")]), junction("d", (1.5, 0, 2, 1), devices=[("MN2", "y_b")])]
+    assert junction_spacing("probe", found, group_of, 2.0, DBU) == (None, [])
+
+
+def nets(**boxes):
+    return [junction(net, *shapes) for net, shapes in boxes.items()]
 
 
 def test_a_net_in_no_copy_fails():
     with pytest.raises(QaError, match="the net stray is in no copy"):
-        node_spacing("probe", drains(x_a=[(0, 0, 1, 1)], x_b=[(5, 0, 6, 1)], stray=[(9, 0, 10, 1)]), PAIR, 2.0)
+        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)], x_b=[(5, 0, 6, 1)], stray=[(9, 0, 10, 1)]), PAIR, 2.0, DBU)
 
 
 def test_a_net_in_two_copies_fails():
     twice = {**PAIR, "copies": {"a": ["x_a"], "b": ["x_a", "x_b"]}}
     with pytest.raises(QaError, match="listed in copies a and b"):
-        node_spacing("probe", drains(x_a=[(0, 0, 1, 1)]), twice, 2.0)
+        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)]), twice, 2.0, DBU)
 
 
 def test_a_yaml_with_one_copy_fails():
     with pytest.raises(QaError, match="fewer than two copies"):
-        node_spacing("probe", drains(x_a=[(0, 0, 1, 1)]), {"copies": {"a": ["x_a"]}}, 2.0)
+        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)]), {"copies": {"a": ["x_a"]}}, 2.0, DBU)
 
 
 def test_a_listed_net_missing_from_the_layout_fails():
     with pytest.raises(QaError, match="lists the net x_c, which has no source or drain"):
-        node_spacing("probe", drains(x_a=[(0, 0, 1, 1)], y_a=[(1, 0, 2, 1)], x_b=[(5, 0, 6, 1)]), COPIES, 2.0)
+        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)], y_a=[(1, 0, 2, 1)], x_b=[(5, 0, 6, 1)]), COPIES, 2.0, DBU)
+
+
+# DRAWN CASES
+
+# (case, node spacing findings as (value, nets)); the layouts come from tests/cases/qa/junctions.py.
+DRAWN = [
+    ("shared_1p9", [(1.9, ["D", "y_b"])]),
+    ("shared_2p1", []),
+    ("both_shared", []),
+    ("transmission_gate", []),
+    ("two_pieces", []),
+    ("shared_vss", []),
+]
+
+
+def drawn_report(case, tmp_path):
+    schematic = junction_cases.CASES[case][0]
+    gds = junction_cases.draw(case, tmp_path / f"{case}.gds")
+    description = read_yaml(CASES / f"{schematic}.yaml")
+    return check("probe", read_layout(gds), Schematic(CASES / f"{schematic}.cdl"), RULES, description)
+
+
+@pytest.mark.parametrize("case, expected", DRAWN)
+def test_drawn_junctions_are_measured_by_the_rule(case, expected, tmp_path):
+    report = drawn_report(case, tmp_path)
+    found = [(round(finding.value, 3), [word for word in finding.what.split() if word in ("D", "y_b", "x_a", "Q", "VSS")])
+             for finding in report.findings if finding.rule == "node spacing"]
+    assert found == expected
+
+
+def test_the_shared_junction_of_the_drawn_case_is_copy_as(tmp_path):
+    report = drawn_report("shared_1p9", tmp_path)
+    distance, first, second, *_ = report.spacing
+    assert (distance, first.net, second.net) == (1.9, "D", "Y_B")
+    assert first.devices == [("M1", "X_A")] and second.devices == [("M2", "VSS")]
+
+
+def test_a_drawn_device_between_two_shared_nets_has_junctions_of_no_group(tmp_path):
+    schematic = Schematic(CASES / "both_shared.cdl")
+    layout = read_layout(junction_cases.draw("both_shared", tmp_path / "both_shared.gds"))
+    extraction = Extraction(layout, "probe")
+    reference = schematic.circuit("probe")
+    named = name_nets(extraction, schematic, reference, "probe")
+    found = junctions(extraction, named, devices(reference.circuit_by_name("probe"), schematic.spelling))
+    group_of = {"X_A": "a", "Y_B": "b"}
+    assert {item.net: item.groups(group_of) for item in found if item.net in ("D", "Q")} == {"D": set(), "Q": set()}
+
+
+def test_a_drawn_cell_without_nwell_is_a_finding(tmp_path):
+    report = drawn_report("shared_no_nwell", tmp_path)
+    assert [str(finding) for finding in report.findings if finding.rule == "row well"] == ["probe: row well, no NWell drawn"]
 
 
 # GUARD STRIPS
@@ -268,13 +382,28 @@ def test_the_least_spacing_of_the_flip_flop_agrees_with_a_hand_calculation(dtmr_
     # A flip-flop's columns run 1.215 um over the clock inverters, 0.51 um across the break and 4.91 um over the
     # latches, 6.635 um; with 0.15 um of Activ at each end it is centred in 15 sites (7.2 um) 0.13 um in.
     # Copy a's flip-flop starts at site 32 (15.36 um), so its data column D is at 15.36 + 0.13 + 0.15 + 6.635 = 22.275 um,
-    # and master_a ends at the left edge of the MT gate, 22.275 - 0.365 - 0.065 = 21.845 um.
-    # Copy c's flip-flop starts at site 50 (24.0 um), and clockp_c at its Activ, 24.13 um: 2.285 um apart.
+    # and D's junction at the MT gate ends with the Activ at 22.425 um. After the gap of 4 sites, copy c's flip-flop
+    # starts at site 51 (24.48 um), and clockp_c at its Activ, 24.61 um: 2.185 um apart.
     report = dtmr_report(dtmr_gds)
-    distance, net, other, x, _ = report.spacing
-    assert (distance, {net, other}) == (pytest.approx(2.285, abs=1e-6), {"MASTER_A", "CLOCKP_C"})
-    assert x == pytest.approx((21.845 + 24.13) / 2, abs=1e-3)
+    distance, first, second, x, _ = report.spacing
+    assert (distance, {first.net, second.net}) == (pytest.approx(2.185, abs=1e-6), {"D", "CLOCKP_C"})
+    assert x == pytest.approx((22.425 + 24.61) / 2, abs=1e-3)
     assert report.findings == []
+
+
+def test_a_flip_flop_yaml_without_copies_is_a_finding(dtmr_gds):
+    description = read_yaml(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
+    description["copies"] = {}
+    schematic = Schematic(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.cdl")
+    report = check("fidra_dtmr_1", read_layout(dtmr_gds), schematic, RULES, description)
+    assert [str(finding) for finding in report.findings] == [
+        "fidra_dtmr_1: groups, a clock pin and fewer than two groups listed under copies in the YAML"]
+
+
+def test_the_summary_gives_both_strips(dtmr_gds):
+    printed = summary(dtmr_report(dtmr_gds))
+    assert "ptap width 0.360, enclosure 0.330, pitch 0.480" in printed
+    assert "ntap width 0.360, enclosure 0.440, pitch 0.480" in printed
 
 
 def test_a_missing_gds_fails(tmp_path):
@@ -375,6 +504,15 @@ def kit():
     return [check(name, layout, schematic, RULES) for name in names]
 
 
+def test_a_kit_report_without_a_flip_flop_lists_the_cell_and_no_flip_flop():
+    strip = Strip("ptap", True, 0.36, 0.33, 0.48)
+    report = Report("sg13g2_inv_1", True, None, {"ptap": strip, "ntap": strip}, (0.31, 0.0, 0.0), True, None, None, [])
+    text = kit_report([report])
+    flip_flops, cells = text.split("\nCells\n")
+    assert "master nodes" in flip_flops and "sg13g2_inv_1" not in flip_flops
+    assert any(line.split()[:2] == ["sg13g2_inv_1", "matched"] for line in cells.splitlines())
+
+
 def test_the_kit_report_is_the_committed_one(kit):
     assert kit_report(kit) == KIT_REPORT.read_text()
 
@@ -382,7 +520,7 @@ def test_the_kit_report_is_the_committed_one(kit):
 def test_the_kit_flip_flop_names_its_master_and_slave_by_the_cdl(kit):
     report = next(report for report in kit if report.cell == "sg13g2_dfrbp_1")
     assert report.loops == (["net4", "net6"], ["net2", "net5"])
-    assert report.closest[1:3] == ("net4", "net5")
+    assert report.closest[1:3] == ("net4", "net12")
 
 
 def test_every_kit_cell_with_devices_matches_its_schematic(kit):

@@ -194,3 +194,11 @@ def test_the_bench_agrees_with_a_plain_deck(extracted, typical, tmp_path):
 def test_another_pdk_in_the_environment_gives_the_same_delays(extracted, typical, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
     assert bench_at_typical(extracted, tmp_path / "sky130A") == typical
+
+
+# DECK
+
+def test_the_deck_steps_5_ps_at_most():
+    text = skew.deck("fidra_celem_1", ["A", "B", "Y", "VDD", "VSS"], "cell.spice", "header.spice", VDD, "data.txt")
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran "))
+    assert (tran[1], tran[4]) == ("5p", "5p")

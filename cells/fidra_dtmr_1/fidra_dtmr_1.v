@@ -10,7 +10,7 @@ module fidra_dtmr_1 (Q, D, CLK);
 
   specify
     // Delays and limits written by python -m fidra.verilog from the Liberty fidra_typ_1p20V_25C at the second slews and load, setup and hold for the worse D edge.
-    (posedge CLK => (Q +: D)) = (0.396, 0.331);
+    (posedge CLK => (Q +: D)) = (0.395, 0.331);
     $setuphold(posedge CLK, D, 0.810, 0.108);
     // Yosys refuses $width, so it reads the block without the pulse widths.
     `ifndef YOSYS

@@ -8,7 +8,7 @@ from fidra.rules import load
 NAME = "fidra_dtmr_1"
 HERE = Path(__file__).resolve().parent
 FLIP_FLOP_SITES = 15
-GAP_SITES = 3
+GAP_SITES = 4
 
 
 # WIRING

@@ -31,12 +31,14 @@ class Finding:
     cell: str
     rule: str
     what: str
-    value: float
-    limit: float
-    x: float
-    y: float
+    value: float | None = None
+    limit: float | None = None
+    x: float | None = None
+    y: float | None = None
 
     def __str__(self):
+        if self.value is None:
+            return f"{self.cell}: {self.rule}, {self.what}"
         return f"{self.cell}: {self.rule} {self.value:.3f} um against {self.limit} um, {self.what}, at ({self.x:.3f}, {self.y:.3f})"
 
 
@@ -76,6 +78,15 @@ def least_distance(first, second, dbu):
 
 
 # EXTRACTION
+
+@dataclass(eq=False)
+class Terminal:
+    kind: str
+    gate: int | None
+    own: int
+    across: int
+    shapes: db.Region
+
 
 class Extraction:
     """A cell's devices and nets, with the regions that the hardening rules are measured on."""
@@ -136,6 +147,23 @@ class Extraction:
             lvs.connect(first, second)
         lvs.extract_netlist()
 
+        # TERMINALS
+        # Taken before the netlist is compared, because combining parallel devices keeps the shapes of one finger only.
+        self.terminals = []
+        for circuit in lvs.netlist().each_circuit():
+            for device in circuit.each_device():
+                terminals = {terminal.name: terminal.id() for terminal in device.device_class().terminal_definitions()}
+                if not {"S", "G", "D"} <= set(terminals):
+                    continue
+                net = {name: device.net_for_terminal(index) for name, index in terminals.items()}
+                gate = net["G"].cluster_id if net["G"] else None
+                for own, across in (("S", "D"), ("D", "S")):
+                    shapes = db.Region()
+                    for region in lvs.shapes_of_terminal(device.terminal_ref(terminals[own])).values():
+                        shapes += region
+                    if net[own] and net[across]:
+                        self.terminals.append(Terminal(device.device_class().name, gate, net[own].cluster_id, net[across].cluster_id, shapes))
+
     def drains(self, net):
         """The source and drain Activ of a layout net."""
         return self.lvs.shapes_of_net(net, self.nsd, True) + self.lvs.shapes_of_net(net, self.psd, True)
@@ -187,15 +215,18 @@ class Schematic:
         return single
 
 
-def devices(circuit):
-    """(drain, gate, source) names of each MOS device of a schematic circuit."""
+def devices(circuit, spelling=None):
+    """(name, class, drain, gate, source) of each MOS device of a schematic circuit, nets in capitals. KLayout's reader
+    drops the element letter of a device name, so the name is given back as the file spells it where spelling holds it."""
+    spelling = spelling or {}
     found = []
     for device in circuit.each_device():
         terminals = [terminal.name for terminal in device.device_class().terminal_definitions()]
         if terminals[:3] != ["S", "G", "D"]:
             continue
         net = {name: device.net_for_terminal(index) for index, name in enumerate(terminals)}
-        found.append(tuple(net[name].name if net[name] else "" for name in ("D", "G", "S")))
+        name = spelling.get(f"M{device.name}".upper(), device.name)
+        found.append((name, device.device_class().name, *(net[terminal].name.upper() if net[terminal] else "" for terminal in ("D", "G", "S"))))
     return found
 
 
@@ -231,50 +262,121 @@ def name_nets(extraction, schematic, reference, cell):
 
 # NODE SPACING
 
-def copies_of(description, cell):
-    """{net in capitals: copy} of a redundant cell's YAML, and the nets in capitals free of node spacing."""
+@dataclass(eq=False)
+class Junction:
+    """A piece of source and drain Activ, its schematic net in capitals and the (device, net across) of each device it
+    serves."""
+    net: str
+    region: db.Region
+    devices: list
+
+    def groups(self, group_of):
+        """The groups of a junction: its net's group, or for a net of no group the groups of the nets across its devices.
+        Rails belong to no group."""
+        if self.net in SUPPLIES:
+            return frozenset()
+        if self.net in group_of:
+            return frozenset({group_of[self.net]})
+        return frozenset(group_of[across] for _, across in self.devices if across in group_of)
+
+    def describe(self, spelling):
+        served = ", ".join(sorted({device for device, _ in self.devices})) or "no device"
+        return f"{spelling.get(self.net, self.net)} at {served}"
+
+
+def junctions(extraction, named, schematic_devices):
+    """The junctions of a cell's named nets, each merged piece of source and drain Activ of a net on its own.
+
+    named maps schematic nets in capitals to layout nets, and schematic_devices are devices() of the schematic circuit."""
+    name_of = {net.cluster_id: name for name, net in named.items()}
+    found = []
+    for name, net in named.items():
+        served = [terminal for terminal in extraction.terminals if terminal.own == net.cluster_id]
+        for polygon in extraction.drains(net).each_merged():
+            piece = db.Region(polygon)
+            devices = []
+            for terminal in served:
+                if piece.interacting(terminal.shapes).is_empty():
+                    continue
+                gate, across = name_of.get(terminal.gate, ""), name_of.get(terminal.across, "")
+                matches = sorted(device for device, kind, drain, device_gate, source in schematic_devices
+                                 if kind.upper() == terminal.kind.upper() and device_gate == gate and {drain, source} == {name, across})
+                devices.append((matches[0] if matches else "an unnamed device", across))
+            found.append(Junction(name, piece, devices))
+    return found
+
+
+def groups_of(description, cell):
+    """{net in capitals: group} of a cell's YAML, from its copies, and the nets in capitals listed as shared or ports."""
     copies = description.get("copies")
     if not isinstance(copies, dict):
         raise QaError(f"{cell}: the YAML has no copies mapping")
-    copy_of = {}
-    for copy, nets in copies.items():
+    group_of = {}
+    for group, nets in copies.items():
         if not isinstance(nets, list) or not nets:
-            raise QaError(f"{cell}: copy {copy} of the YAML lists no nets")
+            raise QaError(f"{cell}: copy {group} of the YAML lists no nets")
         for net in nets:
-            if str(net).upper() in copy_of:
-                raise QaError(f"{cell}: the net {net} is listed in copies {copy_of[str(net).upper()]} and {copy}")
-            copy_of[str(net).upper()] = copy
+            if str(net).upper() in group_of:
+                raise QaError(f"{cell}: the net {net} is listed in copies {group_of[str(net).upper()]} and {group}")
+            group_of[str(net).upper()] = group
     free = {str(net).upper() for net in (description.get("shared") or [])} | {str(port).upper() for port in (description.get("ports") or {})}
-    return copy_of, free
+    return group_of, free
 
 
-def node_spacing(cell, drains, description, limit):
-    """The least pair of nets of different copies as (distance, net, net, x, y), and a finding for each pair below limit.
+def named_groups(groups):
+    ordered = sorted(groups)
+    return f"group {ordered[0]}" if len(ordered) == 1 else f"groups {', '.join(ordered[:-1])} and {ordered[-1]}"
 
-    drains maps each schematic net, in capitals, to its source and drain Activ and the database unit: {net: (region, dbu)}."""
-    copy_of, free = copies_of(description, cell)
-    if len(set(copy_of.values())) < 2:
-        raise QaError(f"{cell}: the YAML lists fewer than two copies")
-    for net in copy_of:
-        if net not in drains:
-            raise QaError(f"{cell}: the YAML lists the net {net.lower()}, which has no source or drain in the layout")
-    stray = sorted(net for net in drains if net not in copy_of and net not in free)
-    if stray:
-        raise QaError(f"{cell}: the net {stray[0].lower()} is in no copy, and neither shared nor a port")
+
+def box_gap(first, second):
+    """A lower bound of the distance between two boxes, in database units."""
+    dx = max(second.left - first.right, first.left - second.right, 0)
+    dy = max(second.bottom - first.top, first.bottom - second.top, 0)
+    return math.hypot(dx, dy)
+
+
+def junction_spacing(cell, found, group_of, limit, dbu, spelling=None):
+    """The least pair of junctions of different groups as (distance, junction, junction, x, y), and a finding for each
+    pair below limit.
+
+    Junctions of one net are never measured against each other, nor two junctions whose nets are the two sides of one
+    device. The N and P devices of a transmission gate count as one device here, because their junctions on the two
+    sides can be no further apart than the gate's own devices allow."""
+    spelling = spelling or {}
+    grouped = [(junction, junction.groups(group_of), junction.region.bbox()) for junction in found]
+    grouped = [entry for entry in grouped if entry[1]]
     least, findings = None, []
-    nets = [net for net in drains if net in copy_of]
-    for index, net in enumerate(nets):
-        for other in nets[index + 1:]:
-            if copy_of[net] == copy_of[other]:
+    for index, (first, first_groups, first_box) in enumerate(grouped):
+        for second, second_groups, second_box in grouped[index + 1:]:
+            if first.net == second.net or len(first_groups | second_groups) < 2:
                 continue
-            (region, dbu), (other_region, _) = drains[net], drains[other]
-            distance, x, y = least_distance(region, other_region, dbu)
+            if any(across == second.net for _, across in first.devices) or any(across == first.net for _, across in second.devices):
+                continue
+            bound = box_gap(first_box, second_box) * dbu
+            if bound >= limit and least is not None and bound >= least[0]:
+                continue
+            distance, x, y = least_distance(first.region, second.region, dbu)
             if least is None or distance < least[0]:
-                least = (distance, net, other, x, y)
+                least = (distance, first, second, x, y)
             if distance < limit - 1e-9:
-                what = f"{net.lower()} of copy {copy_of[net]} and {other.lower()} of copy {copy_of[other]}"
+                what = f"{first.describe(spelling)} of {named_groups(first_groups)} and {second.describe(spelling)} of {named_groups(second_groups)}"
                 findings.append(Finding(cell, "node spacing", what, distance, limit, x, y))
     return least, findings
+
+
+def node_spacing(cell, found, description, limit, dbu, spelling=None):
+    """junction_spacing over the groups of a cell's YAML, after its nets are checked against the junctions drawn."""
+    group_of, free = groups_of(description, cell)
+    if len(set(group_of.values())) < 2:
+        raise QaError(f"{cell}: the YAML lists fewer than two copies")
+    drawn = {junction.net for junction in found}
+    for net in group_of:
+        if net not in drawn:
+            raise QaError(f"{cell}: the YAML lists the net {net.lower()}, which has no source or drain in the layout")
+    stray = sorted(net for net in drawn if net not in group_of and net not in free and net not in SUPPLIES)
+    if stray:
+        raise QaError(f"{cell}: the net {stray[0].lower()} is in no copy, and neither shared nor a port")
+    return junction_spacing(cell, found, group_of, limit, dbu, spelling)
 
 
 # GUARD STRIPS AND WELLS
@@ -449,37 +551,48 @@ class Report:
     findings: list
 
 
+def clocked(description):
+    """Whether a cell's YAML gives it a clock pin."""
+    ports = description.get("ports") or {}
+    flip_flop = description.get("ff") if isinstance(description.get("ff"), dict) else {}
+    return any(isinstance(entry, dict) and entry.get("use") == "clock" for entry in ports.values()) or bool(flip_flop.get("clocked_on"))
+
+
 def check(cell, layout, schematic, rules, description=None):
     """A cell's report. Findings are collected when description, its YAML, is given."""
     extraction = Extraction(layout, cell)
     reference = schematic.circuit(cell)
     named = name_nets(extraction, schematic, reference, cell)
+    circuit = reference.circuit_by_name(cell)
+    schematic_devices = devices(circuit, schematic.spelling)
+    found = junctions(extraction, named, schematic_devices)
     findings = [] if description is not None else None
     strips = guard_strips(extraction, rules, findings)
     well = row_well(extraction, rules, findings)
+    if well is None and findings is not None:
+        findings.append(Finding(cell, "row well", "no NWell drawn"))
     in_row = None if well is None else well[0] >= rules["NW_b"] / 2 - 1e-9
-    drains = {}
-    for net, layout_net in named.items():
-        region = extraction.drains(layout_net)
-        if not region.is_empty():
-            drains[net] = (region, extraction.dbu)
     spacing = None
-    if description is not None and not isinstance(description.get("copies"), dict):
-        raise QaError(f"{cell}: the YAML has no copies mapping")
-    if description is not None and description["copies"]:
-        spacing, found = node_spacing(cell, drains, description, rules["node_spacing"])
-        findings += found
+    if description is not None:
+        group_of, _ = groups_of(description, cell)
+        if clocked(description) and len(set(group_of.values())) < 2:
+            findings.append(Finding(cell, "groups", "a clock pin and fewer than two groups listed under copies in the YAML"))
+        elif group_of:
+            spacing, measured = node_spacing(cell, found, description, rules["node_spacing"], extraction.dbu, schematic.spelling)
+            findings += measured
     loops = closest = None
-    circuit = reference.circuit_by_name(cell)
     pins = {pin.name().upper() for pin in circuit.each_pin()}
     if "CLK" in pins and named:
-        loops = storage_loops(devices(circuit), [net for net in DATA_INPUTS if net in pins], [net for net in OUTPUTS if net in pins])
+        loops = storage_loops([device[2:] for device in schematic_devices], [net for net in DATA_INPUTS if net in pins],
+                              [net for net in OUTPUTS if net in pins])
         if loops:
-            pairs = [(least_distance(drains[m][0], drains[s][0], extraction.dbu), m, s) for m in loops[0] for s in loops[1]
-                     if m in drains and s in drains]
-            if pairs:
-                (distance, x, y), m, s = min(pairs)
-                closest = (distance, schematic.spelling.get(m, m), schematic.spelling.get(s, s), x, y)
+            group_of = {net: "master" for net in loops[0]} | {net: "slave" for net in loops[1]}
+            closest = junction_spacing(cell, found, group_of, 0.0, extraction.dbu)[0]
+            if closest:
+                distance, first, second, x, y = closest
+                if "master" not in first.groups(group_of):
+                    first, second = second, first
+                closest = (distance, schematic.spelling.get(first.net, first.net), schematic.spelling.get(second.net, second.net), x, y)
             loops = tuple([schematic.spelling.get(net, net) for net in loop] for loop in loops)
     return Report(cell, bool(named), spacing, strips, well, in_row, loops, closest, findings or [])
 
@@ -493,8 +606,8 @@ def um(value, none=""):
 def summary(report):
     parts = []
     if report.spacing:
-        distance, net, other, *_ = report.spacing
-        parts.append(f"copies {distance:.3f} um apart at the least, {net.lower()} and {other.lower()}")
+        distance, first, second, *_ = report.spacing
+        parts.append(f"groups {distance:.3f} um apart at the least, {first.net.lower()} and {second.net.lower()}")
     for kind, strip in report.strips.items():
         if strip:
             parts.append(f"{kind} width {um(strip.width)}, enclosure {um(strip.enclosure, 'none')}, pitch {um(strip.pitch, 'none')}")
@@ -529,7 +642,10 @@ def kit_report(reports):
         "",
         "The master and slave storage nodes are found from the schematic. Two nets store a bit when each gates a device",
         "on the other's stage. The master is the loop nearest D and the slave the loop nearest Q or Q_N. The closest pair",
-        "is the least distance between the source and drain Activ of a master node and of a slave node.",
+        "is the least distance between a junction (source or drain Activ) of the master and one of the slave, the master's",
+        "first. A junction on a net of neither loop takes the loops of the nets across the devices it serves, and rails",
+        "take none. The two sides of one device, or of a transmission gate, and two pieces of one net are not measured",
+        "against each other.",
         "",
     ]
     rows = [["cell", "master nodes", "slave nodes", "closest pair", "distance"]]

@@ -1,0 +1,9 @@
+name: probe
+ports:
+  G: {direction: input}
+  GP: {direction: input}
+  VDD: {direction: inout, use: power}
+  VSS: {direction: inout, use: ground}
+copies:
+  a: [x_a]
+  b: [y_b]
