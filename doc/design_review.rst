@@ -16,9 +16,10 @@ brought R22 and R23, both found in simulation. A simulation of the first
 release at corners that signoff did not run brought R24, and a reading of
 its fix brought R28 to R31. R25 to R27 came from the same review, from a
 routed block of our own cells, mutations of our own checks and a first run
-of the benches by hand.
+of the benches by hand. R32 to R39 came from a review of the hardening QA
+script and the redrawn pins.
 
-The table keeps one row for each of R1 to R31. Each row names
+The table keeps one row for each of R1 to R39. Each row names
 the test or run that must cover its fix and says whether that test or run
 exists yet. At present the project has the template, the rule tables
 ``rules/sg13g2.yaml`` (generated from the kit) and ``rules/fidra.yaml``,
@@ -124,7 +125,7 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        ``make qa`` measures on every cell's GDS a guard enclosure of 0.33 um
        to the NMOS Activ and 0.44 um or more to the PMOS Activ, strips 0.36 um
        wide, and an NWell 0.31 um inside the row's top edge, half of NW.b
-       (``make qa`` on commit aeabd97).
+       (``make qa`` on commit abba6f7).
    * - R6
      - A strip and an NWell of the same full cell width end together, and
        the deck reports NW.e errors on a cell alone.
@@ -266,9 +267,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
      - ``make qa`` on every redundant cell, and the masters-too-close fault
        caught by it.
      - Exists. fidra_dtmr_1 lists its nets by copy, clock and delay nets
-       included. ``make qa`` measures the source and drain Activ of every
-       two nets of different copies on the GDS and finds 2.285 um at the
-       least, between ``master_a`` and ``clockp_c`` (``make qa`` on commit aeabd97),
+       included. ``make qa`` measures every two junctions of different
+       copies on the GDS (R32) and finds 2.185 um at the least, between D at
+       copy a's input and ``clockp_c`` (``make qa`` on commit abba6f7),
        which ``tests/test_qa.py`` compares with a hand calculation. The
        ``masters_too_close`` fault brings master_a and master_c 1.43 um apart,
        and ``make qa`` reports ``node spacing`` on it in signoff's faults
@@ -441,8 +442,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        violations at any one pin, and ``fidra.access`` counting the places
        from which Metal2 can leave, with a case of a pin boxed in on both
        sides.
-     - Half exists. The LEF writer puts into a signal pin all the Metal1 and
-       Metal2 that its labelled pieces reach through Via1.
+     - Half exists. The LEF writer puts into a signal pin the Metal1 and
+       Metal2 that its labelled pieces reach through Via1, within their
+       sites and one site on each side (R34).
        ``python -m fidra.access`` counts a pin's exits, the via places from
        which a Metal2 wire runs on its track to the cell's top or bottom
        edge, and fails a pin with fewer than two. ``tests/test_access.py``
@@ -583,6 +585,88 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        faster constraint searches are not written, so fidra_ed2mr_1 and
        fidra_ddmr_1 would put the characterisation over its budget. No
        2-core figure was measured with three corners.
+   * - R32
+     - fidra_dtmr_1 on 054540c: D's junction at copy a's input transmission
+       gate is 1.705 um from copy c's ``clockp_c`` junction. D is a shared
+       net, so the QA script never measured it.
+     - high
+     - Node spacing is measured between junctions of different groups, and
+       a junction on a shared net takes the groups of the nets across the
+       devices it serves. fidra_dtmr_1 has a gap of four sites between
+       copies a and c instead of three.
+     - ``make qa`` on fidra_dtmr_1, and the drawn cases ``shared_1p9``
+       (flagged) and ``shared_2p1`` (passes) of
+       ``test_drawn_junctions_are_measured_by_the_rule``.
+     - Exists
+   * - R33
+     - ``copies: {}`` in a flip-flop's YAML skips node spacing, and a cell
+       drawn without NWell gives no finding.
+     - medium
+     - A cell with a clock pin lists at least two groups, and a cell
+       without NWell is a finding.
+     - ``test_a_flip_flop_yaml_without_copies_is_a_finding``,
+       ``test_a_drawn_cell_without_nwell_is_a_finding``
+     - Exists
+   * - R34
+     - With D's Metal2 bus across the whole cell in its pin, OpenROAD's pin
+       access of a block with 16 fidra_dtmr_1 took 190 to 320 s instead of
+       4 s.
+     - medium
+     - A pin holds the metal its labelled pieces reach within their sites
+       and one site on each side. The rest of its wiring is an obstruction.
+     - The sr8 block's pin access time in ``make block``'s log, and
+       ``fidra.access`` finding two exits per pin. The case
+       ``tests/cases/pin_access/chain.tcl`` and the column cases of
+       ``tests/test_lef.py`` stand in until the block is routed.
+     - Half
+   * - R35
+     - Three mutations of our checks passed every test: the QA summary
+       dropping the ptap strip, the kit report failing on a list with no
+       flip-flop, and decks with a maximum step 1000 times too small.
+     - low
+     - Each is a missing case.
+     - ``test_the_summary_gives_both_strips``,
+       ``test_a_kit_report_without_a_flip_flop_lists_the_cell_and_no_flip_flop``,
+       ``test_the_deck_steps_10_ps_at_most_and_cuts_the_step_on_each_attempt``,
+       ``test_the_deck_steps_5_ps_at_most``
+     - Exists
+   * - R36
+     - fidra_ed2mr_1 or fidra_ddmr_1 with the output C-element's ``store``
+       junction 0.5 um from slave_a's drain. A rule of copies alone
+       measures no net of the output C-element.
+     - high
+     - The output C-element with its keeper is a group of its own.
+     - ``make qa`` on both cells, and a QA case with the output C-element
+       1.9 um from a slave.
+     - Open until both cells are drawn (``brief:cell:fidra_ed2mr_1``,
+       ``brief:cell:fidra_ddmr_1``)
+   * - R37
+     - fidra_ed2mr_1 with C-element a's storage junction 0.5 um from D's
+       junction at master a, D opposite, struck just before CLK rises.
+     - high
+     - Each master, each slave with the C-element that feeds only it, and
+       the output C-element are groups of their own.
+     - ``make qa`` on fidra_ed2mr_1, and a QA case with a C-element 1.9 um
+       from its own master's input.
+     - Open until fidra_ed2mr_1 is drawn (``brief:cell:fidra_ed2mr_1``)
+   * - R38
+     - The two junctions of one transmission gate between two groups stand
+       one gate length apart, which no layout can fix, and two pieces of one
+       net would be measured against each other.
+     - medium
+     - The two sides of one device, and junctions of one net, are never
+       measured against each other.
+     - The drawn cases ``transmission_gate`` and ``two_pieces``, and the
+       kit report's closest master and slave pair.
+     - Exists
+   * - R39
+     - A rail junction would take the group of the device across it, so a
+       VSS diffusion shared by two copies would be in two groups at 0 um.
+     - low
+     - Junctions on VDD and VSS, and tap and well Activ, belong to no group.
+     - The drawn case ``shared_vss``, and
+       ``test_a_rail_junction_belongs_to_no_group``.
+     - Exists
 
 One point was read and left as it is. The output node of a _1 cell (Q of
 fidra_dtmr_1, Y of the voter) cannot be held by any _1 driver against a

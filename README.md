@@ -13,7 +13,7 @@ make test
 
 `make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest, then the hardening QA script on every cell (`make qa`) and then `signoff run signoff/fidra.toml`.
 
-The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
+The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; OpenROAD (`openroad`), which the pin access case of fidra_dtmr_1 runs; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | fidra_maj3_1 | Y = AB + BC + CA, a mirror gate and an output inverter | 8 | 19.354 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_celem_1 | two-input C-element, gated keeper on an inner node, output inverter | 10 | 24.192 | CDL, YAML, layout, LEF, Liberty, Verilog, notes |
 | fidra_dly_1 | Y = A delayed, a chain of four inverters of which the second and third have 0.5 um gates | 9 | 21.773 | CDL, YAML, layout, LEF, Liberty, Verilog |
-| fidra_dtmr_1 | delayed-TMR flip-flop: three master-slave flip-flops take D, D after one delay element and D after two, and a majority voter drives Q | 83 | 200.79 | CDL, YAML, layout, LEF, Liberty, Verilog |
+| fidra_dtmr_1 | delayed-TMR flip-flop: three master-slave flip-flops take D, D after one delay element and D after two, and a majority voter drives Q | 84 | 203.21 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_1 | fill, one site | 1 | 2.419 | CDL, YAML, layout, LEF, Liberty, Verilog |
 | fidra_fill_2 | fill, two sites | 2 | 4.838 | CDL, YAML, layout, LEF, Liberty, Verilog |
 
@@ -42,7 +42,7 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. W
 | arcs | every delay and slew table at one grid point and at its sharpest bends, pin capacitance, energy and leakage of the four cells at all three corners, and the pulse widths of fidra_dtmr_1 | pass; setup and hold are checked only for storing, as `[models] differs` says |
 | rebuilt | the LEFs, the site LEF, `rules/sg13g2.yaml`, the three Liberty files and the Verilog models | pass |
 | spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held`, `dtmr_window_tight` and `dtmr_dpulse` at all three corners | pass; the other 21 of the 27 rows are pending |
-| goals | `dtmr_area_ratio`, 200.79 / 52.6176 = 3.82 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
+| goals | `dtmr_area_ratio`, 203.21 / 52.6176 = 3.86 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
 | faults | `keeper_open`, caught by `spec:celem_keeper`, and `masters_too_close`, caught by `make qa` | pass |
 | routed | none yet | pending |
 
@@ -54,9 +54,9 @@ fidra_celem_1 drives an inner storage node `store` with series stacks of A and B
 
 fidra_dtmr_1 is the delayed-TMR flip-flop of "FIDRA architecture" (section "Circuits"). Three master-slave flip-flops, copies a, b and c, take D directly, D through one delay element and D through a chain of two. The chains share no net but D. Each copy has its own two clock inverters, a transmission-gate master and slave and clocked feedback inverters, 20 devices in all. The delay elements are drawn and sized as fidra_dly_1 (section "Delay element"), and the voter as fidra_maj3_1, a mirror gate and an output inverter that drives Q. The cell has 96 devices.
 
-The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of three sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. node_spacing (2.0 um) holds between the source and drain Activ of every two nets of different copies (the YAML's `copies`). `make qa` measures it on the GDS (section "Hardening QA") and finds 2.285 um at the least, between `master_a` and `clockp_c` across the gap, on commit aeabd97. `tests/test_qa.py` compares that figure with a hand calculation from the blocks' widths.
+The generator places, from left to right, copy b's delay element and flip-flop, the voter, copy a's flip-flop, a gap of four sites, copy c's flip-flop and its two delay elements. The voter keeps copies a and b apart, and the gap copies a and c. node_spacing (2.0 um) holds between every two junctions of different copies, the YAML's `copies`, with D's junctions at each copy's input taken as that copy's (section "Hardening QA"). `make qa` on commit abba6f7 finds 2.185 um at the least, between D at copy a's input gate (`MNAMT` and `MPAMT`) and `clockp_c` at copy c's clock inverter (`MNCCP` and `MPCCP`), across the gap. With a gap of three sites the same pair stood 1.705 um apart, which the rule of the design review's R32 finds. `tests/test_qa.py` compares the figure with a hand calculation from the blocks' widths: D's junction ends at 22.425 um and copy c's Activ starts at 24.61 um.
 
-D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists the Metal2 of D and CLK as part of those pins and the rest as obstructions, so a router crosses most of the cell on Metal3 and above.
+D runs on a Metal2 line along most of the cell, and the clocks of each copy on short Metal2 buses. The LEF lists as part of each pin the Metal1 and Metal2 that it reaches within one site of its labelled Metal1, and the rest as obstructions, so a router crosses most of the cell on Metal3 and above.
 
 The pins D, CLK and Q sit in the gap and at the voter's output, where their tracks can stay free of Metal2 (section "Template", the design review's R25). D is reached through its own Metal2 down to the cell's bottom edge and on track 8 upward. CLK reaches up to track 8, over copy c's slave wire on track 7, and spans two sites there. CLK's Metal2 steps up to track 6 one site inside the voter, so that Q's column is free above track 5.
 
@@ -66,17 +66,17 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 
 | figure | fidra_dtmr_1 typ | sg13g2_dfrbp_1 typ | fidra_dtmr_1 slow | sg13g2_dfrbp_1 slow | fidra_dtmr_1 fast | sg13g2_dfrbp_1 fast |
 |---|---|---|---|---|---|---|
-| area (um2) | 200.79 | 52.6176 | 200.79 | 52.6176 | 200.79 | 52.6176 |
-| CLK to Q rise / fall (ps) | 395.6 / 330.8 | 286.6 / 261.6 | 614.1 / 515.8 | 429.1 / 398.3 | 265.1 / 227.5 | 194.9 / 182.4 |
+| area (um2) | 203.21 | 52.6176 | 203.21 | 52.6176 | 203.21 | 52.6176 |
+| CLK to Q rise / fall (ps) | 395.5 / 330.9 | 286.6 / 261.6 | 613.9 / 516.0 | 429.1 / 398.3 | 265.0 / 227.6 | 194.9 / 182.4 |
 | setup, D rise / fall (ps) | 722.9 / 766.6 | 112.5 / 114.9 | 1160.4 / 1247.9 | 188.3 / 183.4 | 492.3 / 511.0 | 73.4 / 68.5 |
 | hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 | 47.3 / 5.1 | -39.1 / -22.0 |
-| least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 240.0 / 249.6 | 175.9 / 214.4 | 95.8 / 98.2 | 76.6 / 86.2 |
-| D capacitance (fF) | 11.76 | 1.55 | 11.73 | 1.46 | 11.82 | 1.65 |
-| CLK capacitance (fF) | 8.23 | 2.80 | 8.10 | 2.61 | 8.45 | 3.02 |
+| least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 237.6 / 249.6 | 175.9 / 214.4 | 95.8 / 98.2 | 76.6 / 86.2 |
+| D capacitance (fF) | 11.81 | 1.55 | 11.77 | 1.46 | 11.87 | 1.65 |
+| CLK capacitance (fF) | 8.30 | 2.80 | 8.18 | 2.61 | 8.52 | 3.02 |
 | leakage, mean of the states (pW) | 1696.5 | 567.0 | 8035.5 | 2633.7 | 3833.9 | 1160.7 |
-| least distance between nets of two copies (um) | 2.285 | one copy | 2.285 | one copy | 2.285 | one copy |
+| least distance between junctions of two copies (um) | 2.185 | one copy | 2.185 | one copy | 2.185 | one copy |
 
-The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit aeabd97. sg13g2_dfrbp_1 has one copy, and its closest master and slave storage nodes, `net4` and `net5`, are 0.13 um apart across one gate (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.82, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
+The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit abba6f7. sg13g2_dfrbp_1 has one copy, and its closest junctions of master and slave, `net4` and `net12`, are 0.665 um apart (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.86, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
 
 ## Delay element
 
@@ -194,50 +194,53 @@ The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.ya
 - The ptap1 strip (0.12 to 0.48 um) and the ntap1 strip (4.13 to 4.49 um) run the full width, each tied to its rail by a continuous Metal1 band with contacts every 0.48 um.
 - The NWell spans 2.20 to 4.73 um and overhangs both sides by 0.24 um. pSD covers the ptap1 strip and the PMOS region and overhangs the sides by 0.18 um.
 - Gates are straight GatPoly lines with contact heads between the rows or above the PMOS row.
-- Signal pins are Metal1. The LEF writer puts into each signal pin all the Metal1 and Metal2 that its labelled pieces reach through Via1, so that a pin's own wiring is never an obstruction. The rails keep their labelled pieces.
+- Signal pins are Metal1. The LEF writer puts into each signal pin the Metal1 and Metal2 that its labelled pieces reach through Via1, within the sites that those pieces cover and one site on each side, so that a pin's own wiring next to it is never an obstruction. The rest of its wiring is an obstruction. The rails keep their labelled pieces.
 - Every signal pin holds at least two exits. An exit is a Via1 place on the grid of site centres and tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j) whose via keeps clear of the cell's own Metal2, Via1 and Metal1 obstructions, and from which a Metal2 wire of the least width runs on its track to the cell's top or bottom edge at the Metal2 space from the cell's other Metal2. `python -m fidra.access cells/*/*.lef` prints the exits of every pin and fails a pin with fewer than two, and the tests run it on every committed LEF. It takes the router's Metal2 pad as a 0.20 um square.
 
-`python -m fidra.access cells/*/*.lef` on the LEFs of commit 2e3d8c7 counts the exits below. On the LEFs of commit 903c61b, before it, the same count gave one exit or none to A of fidra_dly_1 and fidra_celem_1, B of fidra_celem_1, C of fidra_maj3_1 and D, CLK and Q of fidra_dtmr_1. D gained its exits from its own Metal2, which those LEFs listed as an obstruction, and the others were redrawn with a second via place (the design review's R25).
+`python -m fidra.access cells/*/*.lef` on the LEFs of commit abba6f7 counts the exits below. On the LEFs of commit 903c61b the same count gave one exit or none to A of fidra_dly_1 and fidra_celem_1, B of fidra_celem_1, C of fidra_maj3_1 and D, CLK and Q of fidra_dtmr_1. D gained its exits from its own Metal2, which those LEFs listed as an obstruction, and the others were redrawn with a second via place (the design review's R25). Until commit abba6f7 D's pin held its whole Metal2 line and had 7 exits.
 
 | cell | exits of each signal pin |
 |---|---|
 | fidra_maj3_1 | A 3, B 3, C 2, Y 5 |
 | fidra_celem_1 | A 2, B 2, Y 4 |
 | fidra_dly_1 | A 2, Y 6 |
-| fidra_dtmr_1 | D 7, CLK 2, Q 2 |
+| fidra_dtmr_1 | D 3, CLK 2, Q 2 |
+
+A pin's metal is clipped to its own sites because OpenROAD's pin access grew with it (the design review's R34). `tests/cases/pin_access/chain.tcl` places eight fidra_dtmr_1 of `tests/cases/pin_access/chain.v`, two to a row in rows N, FS, N and FS, on the kit's technology LEF and our tracks, and times `pin_access` with 2 threads. It is run from the top folder as `LEF_DIR=build/lef openroad -exit -no_init tests/cases/pin_access/chain.tcl` after `make lef`. On the GDS of commit abba6f7 with 8 cores free, the LEF that held D's whole Metal2 line took 410.3 s in one run. The clipped LEF of that commit took 12.7 s for the whole process, the median of three runs, of which pin access is most. The LEF of commit d57ec49, before the pins were redrawn, took 6.4 s in the same runs on its own, older drawing. `tests/test_access.py` runs the case on the committed LEF and asks OpenROAD for an access point on each of the 24 pins. It does not judge the time.
 
 Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
 
 ## Hardening QA
 
-`python -m fidra.qa.hardening CELL...`, run by `make qa` on every cell, measures the hardening rules of `rules/fidra.yaml` on the built GDS. It extracts the low-voltage MOS devices and the kit's antenna diodes with KLayout's `LayoutToNetlist`, deriving their layers as the kit's LVS deck derives them, and names the nets by matching the extracted netlist against the cell's CDL with `NetlistComparer`. A cell whose layout does not match its CDL fails. It measures five things.
+`python -m fidra.qa.hardening CELL...`, run by `make qa` on every cell, measures the hardening rules of `rules/fidra.yaml` on the built GDS. It extracts the low-voltage MOS devices and the kit's antenna diodes with KLayout's `LayoutToNetlist`, deriving their layers as the kit's LVS deck derives them, and names the nets by matching the extracted netlist against the cell's CDL with `NetlistComparer`. A cell whose layout does not match its CDL fails. It measures five things and checks two more.
 
-- Node spacing is the least edge-to-edge distance between the source and drain Activ of two nets of different copies. It is held against node_spacing (2.0 um) for every such pair.
+- Node spacing is the least edge-to-edge distance between two junctions of different groups. A junction is one merged piece of source and drain Activ of a net. The YAML's `copies` lists the groups. A junction on a group's net is that group's. A junction on a signal pin or on another net of no group takes the groups of the nets across the devices that it serves, so D at copy a's input transmission gate is copy a's (the design review's R32). It belongs to no group when every such net is a rail or of no group, and junctions on VDD and VSS belong to no group at all. Tap and well Activ and gates are not junctions. Junctions of one net are never measured against each other, nor two junctions whose nets are the two sides of one device (R38). The N and P devices of a transmission gate count as one device here, because their junctions on the two sides cannot be drawn further apart than the gate itself allows. Every measured pair is held against node_spacing (2.0 um).
+- A cell with a clock pin must list at least two groups, and a cell without NWell is a finding (R33).
 - Each ptap1 and ntap1 strip is held against guard_width (0.36 um), and one strip of each kind must span the cell.
 - The least distance from each strip to the MOS Activ of its well is held against guard_enclosure (0.31 um).
 - The contact pitch along each strip is held against tap_pitch (0.96 um). Each end counts twice its distance to the first contact, so that abutted cells keep the pitch.
 - Each NWell island must stay at least half of NW.b (0.31 um) inside the top and bottom edges of the row, so that mirrored rows keep their wells apart.
 
-Each finding names the cell, the rule, the nets or strip and the place in um, and any finding fails `make qa`. `make qa` on commit aeabd97 printed no finding and these figures:
+Each finding names the cell, the rule, the nets or strip and the place in um, and a node-spacing finding names both junctions' nets and devices. Any finding fails `make qa`. `make qa` on commit abba6f7 printed no finding and these figures:
 
 | cell | least node spacing (um) | ptap width, enclosure, pitch (um) | ntap width, enclosure, pitch (um) | well margin (um) |
 |---|---|---|---|---|
 | fidra_maj3_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
 | fidra_celem_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
 | fidra_dly_1 | one copy | 0.36, 0.33, 0.48 | 0.36, 0.48, 0.48 | 0.31 |
-| fidra_dtmr_1 | 2.285, `master_a` to `clockp_c` | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
+| fidra_dtmr_1 | 2.185, `d` at copy a's input to `clockp_c` | 0.36, 0.33, 0.48 | 0.36, 0.44, 0.48 | 0.31 |
 | fidra_fill_1 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
 | fidra_fill_2 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
 
 The planted fault `tests/faults/masters_too_close.patch` draws copy c's flip-flop mirrored right after copy a's, so that master_a and master_c stand 1.43 um apart and data_c 0.85 um from master_a. The layout still matches the CDL and the kit's DRC passes on it, so only `make qa` catches it, and signoff's faults check runs it there.
 
-`make qa-kit` runs the same measures on every cell of the kit's `sg13g2_stdcell.gds` against `sg13g2_stdcell.cdl` and writes `doc/qa_sg13g2_stdcell.rst`. The committed report came with commit 8288874 and was written again, unchanged, by `make qa-kit` on aeabd97, and `tests/test_qa.py` holds it equal to a new run. The kit's cells are not drawn to our rules, so the report measures and judges nothing, and the command fails only on a cell it cannot extract or match. All 80 cells with devices match. For each flip-flop the report names the master and slave storage nodes, found from the schematic as pairs of nets that each gate a device on the other's stage, and gives the closest pair. In sg13g2_dfrbp_1 these are `net4` and `net6` in the master and `net2` and `net5` in the slave, and `net4` and `net5` stand 0.13 um apart across the slave's transmission gate. The kit's NWells cross the row's edge by 0.39 um, to be shared with the mirrored row, so no kit cell keeps its well in its row.
+`make qa-kit` runs the same measures on every cell of the kit's `sg13g2_stdcell.gds` against `sg13g2_stdcell.cdl` and writes `doc/qa_sg13g2_stdcell.rst`. The committed report was written by `make qa-kit` on commit abba6f7, and `tests/test_qa.py` holds it equal to a new run. The kit's cells are not drawn to our rules, so the report measures and judges nothing, and the command fails only on a cell it cannot extract or match. All 80 cells with devices match. For each flip-flop the report names the master and slave storage nodes, found from the schematic as pairs of nets that each gate a device on the other's stage, and gives the closest pair. In sg13g2_dfrbp_1 these are `net4` and `net6` in the master and `net2` and `net5` in the slave. The pair is measured by the junction rule above, the master's loop as one group and the slave's as the other. `net4` and `net5` stand 0.13 um apart across the slave's transmission gate, but the two sides of one gate are not measured (R38), so the closest pair is `net4` and `net12`, the slave's clocked feedback between `MN10` and `MN11`, at 0.665 um. The kit's NWells cross the row's edge by 0.39 um, to be shared with the mirrored row, so no kit cell keeps its well in its row.
 
 The extraction knows only the low-voltage MOS devices and the antenna diodes, and connects layers up to Metal2, which is all that our cells and the kit's standard cells use. A cell with another device kind, thick-oxide gates for one, or with wiring above Metal2 fails to match and is reported.
 
 ## Files for a place-and-route flow
 
-A flow such as OpenROAD reads these files. The routed block of the plan, which will use them, is not built yet (`brief:part:block_sr8`), so no flow has run on them in this project.
+A flow such as OpenROAD reads these files. The routed block of the plan, which will use them, is not built yet (`brief:part:block_sr8`). The one flow run on them so far is the pin access case of fidra_dtmr_1 (section "Template"), which reads the technology LEF, the site and that cell's LEF.
 
 | file | what it gives |
 |---|---|
