@@ -599,8 +599,9 @@ Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"
        ``test_drawn_junctions_are_measured_by_the_rule``.
      - Exists
    * - R33
-     - ``copies: {}`` in a flip-flop's YAML skips node spacing, and a cell
-       drawn without NWell gives no finding.
+     - On 054540c, ``make qa`` measured no node spacing on a flip-flop whose
+       YAML says ``copies: {}`` and reported it clean. A cell drawn without
+       NWell gave no finding.
      - medium
      - A cell with a clock pin lists at least two groups, and a cell
        without NWell is a finding.

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1text": (8, 25), "pSD": (14, 0),
-          "NWell": (31, 0), "prBoundary": (189, 4)}
+from fidra.qa.hardening import LAYERS
+
 HEIGHT = 5.04
 GATE = 0.13
 NMOS_BOTTOM, PMOS_TOP = 0.81, 3.8
