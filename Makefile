@@ -14,7 +14,13 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(DEVICE_CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/fidra_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-SOURCES := $(wildcard fidra/*.py fidra/*/*.py) rules/sg13g2.yaml rules/fidra.yaml
+# Each stage depends on the modules that its command imports, so that an edit to the QA script or a bench rebuilds
+# nothing. tests/test_make.py holds these lists to the imports.
+LAYOUT_SOURCES := $(wildcard fidra/layout/*.py) fidra/__init__.py fidra/cdl.py fidra/description.py fidra/lef.py fidra/reading.py \
+	fidra/rules.py rules/sg13g2.yaml rules/fidra.yaml
+CHAR_SOURCES := $(wildcard fidra/char/*.py) fidra/__init__.py fidra/corners.py fidra/description.py fidra/reading.py fidra/rules.py \
+	fidra/spice.py
+VERILOG_SOURCES := fidra/__init__.py fidra/liberty.py fidra/rules.py fidra/verilog.py
 
 .PHONY: all venv gds lef extracted lib verilog views rules qa qa-kit test clean
 
@@ -50,7 +56,7 @@ gds: $(GDS)
 lef: $(LEF) build/tech/fidra_site.lef
 
 # The GDS and the LEF come from one process, so that ihp-gdsfactory is imported once.
-$(GDS) $(LEF) build/tech/fidra_site.lef &: $(wildcard cells/*/layout.py cells/*/*.cdl cells/*/*.yaml) $(SOURCES) $(VENV)/done
+$(GDS) $(LEF) build/tech/fidra_site.lef &: $(wildcard cells/*/layout.py cells/*/*.cdl cells/*/*.yaml) $(LAYOUT_SOURCES) $(VENV)/done
 	$(PYTHON) -m fidra.layout.build $(CELLS) --lef build/lef/{cell}.lef --site build/tech/fidra_site.lef
 
 # EXTRACTION AND LIBERTY
@@ -61,13 +67,13 @@ $(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.cdl)
 
 lib: $(LIB)
 
-$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard cells/*/*.yaml fidra/char/*.py) fidra/corners.py fidra/spice.py fidra/bench/common.py signoff/fidra.limits.toml
+$(LIB) &: $(EXTRACTED) $(LEF) $(wildcard cells/*/*.yaml) $(CHAR_SOURCES) signoff/fidra.limits.toml
 	$(PYTHON) -m fidra.char $(CELLS) --lef build/lef/{cell}.lef --out build/lib/fidra_{corner}.lib --work build/char
 
 # VERILOG MODELS
 verilog: $(VERILOG)
 
-$(VERILOG) &: build/lib/fidra_typ_1p20V_25C.lib $(wildcard cells/*/*.v) fidra/liberty.py fidra/verilog.py
+$(VERILOG) &: build/lib/fidra_typ_1p20V_25C.lib $(wildcard cells/*/*.v) $(VERILOG_SOURCES)
 	$(PYTHON) -m fidra.verilog --lib build/lib/fidra_typ_1p20V_25C.lib --out build/verilog/{cell}.v $(CELLS)
 
 # COMMITTED VIEWS

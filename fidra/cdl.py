@@ -1,6 +1,7 @@
 import re
 from decimal import Decimal
-from pathlib import Path
+
+from fidra import reading
 
 # Powers of ten from each SPICE scale to microns. A bare number is in metres.
 SCALE = {"": 6, "m": 3, "u": 0, "n": -3, "p": -6, "f": -9}
@@ -25,19 +26,6 @@ def microns(text):
     return float(value)
 
 
-def lines(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CdlError(f"{path} is missing")
-    joined = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
-
-
 def mos(path, line):
     words = line.split()
     names = next((index for index, word in enumerate(words) if "=" in word), len(words))
@@ -59,19 +47,12 @@ def mos(path, line):
 
 def subcircuit(path, name):
     """(ports, {device: (nets, model, {w and l in um})}) of one subcircuit."""
-    ports, devices, inside = None, {}, False
-    for line in lines(path):
-        words = line.split()
-        head = words[0].upper()
-        if head == ".SUBCKT" and inside:
-            raise CdlError(f"{path}: subcircuit {name} is unclosed before {' '.join(words[:2])}")
-        if head == ".SUBCKT" and len(words) > 1 and words[1] == name:
-            ports, inside = words[2:], True
-        elif head == ".ENDS" and inside:
-            return ports, devices
-        elif inside and head.startswith("M"):
-            devices[words[0]] = mos(path, line)
-    raise CdlError(f"{path} has no complete subcircuit {name}")
+    try:
+        found = reading.subcircuit(path, name)
+    except reading.ReadError as error:
+        raise CdlError(str(error)) from None
+    devices = {line.split()[0]: mos(path, line) for line in found.body if line[0].upper() == "M"}
+    return found.ports, devices
 
 
 def size(path, name, device):

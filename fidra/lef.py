@@ -4,13 +4,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
 from fidra.layout.layers import LAYERS
-from fidra.rules import ROOT, RulesError, load, read_yaml
+from fidra.rules import ROOT, RulesError, load
 
 METALS = {"Metal1": ("Metal1", "Metal1pin", "Metal1text"), "Metal2": ("Metal2", "Metal2pin", "Metal2text")}
 CLASSES = {"core": "CORE", "spacer": "CORE SPACER", "welltap": "CORE WELLTAP", "tiehigh": "CORE TIEHIGH", "tielow": "CORE TIELOW"}
-DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
 
 
 class LefError(Exception):
@@ -21,26 +21,8 @@ def um(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-def read_description(path):
-    try:
-        data = read_yaml(path)
-    except RulesError as error:
-        raise LefError(str(error)) from None
-    if not isinstance(data.get("ports"), dict):
-        raise LefError(f"{path} lists no ports")
-    return data
-
-
 def rect(box):
     return f"RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
-
-
-def keyword(table, value, owner, what):
-    if value is None:
-        raise LefError(f"{owner} has no {what}")
-    if not isinstance(value, str) or value not in table:
-        raise LefError(f"{owner} has the unknown {what} {value!r}, not one of {', '.join(table)}")
-    return table[value]
 
 
 def rectangles(region, owner):
@@ -105,8 +87,7 @@ def signal_shapes(name, layout, cell, pins, ports, box, site_width):
     vias = db.Region(cell.shapes(layout.layer(*LAYERS["Via1"])))
     found, reached = dict(pins), {}
     for net, shapes in pins.items():
-        entry = ports.get(net)
-        if isinstance(entry, dict) and entry.get("use") in ("power", "ground"):
+        if ports[net].use in ("power", "ground"):
             continue
         reached[net] = connected(shapes, metals, vias)
 
@@ -152,23 +133,17 @@ def macro(name, gds, description):
     if box.width() % site_width:
         raise LefError(f"{name} is {um(box.width())} um wide, not a whole number of {um(site_width)} um {site} sites")
 
-    ports = description.get("ports")
-    if not isinstance(ports, dict):
-        raise LefError(f"{name}'s description lists no ports")
+    ports = description.ports
     pins = pin_shapes(name, layout, cell)
     unknown = sorted(set(pins) - set(ports))
     if unknown:
         raise LefError(f"{name} has pin shapes of {', '.join(unknown)}, which its description does not list")
     pins = signal_shapes(name, layout, cell, pins, ports, box, site_width)
-    kind = keyword(CLASSES, description.get("class", "core"), name, "class")
+    kind = CLASSES[description.kind]
     lines = [f"MACRO {name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width())} BY {um(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port, entry in ports.items():
-        entry = entry or {}
-        if not isinstance(entry, dict):
-            raise LefError(f"{name}: port {port} is {entry!r}, not a mapping of direction and use")
-        direction = keyword(DIRECTIONS, entry.get("direction"), f"{name}: port {port}", "direction")
-        use = keyword(USES, entry.get("use", "signal"), f"{name}: port {port}", "use")
+        direction, use = entry.direction.upper(), entry.use.upper()
         if port not in pins:
             raise LefError(f"{name}: port {port} has no pin shape")
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -208,6 +183,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fidra.lef", description="write a cell's LEF abstract from its GDS")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--yaml", default=str(ROOT / "cells" / "{cell}" / "{cell}.yaml"))
     parser.add_argument("--out", default="build/lef/{cell}.lef")
     parser.add_argument("--site", help="write the site LEF to this file")
     args = parser.parse_args(argv)
@@ -216,11 +192,11 @@ def main(argv=None):
             Path(args.site).parent.mkdir(parents=True, exist_ok=True)
             Path(args.site).write_text(site())
         for name in args.cells:
-            text = library(macro(name, args.gds.format(cell=name), read_description(ROOT / "cells" / name / f"{name}.yaml")))
+            text = library(macro(name, args.gds.format(cell=name), read_description(args.yaml.format(cell=name))))
             target = Path(args.out.format(cell=name))
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(text)
-    except (LefError, RulesError) as error:
+    except (DescriptionError, LefError, RulesError) as error:
         print(f"fidra.lef: {error}", file=sys.stderr)
         return 1
     return 0

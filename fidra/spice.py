@@ -1,10 +1,16 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# ngspice 45 now and then stops at a PWL breakpoint with "timestep too small"; such a run is repeated with a smaller
+# maximum step, at most ATTEMPTS times in all.
+ATTEMPTS = 3
+STEP_CUT = 0.4
+STALLED = re.compile(r"timestep too small", re.I)
 FAILURES = re.compile(r"^\s*error|couldn't be loaded|could not be loaded|unknown model type|timestep too small", re.I | re.M)
 
 
@@ -65,3 +71,24 @@ def run(deck, folder, name, tolerated=None):
         detail = "; ".join(found[:3]) or f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / name}.sp: {detail}")
     return text
+
+
+# WORKERS
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def each(work, pieces, count):
+    """Runs work(piece, index) for every piece on count threads, and returns the sum of what they return; the first
+    failure stops the rest."""
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        waiting = [pool.submit(work, piece, index) for index, piece in enumerate(pieces)]
+        total = 0
+        try:
+            for future in as_completed(waiting):
+                total += future.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return total

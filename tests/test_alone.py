@@ -23,9 +23,9 @@ def outside(monkeypatch):
 
 @pytest.fixture(scope="module")
 def extracted():
-    result = subprocess.run(["signoff", "extract", "signoff/fidra.toml", CELL], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / f"{CELL}.spice"
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    assert path.is_file(), f"{path} is missing; run make extracted"
+    return path
 
 
 def typical():

@@ -145,12 +145,12 @@ def test_missing_file(tmp_path):
 
 
 def test_file_without_the_subcircuit():
-    with pytest.raises(CdlError, match="has no complete subcircuit missing_cell"):
+    with pytest.raises(CdlError, match="has no subcircuit missing_cell"):
         subcircuit(MAJ3, "missing_cell")
 
 
 def test_subcircuit_without_ends():
-    with pytest.raises(CdlError, match="has no complete subcircuit no_ends"):
+    with pytest.raises(CdlError, match="no_ends has no .ends"):
         subcircuit(CASES / "no_ends.cdl", "no_ends")
 
 

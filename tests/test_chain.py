@@ -2,10 +2,13 @@ import dataclasses
 import re
 
 import pytest
+import yaml
 
 from fidra import corners
-from fidra.char import chain, logic, simulate
+from fidra.char import chain, simulate
 from fidra.char.simulate import CharError
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
 from fidra.rules import ROOT
 from fidra.spice import run
 
@@ -16,7 +19,7 @@ SLOW = "slow_1p08V_125C"
 
 
 def flop(stated=1e-9):
-    description = logic.read(ROOT / "cells" / CELL / f"{CELL}.yaml")
+    description = read_description(ROOT / "cells" / CELL / f"{CELL}.yaml")
     return dataclasses.replace(description, chain=stated)
 
 
@@ -26,17 +29,19 @@ def corner(name=SLOW):
 
 # THE YAML
 
-def test_the_flip_flop_states_its_chain_and_the_last_copy_s_net():
-    description = logic.read(ROOT / "cells" / CELL / f"{CELL}.yaml")
-    assert description.chain == pytest.approx(1225e-12)
-    assert description.chain_net == "data_c"
+def test_the_flip_flop_states_its_chain_in_seconds_and_the_last_copy_s_net():
+    path = ROOT / "cells" / CELL / f"{CELL}.yaml"
+    stated = yaml.safe_load(path.read_text())
+    description = read_description(path)
+    assert description.chain == pytest.approx(stated["chain_ps"] * 1e-12)
+    assert description.chain_net == stated["sampled"][stated["order"][-1]] == "data_c"
 
 
 @pytest.mark.parametrize("case, message", [("flop_no_chain", "states no chain_ps"), ("flop_garbled_chain", "states no chain_ps"),
-                                           ("flop_no_sampled", "names no sampled net of each stored copy")])
+                                           ("flop_no_sampled", "names no sampled net of each copy a, b under sampled")])
 def test_a_flip_flop_without_a_stated_chain_fails(case, message):
-    with pytest.raises(logic.LogicError, match=message):
-        logic.read(CASES / f"{case}.yaml")
+    with pytest.raises(DescriptionError, match=message):
+        read_description(CASES / f"{case}.yaml")
 
 
 def test_the_wait_after_a_data_move_follows_the_stated_chain():
@@ -95,28 +100,29 @@ def extracted():
 def measured(tmp_path_factory):
     """The chain at the slow corner, once with the stated delay and once stated 30 % faster than it is."""
     folder = tmp_path_factory.mktemp("chain")
-    stated = logic.read(ROOT / "cells" / CELL / f"{CELL}.yaml").chain
+    stated = read_description(ROOT / "cells" / CELL / f"{CELL}.yaml").chain
     job = simulate.job(flop(stated), extracted())
     found, _ = chain.characterise([job], [corner()], folder / "stated", count=1)
     slower = simulate.job(flop(stated / 1.3), extracted())
     with pytest.raises(CharError) as refused:
         chain.characterise([slower], [corner()], folder / "slower", count=1)
-    return found[CELL, SLOW], str(refused.value), folder
+    return found[CELL, SLOW], str(refused.value), folder, stated
 
 
 def test_the_stated_chain_passes_at_the_slow_corner(measured):
-    delay, _, _ = measured
-    assert 1.0e-9 < delay <= 1225e-12
+    delay, _, _, stated = measured
+    assert 0.8 * stated < delay <= stated
 
 
 def test_a_chain_30_percent_slower_than_stated_fails_clearly(measured):
-    _, message, _ = measured
-    assert re.search(rf"{CELL} at {SLOW}: D reaches data_c \d+ ps after it moves, more than 1.1 times the 942 ps", message)
+    _, message, _, stated = measured
+    expected = f"{stated / 1.3 * 1e12:.0f} ps"
+    assert re.search(rf"{CELL} at {SLOW}: D reaches data_c \d+ ps after it moves, more than 1.1 times the {expected}", message)
 
 
 def test_the_chain_agrees_with_a_plain_deck(measured):
     """A second simulation with ngspice's own measures, written apart from fidra.char.chain."""
-    delay, _, folder = measured
+    delay, _, folder, _ = measured
     slow = corner()
     deck = "\n".join([
         "* D to data_c of fidra_dtmr_1, CLK low",

@@ -7,10 +7,12 @@ import re
 import pytest
 
 from fidra import corners, liberty, spice
-from fidra.char import library, logic, simulate
+from fidra.char import chain, library, logic, simulate
 from fidra.char.__main__ import main
 from fidra.char.simulate import LOADS, SLEWS, CharError
 from fidra.corners import Corner
+from fidra.description import DescriptionError, evaluate
+from fidra.description import read as read_description
 from fidra.rules import ROOT
 
 CASES = ROOT / "tests" / "cases" / "char"
@@ -28,7 +30,7 @@ def extracted(cell):
 
 
 def description(cell):
-    return logic.read(ROOT / "cells" / cell / f"{cell}.yaml")
+    return read_description(ROOT / "cells" / cell / f"{cell}.yaml")
 
 
 def refused(capsys, arguments, message):
@@ -202,14 +204,14 @@ def test_majority_function_over_every_vector():
     for a in (0, 1):
         for b in (0, 1):
             for c in (0, 1):
-                assert logic.evaluate(function, {"A": a, "B": b, "C": c}) == int(a + b + c >= 2), (a, b, c)
+                assert evaluate(function, {"A": a, "B": b, "C": c}) == int(a + b + c >= 2), (a, b, c)
 
 
 @pytest.mark.parametrize("text, message", [("(A&B", "unbalanced brackets"), ("A&", "can't read"), ("A B", "can't read 'A B' past 'A'"),
                                            ("A&D", "names D, which is no pin")])
 def test_a_garbled_or_unknown_function_fails(text, message):
-    with pytest.raises(logic.LogicError, match=re.escape(message)):
-        logic.evaluate(text, {"A": 1, "B": 0, "C": 1})
+    with pytest.raises(DescriptionError, match=re.escape(message)):
+        evaluate(text, {"A": 1, "B": 0, "C": 1})
 
 
 def test_celem_holds_when_inputs_differ_and_follows_when_they_agree():
@@ -240,7 +242,7 @@ def test_majority_and_celem_are_positive_unate(cell):
 
 
 def test_an_inverter_is_negative_unate():
-    inverter = logic.read(CASES / "inverter.yaml")
+    inverter = read_description(CASES / "inverter.yaml")
     assert logic.sense(inverter, logic.events(inverter), "A", "Y") == "negative_unate"
 
 
@@ -272,8 +274,8 @@ def test_a_flip_flop_has_one_side_state_for_each_clock_to_q_edge():
 @pytest.mark.parametrize("case, message", [("flop_no_clock", "clocked on CLK, which is no input"), ("flop_no_next_state", "ff needs node, clocked_on and next_state"),
                                            ("flop_no_stored", "names no stored net of each copy")])
 def test_a_garbled_flip_flop_fails(case, message):
-    with pytest.raises(logic.LogicError, match=message):
-        logic.read(CASES / f"{case}.yaml")
+    with pytest.raises(DescriptionError, match=message):
+        read_description(CASES / f"{case}.yaml")
 
 
 def test_a_flip_flop_waits_after_each_data_move_only():
@@ -471,6 +473,38 @@ def test_the_run_counts_its_processes_and_transients(tmp_path):
     results, processes, transients = simulate.characterise([job], [corner], tmp_path, slews=(SLEW,), loads=(LOAD,), count=1)
     assert (processes, transients) == (2, 7)
     assert len(results["fidra_maj3_1", TYPICAL]["leakage"]) == 8
+
+
+# PROGRESS
+
+@pytest.mark.parametrize("first, second", [(("a", "typ"), ("b", "typ")), (("b", "typ"), ("a", "typ"))])
+def test_progress_reports_each_cell_and_corner_once_as_it_ends(first, second):
+    lines = []
+    progress = simulate.Progress("transients", "transients", {("a", "typ"): 2, ("b", "typ"): 3}, lines.append)
+    for key in (first, second):
+        progress.done(key)
+    assert lines == []
+    for key in (first, second):
+        progress.done(key, {("a", "typ"): 1, ("b", "typ"): 2}[key])
+    done = 5 - {("a", "typ"): 1, ("b", "typ"): 2}[second]
+    assert lines == [f"transients of {first[0]} at typ done, 1 of 2 cells and corners, {done} of 5 transients",
+                     f"transients of {second[0]} at typ done, 2 of 2 cells and corners, 5 of 5 transients"]
+
+
+def test_the_chain_delays_are_reported_before_the_transients(monkeypatch, capsys):
+    def chains(jobs, corners_given, folder, count=None, report=None):
+        report("chain of fidra_dtmr_1 at typ_1p20V_25C done")
+        return {}, 1
+
+    def transients(jobs, corners_given, folder, count=None, report=None, **grid):
+        report("transients of fidra_dtmr_1 at typ_1p20V_25C done")
+        raise CharError("stopped after the transients")
+
+    monkeypatch.setattr(chain, "characterise", chains)
+    monkeypatch.setattr(simulate, "characterise", transients)
+    assert main(["fidra_dtmr_1", "--corner", TYPICAL, "--netlist", str(extracted("fidra_dtmr_1"))]) == 1
+    assert capsys.readouterr().out.splitlines() == ["fidra.char: chain of fidra_dtmr_1 at typ_1p20V_25C done",
+                                                    "fidra.char: transients of fidra_dtmr_1 at typ_1p20V_25C done"]
 
 
 # INTERNAL ENERGY

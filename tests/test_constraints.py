@@ -1,8 +1,8 @@
 import itertools
 import math
-from pathlib import Path
 
 import pytest
+import yaml
 
 from fidra import corners
 from fidra.char import constraints, library, simulate
@@ -18,8 +18,8 @@ NETS = ["v(xdut.slave_a)", "v(xdut.slave_b)", "v(xdut.slave_c)", "v(q)"]
 WAIT = 1.6e-9
 
 
-def search(kind="setup", low=-100e-12, high=500e-12, edge=1, probe="copies", clock_slew=0.0186, data_slew=0.0186):
-    return Search(CELL, CORNER, kind, edge, clock_slew, data_slew, low, high, WAIT, probe=probe)
+def search(kind="setup", low=-100e-12, high=500e-12, edge=1, clock_slew=0.0186, data_slew=0.0186):
+    return Search(CELL, CORNER, kind, edge, clock_slew, data_slew, low, high, WAIT)
 
 
 def run(found, threshold, limit=40):
@@ -84,10 +84,16 @@ def test_an_unfinished_search_has_no_value():
 
 
 def test_every_table_point_and_edge_gets_a_search():
-    found = constraints.searches(CELL, CORNER, WAIT, 0.75e-9)
+    found = constraints.searches(simulate.describe(CELL, ROOT), CORNER, 0.75e-9)
     points = {(s.kind, s.edge, s.clock_slew, s.data_slew) for s in found}
     assert len(found) == len(points) == 2 * 2 * 9 + 2 * 2 * 3
-    assert {s.wait for s in found} == {WAIT}
+
+
+def test_every_search_waits_for_the_chain_that_the_yaml_states():
+    stated = yaml.safe_load((ROOT / "cells" / CELL / f"{CELL}.yaml").read_text())["chain_ps"] * 1e-12
+    found = constraints.searches(simulate.describe(CELL, ROOT), CORNER, 0.75e-9)
+    waits = {s.wait for s in found}
+    assert len(waits) == 1 and waits.pop() == pytest.approx(simulate.CHAIN_LIMIT * stated + simulate.CHAIN_MARGIN)
 
 
 @pytest.mark.parametrize("chain", [0.5e-9, 1.2e-9])
@@ -157,16 +163,14 @@ def test_a_pulse_is_as_wide_as_its_offset_between_half_rail_points(kind, base, w
 
 # JUDGING
 
-@pytest.mark.parametrize("probe, volts, passed", [
-    ("copies", [1.2, 1.2, 1.2 - 0.119, 1.2], True),
-    ("copies", [1.2, 1.2, 1.2 - 0.121, 1.2], False),
-    ("copies", [1.2 - 0.121, 1.2, 1.2, 1.2], False),
-    ("output", [1.2, 1.2, 0.0, 1.2 - 0.119], True),
-    ("output", [1.2, 1.2, 1.2, 1.2 - 0.121], False),
+@pytest.mark.parametrize("volts, passed", [
+    ([1.2, 1.2, 1.2 - 0.119, 1.2], True),
+    ([1.2, 1.2, 1.2 - 0.121, 1.2], False),
+    ([1.2 - 0.121, 1.2, 1.2, 1.2], False),
+    ([1.2, 1.2, 1.2, 1.2 - 0.121], False),
 ])
-def test_a_probe_passes_when_each_judged_net_is_within_a_tenth_of_the_rail(probe, volts, passed):
-    found = search(probe=probe)
-    assert constraints.judge(Probe(found, 300e-12), volts, NETS, 1.2) is passed
+def test_a_probe_passes_when_each_copy_and_q_is_within_a_tenth_of_the_rail(volts, passed):
+    assert constraints.judge(Probe(search(), 300e-12), volts, NETS, 1.2) is passed
 
 
 def test_levels_are_read_after_each_marker():
@@ -258,14 +262,23 @@ def extracted(cell):
     return path
 
 
-def test_a_setup_judged_on_q_alone_is_shorter_than_one_judged_on_every_copy(tmp_path):
-    """R1: the voter hides the late copy, so Q alone gives about one delay element less."""
+def test_a_setup_judged_on_q_alone_is_shorter_than_one_judged_on_every_copy(tmp_path, monkeypatch):
+    """R1: the voter hides the late copy, so Q alone gives about one delay element less. The judge on Q alone is the
+    method that R1 rejects, and it is written here only."""
     job = simulate.job(simulate.describe(CELL, ROOT), extracted(CELL))
     jobs = {CELL: job}
     corner = next(corner for corner in corners.read(LIMITS) if corner.name == CORNER.name)
     low, high = constraints.bracket("setup", 0.0186, 0.0186, job.description.chain)
     wait = simulate.flop_wait(job.description)
-    copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait, probe="copies")
-    output = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait, probe="output")
+    copies = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait)
+    output = Search(CELL, corner, "setup", 1, 0.0186, 0.0186, low, high, wait)
+    every_copy = constraints.judge
+
+    def judge(probe, volts, nets, vdd):
+        if probe.search is output:
+            return every_copy(probe, volts[-1:], nets[-1:], vdd)
+        return every_copy(probe, volts, nets, vdd)
+
+    monkeypatch.setattr(constraints, "judge", judge)
     constraints.characterise(jobs, [copies, output], tmp_path, count=2)
     assert output.value() < copies.value() - 100e-12

@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from fidra.bench import dpulse
-from fidra.char.simulate import ATTEMPTS
+from fidra.description import DescriptionError
+from fidra.spice import ATTEMPTS
 from fidra.corners import Corner
-from fidra.rules import ROOT
+from fidra.rules import ROOT, load
 from fidra.spice import run
 from waves import ramp
 
@@ -19,8 +20,8 @@ ORDER = ["a", "b", "c"]
 PS = 1e-12
 SAMPLES = {"a": (0.0, 0.0), "b": (-150 * PS, -150 * PS), "c": (-310 * PS, -310 * PS)}
 FAST = Corner("fast_1p32V_m40C", "ff", 1.32, -40, "bcs", "bcs")
-# The fast corner has no Liberty yet. The bench reads the Liberty only for the margins of its clock period, and the
-# typical corner's are the longer, so the runs below at the fast corner take the typical Liberty.
+# The bench reads the Liberty only for the margins of its clock period. The runs below at the fast corner take the
+# typical corner's Liberty, whose margins are the longer, so that they hold for the first drawing's schematic too.
 TYPICAL = ROOT / "lib" / "fidra_typ_1p20V_25C.lib"
 
 
@@ -37,6 +38,12 @@ def widths(passed):
 
 
 # PLANNING
+
+def test_the_widths_are_fifths_of_tau_min_and_the_bisection_ends_at_twice_it():
+    tau_min = load().hardening["tau_min"] * PS
+    assert dpulse.WIDTHS == pytest.approx([tau_min * step / 5 for step in range(1, 6)])
+    assert dpulse.WIDEST == pytest.approx(2 * tau_min)
+
 
 def test_the_midpoint_offsets_step_5_ps_within_20_ps_of_each_midpoint():
     offsets = dpulse.nearby(SAMPLES, ORDER)
@@ -300,5 +307,5 @@ def test_one_pulse_of_the_bench_agrees_with_a_plain_deck(tmp_path):
 def test_a_description_without_closing_nets_fails(tmp_path):
     path = tmp_path / f"{CELL}.yaml"
     path.write_text(re.sub(r"^closing: .*$", "closing: {a: clockn_a, b: clockn_b}", DESCRIPTION.read_text(), flags=re.M))
-    with pytest.raises(dpulse.BenchError, match="names no clock net that closes the master of each copy a, b, c under closing"):
+    with pytest.raises(DescriptionError, match="names no clock net that closes the master of each copy a, b, c under closing"):
         dpulse.describe(path)

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from fidra import spice
+from fidra import reading, spice
 from fidra.bench import common, keeper
 from fidra.rules import ROOT
 
@@ -111,8 +111,8 @@ def test_the_kick_carries_1_fc(tmp_path):
                       "Vkick node kick 0", f"Ikick kick 0 PWL({keeper.kick()})", ".tran 5p 3n 0 5p",
                       *common.recording("kick.txt", ["v(node)", "i(vkick)"]), ".end", ""])
     spice.run(deck, tmp_path, "kick")
-    times, node, current = common.read_data(tmp_path / "kick.txt", 3)
-    assert common.integral(times, current, 0, times[-1]) == pytest.approx(1e-15, rel=0.01)
+    times, node, current = reading.read_data(tmp_path / "kick.txt", 3)
+    assert reading.integral(times, current, 0, times[-1]) == pytest.approx(1e-15, rel=0.01)
     assert node[0] - node[-1] == pytest.approx(0.1, rel=0.01)
 
 

@@ -6,7 +6,9 @@ import pytest
 
 from fidra import lef
 from fidra.layout.layers import LAYERS
-from fidra.lef import LefError, library, macro, main, read_description, site
+from fidra.description import parse
+from fidra.description import read as read_description
+from fidra.lef import LefError, library, macro, main, site
 from fidra.rules import RulesError
 
 CASES = Path(__file__).resolve().parent / "cases" / "lef"
@@ -39,7 +41,7 @@ def write(path, shapes, name="probe", unit=0.001):
 
 def probe(tmp_path, shapes=PIN_A, ports=INPUT_A, boundary=TWO_SITES, **fields):
     gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*boundary)), *RAILS, *shapes])
-    return macro("probe", gds, {**fields, "ports": {**ports, **SUPPLIES}})
+    return macro("probe", gds, parse({**fields, "ports": {**ports, **SUPPLIES}}, tmp_path / "probe.yaml"))
 
 
 # ABSTRACT OF A SMALL CELL
@@ -273,70 +275,6 @@ def test_obstruction_path_at_45_degrees(tmp_path):
     path = db.Path([db.Point(640, 1260), db.Point(840, 1460)], 100)
     with pytest.raises(LefError, match="probe: a Metal2 obstruction at 0.605, 1.225 is not Manhattan"):
         probe(tmp_path, PIN_A + [("Metal2", path)])
-
-
-# FAULTS IN THE DESCRIPTION
-
-@pytest.mark.parametrize("kind, message", [
-    ("memory", "probe has the unknown class 'memory', not one of core, spacer, welltap, tiehigh, tielow"),
-    ("CORE", "probe has the unknown class 'CORE', not one of core"),
-    (["core"], r"probe has the unknown class \['core'\], not one of core"),
-    (None, "probe has no class"),
-])
-def test_unknown_class(tmp_path, kind, message):
-    with pytest.raises(LefError, match=message):
-        probe(tmp_path, **{"class": kind})
-
-
-@pytest.mark.parametrize("entry, message", [
-    ({"direction": "sideways"}, "probe: port A has the unknown direction 'sideways', not one of input, output, inout"),
-    ({"direction": ["input"]}, r"probe: port A has the unknown direction \['input'\], not one of input"),
-    ({"use": "signal"}, "probe: port A has no direction"),
-    (None, "probe: port A has no direction"),
-])
-def test_unknown_direction(tmp_path, entry, message):
-    with pytest.raises(LefError, match=message):
-        probe(tmp_path, ports={"A": entry})
-
-
-@pytest.mark.parametrize("use, message", [
-    ("analog", "probe: port A has the unknown use 'analog', not one of signal, clock, power, ground"),
-    ({"power": True}, r"probe: port A has the unknown use \{'power': True\}, not one of signal"),
-    (None, "probe: port A has no use"),
-])
-def test_unknown_use(tmp_path, use, message):
-    with pytest.raises(LefError, match=message):
-        probe(tmp_path, ports={"A": {"direction": "input", "use": use}})
-
-
-def test_port_that_is_not_a_mapping(tmp_path):
-    with pytest.raises(LefError, match="probe: port A is 'input', not a mapping of direction and use"):
-        probe(tmp_path, ports={"A": "input"})
-
-
-def test_description_without_ports_given_to_macro(tmp_path):
-    gds = write(tmp_path / "probe.gds", [("prBoundary", db.Box(*TWO_SITES)), *RAILS])
-    with pytest.raises(LefError, match="probe's description lists no ports"):
-        macro("probe", gds, {"ports": ["VDD", "VSS"]})
-
-
-def test_description_without_ports(tmp_path):
-    path = tmp_path / "probe.yaml"
-    path.write_text("name: probe\nclass: core\n")
-    with pytest.raises(LefError, match="lists no ports"):
-        read_description(path)
-
-
-def test_missing_description(tmp_path):
-    with pytest.raises(LefError, match="probe.yaml is missing"):
-        read_description(tmp_path / "probe.yaml")
-
-
-def test_garbled_description(tmp_path):
-    path = tmp_path / "probe.yaml"
-    path.write_text("ports: {A: [input\n")
-    with pytest.raises(LefError, match="can't read"):
-        read_description(path)
 
 
 # COMMAND LINE

@@ -11,12 +11,20 @@ from fidra.layout.layers import OWN_MAP
 from fidra.qa.hardening import (KIT_CDL, KIT_GDS, KIT_REPORT, LAYERS, Extraction, Junction, QaError, Schematic, check,
                                 contact_pitch, devices, guard_strips, junction_spacing, junctions, kit_report, least_distance,
                                 main, name_nets, node_spacing, read_layout, Report, row_well, storage_loops, Strip, summary)
-from fidra.rules import ROOT, RulesError, load, read_yaml
+from fidra.description import Description, DescriptionError, Port, parse
+from fidra.description import read as read_description
+from fidra.rules import ROOT, load
 
 RULES = load()
 DBU = 0.001
-COPIES = {"ports": {"D": {}, "VSS": {}}, "copies": {"a": ["x_a", "y_a"], "b": ["x_b"], "c": ["x_c"]}, "shared": ["vote"]}
-PAIR = {"ports": {"D": {}}, "copies": {"a": ["x_a"], "b": ["x_b"]}}
+
+
+def described(copies, shared=(), ports=("D",)):
+    return Description("probe", {port: Port("input") for port in ports}, copies=copies, shared=list(shared))
+
+
+COPIES = described({"a": ["x_a", "y_a"], "b": ["x_b"], "c": ["x_c"]}, ["vote"], ("D", "VSS"))
+PAIR = described({"a": ["x_a"], "b": ["x_b"]})
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 CASES = ROOT / "tests" / "cases" / "qa"
 SPEC = importlib.util.spec_from_file_location("junction_cases", CASES / "junctions.py")
@@ -42,8 +50,7 @@ def spacing(limit=2.0, **nets):
     for net in nets:
         if net.rpartition("_")[2] in "abc" and "_" in net:
             copies.setdefault(net.rpartition("_")[2], []).append(net)
-    description = {"ports": {"D": {}, "VSS": {}}, "copies": copies, "shared": ["vote"]}
-    return node_spacing("probe", drains(**nets), description, limit)
+    return node_spacing("probe", drains(**nets), described(copies, ["vote"], ("D", "VSS")), limit)
 
 
 def cell(ptap=((0, 0.12, 4.8, 0.48),), ntap=((0, 4.13, 4.8, 4.49),), nmos=((0.5, 0.81, 4.3, 1.89),),
@@ -178,15 +185,15 @@ def test_a_net_in_no_copy_fails():
         node_spacing("probe", nets(x_a=[(0, 0, 1, 1)], x_b=[(5, 0, 6, 1)], stray=[(9, 0, 10, 1)]), PAIR, 2.0, DBU)
 
 
-def test_a_net_in_two_copies_fails():
-    twice = {**PAIR, "copies": {"a": ["x_a"], "b": ["x_a", "x_b"]}}
-    with pytest.raises(QaError, match="listed in copies a and b"):
-        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)]), twice, 2.0, DBU)
+def test_a_net_in_two_copies_fails(tmp_path):
+    twice = {"ports": {"D": {"direction": "input"}}, "copies": {"a": ["x_a"], "b": ["x_a", "x_b"]}}
+    with pytest.raises(DescriptionError, match="listed in copies a and b"):
+        parse(twice, tmp_path / "probe.yaml")
 
 
 def test_a_yaml_with_one_copy_fails():
     with pytest.raises(QaError, match="fewer than two copies"):
-        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)]), {"copies": {"a": ["x_a"]}}, 2.0, DBU)
+        node_spacing("probe", nets(x_a=[(0, 0, 1, 1)]), described({"a": ["x_a"]}), 2.0, DBU)
 
 
 def test_a_listed_net_missing_from_the_layout_fails():
@@ -210,7 +217,7 @@ DRAWN = [
 def drawn_report(case, tmp_path):
     schematic = junction_cases.CASES[case][0]
     gds = junction_cases.draw(case, tmp_path / f"{case}.gds")
-    description = read_yaml(CASES / f"{schematic}.yaml")
+    description = read_description(CASES / f"{schematic}.yaml")
     return check("probe", read_layout(gds), Schematic(CASES / f"{schematic}.cdl"), RULES, description)
 
 
@@ -374,7 +381,7 @@ def dtmr_gds(tmp_path_factory):
 
 def dtmr_report(gds, cdl=None):
     cdl = cdl or ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.cdl"
-    description = read_yaml(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
+    description = read_description(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
     return check("fidra_dtmr_1", read_layout(gds), Schematic(cdl), RULES, description)
 
 
@@ -392,8 +399,8 @@ def test_the_least_spacing_of_the_flip_flop_agrees_with_a_hand_calculation(dtmr_
 
 
 def test_a_flip_flop_yaml_without_copies_is_a_finding(dtmr_gds):
-    description = read_yaml(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
-    description["copies"] = {}
+    description = read_description(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
+    description.copies = {}
     schematic = Schematic(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.cdl")
     report = check("fidra_dtmr_1", read_layout(dtmr_gds), schematic, RULES, description)
     assert [str(finding) for finding in report.findings] == [
@@ -444,13 +451,13 @@ def test_a_cell_missing_from_the_cdl_fails(dtmr_gds, tmp_path):
 def test_a_garbled_yaml_fails(tmp_path):
     garbled = tmp_path / "fidra_dtmr_1.yaml"
     garbled.write_text("copies: [a\n")
-    with pytest.raises(RulesError, match="can't read"):
-        read_yaml(garbled)
+    with pytest.raises(DescriptionError, match="can't read"):
+        read_description(garbled)
 
 
 def test_a_yaml_without_copies_fails(dtmr_gds):
-    description = read_yaml(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
-    del description["copies"]
+    description = read_description(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
+    description.copies = None
     schematic = Schematic(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.cdl")
     with pytest.raises(QaError, match="fidra_dtmr_1: the YAML has no copies mapping"):
         check("fidra_dtmr_1", read_layout(dtmr_gds), schematic, RULES, description)

@@ -241,7 +241,7 @@ def test_entry_without_set_by_is_refused(root, section, name, set_by):
 
 
 @pytest.mark.parametrize("section, name", [("template", "ptap_top"), ("template", "tap_contact_pitch"),
-                                           ("hardening", "guard_enclosure"), ("hardening", "node_spacing")])
+                                           ("hardening", "guard_enclosure"), ("hardening", "node_spacing"), ("hardening", "tau_min")])
 def test_section_lacking_a_value_is_refused(root, section, name):
     data = own_data()
     del data[section][name]

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from fidra import spice
+from fidra import reading, spice
 from fidra.bench import skew
 from fidra.rules import ROOT
 from waves import ramp
@@ -95,15 +95,8 @@ def test_a_missing_device_library_fails(tmp_path):
 @pytest.mark.parametrize("case, message", [("celem_no_ends.spice", "no .ends"), ("celem_wrong_ports.spice", "has ports A B Y VDD,"),
                                            ("device_sections.lib", "no subcircuit fidra_celem_1"), ("absent.spice", "is missing")])
 def test_a_garbled_netlist_fails(case, message):
-    with pytest.raises(skew.SkewError, match=re.escape(message)):
+    with pytest.raises(reading.ReadError, match=re.escape(message)):
         skew.ports(CASES / case, "fidra_celem_1")
-
-
-def test_an_unreadable_waveform_fails(tmp_path):
-    data = tmp_path / "skew_fs.txt"
-    data.write_text("time v(a) v(b) v(y)\n0 0 0 nan?\n")
-    with pytest.raises(skew.SkewError, match="can't read"):
-        skew.read_data(data)
 
 
 def test_the_bench_without_signoff_settings_fails(monkeypatch, capsys):
@@ -153,9 +146,9 @@ def test_no_pdk_root_fails(monkeypatch, tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted():
-    result = subprocess.run(["signoff", "extract", "signoff/fidra.toml", "fidra_celem_1"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return ROOT / "build" / "extracted" / "fidra_celem_1.spice"
+    path = ROOT / "build" / "extracted" / "fidra_celem_1.spice"
+    assert path.is_file(), f"{path} is missing; run make extracted"
+    return path
 
 
 def models():

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from fidra import spice
+from fidra import reading, spice
 from fidra.bench import common, tau
 from fidra.rules import ROOT
 from waves import ramp
@@ -76,7 +76,7 @@ def test_a_delay_just_under_the_limit_is_printed_under_it():
                                                  ("fidra_dly_1.spice", "fidra_dly_2", "no subcircuit fidra_dly_2"),
                                                  ("wrong_ports.spice", CELL, "has ports A Y VDD,")])
 def test_a_garbled_netlist_fails(case, cell, message, tmp_path):
-    with pytest.raises(common.BenchError, match=re.escape(message)):
+    with pytest.raises(reading.ReadError, match=re.escape(message)):
         tau.bench(cell, CASES / case, CASES / "header.spice", tmp_path, VDD)
 
 

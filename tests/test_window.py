@@ -4,7 +4,7 @@ import pytest
 
 from fidra import corners
 from fidra.bench import common, window
-from fidra.char.simulate import ramp as full_ramp
+from fidra.description import DescriptionError
 from fidra.liberty import LibertyError
 from fidra.rules import ROOT
 from waves import ramp
@@ -213,14 +213,14 @@ def test_the_cell_names_its_copies_in_order():
 
 
 def test_a_description_without_stored_nets_fails():
-    with pytest.raises(common.BenchError, match="names no stored net of each copy"):
+    with pytest.raises(DescriptionError, match="names no stored net of each copy"):
         window.describe(CASES / "no_stored.yaml")
 
 
 def test_an_order_that_misses_a_copy_fails(tmp_path):
     path = tmp_path / f"{CELL}.yaml"
     path.write_text(DESCRIPTION.read_text().replace("order: [a, b, c]", "order: [a, c]"))
-    with pytest.raises(common.BenchError, match=re.escape("order ['a', 'c'] does not list each stored copy a, b, c once")):
+    with pytest.raises(DescriptionError, match=re.escape("order ['a', 'c'] does not list each stored copy a, b, c once")):
         window.describe(path)
 
 
@@ -258,7 +258,7 @@ def test_a_cell_without_setup_fails():
 
 def test_a_missing_cell_fails(tmp_path):
     path = tmp_path / "fidra_ddmr_1.yaml"
-    path.write_text(DESCRIPTION.read_text())
+    path.write_text(DESCRIPTION.read_text().replace("name: fidra_dtmr_1", "name: fidra_ddmr_1"))
     with pytest.raises(LibertyError, match="has no cell fidra_ddmr_1"):
         window.constraints(CASES / "huge_setup.lib", window.describe(path))
 

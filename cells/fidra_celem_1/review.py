@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from fidra import spice
+from fidra import reading, spice
 from fidra.bench import skew
 
 CELL = "fidra_celem_1"
@@ -27,11 +27,10 @@ class Circuit:
 
 def flattened(netlist, cell):
     """The body of an extracted subcircuit at the top level, so that its inner nets can be forced and struck."""
-    text = Path(netlist).read_text()
-    found = re.search(rf"^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not found:
-        raise SystemExit(f"review: {netlist} has no subcircuit {cell}")
-    return found.group(1)
+    try:
+        return "\n".join(reading.subcircuit(netlist, cell).body)
+    except reading.ReadError as error:
+        raise SystemExit(f"review: {error}") from None
 
 
 def kit_build(nand, oai):
@@ -58,19 +57,19 @@ def edges(circuit, section, temp, vdd, load, folder):
                       ".control", "set wr_singlescale", "set wr_vecnames", "run",
                       "wrdata edges.txt v(a) v(b) v(y) i(vsupply)", ".endc", ".end", ""])
     spice.run(deck, folder, "edges")
-    times, a, b, y, current = skew.read_data(Path(folder) / "edges.txt", columns=5)
+    times, a, b, y, current = reading.read_data(Path(folder) / "edges.txt", 5)
     try:
         found = skew.measure(times, a, b, y, vdd)
     except skew.SkewError as error:
         start = float(re.search(r"at ([0-9.]+) ns", str(error)).group(1)) * 1e-9
-        draw = abs(skew.level_at(times, current, start + skew.PHASE - skew.STEP)) * 1e6
+        draw = abs(reading.level_at(times, current, start + skew.PHASE - skew.STEP)) * 1e6
         return {"stall": f"{error}, drawing {draw:.0f} uA"}
     rise = max((r for r in found if r["edge"] == "rise"), key=lambda r: r["delay"])
     fall = max((r for r in found if r["edge"] == "fall"), key=lambda r: r["delay"])
     index = [i for i, (pin, value, completes) in enumerate(skew.EDGES) if completes and value and pin == rise["input"]][0]
     start, end = skew.START + index * skew.PHASE, skew.START + (index + 1) * skew.PHASE
-    low = skew.crossing(times, y, 0.2 * vdd, True, start, end)
-    high = skew.crossing(times, y, 0.8 * vdd, True, start, end)
+    low = reading.crossing(times, y, 0.2 * vdd, True, start, end)
+    high = reading.crossing(times, y, 0.8 * vdd, True, start, end)
     return {"rise": rise["delay"], "fall": fall["delay"], "slew": high - low}
 
 

@@ -3,19 +3,24 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from fidra import reading
 from fidra.bench import common, window
 from fidra.bench.common import BenchError
-from fidra.char import simulate
 from fidra.char.constraints import pulse_points
-from fidra.char.simulate import ATTEMPTS, SLEWS, STALLED, STEP_CUT, ramp
+from fidra.char.simulate import SLEWS, ramp
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
 from fidra.liberty import LibertyError
-from fidra.rules import ROOT, RulesError, read_yaml
-from fidra.spice import SpiceError, run
+from fidra.reading import ReadError
+from fidra.rules import ROOT, RulesError, load
+from fidra.spice import ATTEMPTS, STALLED, STEP_CUT, SpiceError, each, run, workers
 
 PS = 1e-12
-# Widths between the 50 % points, each tried within NEAR of every midpoint between two copies' sampling times.
-WIDTHS = tuple(width * PS for width in (30, 60, 90, 120, 150))
-WIDEST = 300 * PS
+# Widths between the 50 % points, in fifths of tau_min up to tau_min, each tried within NEAR of every midpoint between
+# two copies' sampling times. Twice tau_min is the first upper end of the bisection.
+TAU_MIN = load().hardening["tau_min"]
+WIDTHS = tuple(TAU_MIN * step / 5 * PS for step in range(1, 6))
+WIDEST = 2 * TAU_MIN * PS
 NEAR = 20 * PS
 NEAR_STEP = 5 * PS
 SWEEP_STEP = 20 * PS
@@ -49,25 +54,21 @@ class Flop:
 def describe(path):
     """The window bench's description of the cell, the net each copy samples, the clock net that closes each copy's
     master and the output that the voter drives."""
-    path = Path(path)
+    found = read_description(path)
     cell = window.describe(path)
-    closing = read_yaml(path).get("closing")
-    if (not isinstance(closing, dict) or sorted(map(str, closing)) != sorted(cell.order)
-            or not all(isinstance(net, str) and net.strip() for net in closing.values())):
+    if found.closing is None:
         raise BenchError(f"{path} names no clock net that closes the master of each copy {', '.join(cell.order)} under closing")
     if len(cell.order) < 2:
         raise BenchError(f"{path} names {len(cell.order)} copy, and a D pulse is caught between two")
-    outputs = [pin for pin, entry in cell.ports.items() if entry.get("direction") == "output"]
-    if len(outputs) != 1:
-        raise BenchError(f"{path} has {len(outputs)} outputs, where the bench judges one")
-    return Flop(cell, {str(copy): net.strip() for copy, net in closing.items()}, outputs[0])
+    if len(found.outputs) != 1:
+        raise BenchError(f"{path} has {len(found.outputs)} outputs, where the bench judges one")
+    return Flop(cell, found.closing, found.outputs[0])
 
 
 def reach(netlist, flop):
     """The subcircuit's port order, once it is known to connect every stored, sampled and closing net."""
     order = window.reach(netlist, flop.cell)
-    _, body = common.subcircuit(netlist, flop.cell.name, set(flop.cell.ports))
-    known = common.nodes(body) | {port.lower() for port in order}
+    known = reading.subcircuit(netlist, flop.cell.name, set(flop.cell.ports)).nodes() | {port.lower() for port in order}
     for copy in flop.cell.order:
         for net, role in ((flop.cell.sampled[copy], "samples"), (flop.closing[copy], "closes its master with")):
             if net.lower() not in known:
@@ -265,10 +266,10 @@ def deck(flop, ports, netlist, header, vdd, clocks, datas, stop, vectors, data, 
     cell = flop.cell
     lines = [f"* D pulses on {cell.name}", f".include {header}", f".include {netlist}", f"Xcell {' '.join(ports)} {cell.name}",
              *source("Vclock", cell.clock, clocks, vdd), *source("Vdata", cell.data, datas, vdd)]
-    for pin, entry in cell.ports.items():
-        if entry.get("use") == "power":
+    for pin, port in cell.ports.items():
+        if port.use == "power":
             lines.append(f"Vsupply_{pin} {pin} 0 {vdd}")
-        elif entry.get("use") == "ground":
+        elif port.use == "ground":
             lines.append(f"Vground_{pin} {pin} 0 0")
     lines += [f"Cload {flop.output} 0 {LOAD:.3e}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1e-12 {stop:.9e} 0 {STEP * STEP_CUT ** attempt:.3e}", f"wrdata {data} {' '.join(vectors)}",
@@ -315,26 +316,26 @@ def sample(flop, ports, netlist, header, folder, vdd):
     data.unlink(missing_ok=True)
     runs = transient(folder, "sampling", lambda attempt: deck(flop, ports, netlist, header, vdd, clocks, datas, stop, vectors,
                                                               data.name, attempt))
-    times, moved, *columns = common.read_data(data, 3 + 2 * len(cell.order))
+    times, moved, *columns = reading.read_data(data, 3 + 2 * len(cell.order))
     arrivals, (clocked, *closings) = columns[:len(cell.order)], columns[len(cell.order):]
     delays = {copy: [] for copy in cell.order}
     for start, rising in ((rise, True), (fall, False)):
         edge = "rising" if rising else "falling"
-        moment = common.crossing(times, moved, vdd / 2, rising, start, start + RAMP + wait)
+        moment = reading.crossing(times, moved, vdd / 2, rising, start, start + RAMP + wait)
         if moment is None:
             raise BenchError(f"{cell.data} does not cross half the rail {edge} in the sampling run")
         for copy, wave in zip(cell.order, arrivals):
-            arrived = common.crossing(times, wave, vdd / 2, rising, moment, start + RAMP + wait)
+            arrived = reading.crossing(times, wave, vdd / 2, rising, moment, start + RAMP + wait)
             if arrived is None:
                 raise BenchError(f"the net {flop.cell.sampled[copy]} that copy {copy} samples does not cross half the rail within "
                                  f"{wait * 1e9:.2f} ns of {cell.data} {edge}")
             delays[copy].append(arrived - moment)
-    edge = common.crossing(times, clocked, vdd / 2, True, clock, stop)
+    edge = reading.crossing(times, clocked, vdd / 2, True, clock, stop)
     if edge is None:
         raise BenchError(f"{cell.clock} does not cross half the rail rising in the sampling run")
     closed = {}
     for copy, wave in zip(cell.order, closings):
-        found = [moment for rising in (True, False) if (moment := common.crossing(times, wave, vdd / 2, rising, edge, stop)) is not None]
+        found = [moment for rising in (True, False) if (moment := reading.crossing(times, wave, vdd / 2, rising, edge, stop)) is not None]
         if not found:
             raise BenchError(f"the net {flop.closing[copy]} that closes the master of copy {copy} does not cross half the rail "
                              f"within {wait * 1e9:.2f} ns of {cell.clock} rising")
@@ -349,14 +350,14 @@ def judge(pulse, slot, times, waves, vdd, flop):
     right when the output ends within RAIL of the base level and does not cross half the rail after the edge."""
     start = slot.edge - RAMP / 2
     for name, wave in waves.items():
-        before = common.level_at(times, wave, start) / vdd
+        before = reading.level_at(times, wave, start) / vdd
         if abs(before - pulse.base) > RAIL:
             shown = f"copy {name}" if name in flop.cell.order else flop.output
             raise BenchError(f"{shown} is at {before * 100:.0f} % of the rail before the clock edge of {label(pulse)}, "
                              f"where it should hold {pulse.base}")
-    pulse.levels = {copy: common.level_at(times, waves[copy], slot.judged) / vdd for copy in flop.cell.order}
-    pulse.output = common.level_at(times, waves[flop.output], slot.judged) / vdd
-    crossed = common.crossing(times, waves[flop.output], vdd / 2, pulse.base == 0, start, slot.judged)
+    pulse.levels = {copy: reading.level_at(times, waves[copy], slot.judged) / vdd for copy in flop.cell.order}
+    pulse.output = reading.level_at(times, waves[flop.output], slot.judged) / vdd
+    crossed = reading.crossing(times, waves[flop.output], vdd / 2, pulse.base == 0, start, slot.judged)
     pulse.right = abs(pulse.output - pulse.base) <= RAIL and crossed is None
     return pulse
 
@@ -388,13 +389,13 @@ def simulate_pulses(flop, ports, netlist, header, folder, vdd, found, samples, p
         data.unlink(missing_ok=True)
         runs = transient(place, "pulses", lambda attempt: deck(flop, ports, netlist, header, vdd, clocks, datas, stop, vectors,
                                                                data.name, attempt))
-        times, *columns = common.read_data(data, 1 + len(vectors))
+        times, *columns = reading.read_data(data, 1 + len(vectors))
         waves = dict(zip([*cell.order, flop.output], columns))
         for pulse, slot in zip(piece, slots):
             judge(pulse, slot, times, waves, vdd, flop)
         return runs
 
-    return simulate.each(work, pieces(pulses, count), count)
+    return each(work, pieces(pulses, count), count)
 
 
 @dataclass
@@ -406,7 +407,7 @@ class Outcome:
 
 
 def bench(flop, netlist, header, lib, folder, vdd, count=None):
-    count = count or simulate.workers()
+    count = count or workers()
     found = margins(lib, flop.cell)
     ports = reach(netlist, flop)
     common.read_header(header)
@@ -440,7 +441,7 @@ def main(argv=None):
         args = common.library_settings("dpulse", "widest D pulse that a redundant flip-flop filters", argv)
         flop = describe(ROOT / "cells" / args.cell / f"{args.cell}.yaml")
         outcome = bench(flop, args.netlist, args.header, args.lib, args.dir, args.vdd)
-    except (BenchError, LibertyError, RulesError, SpiceError) as error:
+    except (BenchError, DescriptionError, LibertyError, ReadError, RulesError, SpiceError) as error:
         print(f"dpulse: {error}", file=sys.stderr)
         return 1
     (Path(args.dir) / "dpulse.csv").write_text(table(outcome.pulses, flop))

@@ -2,9 +2,13 @@ import math
 import sys
 from pathlib import Path
 
+from fidra import reading
 from fidra.bench import common
 from fidra.bench.common import BenchError
-from fidra.rules import ROOT, RulesError, read_yaml
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
+from fidra.reading import ReadError
+from fidra.rules import ROOT
 from fidra.spice import SpiceError, run
 
 PORTS = {"A", "B", "Y", "VDD", "VSS"}
@@ -22,18 +26,18 @@ CASES = [(1, 1, 0), (1, 0, 1), (0, 1, 0), (0, 0, 1)]
 
 def storage(description):
     """The storage node that the cell's YAML names."""
-    node = read_yaml(description).get("storage")
-    if not isinstance(node, str) or not node.strip():
+    node = read_description(description).storage
+    if not node:
         raise BenchError(f"{description} names no storage node")
-    return node.strip()
+    return node
 
 
 def reach(netlist, cell, node):
     """The cell's port order, once its subcircuit is known to connect the node."""
-    order, body = common.subcircuit(netlist, cell, PORTS)
-    if node.lower() not in common.nodes(body):
+    found = reading.subcircuit(netlist, cell, PORTS)
+    if node.lower() not in found.nodes():
         raise BenchError(f"{netlist}: {cell} has no node {node}")
-    return order
+    return found.ports
 
 
 def kick():
@@ -69,10 +73,10 @@ def measure(times, levels, currents, vdd, node="store"):
     found = []
     for (stored, a, b), level, current in zip(CASES, levels, currents, strict=True):
         label = f"{node} at {stored} with A={a} B={b}"
-        before = common.level_at(times, level, KICK) / vdd
+        before = reading.level_at(times, level, KICK) / vdd
         if (before < 0.9) if stored else (before > 0.1):
             raise BenchError(f"{label} is at {before * 100:.0f} % of the rail before the kick")
-        charge = common.integral(times, current, 0, times[-1]) * (1 if stored else -1)
+        charge = reading.integral(times, current, 0, times[-1]) * (1 if stored else -1)
         if abs(charge - CHARGE) > 0.01 * CHARGE:
             raise BenchError(f"the kick on {label} carried {charge * 1e15:.3f} fC, not {CHARGE * 1e15:g} fC")
         later = [value for time, value in zip(times, level) if time >= KICK]
@@ -80,7 +84,7 @@ def measure(times, levels, currents, vdd, node="store"):
         # A kick on a net of another name would leave the node still, so too small an excursion fails the run.
         if excursion < 0.01:
             raise BenchError(f"the kick moved {label} by {excursion * 100:.2f} % of the rail only")
-        after = common.level_at(times, level, KICK + SETTLE) / vdd
+        after = reading.level_at(times, level, KICK + SETTLE) / vdd
         found.append({"stored": stored, "a": a, "b": b, "charge": charge, "excursion": excursion,
                       "restore": after if stored else 1 - after})
     return found
@@ -105,7 +109,7 @@ def bench(cell, netlist, header, folder, vdd, node):
     common.read_header(header)
     data = "keeper.txt"
     run(deck(cell, order, node, Path(netlist).resolve(), Path(header).resolve(), vdd, data), folder, "keeper")
-    times, *columns = common.read_data(folder / data, 1 + 2 * len(CASES))
+    times, *columns = reading.read_data(folder / data, 1 + 2 * len(CASES))
     return measure(times, columns[:len(CASES)], columns[len(CASES):], vdd, node)
 
 
@@ -115,7 +119,7 @@ def main(argv=None):
         node = storage(ROOT / "cells" / args.cell / f"{args.cell}.yaml")
         results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd, node)
         weakest = worst(results)
-    except (BenchError, RulesError, SpiceError) as error:
+    except (BenchError, DescriptionError, ReadError, SpiceError) as error:
         print(f"keeper: {error}", file=sys.stderr)
         return 1
     lines = ["stored,a,b,charge_fc,excursion_pct,restore_pct"]

@@ -3,9 +3,10 @@ import re
 import sys
 from pathlib import Path
 
+from fidra import reading
 from fidra.bench import common
 from fidra.bench.common import BenchError as SkewError
-from fidra.bench.common import crossing, level_at
+from fidra.reading import ReadError, crossing, level_at
 from fidra.spice import SpiceError, run
 
 SECTIONS = ("fs", "sf")
@@ -38,7 +39,7 @@ def swap(header, section, temp=None):
 
 def ports(netlist, cell):
     """The port order of the cell's subcircuit in an extracted netlist."""
-    return common.subcircuit(netlist, cell, PORTS)[0]
+    return reading.subcircuit(netlist, cell, PORTS).ports
 
 
 def waveform(pin, vdd):
@@ -64,10 +65,6 @@ def deck(cell, order, netlist, header, vdd, data):
 
 
 # MEASUREMENT
-
-def read_data(path, columns=4):
-    return common.read_data(path, columns)
-
 
 def measure(times, a, b, y, vdd):
     """Input to Y delays of the edges that complete the agreement; Y must settle within 10 % of its rail after every edge."""
@@ -117,7 +114,7 @@ def bench(cell, netlist, header, folder, vdd, sections=SECTIONS, temp=None):
         swapped.write_text(swap(text, section, temp))
         data = f"skew_{section}.txt"
         run(deck(cell, order, Path(netlist).resolve(), swapped.resolve(), vdd, data), folder, f"skew_{section}")
-        for result in measure(*read_data(folder / data), vdd):
+        for result in measure(*reading.read_data(folder / data, 4), vdd):
             results.append(dict(result, section=section))
     return results
 
@@ -127,7 +124,7 @@ def main(argv=None):
         args = common.settings("skew", "keeper skew bench at the kit's fs and sf devices", argv, temperature=True)
         results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd, temp=args.temp)
         slowest = worst(results)
-    except (SkewError, SpiceError) as error:
+    except (SkewError, ReadError, SpiceError) as error:
         print(f"keeper_skew: {error}", file=sys.stderr)
         return 1
     lines = ["section,edge,input,delay_ps"] + [f"{r['section']},{r['edge']},{r['input']},{picoseconds(r['delay']):.2f}" for r in results]

@@ -2,8 +2,10 @@ import math
 import sys
 from pathlib import Path
 
+from fidra import reading
 from fidra.bench import common
 from fidra.bench.common import BenchError
+from fidra.reading import ReadError
 from fidra.spice import SpiceError, run
 
 PORTS = {"A", "Y", "VDD", "VSS"}
@@ -48,11 +50,11 @@ def measure(times, a, y, vdd):
         start = START + index * PHASE
         stop = start + PHASE
         edge = "rises" if value else "falls"
-        settled = common.level_at(times, y, stop - STEP) / vdd
+        settled = reading.level_at(times, y, stop - STEP) / vdd
         if (settled < 0.9) if value else (settled > 0.1):
             raise BenchError(f"Y stalls at {settled * 100:.0f} % of the rail after A {edge} at {start * 1e9:.1f} ns")
-        trigger = common.crossing(times, a, vdd / 2, value == 1, start, stop)
-        target = common.crossing(times, y, vdd / 2, value == 1, start, stop)
+        trigger = reading.crossing(times, a, vdd / 2, value == 1, start, stop)
+        target = reading.crossing(times, y, vdd / 2, value == 1, start, stop)
         if trigger is None or target is None:
             late = "A" if trigger is None else "Y"
             raise BenchError(f"{late} never crosses half the rail after A {edge} at {start * 1e9:.1f} ns")
@@ -75,11 +77,11 @@ def picoseconds(seconds):
 
 def bench(cell, netlist, header, folder, vdd):
     folder = Path(folder)
-    order = common.subcircuit(netlist, cell, PORTS)[0]
+    order = reading.subcircuit(netlist, cell, PORTS).ports
     common.read_header(header)
     data = "tau.txt"
     run(deck(cell, order, Path(netlist).resolve(), Path(header).resolve(), vdd, data), folder, "tau")
-    return measure(*common.read_data(folder / data, 3), vdd)
+    return measure(*reading.read_data(folder / data, 3), vdd)
 
 
 def main(argv=None):
@@ -87,7 +89,7 @@ def main(argv=None):
         args = common.settings("tau", "A to Y delay of the delay element", argv)
         results = bench(args.cell, args.netlist, args.header, args.dir, args.vdd)
         shortest = least(results)
-    except (BenchError, SpiceError) as error:
+    except (BenchError, ReadError, SpiceError) as error:
         print(f"tau: {error}", file=sys.stderr)
         return 1
     delays = {result["edge"]: result["delay"] for result in results}

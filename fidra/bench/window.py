@@ -2,14 +2,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fidra import liberty
+from fidra import liberty, reading
 from fidra.bench import common
 from fidra.bench.common import BenchError
 from fidra.char import constraints as characterised
-from fidra.char import logic
 from fidra.char.simulate import chain_wait, ramp
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
 from fidra.liberty import LibertyError
-from fidra.rules import ROOT, RulesError, read_yaml
+from fidra.reading import ReadError
+from fidra.rules import ROOT
 from fidra.spice import SpiceError, run
 
 KINDS = ("setup", "hold")
@@ -38,43 +40,27 @@ class Cell:
 
 def describe(path):
     """The clock and data pins, each copy's stored net and the copies from the first to sample D to the last."""
-    path = Path(path)
-    found = read_yaml(path)
-    ff = found.get("ff")
-    if not isinstance(ff, dict) or not all(isinstance(ff.get(key), str) for key in ("clocked_on", "next_state")):
+    found = read_description(path)
+    if not found.ff:
         raise BenchError(f"{path} has no ff with clocked_on and next_state")
-    stored = found.get("stored")
-    if not isinstance(stored, dict) or not stored or not all(isinstance(net, str) and net.strip() for net in stored.values()):
-        raise BenchError(f"{path} names no stored net of each copy")
-    order = found.get("order")
-    if not isinstance(order, list) or sorted(map(str, order)) != sorted(map(str, stored)) or len(set(order)) != len(order):
-        raise BenchError(f"{path}: order {order} does not list each stored copy {', '.join(map(str, stored))} once")
-    ports = found.get("ports")
-    if not isinstance(ports, dict) or not all(isinstance(entry, dict) for entry in ports.values()):
-        raise BenchError(f"{path} has no ports with their directions")
-    clock, data = ff["clocked_on"].strip(), ff["next_state"].strip()
-    for pin in (clock, data):
-        if pin not in ports:
-            raise BenchError(f"{path}: the ff names {pin}, which is no port")
-    for pin, entry in ports.items():
-        if pin not in (clock, data) and entry.get("use") not in ("power", "ground") and entry.get("direction") != "output":
+    clock, data = found.ff.clocked_on, found.ff.next_state.strip()
+    if data not in found.ports:
+        raise BenchError(f"{path}: the ff names {data}, which is no port")
+    for pin, port in found.ports.items():
+        if pin not in (clock, data) and port.use not in ("power", "ground") and port.direction != "output":
             raise BenchError(f"{path}: the port {pin} is an input other than {clock} and {data}, which the bench can't drive")
-    stored = {str(copy): net.strip() for copy, net in stored.items()}
-    try:
-        chain, _, sampled = logic.chain(found, path)
-    except logic.LogicError as error:
-        raise BenchError(str(error)) from None
-    return Cell(path.stem, clock, data, stored, [str(copy) for copy in order], ports, chain_wait(chain), sampled)
+    return Cell(found.name, clock, data, dict(found.stored), list(found.order), found.ports, chain_wait(found.chain),
+                found.sampled)
 
 
 def reach(netlist, cell):
     """The subcircuit's port order, once it is known to connect every stored net."""
-    order, body = common.subcircuit(netlist, cell.name, set(cell.ports))
-    known = common.nodes(body)
+    found = reading.subcircuit(netlist, cell.name, set(cell.ports))
+    known = found.nodes()
     for copy in cell.order:
         if cell.stored[copy].lower() not in known:
             raise BenchError(f"{netlist}: {cell.name} has no net {cell.stored[copy]} of copy {copy}")
-    return order
+    return found.ports
 
 
 @dataclass
@@ -204,12 +190,12 @@ def deck(cell, ports, netlist, header, vdd, cases):
     lines = [f"* setup and hold window of {cell.name}", f".include {header}", f".include {netlist}",
              f"Xcell {' '.join(ports)} {cell.name}", f"Vclock {cell.clock} 0 PWL(0 0 1e-9 0)",
              f"Vdata {cell.data} 0 PWL(0 0 1e-9 0)"]
-    for pin, entry in cell.ports.items():
-        if entry.get("use") == "power":
+    for pin, port in cell.ports.items():
+        if port.use == "power":
             lines.append(f"Vsupply_{pin} {pin} 0 {vdd}")
-        elif entry.get("use") == "ground":
+        elif port.use == "ground":
             lines.append(f"Vground_{pin} {pin} 0 0")
-        elif entry.get("direction") == "output":
+        elif port.direction == "output":
             lines.append(f"Cload_{pin} {pin} 0 {LOAD * 1e15:g}f")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for number, case in enumerate(cases):
@@ -229,11 +215,11 @@ def judge(case, times, waves, vdd, order):
     _, _, edge, moment, _ = case.timing()
     start = edge - ramp(case.clock_slew) / 2
     for copy in order:
-        before = common.level_at(times, waves[copy], start) / vdd
+        before = reading.level_at(times, waves[copy], start) / vdd
         if abs(before - old) > RAIL:
             raise BenchError(f"copy {copy} is at {before * 100:.0f} % of the rail before the clock edge of {label(case)}, "
                              f"where it should store {old}")
-    case.levels = {copy: common.level_at(times, waves[copy], moment) / vdd for copy in order}
+    case.levels = {copy: reading.level_at(times, waves[copy], moment) / vdd for copy in order}
     wanted = new if case.trial == "held" else old
     case.right = all(abs(case.levels[copy] - wanted) <= RAIL for copy in named(case, order))
     return case
@@ -265,7 +251,7 @@ def simulate(cell, netlist, header, folder, vdd, cases):
         stale.unlink()
     run(deck(cell, ports, Path(netlist).resolve(), Path(header).resolve(), vdd, cases), folder, "window")
     for number, case in enumerate(cases):
-        times, *columns = common.read_data(folder / f"case_{number}.txt", 1 + len(cell.order))
+        times, *columns = reading.read_data(folder / f"case_{number}.txt", 1 + len(cell.order))
         judge(case, times, dict(zip(cell.order, columns)), vdd, cell.order)
     return cases
 
@@ -291,7 +277,7 @@ def main(argv=None):
         cell = describe(ROOT / "cells" / args.cell / f"{args.cell}.yaml")
         cases = bench(cell, args.netlist, args.header, args.lib, args.dir, args.vdd)
         found = verdict(cases)
-    except (BenchError, LibertyError, RulesError, SpiceError) as error:
+    except (BenchError, DescriptionError, LibertyError, ReadError, SpiceError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
     (Path(args.dir) / "window.csv").write_text(table(cases, cell.order))

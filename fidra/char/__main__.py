@@ -3,10 +3,11 @@ import sys
 import time
 from pathlib import Path
 
-from fidra.bench.common import BenchError
 from fidra.char import chain, constraints, library, logic, simulate
 from fidra.char.simulate import CharError
 from fidra.corners import CornerError, read
+from fidra.description import DescriptionError
+from fidra.reading import ReadError
 from fidra.rules import ROOT
 from fidra.spice import SpiceError
 
@@ -20,6 +21,10 @@ def point(results, out):
                 event = trial.measured_event(edge)
                 print(f"{cell},{corner},{event.pin},{event.output},{library.EDGES[edge]},{trial.side},{trial.slew:g},{trial.load:g},"
                       f"{result['delay'] * 1e12:.3f},{result['transition'] * 1e12:.3f},{result['energy'] * 1e15:.4f}", file=out)
+
+
+def report(line):
+    print(f"fidra.char: {line}", flush=True)
 
 
 def main(argv=None):
@@ -45,16 +50,19 @@ def main(argv=None):
         descriptions = {cell: simulate.describe(cell, ROOT) for cell in args.cells}
         fills = [cell for cell, description in descriptions.items() if not description.inputs and not description.outputs]
         jobs = [simulate.job(descriptions[cell], args.netlist.format(cell=cell)) for cell in args.cells if cell not in fills]
-        grid = {}
+        grid, progress = {}, report
         if args.point:
             simulate.on_grid(*args.point)
-            grid = {"slews": (args.point[0],), "loads": (args.point[1],)}
+            grid, progress = {"slews": (args.point[0],), "loads": (args.point[1],)}, None
 
         # CHAINS
         flops = {job.description.name: job for job in jobs if job.description.ff}
-        chains, processes = chain.characterise(list(flops.values()), corners, Path(args.work) / "chain", count=args.workers)
+        chains, processes = chain.characterise(list(flops.values()), corners, Path(args.work) / "chain", count=args.workers,
+                                               report=progress)
 
-        results, started_processes, transients = simulate.characterise(jobs, corners, args.work, count=args.workers, **grid)
+        # TRANSIENTS
+        results, started_processes, transients = simulate.characterise(jobs, corners, args.work, count=args.workers,
+                                                                       report=progress, **grid)
         processes, transients = processes + started_processes, transients + len(chains)
         if args.point:
             point(results, sys.stdout)
@@ -62,10 +70,11 @@ def main(argv=None):
 
         # CONSTRAINTS
         searches = [search for cell, job in flops.items() for corner in corners
-                    for search in constraints.searches(cell, corner, simulate.flop_wait(job.description), chains[cell, corner.name])]
+                    for search in constraints.searches(job.description, corner, chains[cell, corner.name])]
         probes = 0
         if searches:
-            started_processes, _, probes = constraints.characterise(flops, searches, Path(args.work) / "constraints", count=args.workers)
+            started_processes, _, probes = constraints.characterise(flops, searches, Path(args.work) / "constraints", count=args.workers,
+                                                                    report=report)
             processes += started_processes
         limits = {}
         for search in searches:
@@ -87,7 +96,7 @@ def main(argv=None):
             target = Path(args.out.format(corner=corner.name))
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(library.write(corner, name, entries))
-    except (CharError, CornerError, BenchError, SpiceError, logic.LogicError) as error:
+    except (CharError, CornerError, DescriptionError, ReadError, SpiceError, logic.LogicError) as error:
         print(f"fidra.char: {error}", file=sys.stderr)
         return 1
     events = sum(len(trial.results["events"]) for found in results.values() for trial in found["trials"])
@@ -97,8 +106,6 @@ def main(argv=None):
           f"{events} output edges timed with their slew and energy, {charges} input charges, {states} leakage states, "
           f"{len(searches)} constraint searches in {probes} probes, "
           f"{time.monotonic() - started:.0f} s")
-    for (cell, corner), delay in sorted(chains.items()):
-        print(f"fidra.char: {cell} at {corner}: D reaches {flops[cell].description.chain_net} in {delay * 1e12:.1f} ps")
     return 0
 
 

@@ -1,9 +1,9 @@
 from pathlib import Path
 
-from fidra.bench.common import crossing, read_data
 from fidra.char import simulate
 from fidra.char.simulate import CHAIN_LIMIT, SLEWS, CharError, ramp
-from fidra.spice import run
+from fidra.reading import crossing, read_data
+from fidra.spice import each, run, workers
 
 # Off the round times, where ngspice 45 tends to stop at a PWL breakpoint.
 START = 0.5013e-9
@@ -57,12 +57,13 @@ def check(description, corner, delay):
     return delay
 
 
-def characterise(jobs, corner_list, folder, count=None):
+def characterise(jobs, corner_list, folder, count=None, report=None):
     """{(cell, corner name): the chain's delay in s} of every flip-flop at every corner, and the ngspice processes run."""
     folder = Path(folder)
     headers = simulate.write_headers(corner_list, folder)
     pieces = [(job, corner) for job in jobs for corner in corner_list]
     found = {}
+    progress = simulate.Progress("chain", "chains", {(job.description.name, corner.name): 1 for job, corner in pieces}, report)
 
     def simulate_piece(piece, index):
         job, corner = piece
@@ -73,8 +74,10 @@ def characterise(jobs, corner_list, folder, count=None):
             data.unlink()
         run(deck(description, job.order, job.netlist.resolve(), headers[corner.name].resolve(), corner, data.name), place, "chain")
         times, moved, reached = read_data(data, 3)
-        found[description.name, corner.name] = check(description, corner, measure(description, corner, times, moved, reached))
+        delay = check(description, corner, measure(description, corner, times, moved, reached))
+        found[description.name, corner.name] = delay
+        progress.done((description.name, corner.name), detail=f", D reaches {description.chain_net} in {delay * 1e12:.1f} ps")
         return 1
 
-    processes = simulate.each(simulate_piece, pieces, count or simulate.workers())
+    processes = each(simulate_piece, pieces, count or workers())
     return found, processes

@@ -6,7 +6,7 @@ from pathlib import Path
 from fidra.char import simulate
 from fidra.char.simulate import SLEWS, CharError, ramp
 from fidra.corners import Corner
-from fidra.spice import run
+from fidra.spice import ATTEMPTS, STALLED, STEP_CUT, each, run, workers
 
 # Clock and data slews (ns) of the 3 by 3 constraint tables and of the pulse width tables.
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
@@ -19,8 +19,8 @@ SETTLE = 0.8e-9
 # Time for the stored value and the clock to settle between the early events of a probe.
 PAUSE = 1e-9
 START = 0.5e-9
-# At five table points of fidra_dtmr_1 a 20 ps maximum step put a hold 9 ps early against a 2 ps step, and this one 1.5 ps
-# early at the most, with no setup early. Each limit is therefore stated GUARD past the passing end of its bracket.
+# Each limit is stated GUARD past the passing end of its bracket, because this maximum step can put a hold a little
+# early against a finer one.
 STEP = 10e-12
 GUARD = 2e-12
 MARK = "fidra.char probe"
@@ -33,8 +33,7 @@ class Search:
     """A bisection of one constraint at one table point. Larger offsets are easier, and the result is the passing end.
 
     kind is setup, hold, high or low; edge is the level D moves to at the constrained event (setup and hold), or the
-    level stored (pulses). probe is "copies" (every copy judged) or "output" (Q alone). wait is the time D takes to
-    reach every copy."""
+    level stored (pulses). wait is the time D takes to reach every copy."""
     cell: str
     corner: Corner
     kind: str
@@ -44,7 +43,6 @@ class Search:
     low: float
     high: float
     wait: float
-    probe: str = "copies"
     steps: int = STEPS
     widened: int = 0
     done: int = 0
@@ -118,17 +116,17 @@ def bracket(kind, clock_slew, data_slew, chain):
     return 0.0, 0.3e-9 + 0.25 * clock
 
 
-def searches(cell, corner, wait, chain, probe="copies", slews=CONSTRAINT_SLEWS):
-    """Every search of a flip-flop at a corner, where D reaches every copy within wait and the last copy in chain."""
-    found = []
+def searches(description, corner, chain, slews=CONSTRAINT_SLEWS):
+    """Every search of a flip-flop at a corner, where D reaches the last copy in chain and every copy within the wait
+    that the YAML's stated chain gives."""
+    wait, found = simulate.flop_wait(description), []
     for kind in ("setup", "hold"):
         for edge, clock_slew, data_slew in itertools.product((1, 0), slews, slews):
-            found.append(Search(cell, corner, kind, edge, clock_slew, data_slew, *bracket(kind, clock_slew, data_slew, chain), wait,
-                                probe=probe))
+            found.append(Search(description.name, corner, kind, edge, clock_slew, data_slew,
+                                *bracket(kind, clock_slew, data_slew, chain), wait))
     for kind in ("high", "low"):
         for edge, clock_slew in itertools.product((1, 0), slews):
-            found.append(Search(cell, corner, kind, edge, clock_slew, slews[0], *bracket(kind, clock_slew, slews[0], chain), wait,
-                                probe=probe))
+            found.append(Search(description.name, corner, kind, edge, clock_slew, slews[0], *bracket(kind, clock_slew, slews[0], chain), wait))
     return found
 
 
@@ -215,7 +213,7 @@ def wave(points, vdd):
 
 
 def maximum_step(attempt):
-    return STEP * simulate.STEP_CUT ** attempt
+    return STEP * STEP_CUT ** attempt
 
 
 def deck(description, order, netlist, header, probes, nets, attempt=0):
@@ -245,7 +243,7 @@ def read_levels(log, probes, nets):
         try:
             found[int(number)] = [float(values[str(index)]) for index in range(len(nets))]
         except (KeyError, ValueError):
-            if not simulate.STALLED.search(text):
+            if not STALLED.search(text):
                 raise CharError(f"ngspice gave no level of {nets[len(values)] if len(values) < len(nets) else 'a net'} "
                                 f"for constraint probe {number}; see its log") from None
     if len(parts) // 2 != len(probes):
@@ -254,22 +252,26 @@ def read_levels(log, probes, nets):
 
 
 def judge(probe, volts, nets, vdd):
-    """Whether every judged net holds the level that the probe must store."""
+    """Whether every copy's stored net and the output hold the level that the probe must store."""
     _, _, level = plan(probe)
     probe.levels = dict(zip(nets, volts))
-    judged = nets if probe.search.probe == "copies" else nets[-1:]
-    return all(abs(probe.levels[net] - level * vdd) <= JUDGED * vdd for net in judged)
+    return all(abs(value - level * vdd) <= JUDGED * vdd for value in probe.levels.values())
 
 
 # RUNS
 
-def characterise(jobs, all_searches, folder, count=None):
+def characterise(jobs, all_searches, folder, count=None, report=None):
     """Runs every search to its end, a round of probes at a time, on jobs {cell: Job}, and returns the numbers of ngspice
     processes, rounds and probes."""
     folder = Path(folder)
-    count = count or simulate.workers()
+    count = count or workers()
     headers = simulate.write_headers(list(dict.fromkeys(search.corner for search in all_searches)), folder)
     processes, rounds, number = 0, 0, 0
+    totals = {}
+    for search in all_searches:
+        totals[search.cell, search.corner.name] = totals.get((search.cell, search.corner.name), 0) + 1
+    progress = simulate.Progress("constraints", "searches", totals, report)
+    finished = set()
 
     def simulate_piece(piece, index):
         search = piece[0].search
@@ -277,10 +279,10 @@ def characterise(jobs, all_searches, folder, count=None):
         nets = [f"v(xdut.{net.lower()})" for net in job.description.stored.values()] + [f"v({pin.lower()})" for pin in job.description.outputs]
         place = folder / f"{search.cell}_{search.corner.name}_{index}"
         waiting, runs = list(piece), 0
-        for attempt in range(simulate.ATTEMPTS):
+        for attempt in range(ATTEMPTS):
             text = deck(job.description, job.order, job.netlist.resolve(), headers[search.corner.name].resolve(),
                         waiting, nets, attempt)
-            log = run(text, place, f"round{rounds}_{attempt}", tolerated=simulate.STALLED)
+            log = run(text, place, f"round{rounds}_{attempt}", tolerated=STALLED)
             runs += 1
             levels = read_levels(log, waiting, nets)
             for probe in waiting:
@@ -289,7 +291,7 @@ def characterise(jobs, all_searches, folder, count=None):
             waiting = [probe for probe in waiting if probe.passed is None]
             if not waiting:
                 return runs
-        raise CharError(f"ngspice stopped with a too small timestep at every one of {simulate.ATTEMPTS} maximum steps, at the "
+        raise CharError(f"ngspice stopped with a too small timestep at every one of {ATTEMPTS} maximum steps, at the "
                         f"{waiting[0].search.kind} probe of {search.cell} {search.corner.name}; see {place}")
 
     while True:
@@ -305,10 +307,13 @@ def characterise(jobs, all_searches, folder, count=None):
             groups.setdefault((probe.search.cell, probe.search.corner.name), []).append(probe)
         share = max(1, -(-len(probes) // count))
         pieces = [group[start:start + share] for group in groups.values() for start in range(0, len(group), share)]
-        processes += simulate.each(simulate_piece, pieces, count)
+        processes += each(simulate_piece, pieces, count)
         for search in all_searches:
             results = {probe.offset: probe.passed for probe in probes if probe.search is search}
             if results:
                 search.judge(results)
+            if not search.offsets() and id(search) not in finished:
+                finished.add(id(search))
+                progress.done((search.cell, search.corner.name), detail=f" in {rounds + 1} rounds")
         rounds += 1
     return processes, rounds, number

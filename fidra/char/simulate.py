@@ -1,16 +1,16 @@
 import itertools
 import math
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fidra.bench import common
-from fidra.bench.common import crossing, integral, level_at, read_data
+from fidra import reading
 from fidra.char import logic
 from fidra.corners import Corner
-from fidra.spice import run
+from fidra.description import Description, read as read_description
+from fidra.reading import crossing, integral, level_at, read_data
+from fidra.spice import ATTEMPTS, STALLED, STEP_CUT, each, run, workers
 
 # Input slews (ns, 20 to 80 %) and loads (pF) of every table.
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
@@ -25,15 +25,9 @@ HOLD = 2e-9
 # delay fails the run (fidra.char.chain).
 CHAIN_LIMIT = 1.1
 CHAIN_MARGIN = 0.3e-9
-# A flip-flop's transients are long, so its maximum step is this many times a gate's, at most 20 ps. At three grid points
-# of fidra_dtmr_1 (typical corner) its delays moved by 0.2 % at most and its slews by 0.8 ps.
+# A flip-flop's transients are long, so its maximum step is this many times a gate's, at most 20 ps.
 FLOP_STEP = 4
 MARK = "fidra.char point"
-# ngspice 45 now and then stops at a PWL breakpoint with "timestep too small"; such a point is run again with a
-# smaller maximum step, at most ATTEMPTS times in all.
-ATTEMPTS = 3
-STEP_CUT = 0.4
-STALLED = re.compile(r"timestep too small", re.I)
 
 
 class CharError(Exception):
@@ -74,11 +68,11 @@ def phase(slew, load):
 
 def ports(netlist, cell, description):
     """The port order of the cell's subcircuit, its inner nets and its number of devices, once it is known to hold any."""
-    order, body = common.subcircuit(netlist, cell, [*description.inputs, *description.outputs, "VDD", "VSS"])
-    devices = sum(1 for line in body if line.split() and line.split()[0][0].lower() in "xm")
+    found = reading.subcircuit(netlist, cell, [*description.inputs, *description.outputs, "VDD", "VSS"])
+    devices = sum(1 for line in found.body if line.split()[0][0].lower() in "xm")
     if not devices:
         raise CharError(f"{netlist}: {cell} has no devices")
-    return order, sorted(common.nodes(body) - {port.lower() for port in order}), devices
+    return found.ports, sorted(found.nodes() - {port.lower() for port in found.ports}), devices
 
 
 # TRIALS
@@ -369,10 +363,6 @@ def read_leakage(description, corner, held, log):
 
 # RUNS
 
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
 def cost(trial):
     """The number of maximum steps in a transient, which sets its run time more than its length does, times the cell's
     devices."""
@@ -395,7 +385,7 @@ def chunks(made, count):
 
 @dataclass
 class Job:
-    description: logic.Description
+    description: Description
     netlist: Path
     order: list
     inner: list = field(default_factory=list)
@@ -440,22 +430,26 @@ def write_headers(corner_list, folder):
     return headers
 
 
-def each(work, pieces, count):
-    """Runs work(piece, index) for every piece on count threads, and returns the sum of what they return; the first
-    failure stops the rest."""
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        waiting = [pool.submit(work, piece, index) for index, piece in enumerate(pieces)]
-        total = 0
-        try:
-            for future in as_completed(waiting):
-                total += future.result()
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-    return total
+class Progress:
+    """Counts the work left of each cell and corner, and reports one line as each is done."""
+
+    def __init__(self, stage, unit, totals, report=None):
+        self.stage, self.unit, self.totals, self.report = stage, unit, dict(totals), report
+        self.left = dict(totals)
+        self.lock = threading.Lock()
+
+    def done(self, key, count=1, detail=""):
+        with self.lock:
+            self.left[key] -= count
+            if self.left[key] or not self.report:
+                return
+            finished = sum(1 for left in self.left.values() if not left)
+            total = sum(self.totals.values())
+            self.report(f"{self.stage} of {key[0]} at {key[1]} done{detail}, {finished} of {len(self.totals)} cells and corners, "
+                        f"{total - sum(self.left.values())} of {total} {self.unit}")
 
 
-def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None):
+def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None, report=None):
     """{(cell, corner): {"trials": [...], "leakage": [(vector, state, watts)]}}, and the numbers of ngspice processes started and of
     transients run."""
     folder = Path(folder)
@@ -478,6 +472,11 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
     for trial in walks:
         first = next(piece for piece in pieces if (piece[0].cell, piece[0].corner.name) == (trial.cell, trial.corner.name))
         first.insert(0, trial)
+
+    totals = {}
+    for trial in made + walks:
+        totals[trial.cell, trial.corner.name] = totals.get((trial.cell, trial.corner.name), 0) + 1
+    progress = Progress("transients", "transients", totals, report)
 
     def simulate(piece, index):
         job, corner = by_cell[piece[0].cell], piece[0].corner
@@ -506,6 +505,7 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
             else:
                 data = read_data(place / f"point_{trial.number}.txt", len(probes(job.description)) + 1)
                 trial.results = measure(job.description, trial, data)
+        progress.done((piece[0].cell, corner.name), len(piece))
         return runs
 
     processes = each(simulate, pieces, count)
@@ -520,13 +520,15 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
 
 
 def describe(cell, root):
+    """The cell's description, once every output has a function to measure against."""
     path = Path(root) / "cells" / cell / f"{cell}.yaml"
     if not path.is_file():
         raise CharError(f"the cell {cell} has no description {path}")
-    try:
-        return logic.read(path)
-    except logic.LogicError as error:
-        raise CharError(str(error)) from None
+    found = read_description(path)
+    for output in found.outputs:
+        if output not in found.functions:
+            raise CharError(f"{path}: output {output} has no function")
+    return found
 
 
 def job(description, netlist):

@@ -3,7 +3,9 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from fidra.lef import LefError, library, macro, read_description, site
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
+from fidra.lef import LefError, library, macro, site
 from fidra.rules import ROOT
 
 
@@ -47,7 +49,7 @@ def main(argv=None):
             for name in generators:
                 description = read_description(ROOT / "cells" / name / f"{name}.yaml")
                 write(args.lef.format(cell=name), library(macro(name, args.out.format(cell=name), description)))
-    except LefError as error:
+    except (DescriptionError, LefError) as error:
         print(f"fidra.layout.build: {error}", file=sys.stderr)
         return 1
     return 0

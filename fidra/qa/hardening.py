@@ -7,7 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fidra.rules import ROOT, RulesError, load, read_yaml
+from fidra import reading
+from fidra.description import DescriptionError
+from fidra.description import read as read_description
+from fidra.rules import ROOT, RulesError, load
 
 # The kit's layer numbers, as the layer definitions of its KLayout LVS deck give them. fidra.layout.layers is not
 # imported, because it loads ihp-gdsfactory, which takes seconds.
@@ -196,18 +199,22 @@ class Schematic:
             self.netlist.read(str(path), db.NetlistSpiceReader())
         except RuntimeError as error:
             raise QaError(f"can't read the schematic {path}: {error}") from None
+        self.pins = {circuit.name.upper(): [pin.name().upper() for pin in circuit.each_pin()] for circuit in self.netlist.each_circuit()}
         self.netlist.combine_devices()
         self.netlist.purge_nets()
         self.spelling = {}
-        for line in path.read_text().splitlines():
-            if line.strip() and not line.startswith("*"):
-                for word in line.split():
-                    self.spelling.setdefault(word.upper(), word)
+        for line in reading.lines(path):
+            for word in line.split():
+                self.spelling.setdefault(word.upper(), word)
 
     def circuit(self, name):
-        """A netlist that holds the subcircuit name alone."""
-        if self.netlist.circuit_by_name(name) is None:
-            raise QaError(f"the schematic {self.path} has no subcircuit {name}")
+        """A netlist that holds the subcircuit name alone, once KLayout has read its ports as our reader does."""
+        try:
+            ports = reading.subcircuit(self.path, name).ports
+        except reading.ReadError as error:
+            raise QaError(str(error)) from None
+        if self.pins.get(name.upper()) != [port.upper() for port in ports]:
+            raise QaError(f"KLayout reads the subcircuit {name} of {self.path} otherwise than our netlist reader")
         single = self.netlist.dup()
         for circuit in list(single.each_circuit()):
             if circuit.name.upper() != name.upper():
@@ -308,18 +315,14 @@ def junctions(extraction, named, schematic_devices):
 
 def groups_of(description, cell):
     """{net in capitals: group} of a cell's YAML, from its copies, and the nets in capitals listed as shared or ports."""
-    copies = description.get("copies")
-    if not isinstance(copies, dict):
+    if description.copies is None:
         raise QaError(f"{cell}: the YAML has no copies mapping")
     group_of = {}
-    for group, nets in copies.items():
-        if not isinstance(nets, list) or not nets:
+    for group, nets in description.copies.items():
+        if not nets:
             raise QaError(f"{cell}: copy {group} of the YAML lists no nets")
-        for net in nets:
-            if str(net).upper() in group_of:
-                raise QaError(f"{cell}: the net {net} is listed in copies {group_of[str(net).upper()]} and {group}")
-            group_of[str(net).upper()] = group
-    free = {str(net).upper() for net in (description.get("shared") or [])} | {str(port).upper() for port in (description.get("ports") or {})}
+        group_of.update({net.upper(): group for net in nets})
+    free = {net.upper() for net in description.shared} | {port.upper() for port in description.ports}
     return group_of, free
 
 
@@ -551,13 +554,6 @@ class Report:
     findings: list
 
 
-def clocked(description):
-    """Whether a cell's YAML gives it a clock pin."""
-    ports = description.get("ports") or {}
-    flip_flop = description.get("ff") if isinstance(description.get("ff"), dict) else {}
-    return any(isinstance(entry, dict) and entry.get("use") == "clock" for entry in ports.values()) or bool(flip_flop.get("clocked_on"))
-
-
 def check(cell, layout, schematic, rules, description=None):
     """A cell's report. Findings are collected when description, its YAML, is given."""
     extraction = Extraction(layout, cell)
@@ -575,7 +571,7 @@ def check(cell, layout, schematic, rules, description=None):
     spacing = None
     if description is not None:
         group_of, _ = groups_of(description, cell)
-        if clocked(description) and len(set(group_of.values())) < 2:
+        if description.clocked() and len(set(group_of.values())) < 2:
             findings.append(Finding(cell, "groups", "a clock pin and fewer than two groups listed under copies in the YAML"))
         elif group_of:
             spacing, measured = node_spacing(cell, found, description, rules["node_spacing"], extraction.dbu, schematic.spelling)
@@ -690,9 +686,9 @@ def own_cells(cells, gds, cdl, yaml_path, rules):
     for cell in cells:
         try:
             layout = read_layout(gds.format(cell=cell))
-            description = read_yaml(yaml_path.format(cell=cell))
+            description = read_description(yaml_path.format(cell=cell))
             report = check(cell, layout, Schematic(cdl.format(cell=cell)), rules, description)
-        except (QaError, RulesError) as error:
+        except (DescriptionError, QaError, RulesError) as error:
             print(f"qa: {error}")
             failed = True
             continue

@@ -2,6 +2,10 @@
 
 FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at three corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches, the other flip-flops and the routed block are still open.
 
+The design review lists the faults found in reviews of the plan, "FIDRA architecture", as R1 to R39. The plan was given with the specification to three reviewers who had no part in it. Each hunted one kind of failure across the whole design (ordinary operation, limits and errors, and budgets), worked concrete cases through it and reported only faults it could show. Ten distinct faults came back, several of them found by two or three reviewers. They are R1 to R10, set out in "FIDRA design review of the plan", and the plan was fixed for each.
+
+A second reading of the plan brought R11 to R15, found by reading and not simulated. A simulation of the first cells after extraction brought R16, and a reading of the fixes R17 to R21. Writing the keeper bench and the characteriser brought R22 and R23, both found in simulation. A simulation of the first release at corners that signoff did not run brought R24, and a reading of its fix R28 to R31. R25 to R27 came from the same review, from a routed block of our own cells, mutations of our own checks and a first run of the benches by hand. R32 to R39 came from a review of the hardening QA script and the redrawn pins.
+
 ## Set-up
 
 On a fresh machine, from the project's root:
@@ -11,7 +15,7 @@ make
 make test
 ```
 
-`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs pytest, then the hardening QA script on every cell (`make qa`) and then `signoff run signoff/fidra.toml`.
+`make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs the hardening QA script on every cell (`make qa`), then pytest and then `signoff run signoff/fidra.toml`.
 
 The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; OpenROAD (`openroad`), which the pin access case of fidra_dtmr_1 runs; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
@@ -78,6 +82,10 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 
 The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit abba6f7. sg13g2_dfrbp_1 has one copy, and its closest junctions of master and slave, `net4` and `net12`, are 0.665 um apart (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.86, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
 
+The same bisections on the extracted cell of commit d57ec49, run by hand at the slow corner, gave 542.0 ps on Q alone and 1148.2 ps on every copy.
+
+The output node of a _1 cell, Q of fidra_dtmr_1 or Y of the voter, cannot be held by any _1 driver against a 100 fC strike, and the design review leaves it so. We judge these nodes by the width of their pulse against tau_min, so a narrow pulse passes, and a keeper-held or long-channel output whose pulse is wider is a listed miss.
+
 ## Delay element
 
 fidra_dly_1 is four inverters. The first is small (0.30 and 0.45 um, 0.13 um gates), the second and third have 0.5 um gates on 0.30 and 0.90 um devices, and the last is the output stage (0.74 and 1.12 um). The weak second stage drives the long gates of the third, so most of the delay comes from that pair. A short first stage keeps the load on A near the kit's delay gates.
@@ -93,6 +101,8 @@ The figures of both elements below come from their extracted netlists, the first
 | fast_1p32V_m40C | 158.03 / 168.27 | 273.12 / 265.33 | 5.22 | 1.79 |
 
 The first drawing took 8 sites (19.354 um2), the re-sized element 9 (21.773 um2). Commit 2e3d8c7 gave A's pad a second via place for pin access (section "Template"), one site further over stage 1's gate. That added 0.22 fF to A at the typical corner (1.96 fF in the committed Liberty), and in the `signoff run` of f490571 tau was 397.07 / 393.53 ps at the typical corner, 626.98 / 629.96 ps at the slow one and 274.29 / 266.67 ps at the fast one. Inside fidra_dtmr_1 the chain from D to copy c, two elements, took 515.3 ps at the fast corner, 758.4 ps at the typical and 1220.9 ps at the slow one in the characterisation of the same CI run, the slower edge each time. `python -m fidra.char` measures and prints these before anything else (section "Characterisation"). In the CI run of d57ec49 the chain took 1211.4 ps at the slow corner, and the larger pad on the second element's input made it 10 ps slower, so its stated delay went from 1215 to 1225 ps.
+
+In the CI run of commit 2e3d8c7 the chain took 1221 ps at the slow corner, past the 1215 ps stated then, and `tests/test_chain.py` failed there (the design review's R30). That test runs the chain of the extracted fidra_dtmr_1 at the slow corner with its stated delay, which passes, and stated 30 % faster than it is, which fails with the measured and stated delays in the message. It also compares the measured delay with a plain deck of ngspice measures.
 
 ## Benches
 
@@ -125,7 +135,7 @@ The window bench takes "30 % short" as signoff's arcs check takes it for a const
 The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", section "Strike bench").
 
 - One unpulsed transient moves D up and down with CLK low and then raises CLK. A copy's delay is the mean of the rising and falling delays from D to the net its master samples (the YAML's `sampled`). A master closes after the clock edge and no later than the copy's inverted clock (the YAML's `closing`) crosses half the rail. So copy k samples D between -d_k and that crossing less d_k, taken from the edge in D's frame.
-- A pulse that two copies catch is centred between the midpoints of their earliest and their latest sampling times. Widths of 30, 60, 90, 120 and 150 ps slide in 5 ps steps from 20 ps before the earlier of these midpoints to 20 ps past the later one. The 150 ps pulse also slides in 20 ps steps over the span of the sampling times widened by 200 ps on both sides.
+- A pulse that two copies catch is centred between the midpoints of their earliest and their latest sampling times. Widths of 30, 60, 90, 120 and 150 ps, the fifths of tau_min in `rules/fidra.yaml`, slide in 5 ps steps from 20 ps before the earlier of these midpoints to 20 ps past the later one. The 150 ps pulse also slides in 20 ps steps over the span of the sampling times widened by 200 ps on both sides.
 - If all of these pass, 300 ps is tried at the midpoint offsets in the same round, and the first failing width between 150 and 300 ps is then found in five bisection steps, each width at every midpoint offset of both polarities.
 - D and CLK move in 31 ps ramps (the fastest table slew) and Q drives 1 fF. Widths are taken between the 50 % points, and a pulse narrower than its ramps turns back before the rail.
 - Each pulse has its own clock cycle, and a plain edge after it stores the base level again. The cycles are spaced by the corner's Liberty (CLK to Q, setup and hold at the fastest slews, each with 100 ps more), so that a pulse reaches no copy near the edges around its own. Several cycles share one transient, and the transients of a round run in as many processes as workers, with a maximum step of 10 ps and the characteriser's three attempts at a shorter step.
@@ -135,6 +145,10 @@ The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", sectio
 In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 846 at the fast one, where 41 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.75 and 115.75 ps before the edge, which copies a and b caught. The bench of d57ec49 run by hand on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
 
 The keeper row has little margin against an open keeper. In the same run 1 fC moved `store` by 6 to 12 % of the rail with the keeper working, and by 10 to 16 % under the fault `keeper_open`, whose weakest case still read 84.56 % after 5 ns at the slow corner and 87.52 % at the fast one (each corner's `keeper.csv`). A bench that reaches the disagreeing inputs through an input edge 2 ns before the kick lets the edge couple onto `store` and push it past its rail. We ran such a bench by hand on the extracted fidra_celem_1 of commit 903c61b with the fault `keeper_open`, with the kick, settling time and measure of the committed bench and 50 ps input edges. The open keeper read 90.24 % at the typical corner, 89.00 % at the slow and 90.75 % at the fast, so it passed at two corners, and `store` was still 49 to 78 mV past its rail at the kick. The figure depends on the edge: at the typical corner it read 92.92 % with 20 ps edges and 87.51 % with 200 ps edges. The committed bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
+
+`store` carries about 7 to 9 fF. If it gained about half again its capacitance, the open keeper would read above 90 %, the fault would no longer be caught, and signoff's faults check would fail.
+
+`tests/test_dpulse.py` runs the bench on the first drawing's schematic (`tests/cases/dpulse/fidra_dtmr_1.spice`), which must give less than 150 ps and gives 120 ps (the design review's R24). It also holds a failing span of 13 ps between two sweep offsets, which only the midpoint steps find (R28). In the CI run of f490571 the failing pulses at the fast corner, 239 to 263 ps wide, lay between the two midpoints of each pair of copies.
 
 ## Characterisation
 
@@ -152,7 +166,7 @@ The keeper row has little margin against an open keeper. In the same run 1 fC mo
 A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes through the same steps, and some more.
 
 - Its state is set by the clock's rising edge, from D before it, and is unknown until the first edge. The only arcs are CLK to Q rising and falling, timing_type rising_edge, each with one side state.
-- D reaches the last copy through a chain of delay elements. The YAML states that chain's delay at the slow corner (`chain_ps`, 1225 ps for fidra_dtmr_1) and the net it ends on. Before anything else, one transient at each corner moves D with CLK low and measures the chain, the slower of both edges, and a chain more than 1.1 times the stated delay fails the run. After a D move every transient then waits 1.1 times the stated delay and 0.3 ns longer than after a gate's input move, 1.65 ns for fidra_dtmr_1, so that D reaches copy c before the next edge (the design review's R30).
+- D reaches the last copy through a chain of delay elements. The YAML states that chain's delay at the slow corner (`chain_ps`, 1225 ps for fidra_dtmr_1) and the net it ends on. Before any other transient, one transient at each corner moves D with CLK low and measures the chain, the slower of both edges, and a chain more than 1.1 times the stated delay fails the run. After a D move every transient then waits 1.1 times the stated delay and 0.3 ns longer than after a gate's input move, 1.65 ns for fidra_dtmr_1, so that D reaches copy c before the next edge (the design review's R30).
 - One transient a slew and load stores a value, then makes Q rise and fall. Its maximum step is four times a gate's, at most 20 ps, because these transients are long. At three grid points of fidra_dtmr_1 at the typical corner, its delays moved by 0.2 % at the most and its slews by 0.8 ps against the gate's step.
 - At the lightest load the transient also runs one clock cycle that switches nothing. The moves of D and CLK that switch no output give each pin's own energy (`internal_power` of D and CLK, by slew), less the leakage over the window.
 - Setup and hold are found on a 3 by 3 grid of clock and data slews (0.0186, 0.3294 and 2.5074 ns), for D rising and falling, and the least high and low clock pulses on the 3 clock slews, each storing 1 and 0. Each is a bisection of 7 steps, after both ends of its first bracket have been simulated. The setup brackets are centred 50 ps short of the chain's delay measured at the corner, and the others sit around where the schematic put each limit. A bracket whose ends agree is moved by its own span, at most twice. A probe passes when every copy's stored net (the YAML's `stored`) ends within 10 % of the rail on the value due.
@@ -170,6 +184,14 @@ A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes throu
 
 The plan's budget for the characterisation of the whole library at three corners is 12 min on 8 cores and 48 min on 2. The four cells of the first release took 9.3 min on 8 cores in the run of f490571 and 11.6 min in that of d57ec49, on the same counts of processes and probes. fidra_ed2mr_1 and fidra_ddmr_1 add searches of the same kind, so they need the faster constraint searches that the plan asks for first (the design review's R31). The 2-core time was not measured with three corners. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
 
+The characteriser prints one line as each cell and corner finishes a stage, with the counts done and to do: first the chains, each with the delay it measured, then the transients and then the constraint searches. A last line gives the totals and the wall time. The chains print these lines.
+
+```
+fidra.char: chain of fidra_dtmr_1 at fast_1p32V_m40C done, D reaches data_c in 515.3 ps, 1 of 3 cells and corners, 1 of 3 chains
+fidra.char: chain of fidra_dtmr_1 at typ_1p20V_25C done, D reaches data_c in 758.4 ps, 2 of 3 cells and corners, 2 of 3 chains
+fidra.char: chain of fidra_dtmr_1 at slow_1p08V_125C done, D reaches data_c in 1220.9 ps, 3 of 3 cells and corners, 3 of 3 chains
+```
+
 The processes are one chain transient for each flip-flop and corner, one transient deck for each piece of work, one operating-point deck for each cell and corner, and one deck a piece for each round of constraint probes. The transients of a cell and corner fall into pieces of about equal cost, their maximum steps times the cell's devices, and no piece spans two cells or corners. The operating point runs in a process of its own, because the states' inner nets are set from a transient that must finish first. The constraint searches take 10 rounds: both ends of every bracket, 7 bisection steps, and the ends of brackets that were moved.
 
 `python -m fidra.verilog` writes each cell's model to `build/verilog/` with a specify block from the typical Liberty. Each delay is the table entry at the second slew and the second load (0.0966 ns, 0.0234 pF). A flip-flop's model gets `$setuphold` with the worse of the two D edges at the second clock and data slews (0.3294 ns), and `$width` of both clock pulses at the second clock slew. Yosys refuses `$width`, so those two lines stand inside `` `ifndef YOSYS ``. Signoff's rebuilt check holds `lib/*.lib` and `cells/*/*.v` equal to the rebuilt ones, and `make views` copies the built LEFs, Liberty and models over the committed ones.
@@ -185,6 +207,10 @@ The figures below come from `lib/fidra_typ_1p20V_25C.lib` and the kit's `sg13g2_
 | fidra_celem_1 | 24.192 | 162.9 | 176.6 | 4.71 | 164.7 |
 
 fidra_dly_1 is about as slow as sg13g2_dlygate4sd3_1 and takes a third more area. Its first stage is small, so it loads its input with 1.96 fF, about a third more than the kit's delay gates. It leaks 307.5 pW, half again the first drawing's 203.1 pW.
+
+In the first full characterisation run ngspice stopped at one point of fidra_celem_1 at each corner, at the start of an input ramp, and a maximum step of 2 ps instead of 5 ps let the same point pass (the design review's R23). No run of the current grid has stopped since the maximum step was tied to the load, so the second attempt has not run on the committed Liberty. The rule that picks the stopped points is tested on written logs.
+
+Seven of eighteen fresh mutations of our checks passed every test (the design review's R26). A Liberty with a doubled pin was read, `spice.run` with no ngspice returned an empty log, `level_at` read without interpolation, tau's stall limit sat at 80 % instead of 90 %, the window's 10 % limit was strict, the hold stimulus moved D before CLK fell, and ngspice got one attempt instead of three. Each now has a test, which was run on a copy with its mutation applied and failed there, and passes on the code as it is. None of the seven found a fault in the code.
 
 ## Template
 
@@ -209,6 +235,8 @@ The site `FidraSite` is 0.48 by 5.04 um (`tech/fidra_site.lef`). `rules/fidra.ya
 A pin's metal is clipped to its own sites because OpenROAD's pin access grew with it (the design review's R34). `tests/cases/pin_access/chain.tcl` places eight fidra_dtmr_1 of `tests/cases/pin_access/chain.v`, two to a row in rows N, FS, N and FS, on the kit's technology LEF and our tracks, and times `pin_access` with 2 threads. It is run from the top folder as `LEF_DIR=build/lef openroad -exit -no_init tests/cases/pin_access/chain.tcl` after `make lef`. On the GDS of commit abba6f7 with 8 cores free, the LEF that held D's whole Metal2 line took 410.3 s in one run. The clipped LEF of that commit took 12.7 s for the whole process, the median of three runs, of which pin access is most. The LEF of commit d57ec49, before the pins were redrawn, took 6.4 s in the same runs on its own, older drawing. `tests/test_access.py` runs the case on the committed LEF and asks OpenROAD for an access point on each of the 24 pins. It does not judge the time.
 
 Layer numbers come from ihp-gdsfactory's `LAYER` map, which loads under Python 3.12. Where it does not load, `fidra.layout` falls back to our own map of the same numbers (`fidra/layout/layers.py`).
+
+On the LEFs of commit 2e3d8c7, CLK and Q of fidra_dtmr_1 had 2 exits each, and every pin of the other cells at least 2. `tests/test_access.py` has a pin boxed in above and below, which fails, and a pin with two exits and one whose own Metal2 crosses its column, which pass.
 
 ## Hardening QA
 
@@ -253,6 +281,8 @@ A flow such as OpenROAD reads these files. The routed block of the plan, which w
 
 Our rows are 5.04 um tall, not the kit's 3.78 um, so FIDRA cells do not share rows with the kit's cells. The pins are drawn for Metal1 tracks at y = 0.21 + 0.42 j and Metal2 tracks at x = 0.24 + 0.48 i from the row's origin. A flow makes its tracks on that grid, for example with `make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42` and the same for Metal2. The ihp-sg13g2 platform of OpenROAD-flow-scripts makes Metal1 tracks every 0.48 um and Metal2 tracks every 0.42 um from 0 (its `make_tracks.tcl`), which miss our pins' grid, so a flow with FIDRA cells makes its own.
 
+A routed block of 70 instances with 16 fidra_dtmr_1, on LEFs that listed the pins' own Metal2 as obstructions, ended routing with no violation. Of its intermediate violations, 27 of 29 at 60 % utilisation and 53 of 55 at 80 % were Metal2 spacing or shorts at D and CLK (the design review's R25). D was boxed in by its own Metal2 stub, the CLK bar on track 5 and copy c's slave wire on track 7, so every route landed at one via place on track 8. CLK, between D's Metal2 and its own bar, had to stack straight to Metal3. The block of the plan is not built, so these violations were not counted again on the redrawn pins.
+
 ## Build
 
 | target | makes |
@@ -265,7 +295,9 @@ Our rows are 5.04 um tall, not the kit's 3.78 um, so FIDRA cells do not share ro
 | `make rules` | `rules/sg13g2.yaml` from the kit |
 | `make qa` | the hardening QA script on every cell's GDS, which fails on any finding |
 | `make qa-kit` | `doc/qa_sg13g2_stdcell.rst`, the same measures on the kit's library |
-| `make test` | pytest, `make qa`, then `signoff run signoff/fidra.toml` |
+| `make test` | `make qa`, pytest, then `signoff run signoff/fidra.toml` |
+
+Each stage depends on the modules that its command imports, and `tests/test_make.py` holds the Makefile's lists to the imports. An edit to the QA script or a bench therefore rebuilds nothing, and `make -n` on a built copy plans no drawing, extraction or characterisation after one (the same test). Two modules sit below every stage. `fidra/reading.py` reads netlists, with their `+` continuation lines, and ngspice's waveforms for the generators, the benches, the characteriser and the QA script. `fidra/description.py` reads and checks a cell's YAML once for every tool, so a garbled field fails with the same message whichever tool reads it.
 
 Each cell's generator is `cells/NAME/layout.py`. `make` runs `python -m fidra.layout.build` once, which draws every cell's GDS and then writes each cell's LEF from its GDS and YAML, and the site LEF, in the same process, because importing ihp-gdsfactory is the slowest step. `python -m fidra.lef` writes the same LEFs on its own. Signoff's rebuilt check holds the committed LEFs equal to the rebuilt ones. The venv's packages are compiled to bytecode at install, because this machine sets `PYTHONDONTWRITEBYTECODE` and each process would otherwise compile ihp-gdsfactory's imports again, about 40 s a process on commit 974c91a.
 
@@ -295,3 +327,5 @@ Before the Liberty, on commit 1105151, `make` took 41 s and 86 s and `make test`
 | 1105151 | 46.8 s | 43.5 to 49.6 s |
 
 The median ratio was 0.58. Single runs vary by some seconds with the download time of the packages. In a fresh venv of commit 8cf103e, `python -c "import ihp"` took 8.4 s.
+
+Inside the `signoff run` of `.ci/run` on commit d57ec49, on 8 cores, the D-pulse bench took 176 to 296 s a corner. `signoff/fidra.toml` sets `minutes` on it (the design review's R19).
