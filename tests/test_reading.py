@@ -93,3 +93,10 @@ def test_an_unreadable_waveform_fails(tmp_path):
     data.write_text("time v(a)\n0 0\n1e-12 nan?\n")
     with pytest.raises(reading.ReadError, match="wave.txt:3: can't read"):
         reading.read_data(data, 2)
+
+
+def test_a_subcircuit_that_klayout_reads_with_other_ports_fails():
+    schematic = hardening.Schematic(CONTINUED)
+    schematic.pins["CONTINUED"] = ["A", "B", "Y", "VSS", "VDD"]
+    with pytest.raises(hardening.QaError, match="KLayout reads the subcircuit continued of .* otherwise than our netlist reader"):
+        schematic.circuit("continued")

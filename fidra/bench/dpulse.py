@@ -55,7 +55,7 @@ def describe(path):
     """The window bench's description of the cell, the net each copy samples, the clock net that closes each copy's
     master and the output that the voter drives."""
     found = read_description(path)
-    cell = window.describe(path)
+    cell = window.flip_flop(found, path)
     if found.closing is None:
         raise BenchError(f"{path} names no clock net that closes the master of each copy {', '.join(cell.order)} under closing")
     if len(cell.order) < 2:

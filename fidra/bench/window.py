@@ -40,7 +40,11 @@ class Cell:
 
 def describe(path):
     """The clock and data pins, each copy's stored net and the copies from the first to sample D to the last."""
-    found = read_description(path)
+    return flip_flop(read_description(path), path)
+
+
+def flip_flop(found, path):
+    """describe() of a description already read from path."""
     if not found.ff:
         raise BenchError(f"{path} has no ff with clocked_on and next_state")
     clock, data = found.ff.clocked_on, found.ff.next_state.strip()

@@ -184,7 +184,7 @@ A flip-flop (an `ff` entry in its YAML: node, clocked_on, next_state) goes throu
 
 The plan's budget for the characterisation of the whole library at three corners is 12 min on 8 cores and 48 min on 2. The four cells of the first release took 9.3 min on 8 cores in the run of f490571 and 11.6 min in that of d57ec49, on the same counts of processes and probes. fidra_ed2mr_1 and fidra_ddmr_1 add searches of the same kind, so they need the faster constraint searches that the plan asks for first (the design review's R31). The 2-core time was not measured with three corners. Before fidra_dtmr_1, on commit 785ae3b, the three gates took 84 s and 251 s. Commit 3ac837d took 508 s on 8 cores, because each cell's transients were cut into pieces by their length alone, and the two pieces of fidra_dtmr_1 ran two minutes after the others had ended. Pieces now weigh each transient by the cell's devices too.
 
-The characteriser prints one line as each cell and corner finishes a stage, with the counts done and to do: first the chains, each with the delay it measured, then the transients and then the constraint searches. A last line gives the totals and the wall time. The chains print these lines.
+The characteriser prints one line as each cell and corner finishes a stage, with the counts done and to do: first the chains, each with the delay it measured, then the transients and then the constraint searches. A last line gives the totals and the wall time. In the `.ci/run` of commit 10cb162 the chains printed these lines, and the constraint searches of the typical corner ended after 9 rounds and those of the slow and fast corners after 10.
 
 ```
 fidra.char: chain of fidra_dtmr_1 at fast_1p32V_m40C done, D reaches data_c in 515.3 ps, 1 of 3 cells and corners, 1 of 3 chains
@@ -240,7 +240,7 @@ On the LEFs of commit 2e3d8c7, CLK and Q of fidra_dtmr_1 had 2 exits each, and e
 
 ## Hardening QA
 
-`python -m fidra.qa.hardening CELL...`, run by `make qa` on every cell, measures the hardening rules of `rules/fidra.yaml` on the built GDS. It extracts the low-voltage MOS devices and the kit's antenna diodes with KLayout's `LayoutToNetlist`, deriving their layers as the kit's LVS deck derives them, and names the nets by matching the extracted netlist against the cell's CDL with `NetlistComparer`. A cell whose layout does not match its CDL fails. It measures five things and checks two more.
+`python -m fidra.qa.hardening CELL...`, run by `make qa` on every cell, measures the hardening rules of `rules/fidra.yaml` on the built GDS. It extracts the low-voltage MOS devices and the kit's antenna diodes with KLayout's `LayoutToNetlist`, deriving their layers as the kit's LVS deck derives them, and names the nets by matching the extracted netlist against the cell's CDL with `NetlistComparer`. A cell whose layout does not match its CDL fails, and so does a CDL whose subcircuit KLayout reads with other ports than `fidra/reading.py` does. It measures five things and checks two more.
 
 - Node spacing is the least edge-to-edge distance between two junctions of different groups. A junction is one merged piece of source and drain Activ of a net. The YAML's `copies` lists the groups. A junction on a group's net is that group's. A junction on a signal pin or on another net of no group takes the groups of the nets across the devices that it serves, so D at copy a's input transmission gate is copy a's (the design review's R32). It belongs to no group when every such net is a rail or of no group, and junctions on VDD and VSS belong to no group at all. Tap and well Activ and gates are not junctions. Junctions of one net are never measured against each other, nor two junctions whose nets are the two sides of one device (R38). The N and P devices of a transmission gate count as one device here, because their junctions on the two sides cannot be drawn further apart than the gate itself allows. Every measured pair is held against node_spacing (2.0 um).
 - A cell with a clock pin must list at least two groups, and a cell without NWell is a finding (R33).
