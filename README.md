@@ -4,7 +4,7 @@ FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard
 
 The design review lists the faults found in reviews of the plan, "FIDRA architecture", as R1 to R39. The plan was given with the specification to three reviewers who had no part in it. Each hunted one kind of failure across the whole design (ordinary operation, limits and errors, and budgets), worked concrete cases through it and reported only faults it could show. Ten distinct faults came back, several of them found by two or three reviewers. They are R1 to R10, set out in "FIDRA design review of the plan", and the plan was fixed for each.
 
-A second reading of the plan brought R11 to R15, found by reading and not simulated. A simulation of the first cells after extraction brought R16, and a reading of the fixes R17 to R21. Writing the keeper bench and the characteriser brought R22 and R23, both found in simulation. A simulation of the first release at corners that signoff did not run brought R24, and a reading of its fix R28 to R31. R25 to R27 came from the same review, from a routed block of our own cells, mutations of our own checks and a first run of the benches by hand. R32 to R39 came from a review of the hardening QA script and the redrawn pins.
+A second reading of the plan brought R11 to R15, found by reading and not simulated. A simulation of the first cells after extraction brought R16, and a reading of the fixes R17 to R21. Writing the keeper bench and the characteriser brought R22 and R23, both found in simulation. A simulation of the first release at corners that signoff did not run brought R24, and a reading of its fix R28 to R31. R25 to R27 came from the same review, from a routed block of our own cells, mutations of our own checks and a first run of the benches outside signoff. R32 to R39 came from a review of the hardening QA script and the redrawn pins.
 
 ## Set-up
 
@@ -64,7 +64,7 @@ D runs on a Metal2 line along most of the cell, and the clocks of each copy on s
 
 The pins D, CLK and Q sit in the gap and at the voter's output, where their tracks can stay free of Metal2 (section "Template", the design review's R25). D is reached through its own Metal2 down to the cell's bottom edge and on track 8 upward. CLK reaches up to track 8, over copy c's slave wire on track 7, and spans two sites there. CLK's Metal2 steps up to track 6 one site inside the voter, so that Q's column is free above track 5.
 
-Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a run by hand of the bisection of `tests/test_constraints.py` on the extracted cell of commit d57ec49 gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty of that commit states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
+Setup and hold are taken with every copy probed, as the design review's R1 asks. Copy c sees D two delay elements late and sets the setup, and copy a sets the hold. A bisection on Q alone would find copy b's setup instead, because the voter masks copy c: at the typical corner, D rising and the fastest slews, a separate run of the bisection of `tests/test_constraints.py` on the extracted cell of commit d57ec49 gave 335.7 ps on Q alone and 717.0 ps on every copy, where the Liberty of that commit states 717.7 ps. Signoff's arcs check would see no disturbance at Q 30 % short of the right setup, so `signoff/fidra.toml` lists setup and hold under `[models] differs` with that reason, and signoff checks only that the cell stores at them. The window bench checks the rest, copy by copy.
 
 The figures below come from the committed `lib/fidra_*.lib` and from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` and `sg13g2_stdcell_fast_1p32V_m40C.lib`. CLK to Q is taken at a clock slew of 0.0966 ns and a load of 0.0234 pF, and setup, hold and pulse widths at 0.0186 ns on both pins, points that both grids hold. Setup and hold are given for D rising and falling. Our Liberty was written by `make`, and `.ci/run` on a fresh clone rebuilds it equal (section "Budgets" names that run).
 
@@ -82,7 +82,7 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 
 The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit abba6f7. sg13g2_dfrbp_1 has one copy, and its closest junctions of master and slave, `net4` and `net12`, are 0.665 um apart (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.86, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
 
-The same bisections on the extracted cell of commit d57ec49, run by hand at the slow corner, gave 542.0 ps on Q alone and 1148.2 ps on every copy.
+The same bisections on the extracted cell of commit d57ec49, run separately at the slow corner, gave 542.0 ps on Q alone and 1148.2 ps on every copy.
 
 The output node of a _1 cell, Q of fidra_dtmr_1 or Y of the voter, cannot be held by any _1 driver against a 100 fC strike, and the design review leaves it so. We judge these nodes by the width of their pulse against tau_min, so a narrow pulse passes, and a keeper-held or long-channel output whose pulse is wider is a listed miss.
 
@@ -92,7 +92,7 @@ fidra_dly_1 is four inverters. The first is small (0.30 and 0.45 um, 0.13 um gat
 
 The element is sized at the fast corner, where it is shortest, so that fidra_dtmr_1 built on it filters a D pulse of 180 ps or more there (the design review's R24 and R28). In the first drawing the first and third stages had 0.35 um gates, the element took 158 ps rising and 168 ps falling at the fast corner, and the flip-flop caught a 150 ps pulse on D. We tried longer gates on the drawn stages and a short first stage with two long middle stages, on the extracted flip-flop with its gate lengths changed and at the fast corner. The second form came out balanced within 8 ps at 0.5 um, and it loads A with about a third of the first drawing's capacitance. We did not try more stages, which add area for the same delay. The slow corner's delay is 2.3 times the fast one's in both forms we tried. A form with less spread would need a resistor or a capacitor, and the plan draws every cell with lv MOS alone. The re-sized chain costs the flip-flop 440 to 490 ps more setup at the slow corner than the first drawing.
 
-The figures of both elements below come from their extracted netlists, the first drawing's from commit 2eee763 and the re-sized element's from commit d57ec49. tau is the `tau` bench (50 ps input slew, 5 fF), rising and falling, run by hand with the corner headers that `fidra.char` writes, and its lesser figure is the one that `signoff run` gave for `dly_tau`. The input capacitance is the Liberty's: the files committed in d57ec49 for the re-sized element, and `python -m fidra.char fidra_dly_1` of d57ec49 run on the first drawing's netlist.
+The figures of both elements below come from their extracted netlists, the first drawing's from commit 2eee763 and the re-sized element's from commit d57ec49. tau is the `tau` bench (50 ps input slew, 5 fF), rising and falling, run on its own with the corner headers that `fidra.char` writes, and its lesser figure is the one that `signoff run` gave for `dly_tau`. The input capacitance is the Liberty's: the files committed in d57ec49 for the re-sized element, and `python -m fidra.char fidra_dly_1` of d57ec49 run on the first drawing's netlist.
 
 | corner | first drawing, tau rise / fall (ps) | re-sized, tau rise / fall (ps) | first drawing, A capacitance (fF) | re-sized, A capacitance (fF) |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ In the CI run of commit 2e3d8c7 the chain took 1221 ps at the slow corner, past 
 | keeper | celem_keeper | `python -m fidra.bench.keeper fidra_celem_1 --corner typ_1p20V_25C` | holds A and B apart with the storage node that the cell's YAML names set to each value by `.ic`, pulls 1 fC out of or into that node, and prints the least level of the four cases 5 ns later in % of the rail |
 | dpulse_dtmr | dtmr_dpulse | `python -m fidra.bench.dpulse fidra_dtmr_1 --corner typ_1p20V_25C` | finds when each copy samples D, puts pulses of both polarities on D around those times, and prints the widest pulse up to which Q stays on its level (below) |
 
-Signoff runs each bench with the command of `signoff/fidra.toml`, which names no corner, and gives the netlist, the corner's header, the supply and the run folder in its environment (`SIGNOFF_NETLIST`, `SIGNOFF_HEADER`, `SIGNOFF_VDD`, `SIGNOFF_DIR`, and `SIGNOFF_CORNER` for the Liberty). Run by hand after `make`, a bench takes `--corner` with a corner of `signoff/fidra.limits.toml`. It then reads the extracted netlist `build/extracted/CELL.spice`, writes that corner's header into its run folder `build/bench/BENCH/CELL/CORNER`, takes the corner's supply and, for window and dpulse, `lib/fidra_CORNER.lib`, and prints what it prints under signoff. Where signoff's environment is set, it wins over `--corner`, and the options `--netlist`, `--header`, `--vdd`, `--dir` and `--lib` win over both. The skew bench runs at the corner's temperature unless `--temp` names another, as signoff runs it at -40 and 125 C. Our header loads only the kit's MOS, resistor and capacitor sections, and signoff's loads its other sections too, which these cells do not use. `tests/test_alone.py` runs the tau bench both ways at the typical corner and gets the same figures.
+Signoff runs each bench with the command of `signoff/fidra.toml`, which names no corner, and gives the netlist, the corner's header, the supply and the run folder in its environment (`SIGNOFF_NETLIST`, `SIGNOFF_HEADER`, `SIGNOFF_VDD`, `SIGNOFF_DIR`, and `SIGNOFF_CORNER` for the Liberty). Run on its own after `make`, a bench takes `--corner` with a corner of `signoff/fidra.limits.toml`. It then reads the extracted netlist `build/extracted/CELL.spice`, writes that corner's header into its run folder `build/bench/BENCH/CELL/CORNER`, takes the corner's supply and, for window and dpulse, `lib/fidra_CORNER.lib`, and prints what it prints under signoff. Where signoff's environment is set, it wins over `--corner`, and the options `--netlist`, `--header`, `--vdd`, `--dir` and `--lib` win over both. The skew bench runs at the corner's temperature unless `--temp` names another, as signoff runs it at -40 and 125 C. Our header loads only the kit's MOS, resistor and capacitor sections, and signoff's loads its other sections too, which these cells do not use. `tests/test_alone.py` runs the tau bench both ways at the typical corner and gets the same figures.
 
 Every simulation of ours runs through `fidra.spice`, which writes the run folder's own `.spiceinit` with the kit's OSDI models by full path and sets `PDK=ihp-sg13g2`, because this machine sets `PDK=sky130A`. A log that says a model library could not be loaded, or any ngspice error, fails the run.
 
@@ -142,9 +142,9 @@ The D-pulse bench follows the plan's D-pulse bench ("FIDRA architecture", sectio
 - A pulse passes when Q does not cross half the rail after its edge and ends its cycle within 10 % of the base level. `filtered_ps` is the widest tried width below the narrowest that failed anywhere, 300 ps when none failed, and 0 when 30 ps failed. It is good to about 5 ps. On the cell of commit d57ec49 at the fast corner, 234.38 ps failed at -113.92 and -111.28 ps in earlier versions of the bench, whose offsets fell elsewhere, and passed at -115.10 and -110.10 ps, the offsets of the committed bench there.
 - The bench writes every pulse, with each copy's level and Q's at the end of its cycle, to `dpulse.csv` in its run folder.
 
-In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 846 at the fast one, where 41 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.75 and 115.75 ps before the edge, which copies a and b caught. The bench of d57ec49 run by hand on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
+In the same run the D-pulse bench tried 578 pulses at the typical corner, 748 at the slow one and 846 at the fast one, where 41 failed. Every width up to 300 ps passed at the typical and slow corners. At the fast corner the first failures were pulses to 1 of 239.06 ps centred 110.75 and 115.75 ps before the edge, which copies a and b caught. The bench of d57ec49 run on its own on the first drawing's extracted cell (commit 2eee763) at the fast corner, with that commit's typical Liberty for the bench's margins, gave 120 ps, and 150 ps pulses to 1 were caught by copies a and b and by b and c.
 
-The keeper row has little margin against an open keeper. In the same run 1 fC moved `store` by 6 to 12 % of the rail with the keeper working, and by 10 to 16 % under the fault `keeper_open`, whose weakest case still read 84.56 % after 5 ns at the slow corner and 87.52 % at the fast one (each corner's `keeper.csv`). A bench that reaches the disagreeing inputs through an input edge 2 ns before the kick lets the edge couple onto `store` and push it past its rail. We ran such a bench by hand on the extracted fidra_celem_1 of commit 903c61b with the fault `keeper_open`, with the kick, settling time and measure of the committed bench and 50 ps input edges. The open keeper read 90.24 % at the typical corner, 89.00 % at the slow and 90.75 % at the fast, so it passed at two corners, and `store` was still 49 to 78 mV past its rail at the kick. The figure depends on the edge: at the typical corner it read 92.92 % with 20 ps edges and 87.51 % with 200 ps edges. The committed bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
+The keeper row has little margin against an open keeper. In the same run 1 fC moved `store` by 6 to 12 % of the rail with the keeper working, and by 10 to 16 % under the fault `keeper_open`, whose weakest case still read 84.56 % after 5 ns at the slow corner and 87.52 % at the fast one (each corner's `keeper.csv`). A bench that reaches the disagreeing inputs through an input edge 2 ns before the kick lets the edge couple onto `store` and push it past its rail. We ran such a bench on its own on the extracted fidra_celem_1 of commit 903c61b with the fault `keeper_open`, with the kick, settling time and measure of the committed bench and 50 ps input edges. The open keeper read 90.24 % at the typical corner, 89.00 % at the slow and 90.75 % at the fast, so it passed at two corners, and `store` was still 49 to 78 mV past its rail at the kick. The figure depends on the edge: at the typical corner it read 92.92 % with 20 ps edges and 87.51 % with 200 ps edges. The committed bench therefore sets the stored value with `.ic` and holds the inputs still, which the row's wording allows. The design review keeps this as R22.
 
 `store` carries about 7 to 9 fF. If it gained about half again its capacitance, the open keeper would read above 90 %, the fault would no longer be caught, and signoff's faults check would fail.
 
