@@ -192,6 +192,12 @@ class Description:
         return state
 
 
+def vectors(description):
+    """Every input vector of the cell, in counting order."""
+    count = len(description.inputs)
+    return [tuple((number >> (count - 1 - bit)) & 1 for bit in range(count)) for number in range(2 ** count)]
+
+
 # READING
 
 def read(path):
@@ -328,9 +334,7 @@ def parse(data, path):
             setattr(description, key, [text(net) for net in data[key]])
 
     # FUNCTIONS
-    count = len(inputs)
-    for number, state in itertools.product(range(2 ** count), (0, 1) if description.node() else (None,)):
-        vector = tuple((number >> (count - 1 - bit)) & 1 for bit in range(count))
+    for vector, state in itertools.product(vectors(description), (0, 1) if description.node() else (None,)):
         try:
             if description.ff:
                 evaluate(description.ff.next_state, dict(zip(inputs, vector)))

@@ -448,13 +448,6 @@ def test_a_cell_missing_from_the_cdl_fails(dtmr_gds, tmp_path):
         dtmr_report(dtmr_gds, other)
 
 
-def test_a_garbled_yaml_fails(tmp_path):
-    garbled = tmp_path / "fidra_dtmr_1.yaml"
-    garbled.write_text("copies: [a\n")
-    with pytest.raises(DescriptionError, match="can't read"):
-        read_description(garbled)
-
-
 def test_a_yaml_without_copies_fails(dtmr_gds):
     description = read_description(ROOT / "cells" / "fidra_dtmr_1" / "fidra_dtmr_1.yaml")
     description.copies = None

@@ -1,5 +1,6 @@
 import itertools
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -267,11 +268,7 @@ def characterise(jobs, all_searches, folder, count=None, report=None):
     count = count or workers()
     headers = simulate.write_headers(list(dict.fromkeys(search.corner for search in all_searches)), folder)
     processes, rounds, number = 0, 0, 0
-    totals = {}
-    for search in all_searches:
-        totals[search.cell, search.corner.name] = totals.get((search.cell, search.corner.name), 0) + 1
-    progress = simulate.Progress("constraints", "searches", totals, report)
-    finished = set()
+    progress = simulate.Progress("constraints", "searches", Counter((search.cell, search.corner.name) for search in all_searches), report)
 
     def simulate_piece(piece, index):
         search = piece[0].search
@@ -312,8 +309,7 @@ def characterise(jobs, all_searches, folder, count=None, report=None):
             results = {probe.offset: probe.passed for probe in probes if probe.search is search}
             if results:
                 search.judge(results)
-            if not search.offsets() and id(search) not in finished:
-                finished.add(id(search))
-                progress.done((search.cell, search.corner.name), detail=f" in {rounds + 1} rounds")
+                if not search.offsets():
+                    progress.done((search.cell, search.corner.name), detail=f" in {rounds + 1} rounds")
         rounds += 1
     return processes, rounds, number

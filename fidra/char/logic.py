@@ -1,20 +1,11 @@
 import collections
 from dataclasses import dataclass
 
+from fidra.description import vectors
+
 
 class LogicError(Exception):
     pass
-
-
-# STATES
-
-def vectors(description):
-    count = len(description.inputs)
-    return [tuple((number >> (count - 1 - bit)) & 1 for bit in range(count)) for number in range(2 ** count)]
-
-
-def states(description):
-    return (0, 1) if description.node() else (None,)
 
 
 # ARCS

@@ -2,6 +2,7 @@ import itertools
 import math
 import re
 import threading
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -473,10 +474,7 @@ def characterise(jobs, corner_list, folder, slews=SLEWS, loads=LOADS, count=None
         first = next(piece for piece in pieces if (piece[0].cell, piece[0].corner.name) == (trial.cell, trial.corner.name))
         first.insert(0, trial)
 
-    totals = {}
-    for trial in made + walks:
-        totals[trial.cell, trial.corner.name] = totals.get((trial.cell, trial.corner.name), 0) + 1
-    progress = Progress("transients", "transients", totals, report)
+    progress = Progress("transients", "transients", Counter((trial.cell, trial.corner.name) for trial in made + walks), report)
 
     def simulate(piece, index):
         job, corner = by_cell[piece[0].cell], piece[0].corner
