@@ -14,6 +14,9 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(DEVICE_CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/fidra_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+BLOCK_RUN := build/block/sr8
+BLOCK := $(BLOCK_RUN)/sr8.odb $(BLOCK_RUN)/sr8.def $(BLOCK_RUN)/sr8.gds
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 # Each stage depends on the modules that its command imports, so that an edit to the QA script or a bench rebuilds
 # nothing. tests/test_make.py holds these lists to the imports.
 LAYOUT_SOURCES := $(wildcard fidra/layout/*.py) fidra/__init__.py fidra/cdl.py fidra/description.py fidra/lef.py fidra/reading.py \
@@ -22,9 +25,9 @@ CHAR_SOURCES := $(wildcard fidra/char/*.py) fidra/__init__.py fidra/corners.py f
 	fidra/spice.py
 VERILOG_SOURCES := fidra/__init__.py fidra/liberty.py fidra/rules.py fidra/verilog.py
 
-.PHONY: all venv gds lef extracted lib verilog views rules qa qa-kit test clean
+.PHONY: all venv gds lef extracted lib verilog block views rules qa qa-kit test clean
 
-all: gds lef build/rules/sg13g2.yaml lib verilog
+all: gds lef build/rules/sg13g2.yaml lib verilog block
 
 venv: $(VENV)/done
 
@@ -76,6 +79,20 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/lib/fidra_typ_1p20V_25C.lib $(wildcard cells/*/*.v) $(VERILOG_SOURCES)
 	$(PYTHON) -m fidra.verilog --lib build/lib/fidra_typ_1p20V_25C.lib --out build/verilog/{cell}.v $(CELLS)
 
+# ROUTED BLOCK
+block: $(BLOCK)
+
+# Each run starts in an empty folder, so that nothing of an earlier run is read. The flow reads the committed Liberty,
+# which signoff's rebuilt check holds equal to the built one, so that a redrawn cell is placed and routed again without
+# being characterised first. The Liberty serves only the flow's timing report.
+$(BLOCK) &: block/flow.tcl block/merge.py $(wildcard block/sr8/*) $(GDS) $(LEF) build/tech/fidra_site.lef \
+		$(CORNERS:%=lib/fidra_%.lib) $(VENV)/done
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	DESIGN=sr8 RUN_DIR=$(BLOCK_RUN) LEF_DIR=build/lef SITE_LEF=build/tech/fidra_site.lef LIB_DIR=lib THREADS=$(shell nproc) \
+		openroad -exit -no_init -no_splash -log $(BLOCK_RUN)/flow.log block/flow.tcl
+	$(PYTHON) block/merge.py $(BLOCK_RUN)/sr8.def --lef $(TECH_LEF) build/tech/fidra_site.lef $(LEF) --gds $(GDS) --out $(BLOCK_RUN)/sr8.gds
+
 # COMMITTED VIEWS
 # Copies the built LEFs, Liberty and Verilog models over the committed ones, which signoff's rebuilt check compares.
 views: all
@@ -84,8 +101,8 @@ views: all
 	cp $(LIB) lib/
 
 # HARDENING QA
-qa: $(GDS)
-	$(PYTHON) -m fidra.qa.hardening $(CELLS)
+qa: $(GDS) $(BLOCK_RUN)/sr8.gds
+	$(PYTHON) -m fidra.qa.hardening $(CELLS) --block $(BLOCK_RUN)/sr8.gds
 
 qa-kit: $(VENV)/done
 	$(PYTHON) -m fidra.qa.hardening --kit --out doc/qa_sg13g2_stdcell.rst

@@ -16,7 +16,7 @@ in the README or in the cell notes.
    R4,"A 100 fC strike on Y of the DDMR C-element, both masters at 1, fades in about 130 ps as the open slaves follow, so a correct DDMR fails its row.",high,"The strike lands 50 to 100 ps before the slaves close, and the end states are judged.","``spec:ddmr_cstrike`` at both corners, and the merged C-element fault (``brief:fault:ed2mr_merged_celem``) failing ``spec:ed2mr_cstrike``",open
    R5,"Taking guard_enclosure (0.31 um) as the NWell's enclosure of the ntap1 strip puts the NWell top at 4.80 um, 0.48 um from the mirrored row's well, under NW.b.",medium,"The strip's NWell enclosure is the kit's NW.e (0.24 um), which puts the NWell top at 4.73 um. guard_enclosure is the strip's distance to its own well's MOS Activ.","signoff's ``drc`` and ``abutment`` on every cell, and ``make qa``",covered
    R6,"A strip and an NWell of the same full cell width end together, and the deck reports NW.e errors on a cell alone.",high,"The NWell overhangs both cell sides by 0.24 um, as the kit's cells do.","signoff's ``drc`` on each cell alone, and ``abutment`` in flipped rows",covered
-   R7,"A first release without fill leaves two-site gaps in a row, whose NWells stand 0.48 um apart, below NW.b, so the routed block fails DRC.",medium,"fidra_fill_1 and fidra_fill_2 join the first release, and the block is always filled. The fill cells are drawn, and the routed block is open.","signoff's ``drc`` and ``abutment`` on both fill cells, and ``routed`` on the block, which is open (``brief:part:block_sr8``)",partial
+   R7,"A first release without fill leaves two-site gaps in a row, whose NWells stand 0.48 um apart, below NW.b, so the routed block fails DRC.",medium,"fidra_fill_1 and fidra_fill_2 join the first release, and the block is always filled. The flow fills every gap of the sr8 block.","signoff's ``drc`` and ``abutment`` on both fill cells, ``routed`` on the sr8 block, and ``make qa`` on the block (wells of neighbouring rows 0.62 um apart)",covered
    R8,"This machine sets PDK=sky130A, so the kit's ``.spiceinit`` copied into a run folder loads no OSDI models, and ngspice goes on without PSP models.",high,"Every run sets PDK=ihp-sg13g2 and writes its own ``.spiceinit``, and a run whose log says an OSDI library could not be loaded fails.","``tests/test_char.py::test_another_pdk_in_the_environment_gives_the_same_point``, ``tests/test_skew.py::test_another_pdk_in_the_environment_gives_the_same_delays``, ``tests/test_skew.py::test_a_log_that_lost_its_osdi_models_fails``",covered
    R9,"sg13g2_dfrbp_1 labels only its ports, so a QA script that names nets from labels cannot find its storage nodes, and our cells would need a label on each.",medium,The QA script names nets by matching the layout's netlist against the CDL with ``NetlistComparer``.,"``tests/test_qa.py::test_the_kit_flip_flop_names_its_master_and_slave_by_the_cdl``, ``tests/test_qa.py::test_the_kit_report_is_the_committed_one``",covered
    R10,"About 7,400 strike transients (4 states, 3 T, 2 shapes, 2 charges), 10-step bisections and the kit flip-flop on every landing push CI on 2 cores past 120 min.",high,"Signoff strikes with Eq. (1) of ""An Area/Delay Efficient Dual-Modular Flip-Flop with Higher SEU/SET Immunity"" (Section 3.1) alone, at T = 10 and 30 ps. Bisections take 7 steps, and ``make compare`` takes sg13g2_dfrbp_1.","Wall times in the README (section ""Budgets""). The strike bench, ``make compare`` and a 2-core time at three corners are open (``brief:part:strike_bench``, ``brief:part:comparison_dfrbp_1``).",partial
@@ -34,7 +34,7 @@ in the README or in the cell notes.
    R22,"1 fC leaves an open keeper 4 to 6 points under the 90 % limit, and an input edge before the kick pushes ``store`` past its rail, so it passes.",medium,"The keeper bench sets the stored value with ``.ic`` and holds A and B still. A larger charge would give margin, but the row is locked.","``spec:celem_keeper`` at every corner, and signoff's ``faults`` catching ``keeper_open``",covered
    R23,"ngspice 45 stops a transient with ""timestep too small"" at some PWL breakpoints, as at one point of fidra_celem_1 at each corner in the first full run.",medium,"The characteriser marks each point in the log and runs a stopped point again with a maximum step 0.4 times as long, three times in all, then fails.","``tests/test_char.py::test_only_the_stalled_point_is_run_again``, ``tests/test_char.py::test_a_point_that_stalls_is_run_again_with_a_shorter_step``",covered
    R24,"At ff, -40 C and 1.32 V, which signoff did not run, copies b and c store a 150 ps D pulse from 4.225 to 4.375 ns, CLK rising at 4.5 ns.",high,"The lock gains ``fast_1p32V_m40C``, fidra_dly_1 is re-sized there, and the D-pulse bench goes past 150 ps to the first width that fails.","``spec:dtmr_dpulse`` at all three corners, and ``tests/test_dpulse.py::test_the_first_drawing_filters_less_than_150_ps_at_the_fast_corner``",covered
-   R25,"In a routed block with 16 fidra_dtmr_1, almost every intermediate violation is Metal2 spacing or a short at D and CLK, where every route lands at one via place.",medium,"A pin's own Metal2 is part of its LEF pin, and every pin keeps two Via1 places from which Metal2 leaves on its track. The routed block is open.","``tests/test_access.py::test_every_signal_pin_has_two_exits``, ``tests/test_access.py::test_a_pin_boxed_in_above_and_below_fails``, and the routed block, which is open (``brief:part:block_sr8``)",partial
+   R25,"In a routed block with 16 fidra_dtmr_1, almost every intermediate violation is Metal2 spacing or a short at D and CLK, where every route lands at one via place.",medium,"A pin's own Metal2 is part of its LEF pin, and every pin keeps two Via1 places from which Metal2 leaves on its track. The sr8 block routes with no intermediate violation, on eight flip-flops, not sixteen.","``tests/test_access.py::test_every_signal_pin_has_two_exits``, ``tests/test_access.py::test_a_pin_boxed_in_above_and_below_fails``, and the sr8 block's detailed routing in ``make block``, with no intermediate violation at 60 % utilisation",covered
    R26,"Seven of eighteen fresh mutations of our checks passed every test, among them a Liberty pin stated twice, ngspice missing from PATH and a strict 10 % window limit.",medium,"Each mutation gets its missing case, which fails on the mutation.","``tests/test_liberty.py::test_a_pin_stated_twice_fails``, ``tests/test_skew.py::test_ngspice_missing_from_path_fails_the_run``, ``tests/test_reading.py::test_a_level_halfway_between_two_samples_is_their_mean``, ``tests/test_tau.py::test_y_stalling_at_85_percent_of_the_rail_fails``, ``tests/test_window.py::test_a_copy_exactly_10_percent_off_its_rail_is_right``, ``tests/test_constraints.py::test_hold_sets_d_old_half_a_pause_after_clk_falls_and_moves_it_back_offset_after_clk_rises``, ``tests/test_char.py::test_a_point_that_stalls_is_run_again_with_a_shorter_step``",covered
    R27,"The README's bench commands exit 1 on their own, because they expect signoff's environment, and nothing says so.",low,"Each bench runs on its own with the cell's extracted netlist and a named ``--corner``, and the README shows that command.",``tests/test_alone.py::test_the_bench_alone_gives_the_figures_of_signoff``,covered
    R28,"Elements of 200 ps at the fast corner leave a 150 ps pulse about 13 ps of offsets where two copies catch it, which 20 ps offset steps can miss.",high,"The element is sized for a first failing width of 180 ps or more at the fast corner, and the bench slides each width in 5 ps steps around the midpoints.","``spec:dtmr_dpulse`` at the fast corner, and ``tests/test_dpulse.py::test_a_failing_span_narrower_than_the_sweep_step_is_found_by_the_midpoint_steps``",covered
@@ -43,7 +43,7 @@ in the README or in the cell notes.
    R31,"Three corners with fidra_ed2mr_1 and fidra_ddmr_1 take the characterisation to 20 to 24 min against the plan's 12, and a full D-pulse sweep takes CI to 60 to 69 min.",high,"D pulses only around the midpoints, widths past 150 ps by bisection, and faster constraint searches before fidra_ed2mr_1 and fidra_ddmr_1. The faster searches are not written.","Wall times of the characterisation and of ``.ci/run`` at three corners in the README (section ""Budgets""). The 2-core time is not measured.",partial
    R32,"On 054540c, D's junction at copy a's input gate stood 1.705 um from copy c's ``clockp_c``. D is a shared net, so the QA script never measured it.",high,"Node spacing holds between junctions of different groups, a shared-net junction taking the groups across its devices. fidra_dtmr_1 has four sites between copies a and c.","``make qa``, and ``tests/test_qa.py::test_drawn_junctions_are_measured_by_the_rule`` with ``shared_1p9`` flagged and ``shared_2p1`` passing",covered
    R33,"On 054540c, ``make qa`` measured no node spacing on a flip-flop whose YAML says ``copies: {}`` and reported it clean. A cell without NWell gave no finding.",medium,"A cell with a clock pin lists at least two groups, and a cell without NWell is a finding.","``tests/test_qa.py::test_a_flip_flop_yaml_without_copies_is_a_finding``, ``tests/test_qa.py::test_a_drawn_cell_without_nwell_is_a_finding``",covered
-   R34,"With D's Metal2 bus across the whole cell in its pin, OpenROAD's pin access of a block with 16 fidra_dtmr_1 took 190 to 320 s instead of 4 s.",medium,A pin holds the metal its labelled pieces reach within their sites and one site on each side. The rest of its wiring is an obstruction.,"``tests/test_access.py::test_openroad_finds_an_access_point_on_every_pin_of_the_flip_flop_case``, ``tests/test_lef.py::test_a_pin_in_the_middle_keeps_a_site_on_each_side``. The sr8 block's pin access time is open (``brief:part:block_sr8``).",partial
+   R34,"With D's Metal2 bus across the whole cell in its pin, OpenROAD's pin access of a block with 16 fidra_dtmr_1 took 190 to 320 s instead of 4 s.",medium,A pin holds the metal its labelled pieces reach within their sites and one site on each side. The rest of its wiring is an obstruction.,"``tests/test_access.py::test_openroad_finds_an_access_point_on_every_pin_of_the_flip_flop_case``, ``tests/test_lef.py::test_a_pin_in_the_middle_keeps_a_site_on_each_side``. ``make block`` prints the sr8 block's pin access time.",covered
    R35,"Three mutations passed every test, a QA summary without the ptap strip, a kit report failing without a flip-flop, and decks with maximum steps 1000 times too small.",low,Each is a missing case.,"``tests/test_qa.py::test_the_summary_gives_both_strips``, ``tests/test_qa.py::test_a_kit_report_without_a_flip_flop_lists_the_cell_and_no_flip_flop``, ``tests/test_constraints.py::test_the_deck_steps_10_ps_at_most_and_cuts_the_step_on_each_attempt``, ``tests/test_skew.py::test_the_deck_steps_5_ps_at_most``",covered
    R36,"In fidra_ed2mr_1 or fidra_ddmr_1 the output C-element's ``store`` junction can stand 0.5 um from slave_a's drain, and a rule of copies alone measures no output C-element net.",high,The output C-element with its keeper is a group of its own.,"``make qa`` on both cells, and a QA case with the output C-element 1.9 um from a slave (``brief:cell:fidra_ed2mr_1``, ``brief:cell:fidra_ddmr_1``)",open
    R37,"fidra_ed2mr_1 with C-element a's storage junction 0.5 um from D's junction at master a, D opposite, struck just before CLK rises.",high,"Each master, each slave with the C-element that feeds only it, and the output C-element are groups of their own.","``make qa`` on fidra_ed2mr_1, and a QA case with a C-element 1.9 um from its own master's input (``brief:cell:fidra_ed2mr_1``)",open

@@ -7,8 +7,8 @@ import pytest
 
 from fidra.rules import ROOT
 
-BUILT = ["build/gds", "build/lef", "build/tech", "build/rules", "build/extracted", "build/lib", "build/verilog"]
-UPSTREAM = ["fidra.layout.build", "signoff extract", "fidra.char"]
+BUILT = ["build/gds", "build/lef", "build/tech", "build/rules", "build/extracted", "build/lib", "build/verilog", "build/block"]
+UPSTREAM = ["fidra.layout.build", "signoff extract", "fidra.char", "openroad"]
 
 
 def variable(name):
@@ -119,6 +119,8 @@ def test_an_edit_to_a_bench_rebuilds_nothing_upstream(built, bench):
 
 @pytest.mark.parametrize("touched, stage", [("fidra/layout/voter.py", "fidra.layout.build"), ("fidra/reading.py", "fidra.layout.build"),
                                             ("fidra/char/logic.py", "fidra.char"), ("fidra/spice.py", "fidra.char"),
-                                            ("cells/fidra_maj3_1/fidra_maj3_1.cdl", "signoff extract")])
+                                            ("cells/fidra_maj3_1/fidra_maj3_1.cdl", "signoff extract"),
+                                            ("block/flow.tcl", "openroad"), ("block/sr8/sr8.v", "openroad"),
+                                            ("block/merge.py", "block/merge.py")])
 def test_an_edit_to_a_stage_rebuilds_it(built, touched, stage):
     assert stage in plan(built, touched)

@@ -479,6 +479,81 @@ def row_well(extraction, rules, findings=None):
     return margin, x, y
 
 
+# ROUTED BLOCK
+
+@dataclass
+class Block:
+    name: str
+    rows: int
+    islands: int
+    gap: tuple | None
+    findings: list
+
+
+def block_rows(layout, top):
+    """The rows of a placed block as (bottom, top) in dbu, one for each height at which its cells' boundaries lie."""
+    rows = set()
+    boundary = layout.find_layer(*LAYERS["prBoundary"])
+    if boundary is None:
+        return rows
+    for instance in top.each_inst():
+        box = instance.cell.bbox(boundary)
+        if box.empty():
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            placed = box.transformed(trans)
+            rows.add((placed.bottom, placed.top))
+    return rows
+
+
+def block_wells(layout, rules):
+    """Invariant (c) on a placed block: every merged NWell island lies within one row, and the wells of neighbouring
+    rows keep NW.b apart. gap is the least (distance, x, y) in um between the wells of two neighbouring rows."""
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise QaError(f"the block's layout has {len(tops)} top cells")
+    top = layout.cell(tops[0])
+    rows = block_rows(layout, top)
+    if not rows:
+        raise QaError(f"{top.name} places no cell with a boundary, so its rows are unknown")
+    layer = layout.find_layer(*LAYERS["NWell"])
+    wells = db.Region() if layer is None else db.Region(top.begin_shapes_rec(layer))
+    if wells.is_empty():
+        raise QaError(f"{top.name} has no NWell")
+    dbu, findings, islands = layout.dbu, [], 0
+    in_row = {row: db.Region() for row in rows}
+    for island in wells.each_merged():
+        islands += 1
+        box = island.bbox()
+        home = [row for row in sorted(rows) if row[0] <= box.bottom and box.top <= row[1]]
+        if home:
+            in_row[home[0]].insert(island)
+            continue
+        findings.append(Finding(top.name, "row wells", f"an NWell island from y = {box.bottom * dbu:.3f} to {box.top * dbu:.3f} um "
+                                f"lies in no one row, at x = {box.center().x * dbu:.3f} um"))
+
+    # NEIGHBOURING ROWS
+    gap = None
+    ordered = [in_row[row] for row in sorted(rows) if not in_row[row].is_empty()]
+    for lower, upper in zip(ordered, ordered[1:]):
+        found = least_distance(lower, upper, dbu)
+        if gap is None or found[0] < gap[0]:
+            gap = found
+    if gap is not None and gap[0] < rules["NW_b"] - 1e-9:
+        findings.append(Finding(top.name, "row wells", "the wells of two neighbouring rows", gap[0], rules["NW_b"], gap[1], gap[2]))
+    return Block(top.name, len(rows), islands, gap, findings)
+
+
+def block(path, rules):
+    found = block_wells(read_layout(path), rules)
+    gap = "no two rows with wells" if found.gap is None else f"wells of neighbouring rows {found.gap[0]:.3f} um apart at the least"
+    print(f"{found.name}: {found.rows} rows, {found.islands} NWell islands; {gap}")
+    for finding in found.findings:
+        print(f"qa: {finding}")
+    print(f"qa: block {found.name}, {len(found.findings)} findings")
+    return 1 if found.findings else 0
+
+
 # FLIP-FLOPS
 
 def storage_loops(devices, inputs, outputs):
@@ -721,6 +796,7 @@ def main(argv=None):
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "{cell}.gds"))
     parser.add_argument("--cdl", default=str(ROOT / "cells" / "{cell}" / "{cell}.cdl"))
     parser.add_argument("--yaml", default=str(ROOT / "cells" / "{cell}" / "{cell}.yaml"))
+    parser.add_argument("--block")
     parser.add_argument("--kit", action="store_true")
     parser.add_argument("--out", default=str(KIT_REPORT))
     arguments = parser.parse_args(argv)
@@ -729,9 +805,10 @@ def main(argv=None):
         if arguments.kit:
             kit(os.environ.get("PDK_ROOT"), arguments.out, rules)
             return 0
-        if not arguments.cells:
-            raise QaError("no cell named")
-        return own_cells(arguments.cells, arguments.gds, arguments.cdl, arguments.yaml, rules)
+        if not arguments.cells and not arguments.block:
+            raise QaError("no cell or block named")
+        status = own_cells(arguments.cells, arguments.gds, arguments.cdl, arguments.yaml, rules) if arguments.cells else 0
+        return block(arguments.block, rules) or status if arguments.block else status
     except (QaError, RulesError) as error:
         print(f"qa: {error}")
         return 1

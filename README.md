@@ -1,6 +1,6 @@
 # FIDRA
 
-FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at three corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches, the other flip-flops and the routed block are still open.
+FIDRA (Filtered, Delayed and Redundant Arrays) is a soft-error hardened standard-cell library for IHP SG13G2. Every cell has a hand-written CDL, its own layout generator on our 5.04 um template, a LEF written from the layout, NLDM Liberty at three corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from that Liberty. The library is judged with the kit's decks through `signoff`. It is not signed off yet: the strike benches and the other flip-flops are still open.
 
 The design review lists the faults found in reviews of the plan, "FIDRA architecture", as R1 to R39. The plan was given with the specification to three reviewers who had no part in it. Each hunted one kind of failure across the whole design (ordinary operation, limits and errors, and budgets), worked concrete cases through it and reported only faults it could show. Ten distinct faults came back, several of them found by two or three reviewers. They are R1 to R10, set out in "FIDRA design review of the plan", and the plan was fixed for each.
 
@@ -17,11 +17,11 @@ make test
 
 `make` builds the Python 3.12 venv with uv, the rule table, every cell's GDS and the LEF abstracts, extracts the cells with devices (`signoff extract`), characterises them at the three corners of the locked specification and writes the Verilog models. The venv's packages (gdsfactory, gplugins, ihp-gdsfactory, pytest, PyYAML and their dependencies) are downloaded from the Python package registry, so the first `make` needs that registry. `make test` runs the hardening QA script on every cell (`make qa`), then pytest and then `signoff run signoff/fidra.toml`.
 
-The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; OpenROAD (`openroad`), which the pin access case of fidra_dtmr_1 runs; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
+The project needs these tools on the machine: `signoff`, the sign-off command; KLayout, Magic, Netgen and ngspice, which signoff drives and our benches use; Icarus Verilog (`iverilog`, `vvp`) and Yosys, which the tests of the Verilog models run; OpenROAD (`openroad`), which places and routes the sr8 block and runs the pin access case of fidra_dtmr_1; Python 3.12 (`python3.12`, or a pyenv install of 3.12) and `python3` with venv; and the kit in `$PDK_ROOT/ihp-sg13g2`. `make` installs uv into `build/tools` when it is not on PATH.
 
 `signoff run` first compares the project's copy of the locked specification (`signoff/fidra.limits.toml`) with the locked original, and fails on a stale copy, so the copy is renewed from the lock before a run.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks routed, spec and goals fail on parts that are not built (the routed block, the other flip-flops and the strike benches), and each failure is covered by a row of `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row. Today the expected verdict is `SIGNOFF OPEN`: the checks spec and goals fail on parts that are not built (the other flip-flops and the strike benches), and each failure is covered by a row of `signoff/pending`.
 
 ## Cells
 
@@ -48,7 +48,7 @@ The areas are the figures `CELL.area_um2` of `signoff run signoff/fidra.toml`. W
 | spec | `celem_skew`, `dly_tau`, `celem_keeper`, `dtmr_window_held`, `dtmr_window_tight` and `dtmr_dpulse` at all three corners | pass; the other 21 of the 27 rows are pending |
 | goals | `dtmr_area_ratio`, 203.21 / 52.6176 = 3.86 against at most 6.0 | pass; the ED2MR and DDMR ratios are pending |
 | faults | `keeper_open`, caught by `spec:celem_keeper`, and `masters_too_close`, caught by `make qa` | pass |
-| routed | none yet | pending |
+| routed | the sr8 block (section "Routed block"), with the four cells with devices and both fill cells | pass |
 
 The other benches and the other cells of the plan are open and listed in `signoff/pending`.
 
@@ -260,6 +260,8 @@ Each finding names the cell, the rule, the nets or strip and the place in um, an
 | fidra_fill_1 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
 | fidra_fill_2 | no devices | 0.36, no MOS, 0.48 | 0.36, no MOS, 0.48 | 0.31 |
 
+On a routed block, `python -m fidra.qa.hardening --block GDS` checks invariant (c), and `make qa` runs it on `build/block/sr8/sr8.gds`. The rows are the heights at which the placed cells' boundaries (prBoundary) lie. Every merged NWell island must lie within one row, and the wells of two neighbouring rows must stand NW.b (0.62 um) apart. A block without NWell, one whose cells have no boundary and a missing or unreadable GDS fail. The p-substrate is common to the die, so the rest of the invariant is each cell tying its own ptap1 strip, which the guard strip measures above hold. `tests/test_block_wells.py` draws its blocks with `tests/cases/row_wells/blocks.py`: mirrored rows on the template pass at 0.62 um, the hand figure 2 x (5.04 - 4.73), wells 0.01 um closer are a finding, and so are wells that merge across the VDD rail and a well of the top cell that joins two rows.
+
 The planted fault `tests/faults/masters_too_close.patch` draws copy c's flip-flop mirrored right after copy a's, so that master_a and master_c stand 1.43 um apart and data_c 0.85 um from master_a. The layout still matches the CDL and the kit's DRC passes on it, so only `make qa` catches it, and signoff's faults check runs it there.
 
 `make qa-kit` runs the same measures on every cell of the kit's `sg13g2_stdcell.gds` against `sg13g2_stdcell.cdl` and writes `doc/qa_sg13g2_stdcell.rst`. The committed report was written by `make qa-kit` on commit abba6f7, and `tests/test_qa.py` holds it equal to a new run. The kit's cells are not drawn to our rules, so the report measures and judges nothing, and the command fails only on a cell it cannot extract or match. All 80 cells with devices match. For each flip-flop the report names the master and slave storage nodes, found from the schematic as pairs of nets that each gate a device on the other's stage, and gives the closest pair. In sg13g2_dfrbp_1 these are `net4` and `net6` in the master and `net2` and `net5` in the slave. The pair is measured by the junction rule above, the master's loop as one group and the slave's as the other. `net4` and `net5` stand 0.13 um apart across the slave's transmission gate, but the two sides of one gate are not measured (R38), so the closest pair is `net4` and `net12`, the slave's clocked feedback between `MN10` and `MN11`, at 0.665 um. The kit's NWells cross the row's edge by 0.39 um, to be shared with the mirrored row, so no kit cell keeps its well in its row.
@@ -268,7 +270,7 @@ The extraction knows only the low-voltage MOS devices and the antenna diodes, an
 
 ## Files for a place-and-route flow
 
-A flow such as OpenROAD reads these files. The routed block of the plan, which will use them, is not built yet (`brief:part:block_sr8`). The one flow run on them so far is the pin access case of fidra_dtmr_1 (section "Template"), which reads the technology LEF, the site and that cell's LEF.
+A flow such as OpenROAD reads these files. `block/flow.tcl` (section "Routed block") is one such flow, and the pin access case of fidra_dtmr_1 (section "Template") reads the technology LEF, the site and that cell's LEF.
 
 | file | what it gives |
 |---|---|
@@ -281,19 +283,39 @@ A flow such as OpenROAD reads these files. The routed block of the plan, which w
 
 Our rows are 5.04 um tall, not the kit's 3.78 um, so FIDRA cells do not share rows with the kit's cells. The pins are drawn for Metal1 tracks at y = 0.21 + 0.42 j and Metal2 tracks at x = 0.24 + 0.48 i from the row's origin. A flow makes its tracks on that grid, for example with `make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42` and the same for Metal2. The ihp-sg13g2 platform of OpenROAD-flow-scripts makes Metal1 tracks every 0.48 um and Metal2 tracks every 0.42 um from 0 (its `make_tracks.tcl`), which miss our pins' grid, so a flow with FIDRA cells makes its own.
 
-A routed block of 70 instances with 16 fidra_dtmr_1, on LEFs that listed the pins' own Metal2 as obstructions, ended routing with no violation. Of its intermediate violations, 27 of 29 at 60 % utilisation and 53 of 55 at 80 % were Metal2 spacing or shorts at D and CLK (the design review's R25). D was boxed in by its own Metal2 stub, the CLK bar on track 5 and copy c's slave wire on track 7, so every route landed at one via place on track 8. CLK, between D's Metal2 and its own bar, had to stack straight to Metal3. The block of the plan is not built, so these violations were not counted again on the redrawn pins.
+A routed block of 70 instances with 16 fidra_dtmr_1, on LEFs that listed the pins' own Metal2 as obstructions, ended routing with no violation. Of its intermediate violations, 27 of 29 at 60 % utilisation and 53 of 55 at 80 % were Metal2 spacing or shorts at D and CLK (the design review's R25). D was boxed in by its own Metal2 stub, the CLK bar on track 5 and copy c's slave wire on track 7, so every route landed at one via place on track 8. CLK, between D's Metal2 and its own bar, had to stack straight to Metal3. On the redrawn pins the sr8 block had no intermediate violation (section "Routed block"), but it holds eight flip-flops, not sixteen, so it is not the same test.
+
+## Routed block
+
+`block/sr8/` is the block of the plan in its first-release form. Three serial inputs are voted by fidra_maj3_1, the vote is filtered by fidra_dly_1 into fidra_celem_1, and eight fidra_dtmr_1 shift it to `serial_out`. `sr8.v` is structural Verilog of our cells, and `sr8.sdc` gives one clock of 10 ns.
+
+`make block` empties the run folder `build/block/sr8/`, runs `block/flow.tcl` in OpenROAD and then `block/merge.py` in KLayout. The flow takes these steps.
+
+- It reads the kit's technology LEF, the built site and cell LEFs, and the three built Liberty files as the corners slow, typ and fast.
+- The core holds 60 % of cell area in whole rows of FidraSite, as near to square as whole rows allow. It starts 4.8 um and 5.04 um inside the die, so that tracks at x = 0.24 + 0.48 i and y = 0.21 + 0.42 j from the die's origin meet every cell's pins. Metal1 to Metal5 carry tracks on that grid.
+- The power grid is Metal1 followpins, 0.48 um wide over the cells' rails, and TopMetal1 straps 1.64 um wide every 19.2 um, which carry the block's VDD and VSS pins.
+- Global and detailed placement, with the signal pins on Metal2 and Metal3 between the two global placements.
+- There is no clock tree, because the first release has no buffer. The clock pin drives the eight flip-flops.
+- Global and detailed routing on Metal2 to Metal5, with the router's seed fixed at 42. Pin access runs and is timed before detailed routing (the design review's R34). The flow fails if the router leaves a violation.
+- Every gap is filled with fidra_fill_1 and fidra_fill_2, since a gap of two sites would leave two NWells 0.48 um apart (R7).
+- The flow writes `sr8.odb`, `sr8.def` and `flow.log`. `merge.py` writes `sr8.gds` from the DEF with the kit's layer map, taking each cell from its own GDS in `build/gds`, and fails on a placed cell that has none.
+
+The flow gave the same DEF, dates aside, with 8 threads twice and with 2 threads once, on the working tree of this change.
+
+Signoff's routed check reads `sr8.odb` and `sr8.gds`. It finds every row cell in the block as now drawn, runs the kit's KLayout DRC deck on the whole block and matches it against the DEF's nets over our CDLs. It does not judge the block's timing, antennas or density. Invariant (c) is the QA script's part (section "Hardening QA").
 
 ## Build
 
 | target | makes |
 |---|---|
-| `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef`, `build/extracted/*.spice`, `build/lib/*.lib`, `build/verilog/*.v` |
+| `make` | venv, `build/rules/sg13g2.yaml`, `build/gds/*.gds`, `build/lef/*.lef`, `build/tech/fidra_site.lef`, `build/extracted/*.spice`, `build/lib/*.lib`, `build/verilog/*.v`, the routed block |
 | `make extracted` | `build/extracted/*.spice` of the cells with devices, by `signoff extract` |
 | `make lib` | the three Liberty files, by `python -m fidra.char` |
 | `make verilog` | the Verilog models with their specify blocks, by `python -m fidra.verilog` |
 | `make views` | copies the built LEFs, Liberty and Verilog models over the committed ones |
 | `make rules` | `rules/sg13g2.yaml` from the kit |
-| `make qa` | the hardening QA script on every cell's GDS, which fails on any finding |
+| `make block` | `build/block/sr8/`: the sr8 block placed and routed by `block/flow.tcl`, with `sr8.odb`, `sr8.def`, `sr8.gds` and `flow.log` |
+| `make qa` | the hardening QA script on every cell's GDS and on the block's, which fails on any finding |
 | `make qa-kit` | `doc/qa_sg13g2_stdcell.rst`, the same measures on the kit's library |
 | `make test` | `make qa`, pytest, then `signoff run signoff/fidra.toml` |
 
