@@ -302,6 +302,22 @@ A routed block of 70 instances with 16 fidra_dtmr_1, on LEFs that listed the pin
 
 The flow gave the same DEF, dates aside, with 8 threads twice and with 2 threads once, on the working tree of this change.
 
+`make block` on commit 5259506 gave these figures, from its `flow.log` and from signoff's routed check on the same build.
+
+| figure | value |
+|---|---|
+| die | 60.48 by 65.52 um |
+| core | 50.88 by 55.44 um, 11 rows of 106 sites |
+| cells | 11 with devices, 1,691 um2 (60 % of the core), and 235 fill cells, 246 instances in all |
+| wire length after detailed routing | 519 um, 83 vias |
+| routing violations | none, in each of the router's four reports of its first pass |
+| pin access | 7.4 s |
+| setup slack at the slow corner | 5.73 ns, serial_b to bit0/D |
+| hold slack at the fast corner | 0.17 ns, bit0/Q to bit1/D |
+| signoff's routed check | every row cell as now drawn, no KLayout DRC violation, 802 devices match |
+
+The slacks are taken with an ideal clock and without wire parasitics, and the block's timing is not signed off. A clock tree, once fidra_buf exists, must keep its skew below the hold slack between neighbouring flip-flops. Pin access is most of the flow's time. The pin access case of fidra_dtmr_1 (section "Template"), with eight instances of that one cell, took 12.7 s for the whole process on commit abba6f7, against 410.3 s in one run with D's whole Metal2 line in the pin (R34).
+
 Signoff's routed check reads `sr8.odb` and `sr8.gds`. It finds every row cell in the block as now drawn, runs the kit's KLayout DRC deck on the whole block and matches it against the DEF's nets over our CDLs. It does not judge the block's timing, antennas or density. Invariant (c) is the QA script's part (section "Hardening QA").
 
 ## Build
@@ -334,6 +350,7 @@ Measured on this machine (8 cores), each from a fresh clone with an empty HOME, 
 | CI in all, three corners | `time .ci/run` | f490571 | 1182 s | not measured | 45 min, 150 min |
 | the characterisation at three corners, within CI | `python -m fidra.char`, as `make` runs it | d57ec49 | 693 s | not measured | 12 min, 48 min |
 | CI in all, three corners | `time .ci/run` | d57ec49 | 1343 s | not measured | 45 min, 150 min |
+| the sr8 block placed, routed and merged, the median of five runs after a touch of `block/flow.tcl` | `make block` | 5259506 | 11.3 s | 15.9 s | 3 min, 5 min |
 | venv from scratch, rule table, GDS, LEF, extraction, Liberty at two corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
 | of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | |
 | pytest (553 tests) and `signoff run signoff/fidra.toml` | `time make test`, after `make` | 1c10483 | | 493 s | |
