@@ -90,7 +90,7 @@ check_placement -verbose
 
 # REPORTS
 report_design_area
-# The slack is taken without wire parasitics: the block's timing is not part of its sign-off in this release.
+# The slack is taken without wire parasitics, because the block's timing is not signed off in this release.
 report_checks -path_delay max -scenes slow -format summary
 report_checks -path_delay min -scenes fast -format summary
 puts "instances: [llength [[ord::get_db_block] getInsts]]"

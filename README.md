@@ -300,7 +300,7 @@ A routed block of 70 instances with 16 fidra_dtmr_1, on LEFs that listed the pin
 - Every gap is filled with fidra_fill_1 and fidra_fill_2, since a gap of two sites would leave two NWells 0.48 um apart (R7).
 - The flow writes `sr8.odb`, `sr8.def` and `flow.log`. `merge.py` writes `sr8.gds` from the DEF with the kit's layer map, taking each cell from its own GDS in `build/gds`, and fails on a placed cell that has none.
 
-The flow gave the same DEF, dates aside, with 8 threads twice and with 2 threads once, on the working tree of this change.
+The flow gave the same DEF with 8 threads and with 2 threads, on commit 5259506.
 
 `make block` on commit 5259506 gave these figures, from its `flow.log` and from signoff's routed check on the same build.
 
@@ -350,6 +350,7 @@ Measured on this machine (8 cores), each from a fresh clone with an empty HOME, 
 | CI in all, three corners | `time .ci/run` | f490571 | 1182 s | not measured | 45 min, 150 min |
 | the characterisation at three corners, within CI | `python -m fidra.char`, as `make` runs it | d57ec49 | 693 s | not measured | 12 min, 48 min |
 | CI in all, three corners | `time .ci/run` | d57ec49 | 1343 s | not measured | 45 min, 150 min |
+| CI in all, three corners, with the sr8 block (772 tests) | `time .ci/run` | d32c083 | 1394 s | not measured | 45 min, 150 min |
 | the sr8 block placed, routed and merged, the median of five runs after a touch of `block/flow.tcl` | `make block` | 5259506 | 11.3 s | 15.9 s | 3 min, 5 min |
 | venv from scratch, rule table, GDS, LEF, extraction, Liberty at two corners and Verilog of six cells | `time make` | 1c10483 | 484 s | 1634 s | |
 | of which the characterisation | `python -m fidra.char`, as `make` runs it | 1c10483 | 425 s | 1532 s | |
