@@ -89,8 +89,8 @@ $(BLOCK) &: block/flow.tcl block/merge.py $(wildcard block/sr8/*) $(GDS) $(LEF) 
 		$(CORNERS:%=lib/fidra_%.lib) $(VENV)/done
 	rm -rf $(BLOCK_RUN)
 	mkdir -p $(BLOCK_RUN)
-	DESIGN=sr8 RUN_DIR=$(BLOCK_RUN) LEF_DIR=build/lef SITE_LEF=build/tech/fidra_site.lef LIB_DIR=lib THREADS=$(shell nproc) \
-		openroad -exit -no_init -no_splash -log $(BLOCK_RUN)/flow.log block/flow.tcl
+	DESIGN=sr8 RUN_DIR=$(BLOCK_RUN) TECH_LEF=$(TECH_LEF) LEF_DIR=build/lef SITE_LEF=build/tech/fidra_site.lef LIB_DIR=lib \
+		THREADS=$(shell nproc) openroad -exit -no_init -no_splash -log $(BLOCK_RUN)/flow.log block/flow.tcl
 	$(PYTHON) block/merge.py $(BLOCK_RUN)/sr8.def --lef $(TECH_LEF) build/tech/fidra_site.lef $(LEF) --gds $(GDS) --out $(BLOCK_RUN)/sr8.gds
 
 # COMMITTED VIEWS

@@ -8,7 +8,7 @@ proc elapsed {start} {
 }
 
 # LIBRARY
-read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef $::env(TECH_LEF)
 read_lef $::env(SITE_LEF)
 foreach lef [lsort [glob $::env(LEF_DIR)/fidra_*.lef]] {
   read_lef $lef
@@ -22,20 +22,26 @@ link_design $design
 read_sdc $source/$design.sdc
 
 # FLOORPLAN
-# The core is square at 60 % utilisation, in whole rows and sites, and starts on a site and a track in both axes, so
+# The core is square at 60 % utilisation, in whole rows and sites, and starts ten sites and one row inside the die, so
 # that every cell's pins fall on the tracks (x = 0.24 + 0.48 i, y = 0.21 + 0.42 j).
+foreach lib [[ord::get_db] getLibs] {
+  if {[set found [$lib findSite FidraSite]] != "NULL"} {
+    set site_width [expr {[$found getWidth] / 1000.0}]
+    set row_height [expr {[$found getHeight] / 1000.0}]
+  }
+}
 set utilisation 0.6
-set margin_x 4.8
-set margin_y 5.04
+set margin_x [expr {10 * $site_width}]
+set margin_y $row_height
 set area 0
 foreach inst [[ord::get_db_block] getInsts] {
   set master [$inst getMaster]
   set area [expr {$area + [$master getWidth] * [$master getHeight] / 1e6}]
 }
-set rows [expr {int(round(sqrt($area / $utilisation) / 5.04))}]
-set sites [expr {int(ceil($area / $utilisation / ($rows * 5.04) / 0.48))}]
-set core_width [expr {$sites * 0.48}]
-set core_height [expr {$rows * 5.04}]
+set rows [expr {int(round(sqrt($area / $utilisation) / $row_height))}]
+set sites [expr {int(ceil($area / $utilisation / ($rows * $row_height) / $site_width))}]
+set core_width [expr {$sites * $site_width}]
+set core_height [expr {$rows * $row_height}]
 initialize_floorplan -site FidraSite \
   -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$core_width + $margin_x}] [expr {$core_height + $margin_y}]]
@@ -60,6 +66,8 @@ pdngen
 
 # PLACEMENT
 set_routing_layers -signal Metal2-Metal5
+# The first placement leaves out the pins, which are not placed yet. The pins are then placed by the cells, and the
+# second placement places the cells by the pins.
 global_placement -skip_io -density $utilisation
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density $utilisation

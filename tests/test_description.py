@@ -70,23 +70,18 @@ def test_a_function_on_an_input_fails(tmp_path):
         probe(tmp_path, ports={"A": {"direction": "input", "function": "B"}})
 
 
-def test_description_without_ports(tmp_path):
+@pytest.mark.parametrize("text, message", [("name: probe\nclass: core\n", "lists no ports"),
+                                           ("ports: {A: [input\n", "can't read")])
+def test_description_without_ports_or_garbled(tmp_path, text, message):
     path = tmp_path / "probe.yaml"
-    path.write_text("name: probe\nclass: core\n")
-    with pytest.raises(DescriptionError, match="lists no ports"):
+    path.write_text(text)
+    with pytest.raises(DescriptionError, match=message):
         read(path)
 
 
 def test_missing_description(tmp_path):
     with pytest.raises(DescriptionError, match="probe.yaml is missing"):
         read(tmp_path / "probe.yaml")
-
-
-def test_garbled_description(tmp_path):
-    path = tmp_path / "probe.yaml"
-    path.write_text("ports: {A: [input\n")
-    with pytest.raises(DescriptionError, match="can't read"):
-        read(path)
 
 
 # COPIES AND GROUPS
