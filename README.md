@@ -75,12 +75,12 @@ The figures below come from the committed `lib/fidra_*.lib` and from the kit's `
 | setup, D rise / fall (ps) | 722.9 / 766.6 | 112.5 / 114.9 | 1160.4 / 1247.9 | 188.3 / 183.4 | 492.3 / 511.0 | 73.4 / 68.5 |
 | hold, D rise / fall (ps) | 70.7 / 5.1 | -56.2 / -31.8 | 114.5 / 5.1 | -92.9 / -46.5 | 47.3 / 5.1 | -39.1 / -22.0 |
 | least CLK pulse, high / low (ps) | 146.3 / 155.9 | 111.8 / 131.1 | 237.6 / 249.6 | 175.9 / 214.4 | 95.8 / 98.2 | 76.6 / 86.2 |
-| D capacitance (fF) | 11.81 | 1.55 | 11.77 | 1.46 | 11.87 | 1.65 |
+| D capacitance, CLK high (fF) | 11.81 | 1.55 | 11.77 | 1.46 | 11.87 | 1.65 |
 | CLK capacitance (fF) | 8.30 | 2.80 | 8.18 | 2.61 | 8.52 | 3.02 |
 | leakage, mean of the states (pW) | 1696.5 | 567.0 | 8035.5 | 2633.7 | 3833.9 | 1160.7 |
 | least distance between junctions of two copies (um) | 2.185 | one copy | 2.185 | one copy | 2.185 | one copy |
 
-The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit abba6f7. sg13g2_dfrbp_1 has one copy, and its closest junctions of master and slave, `net4` and `net12`, are 0.665 um apart (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.86, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, 30 % short of it included.
+The distance between copies is drawn, so it holds at every corner. It was measured by `make qa` on commit abba6f7. sg13g2_dfrbp_1 has one copy, and its closest junctions of master and slave, `net4` and `net12`, are 0.665 um apart (`doc/qa_sg13g2_stdcell.rst`). The area ratio to sg13g2_dfrbp_1 is 3.86, and the specification's goal is at most 6.0. The kit's cell has a reset and a Q_N that ours lacks. The setup is about 610 ps longer than the kit's at the typical corner and about 970 ps longer at the slow one, almost all of it the two delay elements in front of copy c, which are sized at the fast corner to filter D pulses (section "Delay element"). D carries the first stages of both delay chains and a long wire, 7.6 times the kit's capacitance, and CLK drives three pairs of clock inverters. The hold for D falling is 5.11 ps at every corner. Each of those searches ended on the same step of its bracket, and the window rows check the value at every corner, and short of it by the rule of section "Benches".
 
 The same bisections on the extracted cell of commit d57ec49, run separately at the slow corner, gave 542.0 ps on Q alone and 1148.2 ps on every copy.
 
@@ -158,7 +158,7 @@ The keeper row has little margin against an open keeper. In the same run 1 fC mo
 - Tables are 5 input slews (0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns) by 5 loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF). Inputs allow 2.5074 ns and outputs 0.3 pF, the last points of the grid.
 - The cell's YAML gives each output's function, or a Liberty statetable for fidra_celem_1. From it the characteriser finds every state the cell reaches, every input move that switches an output, and the side states of each arc. One transient per arc, side state, slew and load makes the rising and the falling output edge in turn. Each table entry is the slowest side state's delay, with that side's slew and energy.
 - Internal energy of an edge is the mean of the charge from VDD and into VSS over the edge's window, times VDD. From it we take the mean leakage of the states before and after the edge, from their operating points, over the window, and the load's share, half of C times VDD times the output's swing within the window. A heavy load is still a few percent short of its rail when the next move starts, and half its full CV2 would take off charge that the window never drew. An earlier draft did that and read the leakage from the transient's own late current. At 0.3 pF and the fastest slew on the slow corner, its internal energy of fidra_dly_1 fell to 31 % of the light-load value. Along the same row the tables now stay within 10 % of it.
-- Input capacitance is the charge the input source gives over the swing, at 0.0966 ns and 0.001 pF, averaged over every move of the pin.
+- Input capacitance is the charge the input source gives over the swing, at 0.0966 ns and 0.001 pF, averaged over the pin's moves in the arcs' transients. fidra_dtmr_1 moves D only while CLK is high, so its D figure leaves out the load of the open masters while CLK is low.
 - Leakage is taken for every reachable state from one operating point. Each state's inner nets are first set from the end of a transient that walks through all states, so that the C-element keeps its stored value. The cell's figure is the mean of its states.
 - Each worker keeps one ngspice process, which loads the models once and runs its points with `alter` of the sources and the load. There are as many workers as cores the process may use, one run folder and one ngspice thread each.
 - ngspice 45 now and then stops at a PWL breakpoint with "timestep too small". Such a point is run again with a maximum step 0.4 times as long, at most three times in all, and the run fails after that.
